@@ -1,0 +1,186 @@
+# ----------------------------------------------------------------------------
+# loop.py   phase error, counts, correction sign and power
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from . import divider
+from .measure import MeasureError, counts_between, load_table, pair_edges, vector, worst
+
+
+# ---------------------------------------------------------------- files
+def read_waves(path, names, stop=None):
+    """Columns of an ngspice wrdata file as {name: array}, with 'time' first.
+
+    A deck with event-driven parts solves the circuit again at the time of each digital
+    event, so a time can repeat. The last row of each repeated time is kept. A cut,
+    ragged or short file, or one that ends before stop, raises.
+    """
+    table = load_table(path, 2 * len(names))
+    if np.any(table[:, 2::2] != table[:, :1]):
+        raise MeasureError(f"{path}: the time columns disagree")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = table[np.append(step > 0, True)]
+    if stop is not None and table[-1, 0] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {table[-1, 0]:.4g} s, before {stop:.4g} s")
+    return {"time": table[:, 0], **{name: table[:, 2 * k + 1] for k, name in enumerate(names)}}
+
+
+def read_operating_point(path):
+    """Node voltages at the first point of an ASCII ngspice raw file, as {"v(node)": volts}.
+
+    The first point of a transient is its operating point. Branch currents, the scale and
+    device-internal nodes (names holding '#') are left out. A file that is not real, or
+    whose value count is not a whole number of points, raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        start, values_at = lines.index("Variables:"), lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    if points < 1 or "Flags: real" not in lines:
+        raise MeasureError(f"{path}: holds no real point")
+    names = [line.split()[1] for line in lines[start + 1:start + 1 + count]]
+    values = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if fields:
+            try:
+                values.append(float(fields[-1]))
+            except ValueError:
+                raise MeasureError(f"{path}: value {fields[-1]!r} is not a number") from None
+    if len(names) != count or len(values) != count * points or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: {len(values)} values for {count} variables at {points} points")
+    return {name: value for name, value in zip(names, values[:count]) if name.startswith("v(") and "#" not in name}
+
+
+def _increasing(values, name, least=2):
+    values = vector(values, name, least)
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} do not increase")
+    return values
+
+
+# ---------------------------------------------------------------- fine curve
+def cubic_crossing(fit, target, low, high):
+    """The point in [low, high] where the cubic fit0 + fit1 u + fit2 u^2 + fit3 u^3 (u = v - v0)
+    reaches target, and its slope there.
+
+    The curve must cross target exactly once inside the span, so a curve that misses it or
+    folds back raises instead of giving one of several answers.
+    """
+    try:
+        v0, coefficients = float(fit["v0"]), [float(fit[f"fit{order}"]) for order in range(4)]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the fit needs v0 and fit0 to fit3") from None
+    if not (np.all(np.isfinite(coefficients)) and np.isfinite(v0) and np.isfinite(target) and low < high):
+        raise MeasureError("the fit, the target or the span is not valid")
+    curve = lambda volts: np.polynomial.polynomial.polyval(np.asarray(volts) - v0, coefficients) - target
+    grid = np.linspace(low, high, 2001)
+    above = curve(grid) >= 0
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if changes.size != 1:
+        raise MeasureError(f"the curve reaches {target:.6g} {changes.size} times between {low} and {high}")
+    left, right = grid[changes[0]], grid[changes[0] + 1]
+    for _ in range(100):
+        middle = 0.5 * (left + right)
+        left, right = (middle, right) if (curve(middle) >= 0) == above[changes[0]] else (left, middle)
+    volts = 0.5 * (left + right)
+    u = volts - v0
+    slope = coefficients[1] + 2 * coefficients[2] * u + 3 * coefficients[3] * u * u
+    return float(volts), float(slope)
+
+
+# ---------------------------------------------------------------- phase
+def cycle_errors(reference, feedback):
+    """fb minus ref at every reference edge, positive when fb lags.
+
+    Each reference edge owns the half period either side of it, and that span must hold
+    exactly one fb edge. A slipped or doubled fb edge raises, because a nearest-edge pairing
+    would hide it.
+    """
+    reference = _increasing(reference, "reference edges")
+    feedback = _increasing(feedback, "feedback edges", 1)
+    half = 0.5 * np.diff(reference)
+    bounds = np.concatenate(([reference[0] - half[0]], reference[:-1] + half, [reference[-1] + half[-1]]))
+    owned = counts_between(feedback, bounds)
+    if np.any(owned != 1):
+        cycle = int(np.nonzero(owned != 1)[0][0])
+        raise MeasureError(f"reference cycle {cycle} holds {owned[cycle]} fb edges, not one")
+    return pair_edges(reference, feedback)
+
+
+def lock_error(errors, last=10):
+    """Largest |phase error| over the last cycles."""
+    errors = vector(errors, "phase errors")
+    if last < 1 or errors.size < last:
+        raise MeasureError(f"{errors.size} cycles, need {last} or more")
+    return abs(worst(errors[-last:]))
+
+
+def drift(errors, last=10):
+    """Mean phase error of the last cycles minus that of the cycles just before them."""
+    errors = vector(errors, "phase errors")
+    if last < 1 or errors.size < 2 * last:
+        raise MeasureError(f"{errors.size} cycles, need {2 * last} or more")
+    return float(np.mean(errors[-last:]) - np.mean(errors[-2 * last:-last]))
+
+
+# ---------------------------------------------------------------- divider count
+def count_errors(clock, feedback, modulus):
+    """Cycles between successive fb edges whose count of oscillator edges differs from modulus.
+
+    The oscillator record must start before the first fb edge and reach the last to within
+    one oscillator period, so a short record raises instead of showing up as a miscount.
+    """
+    clock = _increasing(clock, "oscillator edges", 3)
+    feedback = _increasing(feedback, "feedback edges")
+    period = float(np.median(np.diff(clock)))
+    if clock[0] >= feedback[0] or clock[-1] < feedback[-1] - period:
+        raise MeasureError("the oscillator edges do not cover the fb edges")
+    periods = feedback.size - 1
+    counts = divider.period_counts(clock, feedback, periods)
+    return divider.modulus_errors(counts, [modulus] * periods), counts
+
+
+# ---------------------------------------------------------------- pump correction
+def sign_errors(phase_errors, corrections):
+    """Cycles whose correction does not have the sign of the phase error.
+
+    A lagging fb (positive error) needs a net up correction (positive). A correction of
+    zero against a nonzero error is wrong, since nothing was corrected.
+    """
+    phase_errors = vector(phase_errors, "phase errors")
+    corrections = vector(corrections, "corrections")
+    if phase_errors.shape != corrections.shape:
+        raise MeasureError("phase errors and corrections are not paired")
+    return int(np.count_nonzero(np.sign(phase_errors) != np.sign(corrections)))
+
+
+# ---------------------------------------------------------------- power
+def block_power(time, currents, vdd, start, stop):
+    """Mean power of each block from its own supply source between two times, in W.
+
+    A block that returns energy over whole cycles means the sources are wired wrongly, so
+    a negative figure raises.
+    """
+    if not currents:
+        raise MeasureError("no supply currents")
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("the supply must be a positive voltage")
+    power = {}
+    for name, current in currents.items():
+        if not np.all(np.isfinite(np.asarray(current, float))):
+            raise MeasureError(f"the supply current of {name} holds values that are not numbers")
+        power[name] = divider.mean_power(time, current, vdd, start, stop)
+        if power[name] < 0:
+            raise MeasureError(f"{name} returns {-power[name] * 1e3:.3g} mW to its supply")
+    return power

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# spice.py   ngspice decks run under signoff's corner header
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import load_table
+
+END_MARK = "beatbench_end"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|is not a valid .* line|"
+                    r"could not find|unknown subckt|unknown model", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's name and parameters, as signoff sets them for a command bench."""
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run under signoff: {', '.join(missing)} unset")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "rscale": float(os.environ.get("SIGNOFF_RSCALE", "1")),
+        "cscale": float(os.environ.get("SIGNOFF_CSCALE", "1")),
+        "cwire": float(os.environ.get("SIGNOFF_CWIRE", "0.15e-15")),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def run(name, body, folder=None, extra_includes=()):
+    """Write NAME.sp (header, cells, body) in the run folder, run it, and return the log text.
+
+    body holds the circuit and a .control block. The block must end with 'echo beatbench_end',
+    because ngspice can abort a transient on ASAP7 and still exit 0.
+    """
+    here = corner()
+    folder = Path(folder or here["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [here["header"], here["netlist"], *extra_includes]
+    text = "\n".join([f"* {name} at {here['name']}",
+                      *(f'.include "{Path(path).resolve()}"' for path in includes),
+                      body.strip(), ".end", ""])
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice exit {done.returncode}: {bad[0] if bad else 'no message'}")
+    if END_MARK not in log:
+        raise SimulationError(f"{deck}: the run stopped before its end")
+    return log
+
+
+def read_wrdata(path, names, stop=None):
+    """Columns of an ngspice wrdata file as {name: array}, with 'time' first.
+
+    wrdata writes a time column before every vector. A file whose rows are cut or whose last
+    time falls short of stop (a transient that aborted) raises.
+    """
+    table = load_table(path, 2 * len(names), error=SimulationError)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError(f"{path}: time does not increase")
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path}: ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    return {"time": time, **{name: table[:, 2 * k + 1] for k, name in enumerate(names)}}
+
+
+def measures(log, names):
+    """Values of .meas results named in names, from a log. A failed or absent one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?mi)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"measure {name} failed or is absent")
+        found[name] = float(match[1])
+    return found
+
+
+def figure(name, value):
+    """Print one figure the way signoff reads it."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,268 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   known-answer tests of the loop measurements
+# ----------------------------------------------------------------------------
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+from beatbench import loop, measure  # noqa: E402
+
+PERIOD = 4e-9
+CLOCK  = 0.25e-9
+DELAY  = 45e-12
+
+
+def reference(cycles=20, start=1e-9):
+    return start + PERIOD * np.arange(cycles)
+
+
+def divided(clock, modulus=16, delay=DELAY, start=3):
+    """fb edges of an ideal divider: one every modulus clock edges, delay after the edge."""
+    return clock[start::modulus] + delay
+
+
+class ReadWaves(unittest.TestCase):
+    def write(self, rows):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_repeated_time_keeps_last_row(self):
+        rows = [(0, 0.1, 0, 0.2), (1e-12, 0.3, 1e-12, 0.4), (1e-12, 0.5, 1e-12, 0.6), (2e-12, 0.7, 2e-12, 0.8)]
+        waves = loop.read_waves(self.write(rows), ["a", "b"], stop=2e-12)
+        np.testing.assert_allclose(waves["time"], [0, 1e-12, 2e-12])
+        np.testing.assert_allclose(waves["a"], [0.1, 0.5, 0.7])
+        np.testing.assert_allclose(waves["b"], [0.2, 0.6, 0.8])
+
+    def test_garbled_files_raise(self):
+        good = [(0, 0.1, 0, 0.2), (1e-12, 0.3, 1e-12, 0.4)]
+        cases = {
+            "short run": (good, ["a", "b"], 5e-12),
+            "wrong columns": (good, ["a"], None),
+            "backwards": ([(1e-12, 0.1, 1e-12, 0.2), (0, 0.3, 0, 0.4)], ["a", "b"], None),
+            "disagreeing times": ([(0, 0.1, 0, 0.2), (1e-12, 0.3, 2e-12, 0.4)], ["a", "b"], None),
+        }
+        for label, (rows, names, stop) in cases.items():
+            with self.subTest(label), self.assertRaises(measure.MeasureError):
+                loop.read_waves(self.write(rows), names, stop)
+        with self.assertRaises(measure.MeasureError):
+            loop.read_waves(self.write([(0, float("nan"), 0, 1), (1, 2, 1, 3)]), ["a", "b"])
+        with self.assertRaises(measure.MeasureError):
+            loop.read_waves("/nonexistent/waves.txt", ["a"])
+
+
+RAW = """Title: * finder at tt
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xdco.n1)\tvoltage
+\t2\tv(n.xbias.nncp4#di)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t7.000000e-01
+\t6.999000e-01
+\t1.200000e-01
+\t-2.500000e-04
+"""
+
+
+class ReadOperatingPoint(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_node_voltages_only(self):
+        self.assertEqual(loop.read_operating_point(self.write(RAW)), {"v(vdd)": 0.7, "v(xdco.n1)": 0.6999})
+
+    def test_first_point_of_a_transient(self):
+        later = " 1\t6.900000e-01\n\t6.000000e-01\n\t1.300000e-01\n\t-2.400000e-04\n"
+        text = RAW.replace("No. Points: 1", "No. Points: 2") + later
+        self.assertEqual(loop.read_operating_point(self.write(text)), {"v(vdd)": 0.7, "v(xdco.n1)": 0.6999})
+
+    def test_garbled_raises(self):
+        for label, text in {"short": RAW.replace("\t-2.500000e-04\n", ""),
+                            "nan": RAW.replace("6.999000e-01", "nan"),
+                            "missing second point": RAW.replace("No. Points: 1", "No. Points: 2"),
+                            "complex": RAW.replace("Flags: real", "Flags: complex"),
+                            "not raw": "Values:\n0 1\n"}.items():
+            with self.subTest(label), self.assertRaises(measure.MeasureError):
+                loop.read_operating_point(self.write(text))
+        with self.assertRaises(measure.MeasureError):
+            loop.read_operating_point("/nonexistent/op.raw")
+
+
+class CubicCrossing(unittest.TestCase):
+    FIT = {"v0": 0.325, "fit0": 4.0e9, "fit1": 840e6, "fit2": -300e6, "fit3": 200e6}
+
+    def test_known_point_and_slope(self):
+        volts, slope = loop.cubic_crossing(self.FIT, 4.0e9, 0.15, 0.50)
+        self.assertAlmostEqual(volts, 0.325, places=9)
+        self.assertAlmostEqual(slope / 840e6, 1.0, places=6)
+        volts, slope = loop.cubic_crossing(self.FIT, 4.05e9, 0.15, 0.50)
+        u = volts - 0.325
+        self.assertAlmostEqual((4e9 + 840e6 * u - 300e6 * u * u + 200e6 * u ** 3) / 4.05e9, 1.0, places=9)
+        self.assertAlmostEqual(slope, 840e6 - 600e6 * u + 600e6 * u * u, delta=1.0)
+
+    def test_falling_curve(self):
+        fit = {"v0": 0.3, "fit0": 4.0e9, "fit1": -500e6, "fit2": 0.0, "fit3": 0.0}
+        volts, slope = loop.cubic_crossing(fit, 3.95e9, 0.1, 0.6)
+        self.assertAlmostEqual(volts, 0.4, places=9)
+        self.assertAlmostEqual(slope, -500e6, delta=1.0)
+
+    def test_missed_folded_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.cubic_crossing(self.FIT, 5.0e9, 0.15, 0.50)
+        folded = {"v0": 0.3, "fit0": 4.0e9, "fit1": 0.0, "fit2": 1e10, "fit3": 0.0}
+        with self.assertRaises(measure.MeasureError):
+            loop.cubic_crossing(folded, 4.1e9, 0.1, 0.5)
+        with self.assertRaises(measure.MeasureError):
+            loop.cubic_crossing({"v0": 0.3, "fit0": 4e9}, 4e9, 0.1, 0.5)
+        with self.assertRaises(measure.MeasureError):
+            loop.cubic_crossing({**self.FIT, "fit1": float("nan")}, 4e9, 0.1, 0.5)
+
+
+class CycleErrors(unittest.TestCase):
+    def test_known_lag_and_lead(self):
+        ref = reference()
+        np.testing.assert_allclose(loop.cycle_errors(ref, ref + 23e-12), 23e-12, atol=1e-18)
+        np.testing.assert_allclose(loop.cycle_errors(ref, ref - 17e-12), -17e-12, atol=1e-18)
+
+    def test_settling_train(self):
+        ref = reference()
+        lag = 150e-12 * np.exp(-np.arange(ref.size) / 4.0)
+        np.testing.assert_allclose(loop.cycle_errors(ref, ref + lag), lag, atol=1e-18)
+
+    def test_edges_outside_the_cycles_are_ignored(self):
+        ref = reference()
+        fb = np.concatenate(([ref[0] - 3 * PERIOD], ref + 5e-12, [ref[-1] + 2 * PERIOD]))
+        np.testing.assert_allclose(loop.cycle_errors(ref, fb), 5e-12, atol=1e-18)
+
+    def test_slipped_or_doubled_edge_raises(self):
+        ref = reference()
+        fb = ref + 10e-12
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_errors(ref, np.delete(fb, 7))
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_errors(ref, np.sort(np.append(fb, fb[7] + 1.5e-9)))
+
+    def test_garbled_input_raises(self):
+        ref = reference()
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_errors(ref, [])
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_errors(ref[::-1], ref)
+        bad = ref.copy()
+        bad[4] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_errors(ref, bad)
+
+
+class LockError(unittest.TestCase):
+    def test_worst_of_last_ten_in_both_orders(self):
+        settled = [2e-12, -3e-12, 4e-12, -9e-12, 1e-12, 0.5e-12, 7e-12, -2e-12, 3e-12, 1e-12]
+        errors = [300e-12] * 5 + settled
+        self.assertAlmostEqual(loop.lock_error(errors), 9e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.lock_error([300e-12] * 5 + settled[::-1]), 9e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.lock_error([-300e-12] + [-1e-12] * 9 + [8e-12]), 8e-12, delta=1e-18)
+
+    def test_too_few_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.lock_error([1e-12] * 9)
+        with self.assertRaises(measure.MeasureError):
+            loop.lock_error([1e-12] * 9 + [np.nan])
+
+    def test_drift_of_a_ramp(self):
+        ramp = 0.5e-12 * np.arange(30)
+        self.assertAlmostEqual(loop.drift(ramp), 5e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.drift(ramp[::-1]), -5e-12, delta=1e-18)
+        with self.assertRaises(measure.MeasureError):
+            loop.drift(ramp[:19])
+
+
+class Counts(unittest.TestCase):
+    def test_sixteen_every_cycle(self):
+        clock = 0.3e-9 + CLOCK * np.arange(200)
+        errors, counts = loop.count_errors(clock, divided(clock), 16)
+        self.assertEqual(errors, 0)
+        self.assertTrue(np.all(counts == 16))
+
+    def test_dropped_oscillator_edge_is_a_count_error(self):
+        clock = 0.3e-9 + CLOCK * np.arange(200)
+        fb = divided(clock)
+        errors, counts = loop.count_errors(np.delete(clock, 60), fb, 16)
+        self.assertEqual(errors, 1)
+        self.assertEqual(list(counts).count(15), 1)
+
+    def test_wrong_modulus_counts_every_cycle(self):
+        clock = 0.3e-9 + CLOCK * np.arange(200)
+        fb = divided(clock, modulus=17)
+        errors, _ = loop.count_errors(clock, fb, 16)
+        self.assertEqual(errors, fb.size - 1)
+
+    def test_short_record_raises(self):
+        clock = 0.3e-9 + CLOCK * np.arange(200)
+        fb = divided(clock)
+        with self.assertRaises(measure.MeasureError):
+            loop.count_errors(clock[:100], fb, 16)
+        with self.assertRaises(measure.MeasureError):
+            loop.count_errors(clock, fb[:1], 16)
+        with self.assertRaises(measure.MeasureError):
+            loop.count_errors(clock[::-1], fb, 16)
+
+
+class Correction(unittest.TestCase):
+    def test_signs(self):
+        lag = np.array([25e-12, 18e-12, -6e-12, 12e-12])
+        self.assertEqual(loop.sign_errors(lag, [900e-18, 600e-18, -200e-18, 400e-18]), 0)
+        self.assertEqual(loop.sign_errors(lag, [900e-18, -600e-18, -200e-18, 400e-18]), 1)
+        self.assertEqual(loop.sign_errors(lag[::-1], [400e-18, -200e-18, -600e-18, 900e-18]), 1)
+        self.assertEqual(loop.sign_errors(lag, -np.array([900e-18, 600e-18, 200e-18, 400e-18])), 3)
+        self.assertEqual(loop.sign_errors(lag, [900e-18, 0.0, -200e-18, 400e-18]), 1)
+
+    def test_sign_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.sign_errors([1e-12, 2e-12], [1e-18])
+        with self.assertRaises(measure.MeasureError):
+            loop.sign_errors([1e-12, np.nan], [1e-18, 1e-18])
+        with self.assertRaises(measure.MeasureError):
+            loop.sign_errors([], [])
+
+
+class Power(unittest.TestCase):
+    def test_known_power_per_block(self):
+        time = np.linspace(0, 40e-9, 4001)
+        ripple = 5e-6 * np.sin(2 * np.pi * time / PERIOD)
+        currents = {"dco": -6e-3 + ripple, "pump": -50e-6 + 0 * time}
+        power = loop.block_power(time, currents, 0.7, 4e-9, 36e-9)
+        self.assertAlmostEqual(power["dco"], 4.2e-3, delta=1e-9)
+        self.assertAlmostEqual(power["pump"], 35e-6, delta=1e-12)
+
+    def test_wrong_sign_window_and_garbled(self):
+        time = np.linspace(0, 40e-9, 4001)
+        with self.assertRaises(measure.MeasureError):
+            loop.block_power(time, {"dco": 1e-3 + 0 * time}, 0.7, 4e-9, 36e-9)
+        with self.assertRaises(measure.MeasureError):
+            loop.block_power(time, {"dco": -1e-3 + 0 * time}, 0.7, 4e-9, 44e-9)
+        with self.assertRaises(measure.MeasureError):
+            loop.block_power(time, {}, 0.7, 4e-9, 36e-9)
+        bad = -1e-3 + 0 * time
+        bad[100] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            loop.block_power(time, {"dco": bad}, 0.7, 4e-9, 36e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()

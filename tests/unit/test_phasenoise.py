@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------------
+# test_phasenoise.py   known-answer tests of the ISF and phase noise
+# ----------------------------------------------------------------------------
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+from beatbench import measure, phasenoise  # noqa: E402
+
+PERIOD = 0.25e-9
+
+
+def kicked_edges(shifts, kicks, offset=0.0, stop=12e-9):
+    """Edges every PERIOD from offset, moved by the sum of the shifts of the kicks before them."""
+    edges = np.arange(0, stop, PERIOD) + offset
+    moved = edges.copy()
+    for kick, shift in zip(kicks, shifts):
+        moved[edges > kick] += shift
+    return moved
+
+
+class Segments(unittest.TestCase):
+    def test_offsets_step_by_the_shift_of_each_kick(self):
+        kicks = [2.1e-9, 5.05e-9, 8.2e-9]
+        shifts = [-0.5e-12, 0.3e-12, -1.2e-12]
+        offsets, period = phasenoise.segment_offsets(kicked_edges(shifts, kicks), kicks, PERIOD, 0.5e-9)
+        np.testing.assert_allclose(np.diff(offsets), shifts, atol=1e-16)
+        self.assertAlmostEqual(period / PERIOD, 1.0, places=9)
+
+    def test_garbled_edges_raise(self):
+        kicks = [2.1e-9, 5.05e-9]
+        edges = kicked_edges([0, 0], kicks)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.segment_offsets(edges[::-1], kicks, PERIOD, 0.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.segment_offsets(edges, [2.1e-9, 2.2e-9], PERIOD, 0.5e-9)
+        extra = np.sort(np.append(edges, 3.6e-9))
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.segment_offsets(extra, kicks, PERIOD, 0.5e-9)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.segment_offsets(edges, kicks, 2 * PERIOD, 0.5e-9)
+
+
+class Response(unittest.TestCase):
+    def test_advance_counts_positive_and_phase_is_from_the_rising_edge(self):
+        kicks = [2.025e-9, 5.1e-9]                 # 0.1 and 0.4 of a period after an edge, less the first shift
+        shifts = [-0.5e-12, 0.25e-12]
+        sets = [kicked_edges(shifts, kicks, offset) for offset in (0.0, PERIOD / 3, PERIOD / 2)]
+        phases, response = phasenoise.kick_response(sets, kicks, 2e-15, PERIOD, 0.5e-9, sets[0])
+        np.testing.assert_allclose(phases, [0.2 * math.pi, 2 * math.pi * (0.1e-9 + 0.5e-12) / PERIOD], atol=1e-6)
+        expected = [2 * math.pi * 0.5e-12 / PERIOD / 2e-15, -2 * math.pi * 0.25e-12 / PERIOD / 2e-15]
+        np.testing.assert_allclose(response, expected, rtol=1e-6)
+
+    def test_zero_charge_or_early_kick_raises(self):
+        kicks = [2.025e-9, 5.1e-9]
+        edges = kicked_edges([0, 0], kicks)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.kick_response([edges], kicks, 0.0, PERIOD, 0.5e-9, edges)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.kick_response([edges], kicks, 1e-15, PERIOD, 0.5e-9, edges[edges > 3e-9])
+
+
+class Interpolation(unittest.TestCase):
+    def test_wraps_around_the_period(self):
+        phases = np.linspace(0, 2 * math.pi, 24, endpoint=False) + 0.1
+        values = np.cos(phases)
+        at = np.array([0.0, 0.05, 2 * math.pi - 0.02, math.pi])
+        np.testing.assert_allclose(phasenoise.periodic_interpolation(phases, values, at), np.cos(at), atol=0.02)
+
+    def test_garbled_samples_raise(self):
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.periodic_interpolation([0, 1], [0, 1], [0.5])
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.periodic_interpolation([0, 1, 2], [0, np.nan, 1], [0.5])
+
+
+class PhaseNoise(unittest.TestCase):
+    def test_constant_sensitivity_and_white_noise(self):
+        h, psd, offset = 2e13, 1e-22, 1e6
+        expected = 10 * math.log10(3 * h ** 2 * psd / (2 * math.pi * offset) ** 2 / 2)
+        value = phasenoise.phase_noise([h] * 8, [psd] * 8, [psd] * 8, offset)
+        self.assertAlmostEqual(value, expected, places=9)
+        # ten times the noise near dc is ten times the phase noise when the ISF has a mean
+        louder = phasenoise.phase_noise([h] * 8, [10 * psd] * 8, [psd] * 8, offset)
+        self.assertAlmostEqual(louder - value, 10.0, places=9)
+        # one node instead of three is 4.77 dB lower
+        self.assertAlmostEqual(value - phasenoise.phase_noise([h] * 8, [psd] * 8, [psd] * 8, offset, nodes=1),
+                               10 * math.log10(3), places=9)
+
+    def test_zero_mean_sensitivity_rejects_flicker(self):
+        phases = np.linspace(0, 2 * math.pi, 48, endpoint=False)
+        h, psd, offset = 2e13 * np.sin(phases), 1e-22, 1e6
+        expected = 10 * math.log10(3 * (2e13 ** 2 / 2) * psd / (2 * math.pi * offset) ** 2 / 2)
+        quiet = phasenoise.phase_noise(h, [psd] * 48, [psd] * 48, offset)
+        flicker = phasenoise.phase_noise(h, [100 * psd] * 48, [psd] * 48, offset)
+        self.assertAlmostEqual(quiet, expected, places=6)
+        self.assertAlmostEqual(flicker, quiet, places=6)
+
+    def test_garbled_input_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.phase_noise([1, 2, 3], [1, 1], [1, 1, 1], 1e6)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.phase_noise([1, 2, 3], [1, -1, 1], [1, 1, 1], 1e6)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.phase_noise([1, np.nan, 3], [1, 1, 1], [1, 1, 1], 1e6)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.phase_noise([0, 0, 0], [1, 1, 1], [1, 1, 1], 1e6)
+
+    def test_figure_of_merit(self):
+        self.assertAlmostEqual(phasenoise.figure_of_merit(-90.0, 4e9, 1e6, 9e-3),
+                               -90.0 - 20 * math.log10(4000) + 10 * math.log10(9), places=9)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.figure_of_merit(-90.0, 4e9, 1e6, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
