@@ -1,0 +1,625 @@
+#!/usr/bin/python3
+# ----------------------------------------------------------------------------
+# loop.py   closed-loop bench: fit, settling run, transistor cycles
+# ----------------------------------------------------------------------------
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from beatbench import bandwidth, divider, element, loop, loopcalc, measure, oscillator, pump, spice, timing  # noqa: E402
+
+# ---------------------------------------------------------------- conditions
+N           = 16
+CODE        = 8                  # pump code round(N/2), 36 uA
+REFERENCE   = 250e6
+PERIOD      = 1 / REFERENCE
+TARGET      = N * REFERENCE
+WINDOW      = (0.20, 0.45)
+SOURCE_OHMS = "2k"
+REF_EDGE    = 20e-12
+
+# filter values as the filter block draws them
+R1 = 9.4e3
+C1 = 24.2e-12
+C2 = 1.51e-12
+
+# A run at reltol 1e-3 and chgtol 1e-19 gave phase errors within 0.06 ps of this
+# setting over 60 cycles at three times the cost. chgtol must stay far below the
+# default, or the 0.15 fF wire loads stop limiting the step on a switching edge
+# and Newton stalls there with a time step too small.
+OPTIONS = ".options method=trap reltol=1e-2 chgtol=1e-18 rshunt=1e10"
+
+# ngspice cuts trtol to 1 when a deck holds event-driven parts. The transistor
+# run sets it back to 7, which takes a third of the steps. The settling run
+# keeps 1, because at 7 Newton stalls on its first fb edge.
+XTRTOL = 7
+
+
+def cpu():
+    """CPU seconds of this process and of every finished child (ngspice and its co-simulation)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def level(node, volts):
+    """A static logic level from a source through the usual source resistance."""
+    return f"V{node} {node}_source 0 {volts:.4f}\nR{node} {node}_source {node} {SOURCE_OHMS}\n"
+
+
+def bits(prefix, code, width, vdd):
+    return "".join(level(f"{prefix}{bit}", vdd * ((code >> bit) & 1)) for bit in range(width - 1, -1, -1))
+
+
+def pulse_train(edges, high, vdd, ramp=REF_EDGE):
+    """PWL text of one pulse of the given high time at each edge, ramps centred on the edge."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, vdd),
+                   (edge + high - ramp / 2, vdd), (edge + high + ramp / 2, 0.0)]
+    return "pwl(" + " ".join(f"{when:.6e} {volts:.4f}" for when, volts in points) + ")"
+
+
+def step_source(node, start, stop, when, vdd, ramp=REF_EDGE):
+    """A logic level that moves from start to stop at a time, through the source resistance."""
+    wave = f"pwl(0 {start * vdd:.4f} {when:.6e} {start * vdd:.4f} {when + ramp:.6e} {stop * vdd:.4f})"
+    return f"V{node} {node}_source 0 {wave}\nR{node} {node}_source {node} {SOURCE_OHMS}\n"
+
+
+def wires(*nets):
+    """Wire load on nets that run between blocks, as every local net of a block carries."""
+    return "".join(f"Cw_{net} {net} 0 {{cwire}}\n" for net in nets)
+
+
+def ports(block):
+    """The ports of a block, in order, from the cells that signoff passes in."""
+    text = spice.corner()["netlist"].read_text()
+    match = re.search(rf"(?mi)^\.subckt\s+{block}\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not match:
+        raise spice.SimulationError(f"the cells hold no subcircuit {block}")
+    return [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
+
+
+def instance(name, block, supply="vdd", **nets):
+    """An instance line with its nets matched to the block's ports by name.
+
+    Buses go as prefixes (band="band" gives band7 .. band0 the nets band7 .. band0), vdd
+    goes to supply and vss to ground. A port left unmatched raises, so a block that gains a
+    port cannot run with it floating.
+    """
+    wired = []
+    for port in ports(block):
+        stem = port.rstrip("0123456789")
+        if port == "vdd":
+            wired.append(supply)
+        elif port == "vss":
+            wired.append("0")
+        elif port in nets:
+            wired.append(nets[port])
+        elif stem != port and stem in nets:
+            wired.append(nets[stem] + port[len(stem):])
+        else:
+            raise spice.SimulationError(f"port {port} of {block} has no net in this bench")
+    return f"X{name} {' '.join(wired)} {block}\n"
+
+
+def read_edges(waves, name, vdd, edge="rise"):
+    return measure.crossings(waves["time"], waves[name], vdd / 2, edge, 0.1 * vdd)
+
+
+# ---------------------------------------------------------------- shared netlist parts
+def bias_block(vdd_node="vdd"):
+    """Bias with the corrector's input diode on its own output, which has no block here."""
+    return f"""
+{block("bias", vdd_node)}Ndcc_diode ibias_dcc ibias_dcc {vdd_node} {vdd_node} pmos_rvt nfin=4 l=20n
+{wires("ibias_cp", "ibias_vtoi", "ibias_dcc")}"""
+
+
+def fine_ring_load():
+    """The fine ring's six starving devices, with drains on their sources, as the V-to-I's load."""
+    lines = [f"Nload_p{k} vdd pfine vdd vdd pmos_slvt nfin=56 l=20n\n"
+             f"Nload_n{k} 0   nfine 0   0   nmos_slvt nfin=56 l=20n" for k in range(3)]
+    return "\n".join(lines) + "\n"
+
+
+# nets of each block's ports in every deck here
+NETS = {
+    "pfd":     {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"},
+    "pump":    {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en", "icp": "icp",
+                "ibias": "ibias_cp", "vctrl": "vctrl"},
+    "filter":  {"vctrl": "vctrl", "vset": "vset", "preset": "preset"},
+    "vset":    {"code": "code", "en": "en", "vset": "vset"},
+    "vcomp":   {"clk": "ref", "vctrl": "vctrl", "vset": "vset", "above": "above"},
+    "vtoi":    {"vctrl": "vctrl", "en": "en", "ibias": "ibias_vtoi", "pfine": "pfine", "nfine": "nfine"},
+    "dco":     {"band": "band", "pfine": "pfine", "nfine": "nfine", "en": "dco_en", "tap_div": "tap_div",
+                "tap_buf": "tap_buf"},
+    "divider": {"clk": "tap_div", "mod": "mod", "rstb": "rstb", "fb": "fb"},
+    "bias":    {"en": "en", "ibias_cp": "ibias_cp", "ibias_vtoi": "ibias_vtoi", "ibias_dcc": "ibias_dcc"},
+    "buffer":  {"in": "tap_buf", "en": "en", "vskew": "vskew", "out": "out", "outb": "outb"},
+}
+
+
+def block(name, supply="vdd"):
+    return instance(name, name, supply, **NETS[name])
+
+
+# ---------------------------------------------------------------- settling run
+# 800 ns, inside the 1 us of the relock row. The filter's zero at 0.70 MHz leaves a slow
+# tail of about 230 ns; at 125 cycles the tt run still moved 1.8 ps between its last
+# two decades, close to FLAT, and read 8.0 ps against the 10 ps of the lock row.
+SETTLE_CYCLES = 200
+START_LAG     = 110e-12          # fb behind ref at the first reference edge
+LEAST_START   = 100e-12
+FLAT          = 2e-12            # largest change of the mean error between the last two decades
+PRESET_END    = 0.5e-9
+SETTLE_STEP   = "100p"
+
+
+def settle_deck(character, corner, edges, stop):
+    vdd = corner["vdd"]
+    card = element.lines("loop", ("pfine", "nfine", "fb", "vdd", "0"), N, latency=2, fref=REFERENCE,
+                         tdiv=character["tdiv"], trise=character["fb_ramp"],
+                         cpfine=corner["cwire"], cnfine=corner["cwire"], **character["fit"])
+    return f"""
+{OPTIONS}
+
+* ---------------------------------------------------------------- supply and codes
+Vdd vdd 0 {{vdd}}
+{level("en", vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["settle_code"], 6, vdd)}
+{step_source("preset", 1, 0, PRESET_END, vdd)}
+* ---------------------------------------------------------------- reference
+Vref ref_source 0 {pulse_train(edges, PERIOD / 2, vdd)}
+Rref ref_source ref {SOURCE_OHMS}
+
+* ---------------------------------------------------------------- blocks on transistors
+{bias_block()}
+{block("pfd")}{block("pump")}{block("filter")}{block("vset")}{block("vtoi")}{fine_ring_load()}
+{wires("ref", "fb", "en", "up", "upb", "dn", "dnb", "vctrl", "vset", "preset")}
+* ---------------------------------------------------------------- oscillator and divider, behavioural
+{card}
+.control
+save v(ref) v(fb) v(vctrl) v(nfine)
+tran 1p {stop:.6e} 0 {SETTLE_STEP}
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(nfine)
+echo beatbench_end
+.endc
+"""
+
+
+def settle(corner, character):
+    """The loop with the phase element in place of oscillator and divider, from a preset start."""
+    folder = corner["dir"] / "settle"
+    element.build(folder)
+    first_fb = 0.5 * N / character["f_preset"] + character["tdiv"]
+    edges = first_fb - START_LAG + PERIOD * np.arange(SETTLE_CYCLES)
+    stop = edges[-1] + 0.75 * PERIOD
+    spice.run("settle", settle_deck(character, corner, edges, stop), folder=folder,
+              extra_includes=[element.SUBCIRCUIT])
+    waves = loop.read_waves(folder / "settle.txt", ["ref", "fb", "vctrl", "nfine"], stop=stop)
+
+    vdd = corner["vdd"]
+    reference, feedback = read_edges(waves, "ref", vdd), read_edges(waves, "fb", vdd)
+    if reference.size != edges.size:
+        raise measure.MeasureError(f"{reference.size} reference edges at the detector, {edges.size} sent")
+    errors = loop.cycle_errors(reference, feedback)
+    vctrl = np.interp(reference, waves["time"], waves["vctrl"])
+    with open(folder / "settle_cycles.csv", "w") as table:
+        table.write("cycle,ref_ns,error_ps,vctrl_v\n")
+        for cycle, (when, error, volts) in enumerate(zip(reference, errors, vctrl)):
+            table.write(f"{cycle},{when * 1e9:.6f},{error * 1e12:.4f},{volts:.6f}\n")
+    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors)}
+
+
+# ---------------------------------------------------------------- characterisation
+BAND_PROBES    = (112, 160, 208)
+BAND_ROUNDS    = 4
+FINE_VCTRL     = (0.15, 0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
+FIT_LIMIT      = 1e6
+DIVIDER_WORDS  = [16] * 5
+DIVIDER_FROM   = 2
+VSET_STEP      = 0.25 / 64      # at 0.7 V, and in proportion to the supply
+VSET_NOMINAL_VDD = 0.7
+LOCK_SWEEP_STEP  = 0.005
+
+
+def band_table(name, codes, folder):
+    return oscillator.band_table(name, codes, oscillator.MIDDLE, folder)
+
+
+def search_band(folder):
+    """The band nearest 4.0 GHz at vctrl mid-window: a coarse run, then runs around each new guess."""
+    table = band_table("band_coarse", BAND_PROBES, folder)
+    for round_number in range(BAND_ROUNDS):
+        codes = sorted(table)
+        band = min(codes, key=lambda code: (abs(table[code].frequency - TARGET), code))
+        bracketed = any(table[code].frequency <= TARGET for code in codes) and \
+            any(table[code].frequency >= TARGET for code in codes)
+        if {max(band - 1, 0), min(band + 1, 255)} <= set(codes) and bracketed:
+            return band, table
+
+        # the next guess from the two measured codes nearest the target, in frequency
+        near = sorted(codes, key=lambda code: abs(table[code].frequency - TARGET))[:2]
+        slope = (table[near[1]].frequency - table[near[0]].frequency) / (near[1] - near[0])
+        if not np.isfinite(slope) or slope <= 0:
+            raise measure.MeasureError("the band table does not rise with the code")
+        guess = int(np.clip(round(near[0] + (TARGET - table[near[0]].frequency) / slope), 0, 255))
+        wanted = sorted({int(np.clip(guess + offset, 0, 255)) for offset in (-1, 0, 1)} - set(codes))
+        if not wanted:
+            wanted = sorted({max(band - 1, 0), min(band + 1, 255)} - set(codes))
+        if not wanted:
+            raise measure.MeasureError(f"{TARGET / 1e9:.3f} GHz lies outside the bands")
+        table.update(band_table(f"band_{round_number}", wanted, folder))
+    raise measure.MeasureError(f"no band brackets {TARGET / 1e9:.3f} GHz after {BAND_ROUNDS} rounds")
+
+
+def divider_timing(folder, vdd):
+    """Clock-to-fb delay at 4.0 GHz, N = 16, and the 20 to 80 % rise of fb into the detector."""
+    program = divider.compile_sequencer(folder)
+    body, stop = divider.source_deck("divider", program, vdd, TARGET, DIVIDER_WORDS)
+    clock, fb, wave = divider.run_case("divider", folder / "divider", body, stop, DIVIDER_WORDS, vdd)
+    settled = fb[DIVIDER_FROM:len(DIVIDER_WORDS) + 1]
+    errors, _ = loop.count_errors(clock, settled, N)
+    if errors:
+        raise measure.MeasureError(f"the divider miscounts {errors} periods at 4.0 GHz")
+    rise = timing.transition_times(wave["time"], wave["fb"], 0.0, vdd, "rise", after=settled[0] - 0.1e-9)
+    return divider.clock_to_fb(clock, settled), float(np.median(rise))
+
+
+def pump_current(folder, vdd, vctrl):
+    """Up and down current of the pump at code 8 into vctrl held at the locked value."""
+    states = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0)}
+    steps = []
+    for name, (up, upb, dn, dnb) in states.items():
+        for node, value in zip(("up", "upb", "dn", "dnb"), (up, upb, dn, dnb)):
+            steps.append(f"alter V{node} dc={value * vdd:.4f}")
+        steps += ["op", f"let {name}_current = i(Vctrl)", f"print {name}_current"]
+    body = f"""
+{OPTIONS}
+Vdd vdd 0 {{vdd}}
+{level("en", vdd)}{bits("icp", CODE, 4, vdd)}{"".join(level(node, 0.0) for node in ("up", "upb", "dn", "dnb"))}
+{bias_block()}
+Nvtoi_diode ibias_vtoi ibias_vtoi vdd vdd pmos_rvt nfin=4 l=20n
+{block("pump")}Vctrl vctrl 0 {vctrl:.5f}
+.control
+{chr(10).join(steps)}
+echo beatbench_end
+.endc
+"""
+    log = spice.run("pump_current", body, folder=folder)
+    found = spice.measures(log, ["up_current", "down_current"])
+    up, down = found["up_current"], -found["down_current"]
+    if up <= 0 or down <= 0:
+        raise measure.MeasureError(f"pump currents {up:.3g} A up and {down:.3g} A down are not both positive")
+    return 0.5 * (up + down)
+
+
+def vtoi_pole(folder, vdd, vctrl):
+    """Lower -3 dB frequency from vctrl to pfine and nfine, with the fine ring's starving devices as load."""
+    body = f"""
+{OPTIONS}
+Vdd vdd 0 {{vdd}}
+{level("en", vdd)}
+{bias_block()}
+Vctrl vctrl 0 dc {vctrl:.5f} ac 1
+{block("vtoi")}{fine_ring_load()}
+.control
+ac dec 50 1e5 1e11
+let pfine_gain = v(pfine) / v(vctrl)
+let nfine_gain = v(nfine) / v(vctrl)
+wrdata vtoi_ac.txt pfine_gain nfine_gain
+echo beatbench_end
+.endc
+"""
+    spice.run("vtoi_ac", body, folder=folder)
+    response = bandwidth.read_ac(folder / "vtoi_ac.txt", ["pfine", "nfine"])
+    corners = {name: bandwidth.corner_frequency(response["frequency"], response[name]) for name in ("pfine", "nfine")}
+    return bandwidth.lowest(corners)[1]
+
+
+def element_lock(folder, vdd, fit):
+    """vctrl at which the element reaches 4.0 GHz through the V-to-I as the settling run loads it,
+    with nfine against vctrl from a DC sweep. Returns that vctrl and the sweep."""
+    body = f"""
+{OPTIONS}
+Vdd vdd 0 {{vdd}}
+{level("en", vdd)}
+{bias_block()}
+Vctrl vctrl 0 {oscillator.MIDDLE}
+{block("vtoi")}{fine_ring_load()}
+.control
+dc Vctrl {FINE_VCTRL[0]} {FINE_VCTRL[-1]} {LOCK_SWEEP_STEP}
+wrdata vtoi_dc.txt v(nfine)
+echo beatbench_end
+.endc
+"""
+    spice.run("vtoi_dc", body, folder=folder)
+    sweep = loop.read_waves(folder / "vtoi_dc.txt", ["nfine"])
+    frequency = element.frequency(fit, sweep["nfine"])
+    found = measure.crossings(sweep["time"], frequency, TARGET, "rise")
+    if found.size != 1:
+        raise measure.MeasureError(f"the element reaches 4.0 GHz {found.size} times over the vctrl sweep")
+    return float(found[0]), sweep
+
+
+def vset_code(folder, vdd, target, name="vset_codes"):
+    """The DAC code whose output lies nearest target, from its operating point at the codes around it."""
+    guess = int(np.clip(round((target * VSET_NOMINAL_VDD / vdd - WINDOW[0]) / VSET_STEP), 0, 63))
+    codes = [code for code in range(guess - 3, guess + 4) if 0 <= code <= 63]
+    steps = []
+    for code in codes:
+        steps += [f"alter Vcode{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
+        steps += ["op", f"let vset_{code} = v(vset)", f"print vset_{code}"]
+    body = f"""
+{OPTIONS}
+Vdd vdd 0 {{vdd}}
+{level("en", vdd)}{bits("code", 0, 6, vdd)}
+{block("vset")}{wires("vset")}
+.control
+{chr(10).join(steps)}
+echo beatbench_end
+.endc
+"""
+    log = spice.run(name, body, folder=folder)
+    found = spice.measures(log, [f"vset_{code}" for code in codes])
+    best = min(codes, key=lambda code: abs(found[f"vset_{code}"] - target))
+    if best in (codes[0], codes[-1]) and best not in (0, 63):
+        raise measure.MeasureError(f"the DAC output nearest {target:.4f} V lies beyond the codes tried")
+    return best, found[f"vset_{best}"]
+
+
+def characterise(corner):
+    """Band, fine curve and element fit, gain, divider timing, pump current and preset code."""
+    vdd, folder = corner["vdd"], corner["dir"] / "characterise"
+    folder.mkdir(parents=True, exist_ok=True)
+    band, _ = search_band(folder)
+
+    points = oscillator.fine_curve("fine_curve", band, FINE_VCTRL, folder)
+    vctrl = np.array([point.vctrl for point in points])
+    frequency = np.array([point.frequency for point in points])
+    nfine = np.array([point.nfine for point in points])
+    if np.any(np.diff(frequency) <= 0) or np.any(np.diff(nfine) <= 0):
+        raise measure.MeasureError("the fine curve does not rise with vctrl")
+
+    # the element takes nfine, the loop calculation takes vctrl
+    fit, _ = element.fit_curve(nfine, frequency, nfine[FINE_VCTRL.index(oscillator.MIDDLE)])
+    inside = (vctrl >= WINDOW[0] - 1e-9) & (vctrl <= WINDOW[1] + 1e-9)
+    fit_error = float(np.max(np.abs(element.frequency(fit, nfine[inside]) - frequency[inside])))
+    control, _ = element.fit_curve(vctrl, frequency, oscillator.MIDDLE)
+    locked, kvco = loop.cubic_crossing(control, TARGET, FINE_VCTRL[0], FINE_VCTRL[-1])
+
+    # the settling run presets to where the element locks, the transistor run to where the ring does
+    element_locked, sweep = element_lock(folder, vdd, fit)
+    settle_code, settle_preset = vset_code(folder, vdd, element_locked, "vset_settle")
+    code, preset = vset_code(folder, vdd, locked)
+    f_preset = element.frequency(fit, np.interp(settle_preset, sweep["time"], sweep["nfine"]))
+
+    # a linear ramp spends 60 % of its time between 20 and 80 %
+    delay, rise = divider_timing(folder, vdd)
+    return {"band": band, "points": points, "fit": fit, "fit_error": fit_error, "control": control,
+            "locked": locked, "kvco": kvco, "tdiv": delay, "fb_ramp": rise / 0.6,
+            "icp": pump_current(folder, vdd, locked), "pole": vtoi_pole(folder, vdd, locked),
+            "element_locked": element_locked, "settle_code": settle_code, "f_preset": float(f_preset),
+            "vset_code": code, "vset": preset}
+
+
+# ---------------------------------------------------------------- transistor run
+CYCLES        = 10
+START_LEAD    = 20e-12           # fb behind ref at the first reference edge
+START_WINDOW  = (10e-12, 30e-12)
+WAKE          = 0.1e-9           # dco en rises
+RELEASE       = 0.3e-9           # divider rstb rises
+FINDER_STOP   = RELEASE + (N + 4) / TARGET    # the first fb edge comes about N + 2 clock periods after release
+MARK          = -300e-12         # quiet point ahead of each reference edge
+TRANSISTOR_STEP = "2.5p"         # at 5 ps Newton stalls on the ring now and then
+FILTER_NODE   = "c1node"
+MASH_VVP      = "loop_mash.vvp"
+BLOCKS = ("pfd", "pump", "filter", "vset", "vcomp", "vtoi", "dco", "divider", "bias", "buffer")
+WAVES  = ("ref", "fb", "clock", "up", "dn", "vctrl", "c1", *BLOCKS)
+
+
+def build_mash(folder):
+    """Compile the modulator and its integer-mode wrapper for d_cosim into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = (ROOT / "benches" / "loop" / "loop_mash.sv", ROOT / "rtl" / "mash.sv")
+    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_mash", "-o", str(folder / MASH_VVP),
+                           *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / MASH_VVP).is_file():
+        raise spice.SimulationError(f"iverilog exit {done.returncode}: {(done.stderr or done.stdout).strip()}")
+
+
+def mash_cosim(vdd):
+    """The modulator from its co-simulation in integer mode, N = 16, clocked by fb and reset with the divider."""
+    sources = " ".join(f"mod{bit}_source" for bit in range(4, -1, -1))
+    words = " ".join(f"word{bit}" for bit in range(4, -1, -1))
+    resistors = "".join(f"Rmod{bit} mod{bit}_source mod{bit} {SOURCE_OHMS}\n" for bit in range(4, -1, -1))
+    return f"""
+Apins  [rstb fb] [rstb_digital fb_digital] loop_pins
+Amash  [rstb_digital fb_digital] [{words}] loop_mash
+Amod   [{words}] [{sources}] loop_mod
+.model loop_pins adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12
+.model loop_mash d_cosim simulation="ivlng" delay=1p sim_args=["{MASH_VVP}" "+n_int={N}"]
+.model loop_mod  dac_bridge out_low=0 out_high={vdd:.4f} t_rise={REF_EDGE:g} t_fall={REF_EDGE:g}
+{resistors}"""
+
+
+def transistor_deck(name, character, corner, edges, stop, nodesets=None):
+    """The whole loop on transistors. Without nodesets the deck only solves its operating point,
+    with the buffer's input on a source at the stopped ring's tap level, and writes it."""
+    vdd = corner["vdd"]
+    supplies = "".join(f"Vdd_{block_name} vdd_{block_name} 0 {{vdd}}\n" for block_name in BLOCKS)
+    reference = f"pwl(0 0 {stop:.6e} 0)" if edges is None else pulse_train(edges, PERIOD / 2, vdd)
+    probes = " ".join(["v(ref) v(fb) v(tap_div) v(up) v(dn) v(vctrl)", f"v(xfilter.{FILTER_NODE})",
+                       *(f"i(Vdd_{block_name})" for block_name in BLOCKS)])
+    blocks = "".join(block(block_name, f"vdd_{block_name}") for block_name in BLOCKS if block_name != "buffer")
+    if nodesets is None:
+        blocks += level("buffer_guide", vdd) + instance("buffer", "buffer", "vdd_buffer",
+                                                        **{**NETS["buffer"], "in": "buffer_guide"})
+        control = f"set filetype=ascii\nop\nwrite {name}.raw all"
+    else:
+        blocks += block("buffer", "vdd_buffer") + nodesets
+        control = f"save {probes}\nset xtrtol={XTRTOL}\ntran 1p {stop:.6e} 0 {TRANSISTOR_STEP}\nwrdata {name}.txt {probes}"
+    return f"""
+{OPTIONS}
+
+* ---------------------------------------------------------------- supplies, one a block
+Vdd vdd 0 {{vdd}}
+{supplies}
+* ---------------------------------------------------------------- codes and controls
+{level("en", vdd)}{level("vskew", vdd / 2)}{step_source("preset", 1, 0, PRESET_END, vdd)}
+{bits("band", character["band"], 8, vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["vset_code"], 6, vdd)}
+{step_source("dco_en", 0, 1, WAKE, vdd)}{step_source("rstb", 0, 1, RELEASE, vdd)}
+Vref ref_source 0 {reference}
+Rref ref_source ref {SOURCE_OHMS}
+
+* ---------------------------------------------------------------- blocks
+{blocks}Ndcc_diode ibias_dcc ibias_dcc vdd vdd pmos_rvt nfin=4 l=20n
+
+* ---------------------------------------------------------------- next stages outside the loop
+* clock tree, the corrector's input and a logic flop's input on the comparator
+Cout   out  0 20f
+Coutb  outb 0 2f
+Nabove_p above_b above vdd vdd pmos_rvt nfin=2 l=20n
+Nabove_n above_b above 0   0   nmos_rvt nfin=2 l=20n
+{wires("ref", "fb", "en", "up", "upb", "dn", "dnb", "vctrl", "vset", "preset", "dco_en", "rstb", "vskew",
+       "pfine", "nfine", "tap_div", "tap_buf", "above", "above_b", "ibias_cp", "ibias_vtoi", "ibias_dcc",
+       "out", "outb", *(f"mod{bit}" for bit in range(5)))}
+* ---------------------------------------------------------------- modulator
+{mash_cosim(vdd)}
+.control
+{control}
+echo beatbench_end
+.endc
+"""
+
+
+def guided_nodesets(character, corner):
+    """Nodesets for the transistor decks from an operating point solved with the buffer on a source.
+
+    From zero the operating point does not converge with the buffer's latches behind the
+    stopped ring's tap, and its nodes end in NaN. With the buffer's input on a source at
+    the tap's stop level it converges, and its voltages guide the real decks there.
+    """
+    folder = corner["dir"] / "guide"
+    build_mash(folder)
+    spice.run("guide", transistor_deck("guide", character, corner, None, FINDER_STOP), folder=folder)
+    voltages = loop.read_operating_point(folder / "guide.raw")
+    voltages.pop("v(buffer_guide)", None)
+    voltages.pop("v(buffer_guide_source)", None)
+    cards = [f"{name}={volts:.6g}" for name, volts in voltages.items()]
+    lines = [" ".join(cards[k:k + 8]) for k in range(0, len(cards), 8)]
+    return ".nodeset " + "\n+ ".join(lines) + "\n"
+
+
+def transistor(corner, character):
+    """Ten reference cycles with every block on transistors, started in lock.
+
+    The run uses the loose reltol of the settling run, which moves the ring by about
+    0.15 % from its characterisation. The reference is placed on fb from a run in the same
+    settings, so that shift only changes how fast the phase drifts over the ten cycles.
+    """
+    vdd, cscale = corner["vdd"], corner["cscale"]
+
+    nodesets = guided_nodesets(character, corner)
+
+    # a first run without reference edges finds where fb lands
+    finder = corner["dir"] / "finder"
+    build_mash(finder)
+    spice.run("finder", transistor_deck("finder", character, corner, None, FINDER_STOP, nodesets), folder=finder)
+    waves = loop.read_waves(finder / "finder.txt", WAVES, stop=FINDER_STOP)
+    landed = read_edges(waves, "fb", vdd)
+    landed = landed[landed > RELEASE]
+    if landed.size == 0:
+        raise measure.MeasureError(f"no fb edge within {FINDER_STOP * 1e9:.1f} ns of the divider's release")
+    edges = landed[0] - START_LEAD + PERIOD * np.arange(CYCLES + 1)
+    stop = edges[-1] + 0.5e-9
+
+    folder = corner["dir"] / "transistor"
+    build_mash(folder)
+    spice.run("transistor", transistor_deck("transistor", character, corner, edges, stop, nodesets), folder=folder)
+    waves = loop.read_waves(folder / "transistor.txt", WAVES, stop=stop)
+    reference = read_edges(waves, "ref", vdd)
+    if reference.size != CYCLES + 1:
+        raise measure.MeasureError(f"{reference.size} reference edges at the detector, {CYCLES + 1} sent")
+    errors = loop.cycle_errors(reference, read_edges(waves, "fb", vdd))
+
+    # count, correction and power of each cycle
+    count_errors, counts = loop.count_errors(read_edges(waves, "clock", vdd), reference + errors, N)
+    charge = pump.filter_charge(waves["time"], waves["vctrl"], waves["c1"], C1 * cscale, C2 * cscale,
+                                reference + MARK)
+    sign_errors = loop.sign_errors(errors[:CYCLES], charge)
+    power = loop.block_power(waves["time"], {name: waves[name] for name in BLOCKS}, vdd,
+                             reference[0], reference[CYCLES])
+    with open(folder / "transistor_cycles.csv", "w") as table:
+        table.write("cycle,ref_ns,error_ps,count,charge_fc\n")
+        for cycle in range(CYCLES):
+            table.write(f"{cycle},{reference[cycle] * 1e9:.6f},{errors[cycle] * 1e12:.4f},"
+                        f"{counts[cycle]},{charge[cycle] * 1e15:.5f}\n")
+    return {"errors": errors, "count_errors": count_errors, "sign_errors": sign_errors, "power": power}
+
+
+# ---------------------------------------------------------------- main
+def main():
+    corner = spice.corner()
+    problems = []
+
+    start = cpu()
+    character = characterise(corner)
+    spice.figure("band", character["band"])
+    spice.figure("kvco_mhz_v", character["kvco"] / 1e6)
+    spice.figure("vctrl_lock_v", character["locked"])
+    spice.figure("fit_error_mhz", character["fit_error"] / 1e6)
+    spice.figure("divider_delay_ps", character["tdiv"] * 1e12)
+    spice.figure("icp_ua", character["icp"] * 1e6)
+    spice.figure("vtoi_pole_mhz", character["pole"] / 1e6)
+    spice.figure("vctrl_lock_element_v", character["element_locked"])
+    spice.figure("vset_code_settle", character["settle_code"])
+    spice.figure("vset_code", character["vset_code"])
+    calculation = loopcalc.Loop(character["icp"], R1 * corner["rscale"], C1 * corner["cscale"],
+                                C2 * corner["cscale"], character["kvco"], N, pole=character["pole"])
+    spice.figure("bandwidth_mhz", calculation.bandwidth() / 1e6)
+    spice.figure("pm_deg", calculation.phase_margin())
+    spice.figure("time_characterise_s", cpu() - start)
+    if character["fit_error"] > FIT_LIMIT:
+        problems.append(f"the element misses the fine curve by {character['fit_error'] / 1e6:.2f} MHz")
+    if not WINDOW[0] <= character["locked"] <= WINDOW[1]:
+        problems.append(f"4.0 GHz needs vctrl {character['locked']:.3f} V, outside the window")
+
+    start = cpu()
+    settled = settle(corner, character)
+    spice.figure("start_error_ps", settled["start"] * 1e12)
+    spice.figure("lock_error_ps", settled["lock"] * 1e12)
+    spice.figure("settle_drift_ps", settled["drift"] * 1e12)
+    spice.figure("time_settle_s", cpu() - start)
+    if settled["start"] < LEAST_START:
+        problems.append(f"the settling run starts {settled['start'] * 1e12:.1f} ps off, under 100 ps")
+    if abs(settled["drift"]) > FLAT:
+        problems.append(f"the settling run still drifts {settled['drift'] * 1e12:.2f} ps at its end")
+
+    start = cpu()
+    run = transistor(corner, character)
+    spice.figure("transistor_start_ps", run["errors"][0] * 1e12)
+    spice.figure("count_errors", run["count_errors"])
+    spice.figure("sign_errors", run["sign_errors"])
+    for name, watts in run["power"].items():
+        spice.figure(f"power_{name}_mw", watts * 1e3)
+    spice.figure("power_mw", sum(run["power"].values()) * 1e3)
+    spice.figure("time_transistor_s", cpu() - start)
+    if not START_WINDOW[0] <= run["errors"][0] <= START_WINDOW[1]:
+        problems.append(f"the transistor run starts {run['errors'][0] * 1e12:.1f} ps off, outside 10 to 30 ps")
+
+    for problem in problems:
+        print(f"loop: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, element.ElementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
