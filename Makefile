@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile   benches, tests and sign-off of beatspread
+# ----------------------------------------------------------------------------
+PYTHON  ?= /usr/bin/python3
+CONFIG  := signoff/beatspread.toml
+CORNER  ?= tt
+
+.PHONY: loop check test test-unit test-rtl test-element signoff pending \
+        kit-tables dco-noise dco-drift bench clean
+
+# ---------------------------------------------------------------- main job
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# ---------------------------------------------------------------- tests
+check: test signoff pending
+
+test: test-unit test-rtl test-element
+
+test-unit:
+	$(PYTHON) -m unittest discover -s tests/unit
+
+test-rtl:
+	bash tests/rtl/run_mash_test.sh
+
+test-element:
+	bash tests/element/run.sh
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: open rows, cells and faults ----"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- design runs
+kit-tables:
+	$(PYTHON) benches/characterise/tables.py
+
+dco-noise:
+	signoff sim $(CONFIG) dco_noise --corner ss_hot
+
+dco-drift:
+	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) dco_drift --corner $$corner || exit 1; done
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
