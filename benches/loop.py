@@ -208,17 +208,21 @@ def settle(corner, character):
         raise measure.MeasureError(f"{reference.size} reference edges at the detector, {edges.size} sent")
     errors = loop.cycle_errors(reference, feedback)
     vctrl = np.interp(reference, waves["time"], waves["vctrl"])
+    span = (float(np.min(waves["vctrl"])), float(np.max(waves["vctrl"])))
     with open(folder / "settle_cycles.csv", "w") as table:
         table.write("cycle,ref_ns,error_ps,vctrl_v\n")
         for cycle, (when, error, volts) in enumerate(zip(reference, errors, vctrl)):
             table.write(f"{cycle},{when * 1e9:.6f},{error * 1e12:.4f},{volts:.6f}\n")
-    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors)}
+    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors), "span": span}
 
 
 # ---------------------------------------------------------------- characterisation
 BAND_PROBES    = (112, 160, 208)
 BAND_ROUNDS    = 4
-FINE_VCTRL     = (0.15, 0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
+# The fits start at the window's bottom. At ff_cold the V-to-I nears cut-off below 0.20 V,
+# and a point at 0.15 V bent the cubic by 2.8 MHz inside the window. The settling run
+# must keep vctrl on the fitted span.
+FINE_VCTRL     = (0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
 FIT_LIMIT      = 1e6
 DIVIDER_WORDS  = [16] * 5
 DIVIDER_FROM   = 2
@@ -594,9 +598,14 @@ def main():
     spice.figure("start_error_ps", settled["start"] * 1e12)
     spice.figure("lock_error_ps", settled["lock"] * 1e12)
     spice.figure("settle_drift_ps", settled["drift"] * 1e12)
+    spice.figure("settle_vctrl_min_v", settled["span"][0])
+    spice.figure("settle_vctrl_max_v", settled["span"][1])
     spice.figure("time_settle_s", cpu() - start)
     if settled["start"] < LEAST_START:
         problems.append(f"the settling run starts {settled['start'] * 1e12:.1f} ps off, under 100 ps")
+    if settled["span"][0] < FINE_VCTRL[0] or settled["span"][1] > FINE_VCTRL[-1]:
+        problems.append(f"vctrl runs over {settled['span'][0]:.3f} to {settled['span'][1]:.3f} V in the settling run, "
+                        f"beyond the element's fit over {FINE_VCTRL[0]:.2f} to {FINE_VCTRL[-1]:.2f} V")
     if abs(settled["drift"]) > FLAT:
         problems.append(f"the settling run still drifts {settled['drift'] * 1e12:.2f} ps at its end")
 
