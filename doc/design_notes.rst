@@ -400,4 +400,27 @@ runs of the named bench unless a note says otherwise.
    At 125 reference cycles the tt settling run read 8.0 ps against the 10 ps
    row and still moved 1.8 ps between its last two decades, because the
    filter's zero at 0.70 MHz leaves a tail of about 230 ns. The run is now
-   200 cycles (800 ns).
+   200 cycles (800 ns), and reads 2.2, 4.2 and 1.2 ps at tt, ss_hot and
+   ff_cold.
+
+11.5 Element fit bent by the V-to-I's cut-off
+   At ff_cold nfine falls from 0.208 to 0.122 V as vctrl goes from 0.20 to
+   0.15 V, because the V-to-I nears cut-off. A cubic fitted over 0.15 to
+   0.50 V missed the fine curve by 2.8 MHz inside the window, against the
+   bench's own 1 MHz limit. The fits now start at 0.20 V (0.14 MHz at
+   ff_cold), and the bench fails if vctrl leaves the fitted span during the
+   settling run. It stayed within 0.318 to 0.328 V at ff_cold.
+
+11.6 Sign of a correction near zero phase error (open)
+   At ff_cold the transistor run started 13.0 ps behind and drifted through
+   zero, because the preset code leaves the ring about 0.1 % off. In the
+   cycle at +0.45 ps the net charge was −0.013 fC, and the row
+   ``lock_sign`` reads one wrong cycle there. Over the other cycles the
+   charge follows 46.7 µA times the error within 0.03 fC, so the loop's
+   zero-charge point lies near +0.7 ps, where the detector's inputs are
+   judged at vdd/2. The pump bench, with other edge rates into the
+   detector, puts it at −2.8 ps. A sign taken from an error inside that
+   offset does not tell the loop's direction. The bench still counts it,
+   and the row stays open at ff_cold until the bench judges each cycle
+   against an offset measured at the corner, or the run starts far enough
+   from lock that it never crosses zero.

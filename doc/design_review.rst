@@ -89,7 +89,8 @@ The table below lists the findings of the first review.
      - One phase-domain element that emits only fb edges, one settling run for
        both step responses, characterisation of the visited bands only.
      - Run times of every bench at every corner, recorded in the datasheet.
-     - recorded for the CI run
+     - recorded; still over the aim: the loop bench takes 37 to 43 CPU
+       minutes a corner and the divider bench 21 to 25 minutes
    * - DR8
      - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring
        at ss_hot, near the limit of such rings at 3 mW.
