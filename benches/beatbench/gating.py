@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from .measure import MeasureError, _checked, crossings
+from .measure import MeasureError, crossings, waveform
 
 LOWER = 0.1
 UPPER = 0.9
@@ -32,7 +32,7 @@ def excursions(time, volts, low, high, start, stop):
     sample above it. An excursion that begins in the window and is still high at the end
     of the record raises, because its width is unknown.
     """
-    time, volts = _checked(time, volts)
+    time, volts = waveform(time, volts)
     lower, middle, upper = _levels(low, high)
     _window(time, start, stop)
 
@@ -112,7 +112,7 @@ def gate_latency(clock_rises, passing, edge, state, period):
 
 def stays_low(time, volts, level, windows):
     """True when volts stays below level throughout every (begin, end) window."""
-    time, volts = _checked(time, volts)
+    time, volts = waveform(time, volts)
     windows = list(windows)
     if not windows:
         raise MeasureError("no window to check")
@@ -131,7 +131,7 @@ def resolution_time(time, volts, low, high, start, stop):
     The middle half runs from 25 % to 75 %. A node that never enters it in [start, stop]
     gives 0, and one still inside at stop gives stop - start.
     """
-    time, volts = _checked(time, volts)
+    time, volts = waveform(time, volts)
     if not high > low:
         raise MeasureError(f"high level {high} is not above low level {low}")
     _window(time, start, stop)

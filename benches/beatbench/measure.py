@@ -37,7 +37,8 @@ def vector(values, name, least=1):
     return values
 
 
-def _checked(time, volts):
+def waveform(time, volts):
+    """time and volts as equal-length finite vectors of two or more samples, time rising."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
         raise MeasureError("time and voltage must be equal-length vectors of two or more samples")
@@ -56,7 +57,7 @@ def crossings(time, volts, level, edge="rise", hysteresis=0.0):
     """
     if edge not in ("rise", "fall"):
         raise MeasureError(f"edge is rise or fall, not {edge!r}")
-    time, volts = _checked(time, volts)
+    time, volts = waveform(time, volts)
     sign = 1.0 if edge == "rise" else -1.0
     signal = sign * (volts - level)
     armed = signal[0] < -hysteresis

@@ -108,7 +108,7 @@ def window_frequency(edge_sets, window):
 
 def window_mean(time, values, window):
     """Time average of a sampled waveform over a window, by the trapezoid rule."""
-    time, values = measure._checked(time, values)
+    time, values = measure.waveform(time, values)
     start, end = window
     if not time[0] <= start < end <= time[-1]:
         raise measure.MeasureError("the window does not lie inside the waveform")

@@ -3,25 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from .measure import MeasureError, worst
-
-
-def _vector(values, name):
-    values = np.asarray(values, float)
-    if values.ndim != 1 or values.size < 1:
-        raise MeasureError(f"{name} must be a vector of one or more values")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{name} holds values that are not numbers")
-    return values
-
-
-def _waveform(time, volts):
-    time, volts = _vector(time, "time"), _vector(volts, "voltage")
-    if time.size != volts.size or time.size < 2:
-        raise MeasureError("time and voltage must be equal-length vectors of two or more samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, volts
+from .measure import MeasureError, vector, waveform, worst
 
 
 def mismatch_pct(up, down):
@@ -30,7 +12,7 @@ def mismatch_pct(up, down):
     Both currents are magnitudes. A sample that is not positive means the pump or the
     measurement failed, so it raises rather than giving a large or negative figure.
     """
-    up, down = _vector(up, "up current"), _vector(down, "down current")
+    up, down = vector(up, "up current"), vector(down, "down current")
     if up.shape != down.shape:
         raise MeasureError("up and down currents are not paired")
     if np.any(up <= 0) or np.any(down <= 0):
@@ -40,7 +22,7 @@ def mismatch_pct(up, down):
 
 def at(sweep, values, point):
     """values linearly interpolated at point, which must lie inside the increasing sweep."""
-    sweep, values = _vector(sweep, "sweep"), _vector(values, "values")
+    sweep, values = vector(sweep, "sweep"), vector(values, "values")
     if sweep.size != values.size or sweep.size < 2 or np.any(np.diff(sweep) <= 0):
         raise MeasureError("the sweep must increase and pair with its values")
     if not sweep[0] <= point <= sweep[-1]:
@@ -50,7 +32,7 @@ def at(sweep, values, point):
 
 def worst_leak(currents):
     """Largest leakage magnitude, sign kept."""
-    return float(worst(_vector(currents, "leakage")))
+    return float(worst(vector(currents, "leakage")))
 
 
 def _mean_over(time, volts, start, stop):
@@ -66,8 +48,8 @@ def event_steps(time, volts, events, before, after):
     before and after are (start, stop) offsets from the event, so before = (-300e-12,
     -100e-12) averages the node from 300 to 100 ps ahead of it.
     """
-    time, volts = _waveform(time, volts)
-    events = _vector(events, "events")
+    time, volts = waveform(time, volts)
+    events = vector(events, "events")
     if not (before[0] < before[1] <= 0 <= after[0] < after[1]):
         raise MeasureError("the windows must lie before and after the event, in order")
     return np.array([_mean_over(time, volts, event + after[0], event + after[1])
@@ -76,8 +58,8 @@ def event_steps(time, volts, events, before, after):
 
 def event_peaks(time, volts, events, before, span):
     """Largest excursion of a node from its mean over before, within span of each event, sign kept."""
-    time, volts = _waveform(time, volts)
-    events = _vector(events, "events")
+    time, volts = waveform(time, volts)
+    events = vector(events, "events")
     if not (before[0] < before[1] <= span[0] < span[1]):
         raise MeasureError("the quiet window must end before the span starts")
     peaks = []
@@ -96,9 +78,9 @@ def filter_charge(time, vctrl, node, c1, c2, marks):
     C1 v(node) + C2 v(vctrl) counts every coulomb the pump delivers, whatever has already
     moved through R1, so it gives the net charge of each event without waiting for R1 C1.
     """
-    time, vctrl = _waveform(time, vctrl)
-    _, node = _waveform(time, node)
-    marks = _vector(marks, "marks")
+    time, vctrl = waveform(time, vctrl)
+    _, node = waveform(time, node)
+    marks = vector(marks, "marks")
     if marks.size < 2 or np.any(np.diff(marks) <= 0):
         raise MeasureError("need two or more increasing marks")
     if marks[0] < time[0] or marks[-1] > time[-1]:
@@ -117,7 +99,7 @@ def phasor(time, volts, frequency, start, cycles, points=256):
     would take part of the tone with it. The single-bin Fourier sum then gives the phasor,
     whose phase is that of a cosine starting at start.
     """
-    time, volts = _waveform(time, volts)
+    time, volts = waveform(time, volts)
     if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
         raise MeasureError("need a positive frequency and a whole number of cycles")
     stop = start + cycles / frequency
@@ -145,7 +127,7 @@ def null_charge_tone(shifts, charges, phasors):
     lies more than half the spacing of the runs beyond either of them raises, because the
     lines hold only near the runs. Returns (amplitude, shift).
     """
-    shifts, charges = _vector(shifts, "shifts"), _vector(charges, "charges")
+    shifts, charges = vector(shifts, "shifts"), vector(charges, "charges")
     phasors = np.asarray(phasors, complex)
     if shifts.size != 2 or charges.size != 2 or phasors.shape != (2,):
         raise MeasureError("need the shift, charge and phasor of exactly two runs")
@@ -186,7 +168,7 @@ def lock_gain(vctrls, frequencies, target):
     beyond the measured points would be a guess. A curve that reaches target twice
     between its end points raises.
     """
-    vctrls, frequencies = _vector(vctrls, "vctrl"), _vector(frequencies, "frequencies")
+    vctrls, frequencies = vector(vctrls, "vctrl"), vector(frequencies, "frequencies")
     if vctrls.size != frequencies.size or not 2 <= vctrls.size <= 3:
         raise MeasureError("need two or three points of vctrl and frequency")
     if not np.isfinite(target) or target <= 0:

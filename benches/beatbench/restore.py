@@ -5,16 +5,7 @@ import re
 
 import numpy as np
 
-from .measure import MeasureError, vector
-
-
-def _waveform(time, volts):
-    time, volts = vector(time, "time", 2), vector(volts, "voltage", 2)
-    if time.size != volts.size:
-        raise MeasureError("time and voltage differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, volts
+from .measure import MeasureError, vector, waveform
 
 
 def _inside(time, instant, what):
@@ -52,7 +43,7 @@ def settling_time(time, volts, target, tolerance, start):
 
     The waveform must end inside the band, or the node never settled and it raises.
     """
-    time, volts = _waveform(time, volts)
+    time, volts = waveform(time, volts)
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
     _inside(time, start, "the start")
@@ -72,7 +63,7 @@ def release_step(time, volts, release, hold, window):
 
     The level is the mean over hold seconds ending at release.
     """
-    time, volts = _waveform(time, volts)
+    time, volts = waveform(time, volts)
     _inside(time, release - hold, "the hold")
     _inside(time, release + window, "the window")
     before = (time >= release - hold) & (time <= release)
@@ -87,7 +78,7 @@ def release_step(time, volts, release, hold, window):
 # ---------------------------------------------------------------- kickback
 def edge_steps(time, volts, edges, before, after):
     """Change of volts across each edge, from before seconds ahead of it to after seconds past it."""
-    time, volts = _waveform(time, volts)
+    time, volts = waveform(time, volts)
     edges = vector(edges, "edges")
     if before <= 0 or after <= 0:
         raise MeasureError("before and after must be positive")
@@ -99,7 +90,7 @@ def edge_steps(time, volts, edges, before, after):
 
 def peak_to_peak(time, volts, start, stop):
     """Peak-to-peak excursion of volts between start and stop."""
-    time, volts = _waveform(time, volts)
+    time, volts = waveform(time, volts)
     _inside(time, start, "the start")
     _inside(time, stop, "the stop")
     inside = (time >= start) & (time <= stop)

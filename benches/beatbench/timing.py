@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from .measure import MeasureError, _checked, crossings
+from .measure import MeasureError, crossings, waveform
 
 
 def duty_cycle(time, volts, level, hysteresis=0.0, after=0.0):
@@ -78,7 +78,7 @@ def edge_delay(source, target, limit):
 
 def window_mean(time, values, start, stop):
     """Time average of a sampled signal over [start, stop], by the trapezoid rule."""
-    time, values = _checked(time, values)
+    time, values = waveform(time, values)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
     inside = (time > start) & (time < stop)
@@ -93,7 +93,7 @@ def settle_time(time, values, start, final, tolerance=0.1):
     final is the settled value, taken by the caller from the end of the record. A signal that
     is still outside the band at the last sample, or never leaves it after start, raises.
     """
-    time, values = _checked(time, values)
+    time, values = waveform(time, values)
     if not final or not np.isfinite(final):
         raise MeasureError(f"settled value {final} is zero or not a number")
     if not (time[0] <= start < time[-1]):
