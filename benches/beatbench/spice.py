@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -90,6 +91,12 @@ def measures(log, names):
             raise SimulationError(f"measure {name} failed or is absent")
         found[name] = float(match[1])
     return found
+
+
+def cpu_minutes():
+    """CPU minutes of this process and of every finished child (ngspice, the model)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def figure(name, value):
