@@ -5,7 +5,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
 
-.PHONY: loop check test test-unit test-rtl test-element signoff pending \
+.PHONY: loop check test test-unit test-rtl test-element signoff pending cpu-table \
         kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
@@ -13,7 +13,9 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
-check: test signoff pending
+# pending is printed whatever the verdict, and the verdict's status is kept
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 test: test-unit test-rtl test-element
 
@@ -32,6 +34,9 @@ signoff:
 pending:
 	@echo "---- signoff/pending: open rows, cells and faults ----"
 	@cat signoff/pending
+
+cpu-table:
+	$(PYTHON) benches/cpu_table.py build/signoff/beatspread
 
 # ---------------------------------------------------------------- design runs
 kit-tables:

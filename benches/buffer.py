@@ -253,6 +253,7 @@ def main():
     # en toggled at every phase of the top frequency
     for name, value in gate_sweep(corner).items():
         spice.figure(name, value)
+    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -196,6 +196,7 @@ def main():
           ", ".join(f"{name} {response[name][0].real:+.3f} V/V, -3 dB at {corners[name] / 1e6:.0f} MHz"
                     for name in corners), flush=True)
     spice.figure("vtoi_pole_mhz", bandwidth.lowest(corners)[1] / 1e6)
+    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
