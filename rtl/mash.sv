@@ -11,6 +11,8 @@ module mash #(
     input  logic        load,
     input  logic        fractional,
     input  logic [28:0] ratio,
+    input  logic        hold,
+    input  logic [4:0]  hold_mod,
     output logic [4:0]  mod
 );
 
@@ -54,6 +56,12 @@ module mash #(
             acc2        <= '0;
             carry2_last <= 1'b0;
             mod         <= RESET_INT;
+        end else if (hold) begin
+            // wake modulus, accumulators from zero after it
+            acc1        <= '0;
+            acc2        <= '0;
+            carry2_last <= 1'b0;
+            mod         <= hold_mod;
         end else if (word_fractional) begin
             acc1        <= sum1[23:0];
             acc2        <= sum2[23:0];

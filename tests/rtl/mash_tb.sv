@@ -10,12 +10,16 @@ module mash_tb;
     localparam int         INTEGER_CYCLES = 64;
     localparam int         IDLE_CYCLES    = 4;
     localparam int         REPORT_LIMIT   = 10;
+    localparam int         RUN_IN_CYCLES  = 37;
+    localparam int         HOLD_CYCLES    = 3;
 
     logic        fb = 1'b0;
     logic        rstb;
     logic        load;
     logic        fractional;
     logic [28:0] ratio;
+    logic        hold = 1'b0;
+    logic [4:0]  hold_mod;
     logic [4:0]  mod;
 
     int     failures = 0;
@@ -29,6 +33,8 @@ module mash_tb;
         .load       (load),
         .fractional (fractional),
         .ratio      (ratio),
+        .hold       (hold),
+        .hold_mod   (hold_mod),
         .mod        (mod)
     );
 
@@ -86,9 +92,12 @@ module mash_tb;
     // K(N_int + F/2^24) is -(acc2[K] - acc2[K-1])/2^24, inside (-1, 1), so it
     // is zero whenever K F is a multiple of 2^24. Its running sum is
     // -acc2[K]/2^24, inside (-1, 0], which a first-order modulator misses.
-    task automatic run_case(input int line, input int n_int, input int fraction, input longint count);
+    // With via_hold the sequence starts instead from a hold after a run-in,
+    // and must be the same as from reset.
+    task automatic run_case(input int line, input int n_int, input int fraction, input longint count,
+                            input bit via_hold);
         longint sum, error, second;
-        logic [4:0] low, high;
+        logic [4:0] low, high, held;
 
         low  = n_int - 1;
         high = n_int + 2;
@@ -115,7 +124,26 @@ module mash_tb;
         @(negedge fb);
         load = 1'b0;
 
-        // fractional sequence from reset
+        // run-in, then hold at a modulus of its own
+        if (via_hold) begin
+            repeat (RUN_IN_CYCLES) begin
+                scramble();
+                @(negedge fb);
+            end
+            held     = n_int - 3;
+            hold     = 1'b1;
+            hold_mod = held;
+            repeat (HOLD_CYCLES) begin
+                scramble();
+                @(negedge fb);
+                if (mod !== held)
+                    fail($sformatf("line %0d: mod %b under hold, not %0d", line, mod, held));
+            end
+            hold     = 1'b0;
+            hold_mod = 'x;
+        end
+
+        // fractional sequence from reset or hold
         sum    = 0;
         error  = 0;
         second = 0;
@@ -188,7 +216,8 @@ module mash_tb;
                 abandon($sformatf("%s line %0d unreadable: %s", path, line, text));
             if (n_int < 9 || n_int > 29 || fraction < 0 || fraction >= ONE || count < 1)
                 abandon($sformatf("%s line %0d out of range: %s", path, line, text));
-            run_case(line, n_int, fraction, count);
+            run_case(line, n_int, fraction, count, 1'b0);
+            run_case(line, n_int, fraction, count, 1'b1);
             cases++;
         end
         $fclose(file);

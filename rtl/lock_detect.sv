@@ -1,0 +1,70 @@
+// ----------------------------------------------------------------------------
+// lock_detect.sv   cumulative fb minus ref count lock detector
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// expected advances by one every reference cycle from the fb count taken at
+// the base, so count - expected is the cumulative fb - ref count since then.
+// It is checked on every cycle, which is stricter than at the window ends
+// alone. The synchronised count can read one edge early or late, so a loop
+// in lock reads -1 to +1 and never 2.
+module lock_detect #(
+    parameter int WIDTH   = 16,
+    parameter int WINDOW  = 256,
+    parameter int WINDOWS = 4
+) (
+    input  logic             clk,
+    input  logic             rstb,
+    input  logic             run,
+    input  logic [WIDTH-1:0] count,
+    output logic             locked,
+    output logic             lost
+);
+
+    localparam int TIMER_WIDTH = $clog2(WINDOW);
+    localparam int GOOD_WIDTH  = $clog2(WINDOWS + 1);
+
+    localparam logic [TIMER_WIDTH-1:0] WINDOW_LAST = TIMER_WIDTH'(WINDOW - 1);
+    localparam logic [GOOD_WIDTH-1:0]  GOOD_LAST   = GOOD_WIDTH'(WINDOWS - 1);
+
+    logic [WIDTH-1:0]       expected, error;
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [GOOD_WIDTH-1:0]  good;
+    logic                   in_step;
+
+    assign error  = count - expected;
+    assign in_step = error == '0 || error == WIDTH'(1) || error == '1;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            expected <= '0;
+            timer    <= '0;
+            good     <= '0;
+            locked   <= 1'b0;
+            lost     <= 1'b0;
+        end else if (!run) begin
+            expected <= count + 1'b1;
+            timer    <= '0;
+            good     <= '0;
+            locked   <= 1'b0;
+            lost     <= 1'b0;
+        end else if (!in_step) begin
+            // new base
+            expected <= count + 1'b1;
+            timer    <= '0;
+            good     <= '0;
+            locked   <= 1'b0;
+            lost     <= locked;
+        end else begin
+            expected <= expected + 1'b1;
+            timer    <= timer == WINDOW_LAST ? '0 : timer + 1'b1;
+            lost     <= 1'b0;
+            if (timer == WINDOW_LAST && !locked) begin
+                good <= good + 1'b1;
+                if (good == GOOD_LAST)
+                    locked <= 1'b1;
+            end
+        end
+    end
+
+endmodule
