@@ -5,8 +5,8 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
 
-.PHONY: loop check test test-unit test-rtl test-element signoff pending \
-        kit-tables dco-noise dco-drift bench clean
+.PHONY: loop check test test-unit test-rtl test-logic reset-test test-element signoff \
+        pending kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -15,13 +15,19 @@ loop:
 # ---------------------------------------------------------------- tests
 check: test signoff pending
 
-test: test-unit test-rtl test-element
+test: test-unit test-logic test-element
 
 test-unit:
 	$(PYTHON) -m unittest discover -s tests/unit
 
 test-rtl:
 	bash tests/rtl/run_mash_test.sh
+
+test-logic:
+	bash tests/rtl/run_logic_tests.sh
+
+reset-test:
+	bash tests/rtl/run_reset_test.sh
 
 test-element:
 	bash tests/element/run.sh

@@ -9,7 +9,8 @@ module band_search #(
     parameter int SETTLE_CYCLES = 8,
     parameter int TRIAL_CYCLES  = 256,
     parameter int FINAL_CYCLES  = 1024,
-    parameter int TOLERANCE     = 12
+    parameter int TOLERANCE     = 12,
+    parameter int SWEEP_STEP    = 16
 ) (
     input  logic             clk,
     input  logic             rstb,
@@ -41,14 +42,14 @@ module band_search #(
     localparam logic signed [WIDTH:0] LIMIT        = (WIDTH+1)'(TOLERANCE);
 
     typedef enum logic [1:0] {IDLE, PRESET, SETTLE, COUNT} phase_t;
-    typedef enum logic [1:0] {TRIAL, LOW, HIGH} stage_t;
+    typedef enum logic [1:0] {TRIAL, LOW, HIGH, SWEEP} stage_t;
 
     phase_t                 phase;
     stage_t                 stage;
     logic [TIMER_WIDTH-1:0] timer;
     logic [2:0]             bit_index;
     logic [7:0]             result;
-    logic [WIDTH-1:0]       start_count, low_count, measured;
+    logic [WIDTH-1:0]       start_count, low_count, measured, final_count;
 
     assign measured = count - start_count;
 
@@ -80,20 +81,58 @@ module band_search #(
     assign too_far       = chosen_error > LIMIT || chosen_error < -LIMIT;
     assign beyond_ends   = (chosen == 8'hFF && chosen_error < 0) || (chosen == 8'h00 && chosen_error > 0);
 
+    // ---------------------------------------------------------------- sweep
+    // A divider that loses a share of its edges above some frequency can
+    // read a band far too fast as the target, and then its final count looks
+    // right too. Bands 0, SWEEP_STEP, 2 SWEEP_STEP and so on up to the chosen
+    // one must therefore count strictly more each, and no more than the
+    // chosen band (two counts are allowed for the reads). SWEEP_STEP bands
+    // add at most about 15 % of frequency, so a loss of a quarter of the
+    // edges or more shows as a fall.
+    localparam logic [8:0] SWEEP_INCREMENT = 9'(SWEEP_STEP);
+
+    logic [WIDTH-1:0] previous_count;
+    logic [8:0]       sweep_next;
+    logic             sweep_fall, sweep_last, sweep_above_final;
+
+    assign sweep_next        = {1'b0, band} + SWEEP_INCREMENT;
+    assign sweep_fall        = band != 8'h00 && measured <= previous_count;
+    assign sweep_last        = sweep_next > {1'b0, result};
+    assign sweep_above_final = measured > (final_count >> 2) + WIDTH'(2);
+
     // ---------------------------------------------------------------- sequence
+    // The final compare ends the search unless its band passes, in which
+    // case the sweep follows from band 0.
+    task automatic finish();
+        result      <= chosen;
+        final_count <= take_low ? (stage == LOW ? measured : low_count) : measured;
+        if (too_far) begin
+            band    <= chosen;
+            done    <= 1'b1;
+            outside <= beyond_ends;
+            miss    <= !beyond_ends;
+            phase   <= IDLE;
+        end else begin
+            band  <= 8'h00;
+            stage <= SWEEP;
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            phase       <= IDLE;
-            stage       <= TRIAL;
-            timer       <= '0;
-            bit_index   <= '0;
-            result      <= '0;
-            band        <= '0;
-            start_count <= '0;
-            low_count   <= '0;
-            done        <= 1'b0;
-            outside     <= 1'b0;
-            miss        <= 1'b0;
+            phase          <= IDLE;
+            stage          <= TRIAL;
+            timer          <= '0;
+            bit_index      <= '0;
+            result         <= '0;
+            band           <= '0;
+            start_count    <= '0;
+            low_count      <= '0;
+            final_count    <= '0;
+            previous_count <= '0;
+            done           <= 1'b0;
+            outside        <= 1'b0;
+            miss           <= 1'b0;
         end else begin
             done    <= 1'b0;
             outside <= 1'b0;
@@ -134,7 +173,7 @@ module band_search #(
                             timer <= timer - 1'b1;
                         else begin
                             start_count <= count;
-                            timer       <= stage == TRIAL ? TRIAL_LAST : FINAL_LAST;
+                            timer       <= stage == LOW || stage == HIGH ? FINAL_LAST : TRIAL_LAST;
                             phase       <= COUNT;
                         end
 
@@ -161,20 +200,28 @@ module band_search #(
                                         low_count <= measured;
                                         band      <= band + 1'b1;
                                         stage     <= HIGH;
-                                    end else begin
-                                        done    <= 1'b1;
-                                        outside <= too_far && beyond_ends;
-                                        miss    <= too_far && !beyond_ends;
-                                        phase   <= IDLE;
-                                    end
+                                    end else
+                                        finish();
 
-                                default: begin
-                                    band    <= chosen;
-                                    done    <= 1'b1;
-                                    outside <= too_far && beyond_ends;
-                                    miss    <= too_far && !beyond_ends;
-                                    phase   <= IDLE;
-                                end
+                                HIGH:
+                                    finish();
+
+                                default:
+                                    if (sweep_fall || (sweep_last && sweep_above_final)) begin
+                                        band  <= result;
+                                        done  <= 1'b1;
+                                        miss  <= 1'b1;
+                                        phase <= IDLE;
+                                    end else if (sweep_last) begin
+                                        band  <= result;
+                                        done  <= 1'b1;
+                                        phase <= IDLE;
+                                    end else begin
+                                        previous_count <= measured;
+                                        band           <= sweep_next[7:0];
+                                        timer          <= SETTLE_LAST;
+                                        phase          <= SETTLE;
+                                    end
                             endcase
                         end
 
