@@ -424,3 +424,34 @@ runs of the named bench unless a note says otherwise.
    and the row stays open at ff_cold until the bench judges each cycle
    against an offset measured at the corner, or the run starts far enough
    from lock that it never crosses zero.
+
+12. Control logic
+=================
+
+12.1 A divider that loses edges passed the final compare
+   The binary search keeps a bit whenever its trial reads slow. In the band
+   search testbench a divider that keeps half of its edges above 1.1 fref
+   led the search to band 209, where the ring runs at twice the target and
+   the halved count read 1024 within a count, so the compare of bands k and
+   k+1 against the target accepted it (review finding DR5). The search now
+   ends with a sweep of bands 0, 16, 32 and so on up to the chosen band,
+   256 cycles each, whose counts must rise strictly and stay at or below the
+   chosen band's, or the search fails. With the sweep removed, the cases of
+   a divider halving above 1.1 fref and keeping three quarters above
+   1.05 fref both end on a wrong band and are accepted. With it, both fail.
+   The sweep adds at most 16 trials (4224 cycles, 17 µs) to a search.
+
+12.2 divider_rstb as data and as a clear
+   Verilator's lint (SYNCASYNCNET) flagged divider_rstb, which clears the
+   wake hold in the fb domain asynchronously and also gated the sequencer's
+   word handshake as data. The handshake now opens on the sequencer's state,
+   and divider_rstb drives only the port and the clear.
+
+12.3 Icarus 13
+   Four constructs gave wrong results or crashed in Icarus 13, and the
+   testbenches avoid them: $countones of an expression (11 or 12 for the
+   exclusive OR of two 16-bit words one bit apart), $isunknown of a
+   concatenation (always 1), a string returned through ?: (empty), and a
+   queue declared inside an automatic task (segmentation fault before time
+   0). Icarus also refuses ?: between two values of an enum without a cast,
+   so the sequencer writes those choices as if and else.

@@ -50,7 +50,7 @@ module fb_counter_tb;
             edges <= edges + 1;
 
     // One bit of the Gray word changes on each fb edge. The bits are summed
-    // by hand, because $countones of Icarus 13 miscounts here.
+    // by hand, because $countones of an expression miscounts in Icarus 13.
     logic [WIDTH-1:0] gray_last;
 
     function automatic int changed_bits(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b);

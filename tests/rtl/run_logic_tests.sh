@@ -13,7 +13,7 @@ sources=(rtl/synchroniser.sv rtl/registers.sv rtl/fb_counter.sv rtl/band_search.
          rtl/lock_detect.sv rtl/filter_code.sv rtl/spread_profile.sv rtl/mash.sv
          rtl/sequencer.sv rtl/beatspread_logic.sv)
 testbenches=(synchroniser registers fb_counter lock_detect band_search filter_code
-             spread_profile sequencer)
+             spread_profile sequencer beatspread_logic)
 
 report() {
     if [ "$1" = ok ]; then

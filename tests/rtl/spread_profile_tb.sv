@@ -91,8 +91,9 @@ module spread_profile_tb;
     // N - step H / 2 and its least N - step H. The moduli stay in the MASH's
     // range around the least and the greatest word.
     task automatic spread_period(input string name, input int n_int, input longint fraction,
-                                 input int new_step, input int new_half);
-        longint total, least, value, nominal, mod_total;
+                                 input int new_step, input int new_half,
+                                 output longint total, output longint least);
+        longint value, nominal, mod_total;
         int     low_mod, high_mod;
 
         nominal = as_ratio(n_int, fraction);
@@ -132,6 +133,17 @@ module spread_profile_tb;
         cases++;
     endtask
 
+    task automatic check_depth(input string name, input int n_int, input longint total,
+                               input int half, input longint least);
+        real nominal, mean;
+        nominal = real'(n_int) * real'(ONE);
+        mean    = real'(total) / (2.0 * half);
+        if (mean - nominal * 0.9975 > 1.0 || mean - nominal * 0.9975 < -1.0)
+            fail($sformatf("%s: mean %0.2f, N (1 - 0.0025) = %0.2f", name, mean, nominal * 0.9975));
+        if (real'(least) - nominal * 0.995 > 2.0 || real'(least) - nominal * 0.995 < -2.0)
+            fail($sformatf("%s: least %0d, 0.995 N = %0.2f", name, least, nominal * 0.995));
+    endtask
+
     // ---------------------------------------------------------------- cases
     initial begin
         longint value, previous, sum;
@@ -160,11 +172,16 @@ module spread_profile_tb;
         fb_half = REF_PERIOD / 2 * 1.013;
         cases++;
 
-        // 0.5 % down-spread at N = 16.000 and 13.000 with a 32 kHz profile,
-        // and a short profile at a fractional N
-        spread_period("N = 16.000", 16, 0, 344, 3906);
-        spread_period("N = 13.000", 13, 0, 279, 3906);
-        spread_period("N = 14.3, short", 14, 5033165, 1000, 37);
+        // 0.5 % down-spread at N = 16.000 and 13.000 near 32 kHz: the mean
+        // over a period is N (1 - 0.0025) within 1 LSB and the least 0.995 N
+        // within 2 LSBs, for steps and half periods whose product is 0.005 N
+        // to a few LSBs (the nominal 3906 cycles has no such step)
+        spread_period("N = 16.000", 16, 0, 341, 3936, sum, value);
+        check_depth("N = 16.000", 16, sum, 3936, value);
+        spread_period("N = 13.000", 13, 0, 286, 3813, sum, value);
+        check_depth("N = 13.000", 13, sum, 3813, value);
+        spread_period("N = 16.000, 3906 cycles", 16, 0, 344, 3906, sum, value);
+        spread_period("N = 14.3, short", 14, 5033165, 1000, 37, sum, value);
 
         // drain from partway up: back to N along the slope, then still
         send({5'd16, 24'd0}, 1'b0, 20'd344, 13'd3906, 4'd0, 1'b1, 1'b1, 1'b0);
