@@ -37,9 +37,9 @@ module band_search #(
     localparam logic [TIMER_WIDTH-1:0] TRIAL_LAST  = TIMER_WIDTH'(TRIAL_CYCLES - 1);
     localparam logic [TIMER_WIDTH-1:0] FINAL_LAST  = TIMER_WIDTH'(FINAL_CYCLES - 1);
 
-    localparam logic [WIDTH-1:0]   TRIAL_TARGET = WIDTH'(TRIAL_CYCLES);
-    localparam logic signed [WIDTH:0] FINAL_TARGET = (WIDTH+1)'(FINAL_CYCLES);
-    localparam logic signed [WIDTH:0] LIMIT        = (WIDTH+1)'(TOLERANCE);
+    localparam logic [WIDTH-1:0]        TRIAL_TARGET = WIDTH'(TRIAL_CYCLES);
+    localparam logic signed [WIDTH:0]   FINAL_TARGET = (WIDTH+1)'(FINAL_CYCLES);
+    localparam logic signed [WIDTH:0]   LIMIT        = (WIDTH+1)'(TOLERANCE);
 
     typedef enum logic [1:0] {IDLE, PRESET, SETTLE, COUNT} phase_t;
     typedef enum logic [1:0] {TRIAL, LOW, HIGH, SWEEP} stage_t;
@@ -64,6 +64,9 @@ module band_search #(
     // still misses by more than the tolerance is a target outside the bands
     // when it is band 255 reading slow or band 0 reading fast, and otherwise
     // a count that cannot be trusted (a divider dropping edges reads slow).
+    // The tolerance of 12 counts in 1024 (1.2 %) passes the nearer band at a
+    // carry of two steps at ff_cold (0.9 % away at worst) and stays inside
+    // half the fine range less the down-spread (1.9 % at ff_cold).
     logic signed [WIDTH:0] low_error, high_error, chosen_error;
     logic [WIDTH:0]        low_distance, high_distance;
     logic                  take_low, last_band;

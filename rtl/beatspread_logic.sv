@@ -40,8 +40,10 @@ module beatspread_logic #(
 
     // ---------------------------------------------------------------- resets
     // The reference domain leaves reset on its own clock. The fb domain takes
-    // rstb directly: divider_rstb is low through reset and for the bias wait
-    // after it, so fb is stopped whenever rstb rises.
+    // rstb directly, since a synchroniser clocked by fb would hold it in
+    // reset through the first fb edges after the divider starts. divider_rstb
+    // falls with rstb and stays low through the bias wait, so fb has stopped
+    // when rstb rises, provided rstb stays low for longer than one fb period.
     logic ref_rstb;
 
     synchroniser ref_reset_sync (
