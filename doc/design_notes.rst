@@ -441,11 +441,15 @@ runs of the named bench unless a note says otherwise.
    1.05 fref both end on a wrong band and are accepted. With it, both fail.
    The sweep adds at most 16 trials (4224 cycles, 17 µs) to a search.
 
-12.2 divider_rstb as data and as a clear
-   Verilator's lint (SYNCASYNCNET) flagged divider_rstb, which clears the
+12.2 Clear of the wake hold
+   Verilator's lint (SYNCASYNCNET) flagged divider_rstb, which cleared the
    wake hold in the fb domain asynchronously and also gated the sequencer's
-   word handshake as data. The handshake now opens on the sequencer's state,
-   and divider_rstb drives only the port and the clear.
+   word handshake as data. Looking at that clear showed a race as well: in
+   lock the last fb edge falls near the reference edge that lowers
+   divider_rstb, and mod depends on the hold. The hold is now cleared by
+   parked, a flop that rises one cycle after the divider has stopped and
+   falls on the edge that releases it, and standby is left only after one
+   parked cycle. The handshake opens on the sequencer's state.
 
 12.3 Icarus 13
    Four constructs gave wrong results or crashed in Icarus 13, and the

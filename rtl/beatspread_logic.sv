@@ -172,7 +172,7 @@ module beatspread_logic #(
     logic [19:0] word_step;
     logic [12:0] word_half_period;
     logic [3:0]  word_trim;
-    logic        word_ack, word_ack_ref, profile_active, profile_active_ref;
+    logic        word_ack, word_ack_ref, profile_active, profile_active_ref, parked;
 
     sequencer #(.VSET_SETTLE(VSET_SETTLE)) sequencer (
         .clk                (ref_clk),
@@ -221,6 +221,7 @@ module beatspread_logic #(
         .word_arm           (word_arm),
         .word_ack           (word_ack_ref),
         .profile_active     (profile_active_ref),
+        .parked             (parked),
         .bias_en            (bias_en),
         .vset_en            (vset_en),
         .dco_en             (dco_en),
@@ -256,7 +257,7 @@ module beatspread_logic #(
     spread_profile spread_profile (
         .fb              (fb),
         .rstb            (rstb),
-        .divider_rstb    (divider_rstb),
+        .parked          (parked),
         .load_toggle     (word_toggle),
         .ratio           (word_ratio),
         .fractional      (word_fractional),

@@ -70,6 +70,7 @@ module sequencer #(
     output logic        word_arm,
     input  logic        word_ack,
     input  logic        profile_active,
+    output logic        parked,
 
     // analog controls
     output logic        bias_en,
@@ -368,8 +369,9 @@ module sequencer #(
                 end else if (timer == '0)
                     state_next = STANDBY;
 
+            // parked first, so the wake hold is always cleared
             STANDBY:
-                if (!standby) begin
+                if (!standby && parked) begin
                     state_next = LOCK_WAIT;
                     timer_next = cycles(LOCK_WAIT_CYCLES);
                 end
@@ -511,7 +513,12 @@ module sequencer #(
     // has closed, which gives the gate a whole reference cycle (the gate needs
     // two oscillator cycles). The search raises preset one cycle after the
     // gate closes for the same reason.
-    logic running, closed, in_lock, gate_open;
+    //
+    // parked clears the wake hold in the fb domain. It rises one cycle after
+    // the divider has stopped, because in lock the last fb edge falls near
+    // the reference edge that lowers divider_rstb, and falls on the edge that
+    // releases the divider, before fb can rise again.
+    logic running, closed, in_lock, gate_open, divider_next;
 
     assign running   = state_next == SEARCH || state_next == LOCK_WAIT || state_next == LOCKED ||
                        state_next == TRACK || state_next == SPREAD_STOP ||
@@ -519,7 +526,8 @@ module sequencer #(
     assign closed    = state_next == LOCK_WAIT || in_lock;
     assign in_lock   = state_next == LOCKED || state_next == TRACK ||
                        state_next == SPREAD_STOP || state_next == FILTER_CODE;
-    assign gate_open = in_lock || woke_next;
+    assign gate_open    = in_lock || woke_next;
+    assign divider_next = running || buffer_en;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
@@ -527,6 +535,7 @@ module sequencer #(
             vset_en      <= 1'b0;
             dco_en       <= 1'b0;
             divider_rstb <= 1'b0;
+            parked       <= 1'b1;
             pump_en      <= 1'b0;
             preset       <= 1'b1;
             buffer_en    <= 1'b0;
@@ -535,8 +544,9 @@ module sequencer #(
         end else begin
             bias_en      <= state_next != OFF;
             vset_en      <= state_next != OFF;
-            dco_en       <= running || buffer_en;
-            divider_rstb <= running || buffer_en;
+            dco_en       <= divider_next;
+            divider_rstb <= divider_next;
+            parked       <= !divider_rstb && !divider_next;
             pump_en      <= closed;
             buffer_en    <= gate_open;
             dcc_en       <= gate_open;

@@ -6,7 +6,7 @@
 module spread_profile (
     input  logic        fb,
     input  logic        rstb,
-    input  logic        divider_rstb,
+    input  logic        parked,
 
     // word from the reference domain, held while load_toggle and load_ack differ
     input  logic        load_toggle,
@@ -77,11 +77,11 @@ module spread_profile (
 
     // ---------------------------------------------------------------- wake hold
     // hold is raised by an armed word before the divider stops and cleared
-    // while the divider is held in reset, so the first fb edge after wake
-    // already runs the MASH. divider_rstb also falls with rstb. Its release
-    // is safe because fb cannot rise until the divider has counted a period.
-    always_ff @(posedge fb or negedge divider_rstb) begin
-        if (!divider_rstb)
+    // while the divider is parked, so the first fb edge after wake already
+    // runs the MASH. parked is also high through reset. It falls while fb is
+    // stopped, and with hold low, so its release cannot upset hold.
+    always_ff @(posedge fb or posedge parked) begin
+        if (parked)
             hold <= 1'b0;
         else if (load)
             hold <= arm;

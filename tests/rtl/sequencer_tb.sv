@@ -44,7 +44,7 @@ module sequencer_tb;
     logic [19:0] word_step;
     logic [12:0] word_half_period;
     logic [3:0]  word_trim;
-    logic        word_ack = 1'b0, profile_active;
+    logic        word_ack = 1'b0, profile_active, parked;
     logic        bias_en, vset_en, dco_en, divider_rstb, pump_en, preset, buffer_en, dcc_en;
     logic        locked, alarm;
     logic [3:0]  state_code;
@@ -173,7 +173,8 @@ module sequencer_tb;
     assign profile_active = taken_run || drain_left > 0;
 
     // ---------------------------------------------------------------- rules on every cycle
-    logic last_buffer = 1'b0, last_preset = 1'b1, last_dco = 1'b0;
+    logic last_buffer = 1'b0, last_preset = 1'b1, last_dco = 1'b0, last_divider = 1'b0;
+    logic last_parked = 1'b1;
     bit   gate_held = 1'b0;
 
     always @(posedge clk) begin
@@ -191,6 +192,12 @@ module sequencer_tb;
                 fail($sformatf("preset rose as the gate closed at %0t", $time));
             if (locked && !buffer_en)
                 fail($sformatf("locked with the gate closed at %0t", $time));
+            if (parked && (divider_rstb || last_divider))
+                fail($sformatf("parked within a cycle of the divider running at %0t", $time));
+            if (!parked && !divider_rstb && !last_divider && state_code != OFF)
+                fail($sformatf("divider stopped and not parked at %0t", $time));
+            if (divider_rstb && !last_divider && !last_parked)
+                fail($sformatf("divider released without a parked cycle at %0t", $time));
             if (alarm !== (calibration_failed || track_top || track_bottom))
                 fail($sformatf("alarm %b against its flags at %0t", alarm, $time));
             if (pump_en && preset && state_code != TRACK)
@@ -204,9 +211,11 @@ module sequencer_tb;
             if (gate_held && buffer_en)
                 fail($sformatf("gate open between a search and lock at %0t", $time));
         end
-        last_buffer = buffer_en;
-        last_preset = preset;
-        last_dco    = dco_en;
+        last_buffer  = buffer_en;
+        last_preset  = preset;
+        last_dco     = dco_en;
+        last_divider = divider_rstb;
+        last_parked  = parked;
     end
 
     // ---------------------------------------------------------------- helpers
@@ -397,6 +406,16 @@ module sequencer_tb;
         repeat (8) @(posedge clk);
         if (taken_arm || !taken_run)
             fail("wake word or spread word not sent after wake");
+
+        // standby dropped as the divider stops: parked first, then wake
+        @(negedge clk);
+        standby = 1'b1;
+        wait_state("park again", PARK, DRAIN_CYCLES + STANDBY_SETTLE_CYCLES + MEASURE_CYCLES + 30);
+        wait (divider_rstb == 1'b0);
+        @(negedge clk);
+        standby = 1'b0;
+        want_lock = 1'b1;
+        wait_state("locked after a short standby", LOCKED, 10);
 
         // ------------------------------------------------------------ failures
         // miss on every attempt

@@ -11,7 +11,7 @@ module spread_profile_tb;
     logic        ref_clk = 1'b0;
     logic        fb      = 1'b0;
     logic        rstb    = 1'b1;
-    logic        divider_rstb = 1'b1;
+    logic        parked  = 1'b0;
 
     // word from the reference side
     logic        load_toggle = 1'b0;
@@ -150,9 +150,9 @@ module spread_profile_tb;
         int     edges;
 
         #1 rstb = 1'b0;
-        divider_rstb = 1'b0;
+        parked = 1'b1;
         #1 rstb = 1'b1;
-        divider_rstb = 1'b1;
+        parked = 1'b0;
         if (mod !== 5'd16 || word !== {5'd16, 24'd0} || hold || active)
             fail("reset values");
 
@@ -220,8 +220,8 @@ module spread_profile_tb;
             fail($sformatf("stop: word %h, active %b", word, active));
         cases++;
 
-        // wake hold: N_int less the trim until the divider stops, then the
-        // MASH runs from zero on the first fb edge after wake
+        // wake hold: N_int less the trim until the divider stops and is
+        // parked, then the MASH runs from zero on the first fb edge after wake
         send({5'd16, 24'd2097152}, 1'b1, '0, 13'd3906, 4'd3, 1'b0, 1'b0, 1'b0);
         repeat (100) @(posedge fb);
         send({5'd16, 24'd2097152}, 1'b1, '0, 13'd3906, 4'd3, 1'b0, 1'b0, 1'b1);
@@ -231,11 +231,14 @@ module spread_profile_tb;
             fail($sformatf("armed: hold %b, mod %0d", hold, mod));
         @(negedge fb);
         fb_on = 1'b0;
-        #3 divider_rstb = 1'b0;
+        #3;
+        if (!hold || mod !== 5'd13)
+            fail($sformatf("stopped: hold %b, mod %0d", hold, mod));
+        #4 parked = 1'b1;
         #0.1;
         if (hold || mod !== 5'd13)
-            fail($sformatf("stopped: hold %b, mod %0d", hold, mod));
-        #100 divider_rstb = 1'b1;
+            fail($sformatf("parked: hold %b, mod %0d", hold, mod));
+        #100 parked = 1'b0;
         #2 fb_on = 1'b1;
         @(posedge fb);
         #0.1;
@@ -257,8 +260,8 @@ module spread_profile_tb;
         #0.1;
         if (mod !== 5'd8)
             fail($sformatf("trim below 8: mod %0d", mod));
-        divider_rstb = 1'b0;
-        #1 divider_rstb = 1'b1;
+        parked = 1'b1;
+        #1 parked = 1'b0;
         cases++;
 
         verdict("spread_profile_tb");
