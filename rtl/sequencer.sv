@@ -384,7 +384,7 @@ module sequencer #(
             state_next = SEARCH;
             retry      = 1'b0;
         end
-        if (lock_lost && (state == LOCKED || state == TRACK || state == SPREAD_STOP || state == FILTER_CODE)) begin
+        if (lock_lost && lock_run && state != LOCK_WAIT) begin
             state_next = SEARCH;
             retry      = 1'b0;
         end

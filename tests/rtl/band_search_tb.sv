@@ -146,7 +146,7 @@ module band_search_tb;
         case (expect_result)
             0: begin
                 if (outside || miss)
-                    fail($sformatf("%s: failed (outside %b, miss %b) at band %0d", name, outside, miss, band));
+                    fail($sformatf("%s: outside %b, miss %b at band %0d", name, outside, miss, band));
                 for (int b = int'(band) - 1; b <= int'(band) + 1; b += 2)
                     if (b >= 0 && b <= 255 && (distance(b) + 2.0 / 1024.0) < distance(band))
                         fail($sformatf("%s: band %0d kept, band %0d nearer", name, band, b));

@@ -146,7 +146,8 @@ module beatspread_logic_tb;
         wait_state("standby", STANDBY, 30000);
         bus_read(4'h7, value);
         if (value[15:8] !== 8'd97 || dco_en || divider_rstb || buffer_en || pump_en || !preset)
-            fail($sformatf("standby: filter code %0d, dco %b, divider %b", value[15:8], dco_en, divider_rstb));
+            fail($sformatf("standby: filter code %0d, dco %b, divider %b", value[15:8], dco_en,
+                           divider_rstb));
         if (mod !== 5'd11 || vset_code !== 8'd97)
             fail($sformatf("standby: mod %0d, vset %0d", mod, vset_code));
 
