@@ -31,8 +31,9 @@ module filter_code #(
     localparam logic [STEP_WIDTH-1:0] DECIDE = STEP_WIDTH'(VSET_SETTLE + 2);
 
     // ---------------------------------------------------------------- comparator output
-    // above is taken by the first flop on the edge where vcomp_clk falls and
-    // used one cycle later, which gives a slow decision a whole extra cycle.
+    // above passes two flops. The first takes it on the edge where vcomp_clk
+    // falls, and the second gives a comparator near metastability a further
+    // cycle to resolve.
     logic above_sampled;
 
     synchroniser above_sync (

@@ -32,7 +32,7 @@ module lock_detect #(
     logic [GOOD_WIDTH-1:0]  good;
     logic                   in_step;
 
-    assign error  = count - expected;
+    assign error   = count - expected;
     assign in_step = error == '0 || error == WIDTH'(1) || error == '1;
 
     always_ff @(posedge clk or negedge rstb) begin
