@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// The hold ports default to off for instances that do not use them, such as
+// the loop bench's co-simulation.
 module mash #(
     parameter logic [4:0] RESET_INT = 5'd16
 ) (
@@ -11,8 +13,8 @@ module mash #(
     input  logic        load,
     input  logic        fractional,
     input  logic [28:0] ratio,
-    input  logic        hold,
-    input  logic [4:0]  hold_mod,
+    input  logic        hold     = 1'b0,
+    input  logic [4:0]  hold_mod = RESET_INT,
     output logic [4:0]  mod
 );
 
