@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// The hold ports default to off for instances that do not use them, such as
+// the loop bench's co-simulation.
 module mash #(
     parameter logic [4:0] RESET_INT = 5'd16
 ) (
@@ -11,6 +13,8 @@ module mash #(
     input  logic        load,
     input  logic        fractional,
     input  logic [28:0] ratio,
+    input  logic        hold     = 1'b0,
+    input  logic [4:0]  hold_mod = RESET_INT,
     output logic [4:0]  mod
 );
 
@@ -54,6 +58,12 @@ module mash #(
             acc2        <= '0;
             carry2_last <= 1'b0;
             mod         <= RESET_INT;
+        end else if (hold) begin
+            // wake modulus, accumulators from zero after it
+            acc1        <= '0;
+            acc2        <= '0;
+            carry2_last <= 1'b0;
+            mod         <= hold_mod;
         end else if (word_fractional) begin
             acc1        <= sum1[23:0];
             acc2        <= sum2[23:0];
