@@ -1,0 +1,32 @@
+// ----------------------------------------------------------------------------
+// fixed_controls.h   fixed codes with the Verilated MASH
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <memory>
+
+#include "controller.h"
+
+class Vmash;
+
+class FixedControls : public Controller {
+public:
+    FixedControls(const Controls& fixed, double ratio);
+    ~FixedControls() override;
+
+    void ref_edge() override {}
+    void fb_edge() override;
+    void set_above(bool above) override { above_ = above; }
+    const Controls& controls() const override { return controls_; }
+
+    Controls& edit() { return controls_; }
+    bool above() const { return above_; }
+    static long ratio_word(double ratio);
+
+private:
+    void clock_mash();
+
+    Controls controls_;
+    std::unique_ptr<Vmash> mash_;
+    bool above_ = false;
+};

@@ -1,0 +1,28 @@
+// ----------------------------------------------------------------------------
+// main.cpp   beatspread_model command line
+// ----------------------------------------------------------------------------
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "cases/options.h"
+#include "cases/response.h"
+#include "error.h"
+#include "parameters.h"
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::cerr << "usage: beatspread_model PARAMS rows|response|trade [name=value ...]\n";
+        return 2;
+    }
+    try {
+        Parameters parameters = Parameters::read(argv[1]);
+        const std::string name = argv[2];
+        Options options(std::vector<std::string>(argv + 3, argv + argc));
+        if (name == "response") return response_case(parameters, options, std::cout);
+        throw ModelError("unknown case '" + name + "'");
+    } catch (const std::exception& error) {
+        std::cerr << "beatspread_model: " << error.what() << '\n';
+        return 1;
+    }
+}
