@@ -5,7 +5,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
 
-.PHONY: loop check test test-unit test-rtl test-element signoff pending \
+.PHONY: loop check test test-unit test-rtl test-element test-model model signoff pending \
         kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
@@ -15,7 +15,7 @@ loop:
 # ---------------------------------------------------------------- tests
 check: test signoff pending
 
-test: test-unit test-rtl test-element
+test: test-unit test-rtl test-element test-model
 
 test-unit:
 	$(PYTHON) -m unittest discover -s tests/unit
@@ -25,6 +25,14 @@ test-rtl:
 
 test-element:
 	bash tests/element/run.sh
+
+test-model: model
+	ctest --test-dir build/model --output-on-failure
+
+# ---------------------------------------------------------------- loop model
+model:
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j 2
 
 signoff:
 	signoff run $(CONFIG)

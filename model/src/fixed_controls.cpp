@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "fixed_controls.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "Vmash.h"
@@ -23,10 +24,14 @@ long FixedControls::ratio_word(double ratio) {
 FixedControls::FixedControls(const Controls& fixed, double ratio) : controls_(fixed), mash_(new Vmash) {
     const long word = ratio_word(ratio);
     mash_->fb = 0;
-    mash_->rstb = 0;
+    mash_->rstb = 1;
     mash_->load = 1;
+    mash_->hold = 0;
+    mash_->hold_mod = 0;
     mash_->fractional = (word & 0xFFFFFF) != 0;
     mash_->ratio = static_cast<uint32_t>(word);
+    mash_->eval();
+    mash_->rstb = 0;
     mash_->eval();
     mash_->rstb = 1;
     mash_->eval();
@@ -46,6 +51,18 @@ void FixedControls::clock_mash() {
     mash_->fb = 0;
     mash_->eval();
     controls_.mod = mash_->mod;
+}
+
+void FixedControls::fire_every(long interval, const std::vector<long>& offsets) {
+    if (interval < 2) throw ModelError("the firing interval must be two cycles or more");
+    interval_ = interval;
+    offsets_ = offsets;
+}
+
+void FixedControls::ref_edge() {
+    if (interval_ == 0) return;
+    long place = edges_++ % interval_;
+    controls_.vcomp_clk = std::find(offsets_.begin(), offsets_.end(), place) != offsets_.end();
 }
 
 void FixedControls::fb_edge() {

@@ -7,6 +7,8 @@
 
 #include "cases/options.h"
 #include "cases/response.h"
+#include "cases/rows.h"
+#include "cases/trade.h"
 #include "error.h"
 #include "parameters.h"
 
@@ -20,6 +22,8 @@ int main(int argc, char** argv) {
         const std::string name = argv[2];
         Options options(std::vector<std::string>(argv + 3, argv + argc));
         if (name == "response") return response_case(parameters, options, std::cout);
+        if (name == "rows") return rows_case(parameters, options, std::cout);
+        if (name == "trade") return trade_case(parameters, options, std::cout);
         throw ModelError("unknown case '" + name + "'");
     } catch (const std::exception& error) {
         std::cerr << "beatspread_model: " << error.what() << '\n';

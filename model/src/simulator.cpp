@@ -192,10 +192,10 @@ void Simulator::process(const Event& event) {
 
     case Kind::ring_start:
         if (event.tag != ring_generation_) break;
-        // the ring starts from its stop state, on an edge
+        // the ring starts from its stop state, on an edge, or ahead of it by start_phase
         ring_running_ = true;
-        ring_ = std::ceil(ring_);
-        counted_ = std::ceil(counted_);
+        ring_ = std::ceil(ring_) + options_.start_phase;
+        counted_ = std::ceil(counted_) + options_.start_phase;
         break;
 
     case Kind::detector_ref:

@@ -33,6 +33,7 @@ struct SimulatorOptions {
     bool   divider_drops = false;    // the chain counts every second edge above divider_fmax_hz
     double pump_step     = 50e-12;   // longest step while a pump output is on
     double piece         = 0.25e-9;  // quadrature piece of the phase integral
+    double start_phase   = 0.0;      // cycles the ring is ahead of its stop state when it starts
 };
 
 class Simulator {

@@ -79,13 +79,21 @@ TEST(lock_in_known_tone) {
     near(tone.real(), 0.0, 1e-9, "sine has no cosine part");
     near(tone.imag(), -3.0, 1e-9, "sine amplitude and sign");
     near(std::abs(lock_in(times, values, 3e6)), 0.5, 1e-9, "second tone");
+
+    // 2.7 periods of a delayed tone, with no whole number of periods
+    std::vector<double> part(times.begin(), times.begin() + 675), shifted;
+    for (double t : part) shifted.push_back(2.0 * std::cos(2 * M_PI * 1.2e6 * t - 0.4) - 1.0);
+    std::complex<double> partial = lock_in(part, shifted, 1.2e6);
+    near(std::abs(partial), 2.0, 1e-9, "amplitude over part periods");
+    near(std::arg(partial), -0.4, 1e-9, "phase over part periods");
 }
 
 TEST(lock_in_garbled) {
     std::vector<double> times = grid(2500), values(2500, 1.0);
-    raises([&] { lock_in(times, values, 1.05e6); }, "part of a period");
+    raises([&] { lock_in(times, values, 0.05e6); }, "part of a period");
     raises([&] { auto bad = values; bad[7] = missing; lock_in(times, bad, 1e6); }, "not a number");
-    raises([&] { auto bad = times; bad[9] += 1e-10; lock_in(bad, values, 1e6); }, "uneven sampling");
+    raises([&] { auto bad = times; std::swap(bad[9], bad[10]); lock_in(bad, values, 1e6); }, "time backwards");
+    raises([&] { lock_in(times, std::vector<double>(2499, 1.0), 1e6); }, "lengths differ");
 }
 
 namespace {

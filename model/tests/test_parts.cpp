@@ -2,6 +2,7 @@
 // test_parts.cpp   tests of the loop's analog parts
 // ----------------------------------------------------------------------------
 #include "check.h"
+#include "test_file.h"
 #include "comparator.h"
 #include "detector.h"
 #include "divider.h"
@@ -17,10 +18,6 @@ using testing::raises;
 using testing::truth;
 
 namespace {
-
-Parameters test_file() {
-    return Parameters::read(CASES_DIR "/model_tt.txt");
-}
 
 // f = 500 MHz + 30 MHz x weighted code, bit 7 weighted 130
 double weighted(int code) {

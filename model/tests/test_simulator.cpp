@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "cases/fixed_loop.h"
 #include "check.h"
+#include "test_file.h"
 
 using testing::near;
 using testing::raises;
@@ -10,8 +11,8 @@ using testing::truth;
 
 namespace {
 
-Parameters test_file() {
-    Parameters p = Parameters::read(CASES_DIR "/model_tt.txt");
+Parameters quiet_file() {
+    Parameters p = test_file();
     p.leak = 0.0;
     return p;
 }
@@ -33,7 +34,7 @@ std::vector<double> fb_edges(Simulator& simulator, long cycles) {
 
 // ---------------------------------------------------------------- open loop
 TEST(open_loop_counts_whole_cycles) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     FixedLoop loop(p, 16, open_loop(p, 16), {0.33, 0.33, 0.33}, 50e-12);
     double hz = loop.simulator.oscillator().frequency(118, 0.33);
     std::vector<double> edges = fb_edges(loop.simulator, 40);
@@ -42,7 +43,7 @@ TEST(open_loop_counts_whole_cycles) {
 }
 
 TEST(open_loop_follows_the_supply) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     FixedLoop loop(p, 16, open_loop(p, 16), {0.33, 0.33, 0.33}, 50e-12);
     loop.simulator.oscillator().set_supply(Curve({0.0}, {0.69}, Curve::Ends::hold));
     double hz = loop.simulator.oscillator().frequency(118, 0.33) * (1 + loop.simulator.oscillator().drift(0.0));
@@ -52,7 +53,7 @@ TEST(open_loop_follows_the_supply) {
 }
 
 TEST(divider_drops_above_fmax) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     p.divider_fmax = 3.9e9;
     SimulatorOptions options;
     options.divider_drops = true;
@@ -64,7 +65,7 @@ TEST(divider_drops_above_fmax) {
 
 // ---------------------------------------------------------------- closed loop
 TEST(closed_loop_corrects_with_the_right_sign) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     for (double lag : {110e-12, -110e-12}) {
         double vctrl = lock_vctrl(p, 118, 4e9);
         FixedLoop loop(p, 16, closed_loop_codes(p, 16), {vctrl, vctrl, vctrl}, lag);
@@ -76,7 +77,7 @@ TEST(closed_loop_corrects_with_the_right_sign) {
 }
 
 TEST(closed_loop_settles_in_lock) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     double vctrl = lock_vctrl(p, 118, 4e9);
     FixedLoop loop(p, 16, closed_loop_codes(p, 16), {vctrl, vctrl, vctrl}, 110e-12);
     std::vector<double> edges, reference;
@@ -91,7 +92,7 @@ TEST(closed_loop_settles_in_lock) {
 }
 
 TEST(fractional_ratio_averages) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     double vctrl = lock_vctrl(p, 118, 16.25 * 250e6);
     FixedLoop loop(p, 16.25, closed_loop_codes(p, 16.25), {vctrl, vctrl, vctrl}, 0.0);
     std::vector<double> phase;
@@ -101,7 +102,7 @@ TEST(fractional_ratio_averages) {
 }
 
 TEST(comparator_kicks_c1) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     Controls codes = open_loop(p, 16);
     codes.vset_code = 128;
     FixedLoop loop(p, 16, codes, {0.33, 0.33, 0.33}, 50e-12);
@@ -114,7 +115,7 @@ TEST(comparator_kicks_c1) {
 }
 
 TEST(standby_skip_solves_the_filter) {
-    Parameters p = test_file();
+    Parameters p = quiet_file();
     p.leak = 1e-9;
     Controls codes;
     codes.preset = codes.vset_en = true;

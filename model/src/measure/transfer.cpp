@@ -45,18 +45,38 @@ double falling_edge(const std::function<double(double)>& level, double low, doub
 
 }  // namespace
 
+// least squares of a cos + b sin + c at hz, so that a record need not hold whole periods
 std::complex<double> lock_in(const std::vector<double>& times, const std::vector<double>& values, double hz) {
-    uniform(times, "lock-in times");
+    rising(times, "lock-in times", 4);
     finite(values, "lock-in values");
     paired(times, values, "lock-in");
     if (!(hz > 0)) throw ModelError("lock-in: the frequency must be positive");
-    const double step = (times.back() - times.front()) / static_cast<double>(times.size() - 1);
-    const double periods = hz * step * static_cast<double>(times.size());
-    if (periods < 1 - 1e-6 || std::fabs(periods - std::round(periods)) > 1e-6 * periods)
-        throw ModelError("lock-in: the record does not hold a whole number of periods");
-    std::complex<double> sum = 0.0;
-    for (size_t k = 0; k < times.size(); ++k) sum += values[k] * std::exp(std::complex<double>(0, -2 * M_PI * hz * times[k]));
-    return 2.0 * sum / static_cast<double>(times.size());
+    if (hz * (times.back() - times.front()) < 1.0) throw ModelError("lock-in: the record holds less than one period");
+
+    double m[3][4] = {};
+    for (size_t k = 0; k < times.size(); ++k) {
+        double angle = 2 * M_PI * hz * (times[k] - times.front());
+        double row[3] = {std::cos(angle), std::sin(angle), 1.0};
+        for (int i = 0; i < 3; ++i) {
+            for (int j = 0; j < 3; ++j) m[i][j] += row[i] * row[j];
+            m[i][3] += row[i] * values[k];
+        }
+    }
+    for (int col = 0; col < 3; ++col) {
+        int pivot = col;
+        for (int row = col + 1; row < 3; ++row)
+            if (std::fabs(m[row][col]) > std::fabs(m[pivot][col])) pivot = row;
+        std::swap(m[col], m[pivot]);
+        if (std::fabs(m[col][col]) < 1e-12 * static_cast<double>(times.size())) throw ModelError("lock-in: the record does not fix the tone");
+        for (int row = 0; row < 3; ++row) {
+            if (row == col) continue;
+            double factor = m[row][col] / m[col][col];
+            for (int j = col; j < 4; ++j) m[row][j] -= factor * m[col][j];
+        }
+    }
+    double a = m[0][3] / m[0][0], b = m[1][3] / m[1][1];
+    std::complex<double> phasor(a, -b);
+    return phasor * std::exp(std::complex<double>(0, -2 * M_PI * hz * times.front()));
 }
 
 double bandwidth(const Transfer& closed_loop, double low, double high, int points) {

@@ -11,7 +11,7 @@ namespace measure {
 
 using Transfer = std::function<std::complex<double>(double hz)>;
 
-// phasor P of a tone at hz, with values = Re(P exp(j 2 pi hz t)), over whole periods
+// phasor P of a tone at hz, with values = Re(P exp(j 2 pi hz t)) + offset, over one period or more
 std::complex<double> lock_in(const std::vector<double>& times, const std::vector<double>& values, double hz);
 
 // -3 dB frequency of a closed loop, past any peaking

@@ -1,0 +1,40 @@
+// ----------------------------------------------------------------------------
+// trade.cpp   relock time against jitter over the pump code
+// ----------------------------------------------------------------------------
+#include "cases/trade.h"
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "cases/figures.h"
+#include "cases/jitter.h"
+#include "cases/relock.h"
+#include "cases/settings.h"
+#include "measure/worst.h"
+#include "pump.h"
+
+// At 4.0 GHz, N = 16, integer: every pump code of the table, the relock over the
+// eight wake phases and the jitter estimate.
+int trade_case(const Parameters& parameters, Options& options, std::ostream& figures) {
+    const double ratio = options.number("ratio", 16.0);
+    options.finish();
+    if (!parameters.has_noise()) print_note(figures, "no noise rows, so the jitter is the comparator's kick alone");
+
+    for (int code : Pump(parameters.pump).codes()) {
+        if (code == 0) continue;
+        Settings settings = chip_settings(parameters, ratio);
+        settings.icp = code;
+        std::vector<double> relock;
+        for (int phase = 0; phase < wake_phases; ++phase) relock.push_back(relock_time(parameters, settings, phase));
+        const std::string suffix = "_icp" + std::to_string(code);
+        print_figure(figures, "relock_ns" + suffix, measure::largest(relock) * 1e9);
+        double jitter = parameters.has_noise() ? jitter_terms(parameters, ratio, code).total()
+                                               : kick_jitter(parameters, ratio, code);
+        print_figure(figures, "jitter_ps" + suffix, jitter * 1e12);
+    }
+    if (parameters.has_noise())
+        print_note(figures, "jitter is an estimate from the impulse sensitivity and .noise of the blocks, shaped by "
+                            "the loop linearised at the model's lock point, not random jitter from a noiseless run");
+    return 0;
+}

@@ -1,0 +1,104 @@
+// ----------------------------------------------------------------------------
+// test_cases.cpp   tests of the model's cases and their settings
+// ----------------------------------------------------------------------------
+#include "cases/chip.h"
+#include "cases/fixed_loop.h"
+#include "cases/jitter.h"
+#include "cases/loop_response.h"
+#include "cases/settings.h"
+#include "cases/spread.h"
+#include "check.h"
+#include "test_file.h"
+#include "linear_loop.h"
+#include "measure/transfer.h"
+#include "oscillator.h"
+#include "pump.h"
+
+using testing::near;
+using testing::raises;
+using testing::truth;
+
+// ---------------------------------------------------------------- linear loop
+// the datasheet's linear third-order figures at tt: 4.38 MHz and 62.1 degrees
+TEST(linear_loop_known_figures) {
+    LinearLoop loop(35.7e-6, 904e6, 9.4e3, 24.2e-12, 1.51e-12, 252e6, 16);
+    auto closed = [&loop](double hz) { return loop.closed_loop(hz); };
+    near(measure::bandwidth(closed, 1e5, 1e9, 40), 4.38e6, 0.01e6, "bandwidth");
+    near(measure::phase_margin(closed, 1e5, 1e9, 40).degrees, 62.1, 0.1, "phase margin");
+    near(std::abs(loop.r1_transfer(1.0)), 24.2 / 25.71, 1e-4, "R1's noise at low frequency");
+}
+
+TEST(model_response_follows_the_linear_loop) {
+    Parameters p = test_file();
+    LoopResponse response(p, 16);
+    Oscillator oscillator(p);
+    Pump pump(p.pump);
+    double vctrl = oscillator.fine_for(118, 4e9);
+    LinearLoop loop(0.5 * (pump.up(8, vctrl) + pump.down(8, vctrl)), oscillator.gain(118, vctrl), p.r1, p.c1, p.c2,
+                    p.vtoi_pole, 16);
+    for (double hz : {1e6, 4e6, 10e6}) {
+        auto model = response.closed_loop(hz), linear = loop.closed_loop(hz);
+        near(std::abs(model) / std::abs(linear), 1.0, 0.03, "magnitude at " + std::to_string(hz));
+        near(std::arg(model / linear) * 180 / M_PI, 0.0, 4.0, "phase at " + std::to_string(hz));
+    }
+}
+
+// ---------------------------------------------------------------- settings
+// worked by hand from the test file: median step 29.35 MHz over 898.8 MHz/V and
+// 1 mV codes; window 65.3 + 22.3 + 2 x (4.5 + 1.0) mV; latency 2 + 0.2 ns x 4 GHz
+TEST(settings_of_the_test_file) {
+    Settings s = chip_settings(test_file(), 16);
+    truth(s.mid_code == 125, "mid code " + std::to_string(s.mid_code));
+    truth(s.step_code == 33, "step code " + std::to_string(s.step_code));
+    truth(s.upper_code == 175 && s.lower_code == 75, "window codes " + std::to_string(s.lower_code) + " to " +
+                                                         std::to_string(s.upper_code));
+    truth(s.wake_trim == 3, "wake trim " + std::to_string(s.wake_trim));
+    truth(s.icp == 8 && !s.fractional && s.ratio_word == (16u << 24), "ratio and pump code");
+    truth(s.spread_step == 344, "spread step " + std::to_string(s.spread_step));
+    Settings fractional = chip_settings(test_file(), 12.8);
+    truth(fractional.fractional && fractional.ratio_word == (12u << 24 | 13421773u) && fractional.icp == 6, "12.8");
+}
+
+TEST(calibration_that_cannot_succeed_fails) {
+    Parameters p = test_file();
+    for (BandRow& row : p.band) row.hz += 2.5e9;
+    for (FineRow& row : p.fine) row.hz += 2.5e9;
+    Chip chip(p, chip_settings(p, 9.0));
+    raises([&chip] { chip.calibrate(false, false); }, "target below every band");
+}
+
+// ---------------------------------------------------------------- spread
+TEST(profile_removal_leaves_the_residue) {
+    Settings s = chip_settings(test_file(), 16);
+    const long period = 2 * static_cast<long>(s.half_period), shift = 1234;
+    std::vector<double> phase(static_cast<size_t>(2 * period));
+    double sum = 0;
+    for (size_t k = 0; k < phase.size(); ++k) {
+        phase[k] = sum + 0.01 * std::sin(2 * M_PI * static_cast<double>(k) / 500.0);
+        long place = (static_cast<long>(k) + shift) % period;
+        sum += 16.0 - s.spread_step / 16777216.0 * static_cast<double>(place <= period / 2 ? place : period - place);
+    }
+    std::vector<double> residue = profile_removed(phase, s);
+    double squares = 0;
+    for (double value : residue) squares += value * value;
+    near(std::sqrt(squares / static_cast<double>(residue.size())), 0.01 / std::sqrt(2.0), 2e-4, "the sine is left");
+    raises([&s] { profile_removed({}, s); }, "empty record");
+}
+
+TEST(spread_deviation_of_the_model) {
+    SpreadFigures figures = spread_figures(test_file(), 16);
+    near(figures.deviation_pct, 0.5, 0.01, "0.5 % down-spread");
+    truth(figures.peak_off_db > -0.1 && figures.peak_on_db < -10, "carrier alone, then spread");
+}
+
+// ---------------------------------------------------------------- kick
+TEST(kick_term_scales_with_the_charge) {
+    Parameters p = test_file();
+    double full = kick_jitter(p, 16, 8);
+    p.vcomp_kick *= 0.5;
+    near(kick_jitter(p, 16, 8) / full, 0.5, 0.01, "half the charge");
+    p.vcomp_kick = 0;
+    near(kick_jitter(p, 16, 8), 0.0, 1e-15, "no charge");
+}
+
+TEST_MAIN
