@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <tuple>
+
 struct Controls {
     bool bias_en      = false;
     bool dco_en       = false;
@@ -20,6 +22,12 @@ struct Controls {
     int  mod          = 16;
     int  icp          = 8;
     int  vset_code    = 0;
+
+    auto fields() const {
+        return std::tie(bias_en, dco_en, divider_rstb, pump_en, preset, vset_en, vcomp_clk, vcomp_swap, buffer_en,
+                        dcc_en, locked, alarm, band, mod, icp, vset_code);
+    }
+    bool operator==(const Controls& other) const { return fields() == other.fields(); }
 };
 
 // Either the Verilated logic or fixed codes. Outputs change only on the edges below.

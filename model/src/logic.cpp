@@ -6,6 +6,8 @@
 #include "Vbeatspread_logic.h"
 #include "error.h"
 
+long Logic::all_domain_errors_ = 0;
+
 Logic::Logic() : top_(new Vbeatspread_logic) {
     top_->ref_clk = 0;
     top_->fb = 0;
@@ -57,7 +59,12 @@ void Logic::ref_edge() {
     top_->eval();
     top_->reg_write = 0;
     ++ref_edges_;
+    const int mod = controls_.mod;
     sample();
+    if (controls_.mod != mod) {
+        ++domain_errors_;
+        ++all_domain_errors_;
+    }
 }
 
 void Logic::fb_edge() {
@@ -65,7 +72,13 @@ void Logic::fb_edge() {
     top_->eval();
     top_->fb = 1;
     top_->eval();
+    Controls before = controls_;
     sample();
+    before.mod = controls_.mod;
+    if (!(before == controls_)) {
+        ++domain_errors_;
+        ++all_domain_errors_;
+    }
 }
 
 void Logic::set_above(bool above) {

@@ -35,6 +35,11 @@ public:
     int state();
     long ref_edges() const { return ref_edges_; }
 
+    // outputs that changed on the other domain's edge, against the agreed interface,
+    // in this run and in every run of the process
+    long domain_errors() const { return domain_errors_; }
+    static long all_domain_errors() { return all_domain_errors_; }
+
 private:
     void sample();
 
@@ -42,4 +47,6 @@ private:
     std::deque<std::pair<int, uint32_t>> writes_;
     Controls controls_;
     long ref_edges_ = 0;
+    long domain_errors_ = 0;
+    static long all_domain_errors_;
 };

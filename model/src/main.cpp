@@ -8,13 +8,14 @@
 #include "cases/options.h"
 #include "cases/response.h"
 #include "cases/rows.h"
+#include "cases/sweeps.h"
 #include "cases/trade.h"
 #include "error.h"
 #include "parameters.h"
 
 int main(int argc, char** argv) {
     if (argc < 3) {
-        std::cerr << "usage: beatspread_model PARAMS rows|response|trade [name=value ...]\n";
+        std::cerr << "usage: beatspread_model PARAMS rows|response|trade|calibration|drift [name=value ...]\n";
         return 2;
     }
     try {
@@ -24,6 +25,8 @@ int main(int argc, char** argv) {
         if (name == "response") return response_case(parameters, options, std::cout);
         if (name == "rows") return rows_case(parameters, options, std::cout);
         if (name == "trade") return trade_case(parameters, options, std::cout);
+        if (name == "calibration") return calibration_case(parameters, options, std::cout);
+        if (name == "drift") return drift_case(parameters, options, std::cout);
         throw ModelError("unknown case '" + name + "'");
     } catch (const std::exception& error) {
         std::cerr << "beatspread_model: " << error.what() << '\n';

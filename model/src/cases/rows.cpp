@@ -16,6 +16,7 @@
 #include "cases/settings.h"
 #include "cases/spread.h"
 #include "cases/tracking.h"
+#include "logic.h"
 #include "measure/worst.h"
 
 namespace {
@@ -126,5 +127,6 @@ int rows_case(const Parameters& parameters, Options& options, std::ostream& figu
     print_figure(figures, "carry_band_changes", static_cast<double>(carry.reversals));
     print_figure(figures, "carry_band_steps", static_cast<double>(carry.steps));
     print_figure(figures, "time_tracking_s", cpu_seconds() - start);
+    print_figure(figures, "logic_domain_errors", static_cast<double>(Logic::all_domain_errors()));
     return 0;
 }

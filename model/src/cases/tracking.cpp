@@ -47,19 +47,33 @@ TrackFigures figures_of(const Trace& trace, double ratio) {
 
 }  // namespace
 
-TrackFigures supply_ramp(const Parameters& parameters, double ratio, double from_v, double to_v, double ramp_s) {
+namespace {
+
+// calibrate at one end, then ramp to the other and hold, through the given drift input
+TrackFigures ramp(const Parameters& parameters, double ratio, double from, double to, double ramp_s,
+                  void (Oscillator::*set)(const Curve&)) {
     Settings settings = chip_settings(parameters, ratio);
     Chip chip(parameters, settings);
-    chip.simulator.oscillator().set_supply(Curve({0.0}, {from_v}, Curve::Ends::hold));
+    (chip.simulator.oscillator().*set)(Curve({0.0}, {from}, Curve::Ends::hold));
     chip.calibrate(false, true);
     chip.simulator.run(settle);
 
     const double start = chip.simulator.now();
-    chip.simulator.oscillator().set_supply(Curve({start, start + ramp_s}, {from_v, to_v}, Curve::Ends::hold));
+    (chip.simulator.oscillator().*set)(Curve({start, start + ramp_s}, {from, to}, Curve::Ends::hold));
     Trace trace;
     follow(chip, trace);
     chip.simulator.run(std::lround((ramp_s + hold_s) * parameters.fref));
     return figures_of(trace, ratio);
+}
+
+}  // namespace
+
+TrackFigures supply_ramp(const Parameters& parameters, double ratio, double from_v, double to_v, double ramp_s) {
+    return ramp(parameters, ratio, from_v, to_v, ramp_s, &Oscillator::set_supply);
+}
+
+TrackFigures temperature_ramp(const Parameters& parameters, double ratio, double from_c, double to_c, double ramp_s) {
+    return ramp(parameters, ratio, from_c, to_c, ramp_s, &Oscillator::set_temperature);
 }
 
 TrackFigures carry_crossing(const Parameters& parameters) {

@@ -14,6 +14,7 @@ struct TrackFigures {
 
 // Calibrate at one supply, then ramp to the other in ramp_s with tracking on, and hold.
 TrackFigures supply_ramp(const Parameters& parameters, double ratio, double from_v, double to_v, double ramp_s);
+TrackFigures temperature_ramp(const Parameters& parameters, double ratio, double from_c, double to_c, double ramp_s);
 
 // A band calibrated just below the table's largest step, a slow drift that takes it
 // across, the spread on, over ten profile periods.
