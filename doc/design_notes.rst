@@ -459,3 +459,63 @@ runs of the named bench unless a note says otherwise.
    queue declared inside an automatic task (segmentation fault before time
    0). Icarus also refuses ?: between two values of an enum without a cast,
    so the sequencer writes those choices as if and else.
+
+13. Loop model
+==============
+
+The figures below come from the model (``beatspread_model``) on the test
+parameter file at tt, which holds today's tt figures from the schematic runs
+beside assumed values. None is a corner's characterised figure.
+
+13.1 Register writes lost after reset
+   The first runs at N = 12.8 locked at 4.0 GHz. The logic's reference
+   domain leaves reset through a two-flop synchroniser, and the ratio
+   written on the first reference edge was dropped. The model now waits four
+   reference cycles before it writes, and reads the ratio and window
+   registers back before enable.
+
+13.2 Asynchronous resets under Verilator
+   With rstb low from the first evaluation Verilator saw no falling edge, so
+   the MASH's reset never ran and the divider was given a modulus of 0. The
+   model drives rstb high, low and high again.
+
+13.3 Transfer read at the moved edges
+   The first lock-in gave 1 − H. The output's phase was taken against the
+   unmodulated reference at the modulated edges, which subtracts the
+   stimulus. The output is now its lag behind a clean clock at each moved
+   edge, and the lock-in fits the tone by least squares, so a record need
+   not hold a whole number of periods.
+
+13.4 Wake phases through the start latency
+   Moving the ring's start latency by up to half an oscillator period made
+   it negative at 3.2 GHz (50 ps less 156 ps), so three of the eight wake
+   phases started at once and gave the same relock. The wake phase is now a
+   start phase of the ring, from −7/16 to +7/16 of a cycle around the
+   measured latency.
+
+13.5 Frequency rise at band steps (open, review finding AR4)
+   The supply ramp gives ``track_rise_pct`` = 0.42 % against 0.1 %, and a
+   temperature ramp over 1 ms 1.04 %. In the reference cycle that changes
+   the band bits the band's step arrives at once, while vctrl reaches the
+   neutral point through the preset (1 kΩ onto C2, an assumed value) and
+   then the V-to-I's 252 MHz pole, so that cycle runs about half a step
+   high. With an ideal preset and no pole the rise is still 0.12 %, and with
+   the band bits moved one cycle after the preset 0.17 %, because the
+   neutral point is off. Under the ramp C1 keeps moving through the 256
+   settling cycles, and the learned step falls from 33 to 28 codes where
+   32.6 mV is right. At the carry from 127 to 128, two median steps, the
+   learned single step leaves the output a step high for the 32 preset
+   cycles (1.04 %). The logic follows the agreed sequence. The fix lies
+   there: move the filter to the neutral point at least one reference cycle
+   before the band bits change on a step up, take a carry's step from the
+   band table, and learn the step with the drift between checks taken out.
+   The row stays open.
+
+13.6 Relock over the stretch row (open)
+   Relock is 606 ns at 3.2 GHz, inside the 1 µs row and over the 0.5 µs
+   stretch row (373 ns at 4.0 GHz, 484 ns at 4.4 GHz). The wake trim is a
+   whole number of oscillator cycles, so at 3.2 GHz a start latency of 2.64
+   cycles is trimmed by 3 and the loop wakes 0.36 cycle (112 ps) early
+   before the eight start phases are added. A trim in half cycles would
+   halve the worst wake error. The latency itself is an assumed value until
+   the model bench measures it.

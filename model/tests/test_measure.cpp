@@ -224,7 +224,7 @@ TEST(rise_either_order) {
     std::vector<double> other = {0, 16, 32.032, 48.032, 64.04, 80.04};
     near(largest_rise_pct(one, ratio), 0.2, 1e-9, "large rise last");
     near(largest_rise_pct(other, ratio), 0.2, 1e-9, "large rise first");
-    near(largest_rise_pct({0, 15.99, 31.98}, {16, 16}), -0.0625, 1e-9, "always below");
+    near(largest_rise_pct({0, 15.99, 31.98}, {16, 16}), 0.0, 0, "never above");
 }
 
 TEST(rise_garbled) {

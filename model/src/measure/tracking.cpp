@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "measure/tracking.h"
 
+#include <algorithm>
+
 #include "error.h"
 #include "measure/check.h"
 
@@ -15,8 +17,7 @@ double largest_rise_pct(const std::vector<double>& phase, const std::vector<doub
     double worst = 0.0;
     for (size_t k = 0; k < ratio.size(); ++k) {
         if (!(ratio[k] > 0)) throw ModelError("rise: a programmed ratio must be positive");
-        double rise = 100.0 * ((phase[k + 1] - phase[k]) / ratio[k] - 1.0);
-        if (k == 0 || rise > worst) worst = rise;
+        worst = std::max(worst, 100.0 * ((phase[k + 1] - phase[k]) / ratio[k] - 1.0));
     }
     return worst;
 }

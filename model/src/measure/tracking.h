@@ -8,7 +8,8 @@
 namespace measure {
 
 // Largest rise, in percent, of the output over its programmed frequency in any
-// reference cycle: phase (cycles) at successive reference edges, ratio over each cycle.
+// reference cycle, 0 where it never rises above: phase (cycles) at successive
+// reference edges, ratio over each cycle.
 double largest_rise_pct(const std::vector<double>& phase, const std::vector<double>& ratio);
 
 // band changes that undo the change before them
