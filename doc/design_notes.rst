@@ -499,7 +499,7 @@ beside assumed values. None is a corner's characterised figure.
    the band bits the band's step arrives at once, while vctrl reaches the
    neutral point through the preset (1 kΩ onto C2, an assumed value) and
    then the V-to-I's 252 MHz pole, so that cycle runs about half a step
-   high. With an ideal preset and no pole the rise is still 0.12 %, and with
+   high. With a 100 Ω preset and no pole the rise is still 0.12 %, and with
    the band bits moved one cycle after the preset 0.17 %, because the
    neutral point is off. Under the ramp C1 keeps moving through the 256
    settling cycles, and the learned step falls from 33 to 28 codes where
