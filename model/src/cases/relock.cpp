@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "cases/chip.h"
+#include "error.h"
 #include "measure/settle.h"
 
 namespace {
@@ -15,8 +16,17 @@ constexpr long   settle_in_lock = 512;
 constexpr long   entry_limit    = 20000;
 constexpr double standby_time   = 1.0;
 constexpr long   after_wake     = 750;
+constexpr long   more           = 250;
+constexpr long   longest        = 3000;
 constexpr size_t settled_count  = 100;
 constexpr double tolerance      = 10e-12;
+constexpr double flat           = 1e-12;   // mean of the last cycles against the cycles before them
+
+double mean(const std::vector<double>& values, size_t from, size_t count) {
+    double sum = 0;
+    for (size_t k = from; k < from + count; ++k) sum += values[k];
+    return sum / static_cast<double>(count);
+}
 
 }  // namespace
 
@@ -43,6 +53,13 @@ double relock_time(const Parameters& parameters, const Settings& settings, int p
         times.push_back(sample.time);
         errors.push_back(sample.phase / output_hz - sample.time);
     };
+    // a slow loop runs on until its settled value stops moving
     chip.simulator.run(after_wake);
+    for (long cycles = after_wake;; cycles += more) {
+        const size_t last = errors.size() - settled_count, before = last - settled_count;
+        if (std::fabs(mean(errors, last, settled_count) - mean(errors, before, settled_count)) < flat) break;
+        if (cycles >= longest) throw ModelError("relock: the phase still moves " + std::to_string(longest) + " cycles after wake");
+        chip.simulator.run(more);
+    }
     return measure::settle_time(times, errors, request, tolerance, settled_count);
 }
