@@ -5,6 +5,7 @@
 #include "cases/fixed_loop.h"
 #include "cases/jitter.h"
 #include "cases/loop_response.h"
+#include "cases/relock.h"
 #include "cases/settings.h"
 #include "cases/spread.h"
 #include "check.h"
@@ -57,6 +58,30 @@ TEST(settings_of_the_test_file) {
     truth(s.spread_step == 344, "spread step " + std::to_string(s.spread_step));
     Settings fractional = chip_settings(test_file(), 12.8);
     truth(fractional.fractional && fractional.ratio_word == (12u << 24 | 13421773u) && fractional.icp == 6, "12.8");
+}
+
+// bands nearest 3.2, 4.0 and 4.4 GHz at mid-window in the test file
+TEST(logic_calibrates_to_the_band_table) {
+    Parameters p = test_file();
+    const int expected[] = {91, 118, 131};
+    const double ratios[] = {12.8, 16.0, 17.6};
+    for (int k = 0; k < 3; ++k) {
+        Chip chip(p, chip_settings(p, ratios[k]));
+        chip.calibrate(false, false);
+        truth(chip.logic.controls().band == expected[k], "band " + std::to_string(chip.logic.controls().band) +
+                                                             " at ratio " + std::to_string(ratios[k]));
+        truth((chip.logic.read(Logic::status) & 0xFF) == static_cast<uint32_t>(expected[k]), "status register band");
+        truth(chip.logic.domain_errors() == 0, "outputs changed only on their own clock");
+    }
+}
+
+// the ring's start phase that nearly cancels the trim's residue wakes fastest
+TEST(relock_grows_with_the_wake_error) {
+    Parameters p = test_file();
+    Settings s = chip_settings(p, 16);
+    double small = relock_time(p, s, 3), large = relock_time(p, s, 7);
+    truth(small < large, "relock " + std::to_string(small) + " s at phase 3, " + std::to_string(large) + " s at phase 7");
+    truth(large < 1e-6 && small > 4e-9, "both within the row and after the first cycle");
 }
 
 TEST(calibration_that_cannot_succeed_fails) {
