@@ -5,7 +5,7 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
 
-.PHONY: loop check test test-unit test-rtl test-logic reset-test test-element signoff \
+.PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model signoff \
         pending cpu-table kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
@@ -17,7 +17,7 @@ loop:
 check: test
 	@status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-test: test-unit test-logic test-element
+test: test-unit test-logic test-element test-model
 
 test-unit:
 	$(PYTHON) -m unittest discover -s tests/unit
@@ -33,6 +33,14 @@ reset-test:
 
 test-element:
 	bash tests/element/run.sh
+
+test-model: model
+	ctest --test-dir build/model --output-on-failure
+
+# ---------------------------------------------------------------- loop model
+model:
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j 2
 
 signoff:
 	signoff run $(CONFIG)
