@@ -4,6 +4,7 @@
 #include "logic.h"
 
 #include "Vbeatspread_logic.h"
+#include "Vbeatspread_logic___024root.h"
 #include "error.h"
 
 long Logic::all_domain_errors_ = 0;
@@ -79,6 +80,15 @@ void Logic::fb_edge() {
         ++domain_errors_;
         ++all_domain_errors_;
     }
+    if (after_fb) after_fb();
+}
+
+uint32_t Logic::fb_count() const {
+    return top_->rootp->beatspread_logic__DOT__count;
+}
+
+uint32_t Logic::mash_word() const {
+    return top_->rootp->beatspread_logic__DOT__mash_word;
 }
 
 void Logic::set_above(bool above) {

@@ -5,6 +5,7 @@
 
 #include <cstdint>
 #include <deque>
+#include <functional>
 #include <memory>
 
 #include "controller.h"
@@ -18,6 +19,7 @@ public:
                          band_register = 0x6, status = 0x7, learned = 0x8 };
     enum Control : uint32_t { enable = 1u << 0, standby = 1u << 1, fractional = 1u << 2, spread_en = 1u << 3,
                               track_en = 1u << 4, band_override = 1u << 5, recalibrate = 1u << 8 };
+    enum Status : uint32_t { calibration_failed = 1u << 17, loss_seen = 1u << 20 };
 
     Logic();
     ~Logic() override;
@@ -34,6 +36,13 @@ public:
 
     int state();
     long ref_edges() const { return ref_edges_; }
+
+    // internal probes: the fb count as the reference domain reads it, and the word the MASH takes next
+    uint32_t fb_count() const;
+    uint32_t mash_word() const;
+
+    // called once the logic has taken an fb edge
+    std::function<void()> after_fb;
 
     // outputs that changed on the other domain's edge, against the agreed interface,
     // in this run and in every run of the process

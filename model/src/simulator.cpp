@@ -30,8 +30,12 @@ Simulator::Simulator(const Parameters& parameters, Controller& controller, const
       detector_(parameters.pfd_reset, parameters.pfd_offset),
       pump_(parameters.pump),
       comparator_(parameters.vcomp_offset, parameters.vcomp_kick),
-      vset_(parameters.vset) {
+      vset_(parameters.vset),
+      order_(options.edge_aperture, options.edge_seed) {
     if (reference_.edge(0) < 0) throw ModelError("the first reference edge lies before the start");
+    // an fb edge inside the aperture after a ref edge must already be in the queue there
+    if (options.edge_aperture >= parameters.divider_delay && options.edge_aperture > 0)
+        throw ModelError("the edge aperture must be shorter than the divider's delay");
     push(reference_.edge(0), Kind::ref_edge, 0);
     apply_controls();
 }
@@ -46,9 +50,13 @@ void Simulator::start_running(const Filter::State& state) {
     ++ring_generation_;
     ring_ = counted_ = 0.0;
     divider_.release(counted_, controls_.mod);
-    ++divider_generation_;
-    fb_pending_ = false;
+    divider_restarted();
     update_inputs();
+}
+
+void Simulator::divider_restarted() {
+    ++divider_generation_;
+    fb_pending_ = fb_taken_ = false;
 }
 
 void Simulator::at(double time, std::function<void()> action) {
@@ -94,13 +102,14 @@ void Simulator::step(double limit) {
     double span = stop - now_;
     Cycles gained = integrate(span);
 
-    if (ring_running_ && divider_.counting() && !fb_pending_) {
+    if (ring_running_ && divider_.counting() && !fb_pending_ && !fb_deferred_) {
         double need = divider_.target() - counted_;
         if (gained.counted >= need) {
             double edge = now_ + crossing(need, span);
             double fb = edge + divider_.delay();
             push(fb, Kind::fb_edge, divider_generation_);
             fb_pending_ = true;
+            fb_time_ = fb;
             if (fb < stop) {
                 stop = fb;
                 span = stop - now_;
@@ -167,9 +176,15 @@ void Simulator::process(const Event& event) {
         fb_pending_ = false;
         if (on_fb) on_fb(now_);
         push(now_ + detector_.fb_delay(), Kind::detector_fb, 0, detector_.enabled());
-        controller_.fb_edge();
-        apply_controls();
-        divider_.load(controls_.mod);
+        if (fb_taken_) {
+            fb_taken_ = false;
+            break;
+        }
+        if (order_.within(reference_.edge(next_cycle_), now_) && !order_.fb_first()) {
+            fb_deferred_ = true;
+            break;
+        }
+        fb_to_logic();
         break;
 
     case Kind::ref_edge: {
@@ -177,8 +192,17 @@ void Simulator::process(const Event& event) {
         push(now_ + detector_.ref_delay(), Kind::detector_ref, 0, detector_.enabled());
         const Filter::State& state = filter_.state();
         if (on_reference) on_reference(Sample{event.tag, now_, ring_, state.vctrl, state.c1, controls_.band, controls_.locked});
+        if (fb_pending_ && !fb_taken_ && order_.within(now_, fb_time_) && order_.fb_first()) {
+            fb_to_logic();
+            fb_taken_ = true;
+        }
+        // A deferred fb edge has passed, so it reaches the logic even where this
+        // edge stops the divider.
+        const bool deferred = fb_deferred_;
+        fb_deferred_ = false;
         controller_.ref_edge();
         apply_controls();
+        if (deferred) fb_to_logic();
         next_cycle_ = event.tag + 1;
         push(reference_.edge(next_cycle_), Kind::ref_edge, next_cycle_);
         --edges_left_;
@@ -230,12 +254,10 @@ void Simulator::apply_controls() {
 
     if (controls_.divider_rstb && !before.divider_rstb) {
         divider_.release(counted_, controls_.mod);
-        ++divider_generation_;
-        fb_pending_ = false;
+        divider_restarted();
     } else if (!controls_.divider_rstb && before.divider_rstb) {
         divider_.reset();
-        ++divider_generation_;
-        fb_pending_ = false;
+        divider_restarted();
     }
 
     update_inputs();
@@ -248,6 +270,13 @@ void Simulator::apply_controls() {
         ++firings_;
         update_inputs();
     }
+}
+
+// the logic takes an fb edge and the divider the modulus it answers with
+void Simulator::fb_to_logic() {
+    controller_.fb_edge();
+    apply_controls();
+    divider_.load(controls_.mod);
 }
 
 void Simulator::update_inputs() {

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <cstdint>
 #include <functional>
 #include <queue>
 #include <vector>
@@ -11,6 +12,7 @@
 #include "controller.h"
 #include "detector.h"
 #include "divider.h"
+#include "edge_order.h"
 #include "filter.h"
 #include "oscillator.h"
 #include "parameters.h"
@@ -34,6 +36,8 @@ struct SimulatorOptions {
     double pump_step     = 50e-12;   // longest step while a pump output is on
     double piece         = 0.25e-9;  // quadrature piece of the phase integral
     double start_phase   = 0.0;      // cycles the ring is ahead of its stop state when it starts
+    double edge_aperture = 0.0;      // ref and fb edges closer than this reach the logic in a random order
+    std::uint32_t edge_seed = 1;
 };
 
 class Simulator {
@@ -55,6 +59,7 @@ public:
     double phase() const { return ring_; }
     int band() const { return controls_.band; }
     long comparator_firings() const { return firings_; }
+    const EdgeOrder& edge_order() const { return order_; }
 
     Filter& filter() { return filter_; }
     Oscillator& oscillator() { return oscillator_; }
@@ -86,6 +91,8 @@ private:
     void process(const Event& event);
     void apply_controls();
     void update_inputs();
+    void fb_to_logic();
+    void divider_restarted();
     Cycles integrate(double span) const;
     double frequency_at(double span) const;
     double crossing(double need, double span) const;
@@ -116,6 +123,10 @@ private:
     double counted_ = 0;
     long divider_generation_ = 0;
     bool fb_pending_ = false;
+    double fb_time_ = 0;
+    bool fb_taken_ = false;     // the logic took the pending fb edge before the ref edge ahead of it
+    bool fb_deferred_ = false;  // the logic takes the fb edge just past after the next ref edge
+    EdgeOrder order_;
     long firings_ = 0;
     std::vector<std::function<void()>> actions_;
 };
