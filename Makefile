@@ -5,8 +5,8 @@ PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
 
-.PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model signoff \
-        pending cpu-table kit-tables dco-noise dco-drift bench clean
+.PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
+        signoff pending cpu-table kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -41,6 +41,9 @@ test-model: model
 model:
 	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/model -j 2
+
+logic-bench: model
+	build/model/logic_bench tests/cases/logic_bench.txt
 
 signoff:
 	signoff run $(CONFIG)
