@@ -519,3 +519,58 @@ beside assumed values. None is a corner's characterised figure.
    before the eight start phases are added. A trim in half cycles would
    halve the worst wake error. The latency itself is an assumed value until
    the model bench measures it.
+
+15. Logic bench
+===============
+
+The figures below come from ``logic_bench`` on ``tests/cases/logic_bench.txt``,
+which runs the Verilated logic around the model on the model's test parameter
+file at tt. They are model figures, none of them a corner's characterised one.
+
+15.1 Loss of lock from a drift the loop follows
+   The first loss case stepped the supply by −35 mV, which moves the ring by
+   170 MHz against a half fine range of about 110 MHz, and the loop held
+   lock for 320 µs. A 5 % step of the reference held as well. The model's
+   fine curve extends past its last row and the pump's currents are held
+   flat past theirs, so vctrl goes wherever lock needs it, above 0.7 V if
+   need be. The case now drops two reference edges, so fb gains two cycles
+   at once, and the loss is seen 6 cycles later. The model shows no loss
+   from drift until it limits the fine tuning to the V-to-I's linear range
+   (0.20 to 0.45 V).
+
+15.2 Spread step rounded past 0.5 %
+   The model's register settings round the profile step to the nearest
+   LSB. At N = 16 that gives 344, a depth of 0.5006 %, and a least ratio of
+   15.91991, below 0.995 N. The bench rounds the step down (343 at N = 16,
+   279 at N = 13), so the depth stays within 0.5 %. The mean over a period
+   is then N less half the programmed depth, which is held to 1 LSB.
+   N(1 − 0.0025) itself cannot be met to 1 LSB by a whole step over a half
+   period of 3906 cycles, because the step's rounding moves the mean by up
+   to 1953 LSBs (7 ppm of N = 16). The settings still round to nearest.
+
+15.3 Edge order in lock
+   The model handed edges to the logic in time order, so in lock, with fb
+   0.7 ps behind ref, the logic took ref first in every cycle and the
+   count's capture was never exercised either way. Where ref and fb lie
+   within 5 ps of each other, the model now draws which of the two the
+   logic takes first, from the case file's seed, in the closed loop and
+   with fb driven straight. Verilator takes a clock edge whole, so the draw
+   makes the Gray count's one changing bit old or new. A count with several
+   bits changing on one edge would still be read whole, so a binary count
+   sampled mid-carry is beyond this bench. A count that beats against the
+   reference, as in review finding DR2, is caught at any phase.
+
+15.4 Faults the bench catches
+   Three faults were planted in a scratch copy of the logic and the bench
+   run on each. Without the band search's sweep, ``divider_drops`` closes
+   the loop on band 253 for 3075 cycles. With the lock detector's step
+   widened to ±3, ``slip_400`` declares lock 25 times in 156 windows. With
+   the profile clamped at the fraction instead of borrowing from N_int,
+   ``spread_16`` reads a mean 669,879 LSBs high and moduli of 16 only.
+
+15.5 Frequency rise at band steps (open, review finding AR4)
+   ``track_supply_down`` gives a rise of 0.422 % against 0.1 % (note 13.5),
+   and ``track_supply_up`` 0.099 %. Across the carry from 127 to 128 the
+   output rises 1.0 % (``track_carry``, shown but judged only on band
+   reversals there). The case stays in as a failure until the band step is
+   made frequency-neutral.
