@@ -9,6 +9,7 @@
 #include "cases/settings.h"
 #include "fixed_controls.h"
 #include "measure/lock.h"
+#include "measure/ratio.h"
 #include "watch.h"
 
 namespace {
@@ -52,10 +53,10 @@ Outcome writes_case(const Bench& bench, Options& options) {
     // the mean ratio over the second half, from the ring's cycles
     run.watch.run(cycles);
     const std::vector<Cycle>& recorded = run.watch.cycles;
-    double ring = 0;
-    const size_t half = recorded.size() - static_cast<size_t>(cycles / 2);
-    for (size_t k = half; k < recorded.size(); ++k) ring += recorded[k].ring_cycles;
-    const double mean = ring / static_cast<double>(recorded.size() - half);
+    std::vector<double> ring;
+    for (size_t k = recorded.size() - static_cast<size_t>(cycles / 2); k < recorded.size(); ++k)
+        ring.push_back(recorded[k].ring_cycles);
+    const double mean = measure::mean_ratio(ring);
 
     outcome.equal("readback_errors", static_cast<double>(wrong), 0);
     outcome.equal("icp_taken", icp_taken, 1);

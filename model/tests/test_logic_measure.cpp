@@ -93,6 +93,18 @@ TEST(words_garbled) {
     raises([] { least_word({1u << 29}); }, "a word of 30 bits");
 }
 
+// 16.05 as 16, 16, 16 and 16.2 cycles
+TEST(mean_ratio_known_answer) {
+    near(mean_ratio({16, 16, 16, 16.2}), 16.05, 1e-12, "mean ratio");
+    near(mean_ratio({12.8}), 12.8, 1e-12, "one cycle");
+}
+
+TEST(mean_ratio_garbled) {
+    raises([] { mean_ratio({}); }, "no cycles");
+    raises([] { mean_ratio({16, missing}); }, "a cycle not a number");
+    raises([] { mean_ratio({16, -1}); }, "a negative count");
+}
+
 // ---------------------------------------------------------------- moduli
 TEST(moduli_span_either_order) {
     ModuliSpan first = moduli_span({14, 17, 15, 16});

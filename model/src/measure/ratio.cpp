@@ -6,6 +6,7 @@
 #include <cmath>
 
 #include "error.h"
+#include "measure/check.h"
 
 namespace measure {
 
@@ -43,6 +44,16 @@ std::uint32_t least_word(const std::vector<std::uint32_t>& words) {
     for (std::uint32_t word : words)
         if (word < least) least = word;
     return least;
+}
+
+double mean_ratio(const std::vector<double>& cycles) {
+    finite(cycles, "ring cycles");
+    double sum = 0;
+    for (double value : cycles) {
+        if (value < 0) throw ModelError("ring cycles: a negative count");
+        sum += value;
+    }
+    return sum / static_cast<double>(cycles.size());
 }
 
 ModuliSpan moduli_span(const std::vector<int>& moduli) {

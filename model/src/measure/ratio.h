@@ -12,6 +12,9 @@ namespace measure {
 double mean_word(const std::vector<std::uint32_t>& words);
 std::uint32_t least_word(const std::vector<std::uint32_t>& words);
 
+// mean output over reference frequency, from the ring's cycles in each reference cycle
+double mean_ratio(const std::vector<double>& cycles);
+
 struct ModuliSpan {
     int lowest  = 0;
     int highest = 0;
