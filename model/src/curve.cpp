@@ -8,8 +8,8 @@
 
 #include "error.h"
 
-Curve::Curve(std::vector<double> x, std::vector<double> y, Ends ends)
-    : x_(std::move(x)), y_(std::move(y)), ends_(ends) {
+Curve::Curve(std::vector<double> x, std::vector<double> y, Ends)
+    : x_(std::move(x)), y_(std::move(y)) {
     if (x_.empty() || x_.size() != y_.size()) throw ModelError("a curve needs one y for each x, and one point or more");
     for (size_t k = 0; k < x_.size(); ++k) {
         if (!std::isfinite(x_[k]) || !std::isfinite(y_[k])) throw ModelError("a curve holds a value that is not finite");
@@ -24,18 +24,14 @@ size_t Curve::segment(double x) const {
 }
 
 double Curve::at(double x) const {
-    if (x_.size() == 1) return y_.front();
-    if (ends_ == Ends::hold) {
-        if (x <= x_.front()) return y_.front();
-        if (x >= x_.back()) return y_.back();
-    }
+    if (x_.size() == 1 || x <= x_.front()) return y_.front();
+    if (x >= x_.back()) return y_.back();
     size_t k = segment(x);
     return y_[k] + (x - x_[k]) * (y_[k + 1] - y_[k]) / (x_[k + 1] - x_[k]);
 }
 
 double Curve::slope(double x) const {
-    if (x_.size() == 1) return 0.0;
-    if (ends_ == Ends::hold && (x < x_.front() || x > x_.back())) return 0.0;
+    if (x_.size() == 1 || x < x_.front() || x > x_.back()) return 0.0;
     size_t k = segment(x);
     return (y_[k + 1] - y_[k]) / (x_[k + 1] - x_[k]);
 }

@@ -6,9 +6,10 @@
 #include <cstddef>
 #include <vector>
 
+// Beyond its first and last points a curve holds their values.
 class Curve {
 public:
-    enum class Ends { hold, extend };
+    enum class Ends { hold };
 
     Curve() = default;
     Curve(std::vector<double> x, std::vector<double> y, Ends ends);
@@ -24,5 +25,4 @@ private:
 
     std::vector<double> x_;
     std::vector<double> y_;
-    Ends ends_ = Ends::hold;
 };

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "filter.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "error.h"
@@ -22,11 +23,13 @@ double phi1(double x) {
 //   dfine/dt     = wp (vctrl - fine)
 // x' = A x + b is solved exactly as x(t) = V (e^(L t) z0 + t phi1(L t) beta), the
 // matrix exponential through the eigenvectors V of A, with z0 = V^-1 x0, beta = V^-1 b.
-Filter::Filter(double r1, double c1, double c2, double preset_vctrl_ohm, double preset_c1_ohm, double vtoi_pole_hz)
+// vctrl and c1 stay within the rails, 0 and vdd (bound below).
+Filter::Filter(double r1, double c1, double c2, double preset_vctrl_ohm, double preset_c1_ohm, double vtoi_pole_hz,
+               double vdd)
     : r1_(r1), c1_(c1), c2_(c2), g_preset_vctrl_(1.0 / preset_vctrl_ohm), g_preset_c1_(1.0 / preset_c1_ohm),
-      pole_(2 * M_PI * vtoi_pole_hz) {
-    if (!(r1 > 0 && c1 > 0 && c2 > 0 && preset_vctrl_ohm > 0 && preset_c1_ohm > 0 && vtoi_pole_hz > 0))
-        throw ModelError("the filter needs positive R1, C1, C2, preset resistances and V-to-I pole");
+      pole_(2 * M_PI * vtoi_pole_hz), vdd_(vdd) {
+    if (!(r1 > 0 && c1 > 0 && c2 > 0 && preset_vctrl_ohm > 0 && preset_c1_ohm > 0 && vtoi_pole_hz > 0 && vdd > 0))
+        throw ModelError("the filter needs positive R1, C1, C2, preset resistances, V-to-I pole and supply");
     open_   = modes(false);
     preset_ = modes(true);
     active_ = &open_;
@@ -76,6 +79,14 @@ Filter::Modes Filter::modes(bool preset) const {
     return m;
 }
 
+// A node carried past a rail over a step is put back on it, where the pump's
+// devices and the node's junctions would have held it. The pump's current falls
+// to zero at the rail, so this takes at most one step's overshoot.
+void Filter::bound() {
+    state_.vctrl = std::clamp(state_.vctrl, 0.0, vdd_);
+    state_.c1    = std::clamp(state_.c1, 0.0, vdd_);
+}
+
 void Filter::project() {
     const double x[3] = {state_.vctrl, state_.c1, state_.fine};
     const double gv = preset_on_ ? g_preset_vctrl_ : 0.0;
@@ -92,6 +103,7 @@ void Filter::project() {
 
 void Filter::set_state(const State& state) {
     state_ = state;
+    bound();
     project();
 }
 
@@ -105,6 +117,7 @@ void Filter::set_inputs(double current, bool preset, double vset) {
 
 void Filter::charge_c1(double coulombs) {
     state_.c1 += coulombs / c1_;
+    bound();
     project();
 }
 
@@ -130,5 +143,6 @@ double Filter::fine_at(double span) const {
 
 void Filter::advance(double span) {
     state_ = at(span);
+    bound();
     project();
 }

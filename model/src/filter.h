@@ -13,7 +13,8 @@ public:
         double fine  = 0;   // vctrl seen through the V-to-I's pole
     };
 
-    Filter(double r1, double c1, double c2, double preset_vctrl_ohm, double preset_c1_ohm, double vtoi_pole_hz);
+    Filter(double r1, double c1, double c2, double preset_vctrl_ohm, double preset_c1_ohm, double vtoi_pole_hz,
+           double vdd);
 
     void set_state(const State& state);
     void set_inputs(double current, bool preset, double vset);
@@ -34,9 +35,10 @@ private:
     };
 
     Modes modes(bool preset) const;
+    void bound();
     void project();
 
-    double r1_, c1_, c2_, g_preset_vctrl_, g_preset_c1_, pole_;
+    double r1_, c1_, c2_, g_preset_vctrl_, g_preset_c1_, pole_, vdd_;
     Modes open_, preset_;
     const Modes* active_;
     State state_;

@@ -94,10 +94,12 @@ Oscillator::Oscillator(const Parameters& p)
         points[row.band].first.push_back(row.vctrl);
         points[row.band].second.push_back(row.hz);
     }
+    // Past its rows a fine curve holds its end values, as the V-to-I saturates
+    // past its window and the starved ring has no more range to give.
     for (auto& [band, xy] : points) {
         if (xy.first.front() > vctrl_mid_ || xy.first.back() < vctrl_mid_)
             throw ModelError(p.file + ": the fine curve of band " + std::to_string(band) + " does not span vctrl_mid_v");
-        fine_.emplace(band, Curve(xy.first, xy.second, Curve::Ends::extend));
+        fine_.emplace(band, Curve(xy.first, xy.second, Curve::Ends::hold));
     }
     for (int code = 0; code < 256; ++code) {
         int best = fine_.begin()->first;
@@ -137,10 +139,10 @@ double Oscillator::gain(int band, double fine) const {
     return fine_curve(band).slope(fine);
 }
 
-// vctrl at which the band reaches hz, by bisection over a wide span around the table
+// vctrl at which the band reaches hz, by bisection over the fine curve's rows
 double Oscillator::fine_for(int band, double hz) const {
     const Curve& curve = fine_curve(band);
-    double low = curve.first() - 1.0, high = curve.last() + 1.0;
+    double low = curve.first(), high = curve.last();
     if (frequency(band, low) > hz || frequency(band, high) < hz)
         throw ModelError("band " + std::to_string(band) + " does not reach " + std::to_string(hz / 1e9) + " GHz");
     for (int k = 0; k < 200 && high - low > 1e-12; ++k) {

@@ -54,6 +54,7 @@ const std::map<std::string, Key> keys = {
     {"pfd_reset_s",           {Kind::scalar, 1, true}},
     {"pfd_offset_s",          {Kind::scalar, 1, true}},
     {"pump",                  {Kind::table,  4, true}},
+    {"pump_headroom_v",       {Kind::scalar, 2, false}},
     {"osc_noise",             {Kind::table,  2, false}},
     {"pump_noise",            {Kind::table,  2, false}},
     {"vtoi_noise",            {Kind::table,  2, false}},
@@ -196,6 +197,11 @@ Parameters Parameters::read(const std::string& path) {
     p.pfd_reset        = unsigned_value("pfd_reset_s");
     p.pfd_offset       = value("pfd_offset_s");
     if (p.temp_c < -273.15) reader.fail(scalars.at("temp_c").line, "temperature below absolute zero");
+    if (scalars.count("pump_headroom_v")) {
+        const Record& headroom = scalars.at("pump_headroom_v");
+        p.pump_headroom_up   = reader.positive(headroom, 0);
+        p.pump_headroom_down = reader.positive(headroom, 1);
+    }
 
     // ---------------------------------------------------------------- tables
     auto rows = [&](const char* name) -> const std::vector<Record>& {

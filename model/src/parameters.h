@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -53,6 +54,12 @@ public:
     double pfd_reset            = 0;
     double pfd_offset           = 0;
     std::vector<PumpRow> pump;
+
+    // Least voltage across the up source (vdd - vctrl) and the down sink (vctrl)
+    // at which each still gives its listed current. Without the key each current
+    // falls from its outermost row to zero at its rail.
+    double pump_headroom_up   = std::numeric_limits<double>::infinity();
+    double pump_headroom_down = std::numeric_limits<double>::infinity();
 
     // ---------------------------------------------------------------- noise, optional
     std::vector<NoiseRow> osc_noise;

@@ -11,7 +11,8 @@
 
 class Pump {
 public:
-    explicit Pump(const std::vector<PumpRow>& rows);
+    Pump(const std::vector<PumpRow>& rows, double vdd, double headroom_up, double headroom_down);
+    explicit Pump(const Parameters& parameters);
 
     double up(int code, double vctrl) const;
     double down(int code, double vctrl) const;
@@ -19,7 +20,17 @@ public:
     std::vector<int> codes() const;
 
 private:
+    // One output of one code: its rows, held past them, then falling to zero
+    // between the knee and its rail.
+    struct Output {
+        Curve  rows;
+        double knee;
+        double rail;
+
+        double at(double vctrl) const;
+    };
+
     double between_codes(int code, double vctrl, bool up_side) const;
 
-    std::map<int, Curve> up_, down_;
+    std::map<int, Output> up_, down_;
 };

@@ -24,11 +24,11 @@ Simulator::Simulator(const Parameters& parameters, Controller& controller, const
                      SimulatorOptions options)
     : parameters_(parameters), controller_(controller), reference_(reference), options_(options),
       filter_(parameters.r1, parameters.c1, parameters.c2, parameters.preset_vctrl_ohm, parameters.preset_c1_ohm,
-              parameters.vtoi_pole),
+              parameters.vtoi_pole, parameters.vdd),
       oscillator_(parameters),
       divider_(parameters.divider_delay, parameters.divider_start_cycles, parameters.divider_fmax, options.divider_drops),
       detector_(parameters.pfd_reset, parameters.pfd_offset),
-      pump_(parameters.pump),
+      pump_(parameters),
       comparator_(parameters.vcomp_offset, parameters.vcomp_kick),
       vset_(parameters.vset),
       order_(options.edge_aperture, options.edge_seed) {

@@ -33,7 +33,7 @@ TEST(model_response_follows_the_linear_loop) {
     Parameters p = test_file();
     LoopResponse response(p, 16);
     Oscillator oscillator(p);
-    Pump pump(p.pump);
+    Pump pump(p);
     double vctrl = oscillator.fine_for(118, 4e9);
     LinearLoop loop(0.5 * (pump.up(8, vctrl) + pump.down(8, vctrl)), oscillator.gain(118, vctrl), p.r1, p.c1, p.c2,
                     p.vtoi_pole, 16);

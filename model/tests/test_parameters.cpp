@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_parameters.cpp   tests of the parameter file reader
 // ----------------------------------------------------------------------------
+#include <cmath>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -59,6 +60,18 @@ TEST(reads_the_test_file) {
     truth(p.fine.size() == 15 && p.pump.size() == 24 && p.vset.size() == 2, "table rows");
     truth(p.divider_start_cycles == 2, "start cycles");
     truth(p.has_noise(), "noise rows");
+    near(p.pump_headroom_up, 0.150, 0, "up headroom");
+    near(p.pump_headroom_down, 0.150, 0, "down headroom");
+}
+
+TEST(pump_headroom_is_optional) {
+    Parameters swapped = Parameters::read(garbled("headroom_swapped", "^pump_headroom_v .*$", "pump_headroom_v 0.120 0.180"));
+    near(swapped.pump_headroom_up, 0.120, 0, "first field is the up source's");
+    near(swapped.pump_headroom_down, 0.180, 0, "second is the down sink's");
+
+    Parameters absent = Parameters::read(garbled("headroom_absent", "^pump_headroom_v .*$", ""));
+    truth(std::isinf(absent.pump_headroom_up) && std::isinf(absent.pump_headroom_down),
+          "without the key the currents fall from the outermost rows");
 }
 
 TEST(refuses_a_missing_file) {
@@ -83,6 +96,10 @@ TEST(refuses_garbled_fields) {
     refused(garbled("fraction", "^divider_start_cycles .*$", "divider_start_cycles 2.5"), "whole number");
     refused(garbled("negative", "^r1_ohm .*$", "r1_ohm -9.4e3"), "must be positive");
     refused(garbled("binary", "^corner tt$", "corner tt\n\x01\xff junk"), "unknown key");
+    refused(garbled("headroom_short", "^pump_headroom_v .*$", "pump_headroom_v 0.15"), "takes 2 fields, not 1");
+    refused(garbled("headroom_zero", "^pump_headroom_v .*$", "pump_headroom_v 0.15 0"), "must be positive");
+    refused(garbled("headroom_twice", "^pump_headroom_v .*$", "pump_headroom_v 0.15 0.15\npump_headroom_v 0.1 0.1"),
+            "given twice");
 }
 
 TEST(refuses_tables_out_of_order) {

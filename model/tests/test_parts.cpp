@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // test_parts.cpp   tests of the loop's analog parts
 // ----------------------------------------------------------------------------
+#include <limits>
+
 #include "check.h"
 #include "test_file.h"
 #include "comparator.h"
@@ -30,7 +32,7 @@ double weighted(int code) {
 // ---------------------------------------------------------------- filter
 TEST(filter_charge_and_time_constant) {
     const double r1 = 10e3, c1 = 20e-12, c2 = 2e-12, current = 10e-6, t = 50e-9;
-    Filter filter(r1, c1, c2, 1e3, 1e3, 200e6);
+    Filter filter(r1, c1, c2, 1e3, 1e3, 200e6, 0.7);
     filter.set_state({0.3, 0.3, 0.3});
     filter.set_inputs(current, false, 0.0);
     Filter::State state = filter.at(t);
@@ -40,7 +42,7 @@ TEST(filter_charge_and_time_constant) {
 }
 
 TEST(filter_preset_and_leak) {
-    Filter filter(10e3, 20e-12, 2e-12, 1e3, 2e3, 200e6);
+    Filter filter(10e3, 20e-12, 2e-12, 1e3, 2e3, 200e6, 0.7);
     filter.set_state({0.1, 0.1, 0.1});
     filter.set_inputs(0.0, true, 0.3);
     near(filter.at(1e-6).c1, 0.3, 1e-9, "preset to vset");
@@ -52,7 +54,7 @@ TEST(filter_preset_and_leak) {
 
 TEST(filter_vtoi_pole) {
     const double pole = 200e6, t = 1 / (2 * M_PI * pole);
-    Filter filter(10e3, 20e-12, 2e-12, 1e3, 1e3, pole);
+    Filter filter(10e3, 20e-12, 2e-12, 1e3, 1e3, pole, 0.7);
     filter.set_state({0.3, 0.3, 0.2});
     filter.set_inputs(0.0, false, 0.0);
     near(filter.fine_at(t), 0.3 - 0.1 / std::exp(1.0), 1e-9, "one time constant");
@@ -61,9 +63,34 @@ TEST(filter_vtoi_pole) {
     near(filter.state().c1, 0.301, 1e-12, "kick on C1");
 }
 
+// 100 uA for 50 ns puts 0.23 V on the pair and about 1 V across R1, so vctrl
+// passes a rail unless it is held there
+TEST(filter_held_at_the_rails) {
+    Filter filter(10e3, 20e-12, 2e-12, 1e3, 1e3, 200e6, 0.7);
+    for (double current : {100e-6, -100e-6}) {
+        const double rail = current > 0 ? 0.7 : 0.0, start = current > 0 ? 0.6 : 0.1;
+        filter.set_state({start, start, start});
+        filter.set_inputs(current, false, 0.0);
+        truth(std::fabs(filter.at(50e-9).vctrl - rail) > 0.5, "the free solution passes the rail");
+        filter.advance(50e-9);
+        near(filter.state().vctrl, rail, 0, "vctrl held at the rail");
+        truth(filter.state().c1 >= 0 && filter.state().c1 <= 0.7, "c1 within the rails");
+        for (int k = 0; k < 200; ++k) filter.advance(10e-9);
+        near(filter.state().vctrl, rail, 0, "vctrl stays on the rail");
+        near(filter.state().c1, rail, 1e-3, "c1 charged to it through R1");
+    }
+    filter.set_state({0.69, 0.69, 0.69});
+    filter.charge_c1(1e-12);
+    near(filter.state().c1, 0.7, 0, "a kick past the rail is held");
+    filter.set_state({0.8, -0.1, 0.3});
+    near(filter.state().vctrl, 0.7, 0, "a state above vdd is put on it");
+    near(filter.state().c1, 0.0, 0, "a state below ground is put on it");
+}
+
 TEST(filter_garbled) {
-    raises([] { Filter(-1.0, 20e-12, 2e-12, 1e3, 1e3, 200e6); }, "negative R1");
-    raises([] { Filter(10e3, 20e-12, 2e-12, 1e3, 1e3, 0.0); }, "no pole");
+    raises([] { Filter(-1.0, 20e-12, 2e-12, 1e3, 1e3, 200e6, 0.7); }, "negative R1");
+    raises([] { Filter(10e3, 20e-12, 2e-12, 1e3, 1e3, 0.0, 0.7); }, "no pole");
+    raises([] { Filter(10e3, 20e-12, 2e-12, 1e3, 1e3, 200e6, 0.0); }, "no supply");
 }
 
 // ---------------------------------------------------------------- oscillator
@@ -103,7 +130,21 @@ TEST(oscillator_fine_curve_of_nearest_band) {
     near(oscillator.gain(110, 0.3), 0.1e9 / 0.125, 1e-3, "gain of band 100");
     near(oscillator.gain(120, 0.3), 0.2e9 / 0.125, 1e-3, "gain of band 130");
     near(oscillator.frequency(125, 0.45) - oscillator.band_frequency(125), 0.2e9, 1e-3, "offset of band 130");
-    near(oscillator.frequency(90, oscillator.fine_for(90, 3.05e9)), 3.05e9, 1.0, "inverse");
+    const double below = oscillator.band_frequency(90) - 50e6;
+    near(oscillator.frequency(90, oscillator.fine_for(90, below)), below, 1.0, "inverse");
+}
+
+// the test file's curve of band 118 runs from 0.150 to 0.500 V
+TEST(oscillator_fine_curve_held_past_its_rows) {
+    Oscillator oscillator(test_file());
+    near(oscillator.frequency(118, 0.6), 4.141352e9, 1e-3, "held at the last row above it");
+    near(oscillator.frequency(118, 0.7), oscillator.frequency(118, 0.500), 1e-3, "the same at the rail");
+    near(oscillator.frequency(118, 0.05), 3.823272e9, 1e-3, "held at the first row below it");
+    near(oscillator.gain(118, 0.6), 0.0, 0, "no gain above the rows");
+    near(oscillator.gain(118, 0.1), 0.0, 0, "no gain below them");
+    near(oscillator.gain(118, 0.49), (4.141352e9 - 4.121882e9) / 0.025, 1e-3, "gain inside the last segment");
+    raises([&] { oscillator.fine_for(118, 4.15e9); }, "a frequency past the last row is out of reach");
+    raises([&] { oscillator.fine_for(118, 3.8e9); }, "and one below the first");
 }
 
 TEST(oscillator_drift) {
@@ -147,7 +188,8 @@ TEST(detector_pulses) {
 }
 
 TEST(pump_interpolation) {
-    Pump pump({{6, 0.2, 30e-6, 28e-6}, {6, 0.4, 26e-6, 30e-6}, {8, 0.2, 40e-6, 38e-6}, {8, 0.4, 36e-6, 40e-6}});
+    Pump pump({{6, 0.2, 30e-6, 28e-6}, {6, 0.4, 26e-6, 30e-6}, {8, 0.2, 40e-6, 38e-6}, {8, 0.4, 36e-6, 40e-6}}, 0.7,
+              0.1, 0.1);
     near(pump.up(6, 0.3), 28e-6, 1e-12, "vctrl midway");
     near(pump.up(7, 0.3), 33e-6, 1e-12, "code midway");
     near(pump.down(8, 0.5), 40e-6, 1e-12, "held beyond the table");
@@ -155,6 +197,34 @@ TEST(pump_interpolation) {
     near(pump.current(8, 0.2, true, false), 40e-6, 1e-12, "up sources");
     near(pump.current(8, 0.2, false, true), -38e-6, 1e-12, "down sinks");
     near(pump.current(8, 0.2, true, true), 2e-6, 1e-12, "both");
+}
+
+// Rows from 0.2 to 0.4 V at 0.7 V. Halfway from the knee to the rail the
+// square law gives 0.75 of the held current.
+TEST(pump_falls_at_the_rails) {
+    const std::vector<PumpRow> rows = {{8, 0.2, 40e-6, 38e-6}, {8, 0.4, 36e-6, 40e-6}};
+    Pump from_rows(rows, 0.7, std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity());
+    near(from_rows.up(8, 0.55), 0.75 * 36e-6, 1e-12, "up halfway from the last row to vdd");
+    near(from_rows.down(8, 0.1), 0.75 * 38e-6, 1e-12, "down halfway from the first row to ground");
+    near(from_rows.up(8, 0.7), 0.0, 0, "no up current at vdd");
+    near(from_rows.down(8, 0.0), 0.0, 0, "no down current at ground");
+    near(from_rows.up(8, 0.05), 40e-6, 1e-12, "up held toward ground");
+    near(from_rows.down(8, 0.65), 40e-6, 1e-12, "down held toward vdd");
+    near(from_rows.up(7, 0.55), 0.75 * 36e-6, 1e-12, "a code between rows falls alike");
+
+    Pump headroom(rows, 0.7, 0.1, 0.05);
+    near(headroom.up(8, 0.6), 36e-6, 1e-12, "held up to the headroom");
+    near(headroom.up(8, 0.65), 0.75 * 36e-6, 1e-12, "up halfway into its headroom");
+    near(headroom.down(8, 0.1), 38e-6, 1e-12, "down held down to its headroom");
+    near(headroom.down(8, 0.025), 0.75 * 38e-6, 1e-12, "down halfway into its headroom");
+    near(headroom.current(8, 0.7, true, false), 0.0, 0, "nothing sourced at vdd");
+
+    Pump wide(rows, 0.7, 0.5, 0.5);
+    near(wide.up(8, 0.55), 0.75 * 36e-6, 1e-12, "a headroom reaching into the rows starts at the last row");
+
+    raises([&] { Pump(rows, 0.35, 0.1, 0.1); }, "a row above vdd");
+    raises([&] { Pump(rows, 0.7, 0.0, 0.1); }, "no headroom");
+    raises([&] { Pump({}, 0.7, 0.1, 0.1); }, "no rows");
 }
 
 TEST(comparator_and_dac) {

@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // test_simulator.cpp   tests of the event-driven loop
 // ----------------------------------------------------------------------------
+#include <algorithm>
+
 #include "cases/fixed_loop.h"
 #include "check.h"
 #include "test_file.h"
@@ -89,6 +91,24 @@ TEST(closed_loop_settles_in_lock) {
         if (std::fabs(edge - last) < std::fabs(error)) error = edge - last;
     near(error, p.pfd_offset, 0.2e-12, "fb sits the detector's offset behind ref");
     near(loop.simulator.filter().state().vctrl, vctrl, 2e-4, "vctrl at the lock point");
+}
+
+// Band 118 tops out at 4.141352 GHz, the test file's last fine row, so at 4.2 GHz
+// the pump drives vctrl toward vdd, where its up current runs out.
+TEST(closed_loop_pinned_past_the_fine_range) {
+    Parameters p = quiet_file();
+    Controls codes = closed_loop_codes(p, 16.8);
+    codes.band = 118;
+    FixedLoop loop(p, 16.8, codes, {0.45, 0.45, 0.45}, 0.0);
+    std::vector<Sample> samples;
+    loop.simulator.on_reference = [&samples](const Sample& sample) { samples.push_back(sample); };
+    loop.simulator.run(3000);
+    double highest = 0;
+    for (const Sample& sample : samples) highest = std::max(highest, sample.vctrl);
+    truth(highest <= p.vdd, "vctrl never above vdd");
+    truth(samples.back().vctrl > p.vdd - p.pump_headroom_up, "vctrl pinned within the up source's headroom");
+    near(samples.back().phase - samples[samples.size() - 2].phase, 4.141352e9 / p.fref, 1e-6,
+         "the ring held at the last row's frequency");
 }
 
 TEST(fractional_ratio_averages) {

@@ -64,7 +64,7 @@ JitterTerms jitter_terms(const Parameters& p, double ratio, int icp) {
     if (!p.has_noise()) throw ModelError(p.file + ": the jitter estimate needs osc_noise, pump_noise, vtoi_noise and ref_noise rows");
     const double output_hz = ratio * p.fref;
     Oscillator oscillator(p);
-    Pump pump(p.pump);
+    Pump pump(p);
     const int band = oscillator.nearest_band(output_hz);
     const double vctrl = oscillator.fine_for(band, output_hz);
     const double kvco = oscillator.gain(band, vctrl);

@@ -21,7 +21,7 @@ int trade_case(const Parameters& parameters, Options& options, std::ostream& fig
     options.finish();
     if (!parameters.has_noise()) print_note(figures, "no noise rows, so the jitter is the comparator's kick alone");
 
-    for (int code : Pump(parameters.pump).codes()) {
+    for (int code : Pump(parameters).codes()) {
         if (code == 0) continue;
         Settings settings = chip_settings(parameters, ratio);
         settings.icp = code;
