@@ -28,6 +28,8 @@ const std::vector<CaseKind>& case_kinds() {
         {"supply_ramp",   supply_ramp_case,   {"ratio", "from_v", "to_v", "ramp_us"}},
         {"carry",         carry_case,         {}},
         {"search_gate",   search_gate_case,   {"ratio"}},
+        {"temperature_loss",  temperature_loss_case,  {"ratio", "spread", "from_c", "to_c", "ramp_us", "hold_us"}},
+        {"temperature_track", temperature_track_case, {"ratio", "spread", "from_c", "to_c", "ramp_us", "hold_us"}},
     };
     return kinds;
 }

@@ -48,3 +48,5 @@ Outcome writes_case(const Bench& bench, Options& settings);
 Outcome supply_ramp_case(const Bench& bench, Options& settings);
 Outcome carry_case(const Bench& bench, Options& settings);
 Outcome search_gate_case(const Bench& bench, Options& settings);
+Outcome temperature_loss_case(const Bench& bench, Options& settings);
+Outcome temperature_track_case(const Bench& bench, Options& settings);

@@ -8,6 +8,7 @@
 #include "measure/gate.h"
 #include "measure/lock.h"
 #include "measure/ratio.h"
+#include "measure/slip.h"
 
 using namespace measure;
 using testing::near;
@@ -170,6 +171,56 @@ TEST(gate_garbled) {
     raises([&record] { gate_figures(record, 17); }, "a negative cycle count");
     record.cycles = {16, 16};
     raises([&record] { gate_figures(record, 0); }, "no limit");
+}
+
+// ---------------------------------------------------------------- cycle slip
+// Edge times in units of 1, ref every 4 and fb every `period` from -1. With a
+// period of 4.03 fb loses 0.03/4.03 of a cycle on each ref edge, a whole one
+// by ref edge 134.3.
+namespace {
+
+std::vector<double> edges(double first, double period, int count) {
+    std::vector<double> times;
+    for (int k = 0; k < count; ++k) times.push_back(first + period * k);
+    return times;
+}
+
+}  // namespace
+
+TEST(first_slip_of_a_slow_fb) {
+    const std::vector<double> ref = edges(0, 4, 200);
+    near(static_cast<double>(first_slip(ref, edges(-1, 4.03, 202), 1)), 135, 0, "slip at ref edge 135");
+    near(static_cast<double>(first_slip(ref, edges(-1, 4.03, 202), 3)), 136, 0, "one later on a base of three");
+    near(static_cast<double>(first_slip(ref, edges(-1, 3.97, 202), 1)), -1, 0, "a fast fb gains, and never slips");
+    near(static_cast<double>(first_slip(ref, edges(-1, 4, 202), 1)), -1, 0, "a locked fb never slips");
+}
+
+// fb drops one edge, so the ref edge after it finds fb a whole cycle behind
+TEST(first_slip_of_a_dropped_edge) {
+    std::vector<double> fb;
+    for (int m = 0; m < 202; ++m)
+        if (m != 50 && m != 120) fb.push_back(-1 + 4.0 * m);
+    const std::vector<double> ref = edges(0, 4, 200);
+    near(static_cast<double>(first_slip(ref, fb, 1)), 51, 0, "the first of two drops");
+    fb.insert(fb.begin() + 50, 199.0);
+    near(static_cast<double>(first_slip(ref, fb, 1)), 121, 0, "the second, with the first restored");
+}
+
+// ref edges before the first fb edge are not judged
+TEST(first_slip_starts_inside_the_fb_edges) {
+    near(static_cast<double>(first_slip(edges(-8, 4, 210), edges(-1, 4.03, 202), 1)), 137, 0, "two early ref edges skipped");
+}
+
+TEST(first_slip_garbled) {
+    const std::vector<double> ref = edges(0, 4, 20);
+    raises([&] { first_slip(ref, {}, 1); }, "no fb edges");
+    raises([&] { first_slip(ref, {1.0}, 1); }, "one fb edge");
+    raises([&] { first_slip(ref, edges(-1, 4, 22), 0); }, "no base");
+    raises([&] { first_slip(ref, edges(-1, 4, 22), 30); }, "a base longer than the record");
+    raises([&] { first_slip({0, 8, 4}, edges(-1, 4, 22), 1); }, "ref edges out of order");
+    raises([&] { first_slip(ref, {-1, 3, 3, 7}, 1); }, "fb edges that do not rise");
+    raises([&] { first_slip(ref, {-1, missing, 7}, 1); }, "an fb edge not a number");
+    raises([&] { first_slip(ref, edges(100, 4, 22), 1); }, "no ref edge inside the fb edges");
 }
 
 TEST_MAIN
