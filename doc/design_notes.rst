@@ -520,6 +520,88 @@ beside assumed values. None is a corner's characterised figure.
    halve the worst wake error. The latency itself is an assumed value until
    the model bench measures it.
 
+13.7 Limits of the fine curve, the rails and the pump
+   The fine curve was extended along its end segments, so the ring kept
+   speeding up with vctrl past the last row, and the pump kept its current
+   at any vctrl. A drift of any size was then followed, and only dropped
+   reference edges could make the loop lose lock (note 15.1). The model now
+   holds the limits below.
+
+   ================  ==================================================  ==============================
+   Quantity          Past the listed rows                                Parameter file
+   ================  ==================================================  ==============================
+   f(band, vctrl)    the first or last ``fine`` row, gain zero           ``fine``
+   vctrl, c1         held within 0 V and vdd                             ``vdd_v``
+   up current        I_knee x (2 − x), x = (vdd − vctrl)/(vdd − knee)    ``pump``, ``pump_headroom_v``
+   down current      I_knee x (2 − x), x = vctrl/knee                    ``pump``, ``pump_headroom_v``
+   ================  ==================================================  ==============================
+
+   Each current is held at its outermost row up to its knee, which is that
+   row or the rail less the headroom, whichever lies nearer the rail. From
+   the knee it falls as a device in triode, with zero slope at the knee and
+   zero current at the rail. The filter is still solved exactly between
+   events, and a node that the solution carries past a rail is put back on
+   it at the end of the step (50 ps at most while a pump output is on). The
+   rails and the knees stay at the corner's ``vdd_v`` through a supply ramp,
+   which moves only the ring.
+
+   ``pump_headroom_v`` is a new optional key with two fields: the least
+   voltage across the up source (vdd − vctrl) and across the down sink
+   (vctrl) at which each still gives its listed current. Without it each
+   current falls from its outermost row. The test file assumes 0.150 V for
+   both, from 60 mV for each cascode device and 30 mV for the switch (the
+   architecture, section 6). The model bench should measure the key at each
+   corner, or take the pump rows to within a few tens of millivolts of the
+   rails. Its fine rows should likewise reach the point where the curve has
+   flattened, so that the held value is the V-to-I's saturated one. The
+   test file's fine rows run from 0.150 to 0.500 V on an assumed quadratic
+   that keeps rising past the V-to-I's window of 0.20 to 0.45 V (notes 9.7
+   and 11.5), so its fine range is wider than the circuit's.
+
+   ``beatspread_model`` gives the same ``rows`` and ``drift`` figures as
+   before. Four figures of the logic bench moved, as listed below.
+
+   ==============  ==================  ========  ========
+   Case            Figure              Before    After
+   ==============  ==================  ========  ========
+   cold_4000       lock_us             30.152    30.164
+   cold_4000       coincident_edges    1150      1147
+   standby_wake    relock_us           4.240     4.248
+   writes_locked   ratio_error_ppm     0.145     −0.214
+   ==============  ==================  ========  ========
+
+   At N = 16 the first down pulses after the loop closes take vctrl to
+   0.089 V at a reference edge, below the first fine row and inside the
+   down sink's headroom, for 15 reference cycles, so lock is declared three
+   cycles later. The standby and register cases start from that same lock,
+   and the order of coincident edges is drawn differently from there on, so
+   their figures move by two cycles and by 0.36 ppm. No other case reaches
+   a limit.
+
+13.8 Loss reported at the second slip (open, review finding DR11)
+   With tracking off, the ramp of ``drift_loss_hot`` (note 15.6) takes vctrl
+   to the last fine row (0.50 V) at about 364 µs and on to 0.69 V, where the
+   pump's up current runs out. fb falls a whole cycle behind at 368.04 µs,
+   and the loss is declared 453 reference cycles (1.8 windows) later, when
+   fb is about two cycles behind. The lock detector allows ±1 about the
+   count it took as its base, because a loop in lock reads the synchronised
+   count one edge early or late. A single slip is therefore reported only
+   where the base happened to be the higher of the two reads. The loss
+   still restarts the search, and the loop relocks. The fix lies in the
+   logic's loss rule, which must report a change of one cycle once lock is
+   declared, for instance by allowing only the values read through the four
+   lock windows. No such rule was tried here, and the case stays in as a
+   failure.
+
+13.9 Band judged against a moving ring
+   The first version of ``drift_loss_hot`` asked for exactly the band
+   nearest 4.0 GHz for the ring as it was when the last search ended, and
+   failed on band 128 against 129. The search's final compare of 128 and
+   129 ran about 14 µs before the search ended, when the two bands lay 13.0
+   and 12.2 MHz from the target. That difference is inside the compare's
+   resolution of 3.9 MHz (1 count in 1024), and the ring then drifted a
+   further 0.2 of a band step. The case now allows one band either way.
+
 15. Logic bench
 ===============
 
@@ -534,9 +616,9 @@ file at tt. They are model figures, none of them a corner's characterised one.
    fine curve extends past its last row and the pump's currents are held
    flat past theirs, so vctrl goes wherever lock needs it, above 0.7 V if
    need be. The case now drops two reference edges, so fb gains two cycles
-   at once, and the loss is seen 6 cycles later. The model shows no loss
-   from drift until it limits the fine tuning to the V-to-I's linear range
-   (0.20 to 0.45 V).
+   at once, and the loss is seen 6 cycles later. The model has since been
+   given the fine curve's ends, the rails and the pump's headroom (note
+   13.7), and the cases of note 15.6 lose lock from drift alone.
 
 15.2 Spread step rounded past 0.5 %
    The model's register settings round the profile step to the nearest
@@ -574,3 +656,32 @@ file at tt. They are model figures, none of them a corner's characterised one.
    output rises 1.0 % (``track_carry``, shown but judged only on band
    reversals there). The case stays in as a failure until the band step is
    made frequency-neutral.
+
+15.6 Temperature ramp past the fine range (review finding DR11)
+   Two cases calibrate at 25 °C and 4.0 GHz with the spread on, ramp to
+   125 °C over 1 ms and hold there for 100 µs. The ring drifts by the
+   parameter file's ``drift_temp_hz_per_c`` from the corner's own
+   temperature, −4.06 MHz/°C in the test file, so the ramp slows it by
+   406 MHz. That is about 14 band steps and almost three times the 147 MHz
+   that the fine curve gives above mid-window. A slip is fb falling a whole
+   cycle behind the mean phase it held over the ramp's first window, read
+   from the edge times up to the first search. The results are listed below.
+
+   ===============  ========  ==============================  ========================================  ======
+   Case             Tracking  Checks                          Figures                                   Result
+   ===============  ========  ==============================  ========================================  ======
+   drift_loss_hot   off       loss within 256 cycles after    slip at 368.04 µs, loss 453 cycles         fail
+                              the first slip, loss bit,       later, 2 losses, relocked on band 128
+                              locked at the end, band within  (nearest 129 at the search's end),
+                              one of the nearest              vctrl 0.457 V at the end
+   drift_track_hot  on        no loss, vctrl within 0.20 to   vctrl 0.274 to 0.386 V, 14 band steps      pass
+                              0.45 V, locked at the end       from 118 to 132
+   ===============  ========  ==============================  ========================================  ======
+
+   Without tracking the loop loses lock at about 370 and 742 µs, and the
+   searches land on bands 124 and 128. It ends at 125 °C on band 128 with
+   vctrl at 0.457 V, past the V-to-I's window, which the test file's assumed
+   fine rows allow up to 0.500 V. On a fine curve that flattens at 0.45 V
+   it would lose lock a third time near 125 °C and search again (band 133
+   there). The first case fails on the loss rule (note 13.8). Each case
+   takes about 5.5 s of CPU time.

@@ -24,8 +24,9 @@ Outcome loss_case(const Bench& bench, Options& options) {
     if (!run.lock(outcome, false)) return outcome;
     run.watch.run(settle_in_lock);
 
-    // The reference drops edges, so fb gains that many cycles on it at once. The
-    // model's loop follows any slower change, because its fine curve and pump have no rail.
+    // The reference drops edges, so fb gains that many cycles on it at once and
+    // the loss falls at a known cycle. A drift past the fine range is the
+    // temperature cases' own.
     Chip& chip = run.chip;
     chip.simulator.reference().phase_step(chip.simulator.next_cycle() + 1, static_cast<double>(missing) / p.fref);
     const size_t from = run.watch.cycles.size();
