@@ -60,6 +60,10 @@ module beatspread_logic #(
     logic [12:0] half_period;
     logic [3:0]  wake_trim;
     logic [7:0]  upper_code, lower_code, band_step, mid_code, override_band;
+    logic [7:0]  up_bound, down_bound, carry_up_bound, carry_down_bound, down_start, learned_down;
+    logic [3:0]  carry_bit, up_guard, down_guard, pull;
+    logic [7:0]  preset_cycles;
+    logic [3:0]  halving_cycles, lead_cycles;
 
     logic        calibration_failed, track_bottom, track_top, lock_lost_seen;
     logic [3:0]  state_code;
@@ -90,6 +94,18 @@ module beatspread_logic #(
         .band_step          (band_step),
         .mid_code           (mid_code),
         .override_band      (override_band),
+        .up_bound           (up_bound),
+        .down_bound         (down_bound),
+        .carry_up_bound     (carry_up_bound),
+        .carry_down_bound   (carry_down_bound),
+        .down_start         (down_start),
+        .carry_bit          (carry_bit),
+        .up_guard           (up_guard),
+        .down_guard         (down_guard),
+        .pull               (pull),
+        .preset_cycles      (preset_cycles),
+        .halving_cycles     (halving_cycles),
+        .lead_cycles        (lead_cycles),
         .band               (band),
         .filter_code        (filter_code_held),
         .locked             (locked),
@@ -99,7 +115,8 @@ module beatspread_logic #(
         .lock_lost_seen     (lock_lost_seen),
         .state              (state_code),
         .learned_step       (learned_step),
-        .steps_taken        (steps_taken)
+        .steps_taken        (steps_taken),
+        .learned_down       (learned_down)
     );
 
     // ---------------------------------------------------------------- fb count
@@ -191,6 +208,18 @@ module beatspread_logic #(
         .lower_code         (lower_code),
         .band_step          (band_step),
         .mid_code           (mid_code),
+        .up_bound           (up_bound),
+        .down_bound         (down_bound),
+        .carry_up_bound     (carry_up_bound),
+        .carry_down_bound   (carry_down_bound),
+        .down_start         (down_start),
+        .carry_bit          (carry_bit),
+        .up_guard           (up_guard),
+        .down_guard         (down_guard),
+        .pull               (pull),
+        .preset_cycles      (preset_cycles),
+        .halving_cycles     (halving_cycles),
+        .lead_cycles        (lead_cycles),
         .band               (band),
         .search_start       (search_start),
         .search_run         (search_run),
@@ -239,7 +268,8 @@ module beatspread_logic #(
         .lock_lost_seen     (lock_lost_seen),
         .filter_code        (filter_code_held),
         .learned_step       (learned_step),
-        .steps_taken        (steps_taken)
+        .steps_taken        (steps_taken),
+        .learned_down       (learned_down)
     );
 
     synchroniser #(.WIDTH(2)) fb_status_sync (

@@ -9,8 +9,7 @@ module sequencer #(
     parameter int SEARCH_ATTEMPTS       = 4,
     parameter int TRACK_INTERVAL        = 512,
     parameter int VSET_SETTLE           = 4,
-    parameter int STEP_PRESET_CYCLES    = 32,
-    parameter int STEP_SETTLE_CYCLES    = 256,
+    parameter int STEP_SETTLE_CYCLES    = 128,
     parameter int STANDBY_SETTLE_CYCLES = 512,
     parameter int ARM_CYCLES            = 4
 ) (
@@ -32,6 +31,18 @@ module sequencer #(
     input  logic [7:0]  lower_code,
     input  logic [7:0]  band_step,
     input  logic [7:0]  mid_code,
+    input  logic [7:0]  up_bound,
+    input  logic [7:0]  down_bound,
+    input  logic [7:0]  carry_up_bound,
+    input  logic [7:0]  carry_down_bound,
+    input  logic [7:0]  down_start,
+    input  logic [3:0]  carry_bit,
+    input  logic [3:0]  up_guard,
+    input  logic [3:0]  down_guard,
+    input  logic [3:0]  pull,
+    input  logic [7:0]  preset_cycles,
+    input  logic [3:0]  halving_cycles,
+    input  logic [3:0]  lead_cycles,
 
     // band search
     input  logic [7:0]  band,
@@ -92,7 +103,8 @@ module sequencer #(
     output logic        lock_lost_seen,
     output logic [7:0]  filter_code,
     output logic [7:0]  learned_step,
-    output logic [15:0] steps_taken
+    output logic [15:0] steps_taken,
+    output logic [7:0]  learned_down
 );
 
     // ---------------------------------------------------------------- states
@@ -110,12 +122,13 @@ module sequencer #(
         FAILED      = 4'd10
     } state_t;
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         CHECK_WAIT,
         CHECK_UPPER,
         CHECK_LOWER,
-        STEP_BEFORE,
+        CHECK_MEASURE,
         STEP_TARGET,
+        STEP_LEAD,
         STEP_PRESET,
         STEP_SETTLE,
         STEP_AFTER,
@@ -140,10 +153,20 @@ module sequencer #(
     logic                   retry, retries_left;
     logic                   woke, woke_next;
     logic [1:0]             up_checks, down_checks, up_next, down_next;
-    logic                   above_upper, direction_up, going_up, top_hit, bottom_hit;
-    logic [7:0]             c1_before;
+    logic                   above_upper, direction_up, going_up, top_hit, bottom_hit, drift_pending;
+    logic                   take_before, take_after, take_drift;
 
     assign retries_left = 32'(attempts) < SEARCH_ATTEMPTS;
+
+    // A step up presets the filter lead_cycles before the band bits change,
+    // and a step holds the preset for preset_cycles after them, each at
+    // least one. The second measurement starts step_spacing cycles after the
+    // first ends.
+    int lead_length, preset_length, step_spacing;
+
+    assign lead_length   = lead_cycles == 4'd0 ? 1 : int'(lead_cycles);
+    assign preset_length = preset_cycles == 8'd0 ? 1 : int'(preset_cycles);
+    assign step_spacing  = VSET_SETTLE + 2 + preset_length + STEP_SETTLE_CYCLES + (direction_up ? lead_length : 0);
     assign state_code   = state;
 
     // ---------------------------------------------------------------- word handshake
@@ -234,7 +257,10 @@ module sequencer #(
                         state_next = FAILED;
                 end
 
-            // checks of C1 against the window, two in a row beyond it step the band
+            // Checks of C1 against the window, two in a row beyond it step
+            // the band. A check that follows one beyond the window measures
+            // C1 in full, which is the step's first measurement, and so does
+            // the first check after a step, which is its third.
             LOCKED:
                 if (standby) begin
                     state_next = SPREAD_STOP;
@@ -253,6 +279,13 @@ module sequencer #(
                                 phase_next = CHECK_WAIT;
                                 up_next    = above_upper ? up_checks + 1'b1 : 2'd0;
                                 down_next  = !c1_above   ? down_checks + 1'b1 : 2'd0;
+                            end
+
+                        CHECK_MEASURE:
+                            if (comparator_done) begin
+                                phase_next = CHECK_WAIT;
+                                up_next    = comparator_result > upper_code ? up_checks + 1'b1 : 2'd0;
+                                down_next  = comparator_result < lower_code ? down_checks + 1'b1 : 2'd0;
                                 if (up_next == 2'd2) begin
                                     up_next = 2'd0;
                                     if (band == 8'hFF)
@@ -260,8 +293,8 @@ module sequencer #(
                                     else begin
                                         going_up   = 1'b1;
                                         state_next = TRACK;
-                                        phase_next = STEP_BEFORE;
-                                        measure    = 1'b1;
+                                        phase_next = STEP_TARGET;
+                                        timer_next = cycles(VSET_SETTLE + 2);
                                     end
                                 end else if (down_next == 2'd2) begin
                                     down_next = 2'd0;
@@ -269,8 +302,8 @@ module sequencer #(
                                         bottom_hit = 1'b1;
                                     else begin
                                         state_next = TRACK;
-                                        phase_next = STEP_BEFORE;
-                                        measure    = 1'b1;
+                                        phase_next = STEP_TARGET;
+                                        timer_next = cycles(VSET_SETTLE + 2);
                                     end
                                 end
                             end
@@ -279,7 +312,10 @@ module sequencer #(
                             if (timer == '0) begin
                                 timer_next = cycles(TRACK_INTERVAL);
                                 phase_next = CHECK_WAIT;
-                                if (track_en) begin
+                                if (track_en && (drift_pending || up_checks != 2'd0 || down_checks != 2'd0)) begin
+                                    measure    = 1'b1;
+                                    phase_next = CHECK_MEASURE;
+                                end else if (track_en) begin
                                     compare    = 1'b1;
                                     phase_next = CHECK_UPPER;
                                 end else begin
@@ -290,22 +326,32 @@ module sequencer #(
                     endcase
                 end
 
-            // band step: C1 before, vset to the neutral point, preset on the
-            // edge that moves the band, then C1 after
+            // band step, frequency falling only: vset to the neutral point,
+            // the filter moved and the band stepped in the order that lowers
+            // the output, then C1 after the step
             TRACK:
                 case (phase)
-                    STEP_BEFORE:
-                        if (comparator_done) begin
-                            phase_next = STEP_TARGET;
-                            timer_next = cycles(VSET_SETTLE + 1);
-                        end
-
+                    // vset follows idle_code an edge later, and idle_code
+                    // the neutral point an edge after the measurement
                     STEP_TARGET:
                         if (timer == '0) begin
-                            step_up    = direction_up;
-                            step_down  = !direction_up;
+                            if (direction_up) begin
+                                phase_next = STEP_LEAD;
+                                timer_next = cycles(lead_length);
+                            end else begin
+                                step_down  = 1'b1;
+                                phase_next = STEP_PRESET;
+                                timer_next = cycles(preset_length);
+                            end
+                        end
+
+                    // vctrl reaches the neutral point through the switches and
+                    // the V-to-I's pole before the faster band arrives
+                    STEP_LEAD:
+                        if (timer == '0) begin
+                            step_up    = 1'b1;
                             phase_next = STEP_PRESET;
-                            timer_next = cycles(STEP_PRESET_CYCLES);
+                            timer_next = cycles(preset_length);
                         end
 
                     STEP_PRESET:
@@ -320,11 +366,13 @@ module sequencer #(
                             phase_next = STEP_AFTER;
                         end
 
+                    // the third measurement lies as far after the second as
+                    // the second after the first
                     default:
                         if (comparator_done) begin
                             state_next = LOCKED;
                             phase_next = CHECK_WAIT;
-                            timer_next = cycles(TRACK_INTERVAL);
+                            timer_next = cycles(step_spacing);
                         end
                 endcase
 
@@ -404,16 +452,16 @@ module sequencer #(
     // ---------------------------------------------------------------- state
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            state        <= OFF;
-            phase        <= CHECK_WAIT;
-            timer        <= '0;
-            attempts     <= '0;
-            woke         <= 1'b0;
-            up_checks    <= '0;
-            down_checks  <= '0;
-            above_upper  <= 1'b0;
-            direction_up <= 1'b0;
-            c1_before    <= '0;
+            state         <= OFF;
+            phase         <= CHECK_WAIT;
+            timer         <= '0;
+            attempts      <= '0;
+            woke          <= 1'b0;
+            up_checks     <= '0;
+            down_checks   <= '0;
+            above_upper   <= 1'b0;
+            direction_up  <= 1'b0;
+            drift_pending <= 1'b0;
         end else begin
             state       <= state_next;
             phase       <= phase_next;
@@ -429,48 +477,89 @@ module sequencer #(
                 above_upper <= c1_above;
             if (state_next == TRACK && state != TRACK)
                 direction_up <= going_up;
-            if (state == TRACK && phase == STEP_BEFORE && comparator_done)
-                c1_before <= comparator_result;
+
+            // the third measurement is owed from a step's end until it is
+            // taken, tracking stops or the loop leaves lock
+            if (take_after)
+                drift_pending <= 1'b1;
+            else if (take_drift || state_next != LOCKED || (phase == CHECK_WAIT && timer == '0 && !track_en))
+                drift_pending <= 1'b0;
         end
     end
 
     // ---------------------------------------------------------------- vset and learned step
-    // The neutral point is C1 before the step less the learned step for a
-    // step up and plus it for a step down. The learned step moves half way
-    // to each measured step, which halves the comparator's and the spread's
-    // share in any one measurement.
-    logic [8:0] neutral_up, neutral_down, measured_step;
-    logic [7:0] neutral, learned_mean;
+    // The pull on a step up halves every halving_cycles from the band's
+    // edge. vset follows two edges after decay, so each level lasts two
+    // cycles longer than C1 takes to halve its distance.
+    logic [7:0] neutral;
+    logic       step_restart, moving;
+    logic [2:0] decay;
+    logic [3:0] decay_timer, halving_last;
 
-    assign neutral_up    = {1'b0, comparator_result} - {1'b0, learned_step};
-    assign neutral_down  = {1'b0, comparator_result} + {1'b0, learned_step};
-    assign neutral       = direction_up ? (neutral_up[8]   ? 8'h00 : neutral_up[7:0])
-                                        : (neutral_down[8] ? 8'hFF : neutral_down[7:0]);
-    assign measured_step = direction_up ? {1'b0, c1_before} - {1'b0, comparator_result}
-                                        : {1'b0, comparator_result} - {1'b0, c1_before};
-    assign learned_mean  = (learned_step >> 1) + (measured_step[7:0] >> 1) +
-                           {7'd0, learned_step[0] | measured_step[0]};
+    assign step_restart = state_next == BIAS || search_start;
+    assign take_before  = state == LOCKED && state_next == TRACK;
+    assign take_after   = state == TRACK && phase == STEP_AFTER && comparator_done;
+    assign take_drift   = state == LOCKED && phase == CHECK_MEASURE && comparator_done && drift_pending;
+    assign moving       = state == TRACK && (phase == STEP_TARGET || phase == STEP_LEAD || phase == STEP_PRESET);
+    assign halving_last = halving_cycles == 4'd0 ? 4'd0 : halving_cycles - 1'b1;
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            idle_code    <= 8'd128;
-            filter_code  <= '0;
-            learned_step <= '0;
+            decay       <= '0;
+            decay_timer <= '0;
+        end else if (take_before) begin
+            decay       <= '0;
+            decay_timer <= halving_last;
+        end else if (state == TRACK && phase == STEP_PRESET) begin
+            if (decay_timer != 4'd0)
+                decay_timer <= decay_timer - 1'b1;
+            else begin
+                decay_timer <= halving_last;
+                if (decay != 3'd7)
+                    decay <= decay + 1'b1;
+            end
+        end
+    end
+
+    step_size step_size (
+        .clk              (clk),
+        .rstb             (rstb),
+        .up_start         (band_step),
+        .down_start       (down_start),
+        .up_bound         (up_bound),
+        .down_bound       (down_bound),
+        .carry_up_bound   (carry_up_bound),
+        .carry_down_bound (carry_down_bound),
+        .carry_bit        (carry_bit),
+        .up_guard         (up_guard),
+        .down_guard       (down_guard),
+        .pull             (pull),
+        .restart          (step_restart),
+        .up               (state == TRACK ? direction_up : going_up),
+        .band             (band),
+        .c1               (comparator_result),
+        .take_before      (take_before),
+        .take_after       (take_after),
+        .take_drift       (take_drift),
+        .decay            (decay),
+        .neutral          (neutral),
+        .learned_up       (learned_step),
+        .learned_down     (learned_down)
+    );
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            idle_code   <= 8'd128;
+            filter_code <= '0;
         end else begin
             if (state_next == OFF || state_next == BIAS || state_next == SEARCH || state_next == FAILED)
                 idle_code <= mid_code;
-            else if (state == TRACK && phase == STEP_BEFORE && comparator_done)
+            else if (moving)
                 idle_code <= neutral;
             else if (state == FILTER_CODE && phase == CODE_MEASURE && comparator_done) begin
                 idle_code   <= comparator_result;
                 filter_code <= comparator_result;
             end
-
-            if (state_next == BIAS || search_start)
-                learned_step <= band_step;
-            else if (state == TRACK && phase == STEP_AFTER && comparator_done &&
-                     !measured_step[8] && measured_step != '0)
-                learned_step <= learned_mean;
         end
     end
 
@@ -557,7 +646,7 @@ module sequencer #(
                 LOCKED,
                 SPREAD_STOP,
                 FILTER_CODE: preset <= 1'b0;
-                TRACK:     preset <= phase_next == STEP_PRESET;
+                TRACK:     preset <= phase_next == STEP_LEAD || phase_next == STEP_PRESET;
                 default:   preset <= 1'b1;
             endcase
         end

@@ -11,8 +11,9 @@ mkdir -p "$build"
 
 sources=(rtl/synchroniser.sv rtl/registers.sv rtl/fb_counter.sv rtl/band_search.sv
          rtl/lock_detect.sv rtl/filter_code.sv rtl/spread_profile.sv rtl/mash.sv
+         rtl/step_size.sv
          rtl/sequencer.sv rtl/beatspread_logic.sv)
-testbenches=(synchroniser registers fb_counter lock_detect band_search filter_code
+testbenches=(synchroniser registers fb_counter lock_detect band_search filter_code step_size
              spread_profile sequencer beatspread_logic)
 
 report() {

@@ -10,7 +10,6 @@ module sequencer_tb;
     localparam int SEARCH_ATTEMPTS       = 3;
     localparam int TRACK_INTERVAL        = 32;
     localparam int VSET_SETTLE           = 4;
-    localparam int STEP_PRESET_CYCLES    = 4;
     localparam int STEP_SETTLE_CYCLES    = 16;
     localparam int STANDBY_SETTLE_CYCLES = 16;
     localparam int ARM_CYCLES            = 4;
@@ -32,6 +31,10 @@ module sequencer_tb;
     logic [12:0] half_period = 13'd3906;
     logic [3:0]  wake_trim   = 4'd5;
     logic [7:0]  upper_code  = 8'd180, lower_code = 8'd80, band_step = 8'd20, mid_code = 8'd130;
+    logic [7:0]  up_bound = 8'd24, down_bound = 8'd14, carry_up_bound = 8'd44, carry_down_bound = 8'd36;
+    logic [7:0]  down_start = 8'd18, preset_cycles = 8'd8;
+    logic [3:0]  carry_bit = 4'd7, up_guard = 4'd2, down_guard = 4'd3, pull = 4'd8;
+    logic [3:0]  halving_cycles = 4'd2, lead_cycles = 4'd1;
 
     logic [7:0]  band = 8'd0;
     logic        search_start, search_run, step_up, step_down;
@@ -49,7 +52,7 @@ module sequencer_tb;
     logic        locked, alarm;
     logic [3:0]  state_code;
     logic        calibration_failed, track_bottom, track_top, lock_lost_seen;
-    logic [7:0]  filter_code, learned_step;
+    logic [7:0]  filter_code, learned_step, learned_down;
     logic [15:0] steps_taken;
 
     sequencer #(
@@ -58,7 +61,6 @@ module sequencer_tb;
         .SEARCH_ATTEMPTS       (SEARCH_ATTEMPTS),
         .TRACK_INTERVAL        (TRACK_INTERVAL),
         .VSET_SETTLE           (VSET_SETTLE),
-        .STEP_PRESET_CYCLES    (STEP_PRESET_CYCLES),
         .STEP_SETTLE_CYCLES    (STEP_SETTLE_CYCLES),
         .STANDBY_SETTLE_CYCLES (STANDBY_SETTLE_CYCLES),
         .ARM_CYCLES            (ARM_CYCLES)
@@ -118,9 +120,13 @@ module sequencer_tb;
     // C1 in vset codes. A measure returns it rounded, a compare says whether
     // it lies above the code.
     real c1 = 130.0;
-    int  measures = 0, compares = 0, comparator_left = 0;
+    int  measures = 0, compares = 0, comparator_left = 0, cycle = 0;
     bit  comparator_busy = 1'b0, measuring = 1'b0;
     logic [7:0] compared_code;
+    int  measure_start[$], measure_end[$];
+
+    always @(posedge clk)
+        cycle++;
 
     always @(posedge clk) begin
         comparator_done <= 1'b0;
@@ -131,6 +137,7 @@ module sequencer_tb;
             measuring       <= 1'b1;
             comparator_left <= MEASURE_CYCLES;
             measures        <= measures + 1;
+            measure_start.push_back(cycle);
         end else if (!comparator_busy && compare) begin
             comparator_busy <= 1'b1;
             measuring       <= 1'b0;
@@ -141,9 +148,10 @@ module sequencer_tb;
             if (comparator_left == 0) begin
                 comparator_busy <= 1'b0;
                 comparator_done <= 1'b1;
-                if (measuring)
+                if (measuring) begin
                     comparator_result <= 8'($rtoi(c1 + 0.5));
-                else
+                    measure_end.push_back(cycle);
+                end else
                     c1_above <= c1 > compared_code;
             end else
                 comparator_left <= comparator_left - 1;
@@ -175,6 +183,7 @@ module sequencer_tb;
     // ---------------------------------------------------------------- rules on every cycle
     logic last_buffer = 1'b0, last_preset = 1'b1, last_dco = 1'b0, last_divider = 1'b0;
     logic last_parked = 1'b1;
+    logic [7:0] last_band = 8'd0;
     bit   gate_held = 1'b0;
 
     always @(posedge clk) begin
@@ -203,6 +212,12 @@ module sequencer_tb;
             if (pump_en && preset && state_code != TRACK)
                 fail($sformatf("pump on into the preset at %0t", $time));
 
+            // a step up moves the filter first, a step down moves both at once
+            if (state_code == TRACK && band > last_band && !(last_preset && preset))
+                fail($sformatf("band stepped up before the preset at %0t", $time));
+            if (state_code == TRACK && band < last_band && !preset)
+                fail($sformatf("band stepped down without the preset at %0t", $time));
+
             // from a search start until lock the gate stays closed
             if (search_start)
                 gate_held = 1'b1;
@@ -216,6 +231,7 @@ module sequencer_tb;
         last_dco     = dco_en;
         last_divider = divider_rstb;
         last_parked  = parked;
+        last_band    = band;
     end
 
     // ---------------------------------------------------------------- helpers
@@ -235,6 +251,55 @@ module sequencer_tb;
         got = {bias_en, vset_en, dco_en, divider_rstb, pump_en, preset, buffer_en, dcc_en, locked, alarm};
         if (got !== want)
             fail($sformatf("%s: outputs %b, expected %b", name, got, want));
+    endtask
+
+    // From the step's first edge: the band moves lead edges after the preset
+    // rises (0 for a step down, on the same edge), the preset holds
+    // preset_cycles after the band, and idle_code takes the levels given.
+    task automatic expect_step(input string name, input int lead, input logic [7:0] new_band,
+                               input logic [7:0] first, input logic [7:0] second, input logic [7:0] third);
+        int k, waited;
+        logic [7:0] old_band, levels[3];
+
+        levels   = '{first, second, third};
+        old_band = band;
+        for (waited = 0; waited < VSET_SETTLE + 4 && !preset; waited++) begin
+            @(posedge clk);
+            #0.1;
+            if (band !== old_band && !preset)
+                fail($sformatf("%s: band moved before the preset", name));
+        end
+        if (idle_code !== levels[0])
+            fail($sformatf("%s: neutral point %0d, expected %0d", name, idle_code, levels[0]));
+        for (k = 0; k < lead && band === old_band; k++) begin
+            @(posedge clk);
+            #0.1;
+        end
+        if (band !== new_band || k != lead)
+            fail($sformatf("%s: band %0d after %0d edges, expected %0d after %0d", name, band, k, new_band, lead));
+        @(posedge clk);
+        @(posedge clk);
+        #0.1;
+        for (k = 1; k < 3; k++) begin
+            repeat (int'(halving_cycles)) @(posedge clk);
+            #0.1;
+            if (idle_code !== levels[k])
+                fail($sformatf("%s: level %0d is %0d, expected %0d", name, k, idle_code, levels[k]));
+        end
+        wait (!preset);
+        cases++;
+    endtask
+
+    // the third measurement starts as long after the second as the second after the first
+    task automatic expect_spacing(input string name);
+        int n;
+        n = measure_start.size();
+        if (n < 3 || measure_end.size() < 3)
+            fail($sformatf("%s: %0d measurements logged", name, n));
+        else if (measure_start[n-1] - measure_end[n-2] != measure_start[n-2] - measure_end[n-3])
+            fail($sformatf("%s: spacings %0d and %0d", name, measure_start[n-2] - measure_end[n-3],
+                           measure_start[n-1] - measure_end[n-2]));
+        cases++;
     endtask
 
     task automatic pulse_recalibrate();
@@ -296,74 +361,94 @@ module sequencer_tb;
             fail("lost-lock flag not kept");
 
         // ------------------------------------------------------------ tracking, step up
-        track_en   = 1'b1;
-        c1         = 190.0;
-        band       = 8'd100;
-        prior     = measures;
-        wait_state("step up", TRACK, 3 * TRACK_INTERVAL);
-        if (compares < 4)
-            fail($sformatf("%0d compares before a step", compares));
-        @(posedge comparator_done);
-        #0.2;
+        // one check above the upper code, then a measurement above it too
+        track_en = 1'b1;
+        c1       = 190.0;
+        band     = 8'd100;
+        prior    = measures;
+        taken    = compares;
+        wait_state("step up", TRACK, 3 * TRACK_INTERVAL + MEASURE_CYCLES);
+        if (compares != taken + 2 || measures != prior + 1)
+            fail($sformatf("%0d compares and %0d measurements before a step", compares - taken, measures - prior));
+
+        // 190 less min(24, 20 + 2) less a pull of ceil(22 x 8 / 64) = 3, which halves
+        // every two cycles from the band's edge
+        expect_step("step up", 1, 8'd101, 8'd165, 8'd167, 8'd168);
         c1 = 171.0;
+        @(posedge comparator_done);
+        c1 = 175.0;
+        wait_state("back in lock", LOCKED, 4);
+        wait (measures == prior + 3);
+        @(posedge comparator_done);
         @(posedge clk);
         #0.2;
-        if (idle_code !== 8'd170)
-            fail($sformatf("neutral point %0d for a step up from 190, learned 20", idle_code));
-        taken = 0;
-        while (!step_up && taken < 20) begin
-            @(posedge clk);
-            #0.1;
-            taken++;
-            if (preset)
-                fail("preset before the band step");
-        end
-        // the step edge comes VSET_SETTLE + 1 edges after idle_code moves,
-        // so VSET_SETTLE after vset_code, which follows idle_code an edge later
-        if (taken != VSET_SETTLE)
-            fail($sformatf("band stepped %0d cycles after vset", taken + 1));
-        @(posedge clk);
-        #0.1;
-        if (!preset || band !== 8'd101)
-            fail($sformatf("step edge: preset %b, band %0d", preset, band));
-        repeat (STEP_PRESET_CYCLES - 1) @(posedge clk);
-        #0.1;
-        if (!preset)
-            fail("preset too short");
-        @(posedge clk);
-        #0.1;
-        if (preset)
-            fail("preset too long");
-        wait_state("back in lock", LOCKED, STEP_SETTLE_CYCLES + MEASURE_CYCLES + 6);
-        if (learned_step !== 8'd20 || steps_taken !== 16'd1 || measures != prior + 2)
-            fail($sformatf("after a step of 19: learned %0d, steps %0d", learned_step, steps_taken));
+        // the drift of 4 codes between the second and third measurement is taken
+        // out: 190 + 175 - 2 x 171 = 23, half way from 20
+        if (learned_step !== 8'd22 || learned_down !== 8'd18 || steps_taken !== 16'd1)
+            fail($sformatf("after a step of 23: learned %0d up, %0d down, steps %0d", learned_step, learned_down,
+                           steps_taken));
+        expect_spacing("step up");
 
         // one check beyond the window, one inside: no step
-        c1 = 190.0;
-        repeat (TRACK_INTERVAL + 20) @(posedge clk);
+        c1 = 130.0;
+        repeat (2 * TRACK_INTERVAL) @(posedge clk);
+        c1    = 190.0;
+        prior = compares;
+        wait (compares == prior + 2);
         c1 = 130.0;
         repeat (3 * TRACK_INTERVAL) @(posedge clk);
         if (steps_taken !== 16'd1 || state_code !== LOCKED)
             fail("stepped on a single check");
 
-        // step down, learned step from 20 toward 30
-        c1 = 60.0;
-        wait_state("step down", TRACK, 3 * TRACK_INTERVAL);
-        @(posedge comparator_done);
-        #0.2;
+        // ------------------------------------------------------------ step down
+        // 60 plus max(14, 18 - 3): band and preset on one edge, no pull
+        c1    = 60.0;
+        prior = measures;
+        wait_state("step down", TRACK, 3 * TRACK_INTERVAL + MEASURE_CYCLES);
+        expect_step("step down", 0, 8'd100, 8'd75, 8'd75, 8'd75);
         c1 = 90.0;
+        @(posedge comparator_done);
+        c1 = 88.0;
+        wait (measures == prior + 3);
+        @(posedge comparator_done);
         @(posedge clk);
         #0.2;
-        if (idle_code !== 8'd80)
-            fail($sformatf("neutral point %0d for a step down from 60", idle_code));
-        wait_state("back in lock", LOCKED, 60);
-        if (band !== 8'd100 || learned_step !== 8'd25 || steps_taken !== 16'd2)
-            fail($sformatf("after a step down of 30: band %0d, learned %0d", band, learned_step));
+        // 2 x 90 - 60 - 88 = 32, held to the up bound 24, half way from 18
+        if (learned_step !== 8'd22 || learned_down !== 8'd21 || steps_taken !== 16'd2)
+            fail($sformatf("after a step down: learned %0d up, %0d down", learned_step, learned_down));
+        expect_spacing("step down");
+        c1 = 130.0;
+
+        // ------------------------------------------------------------ carries
+        // 127 to 128 moves by the carry's own bound and teaches nothing; the lead
+        // of two cycles keeps the preset two edges ahead of the band
+        lead_cycles = 4'd2;
+        band        = 8'd127;
+        c1          = 190.0;
+        prior       = measures;
+        wait_state("carry up", TRACK, 3 * TRACK_INTERVAL + MEASURE_CYCLES);
+        expect_step("carry up", 2, 8'd128, 8'd140, 8'd143, 8'd145);
+        c1 = 150.0;
+        wait (measures == prior + 3);
+        @(posedge comparator_done);
+        @(posedge clk);
+        #0.2;
+        if (learned_step !== 8'd22 || learned_down !== 8'd21)
+            fail($sformatf("a carry changed the learned steps to %0d and %0d", learned_step, learned_down));
+        lead_cycles = 4'd1;
+
+        c1    = 60.0;
+        prior = measures;
+        wait_state("carry down", TRACK, 3 * TRACK_INTERVAL + MEASURE_CYCLES);
+        expect_step("carry down", 0, 8'd127, 8'd96, 8'd96, 8'd96);
+        c1 = 130.0;
+        wait (measures == prior + 3);
+        wait_state("after the carries", LOCKED, 4 * TRACK_INTERVAL);
 
         // the top band stops tracking and raises the alarm
         band = 8'd255;
         c1   = 200.0;
-        repeat (3 * TRACK_INTERVAL) @(posedge clk);
+        repeat (3 * TRACK_INTERVAL + 2 * MEASURE_CYCLES) @(posedge clk);
         #0.1;
         if (!track_top || !alarm || band !== 8'd255 || state_code !== LOCKED || track_bottom)
             fail("top band: no flag, or a step");
