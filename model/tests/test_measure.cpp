@@ -233,6 +233,87 @@ TEST(rise_garbled) {
     raises([] { largest_rise_pct({0, 16, 32}, {16, 0}); }, "zero ratio");
 }
 
+TEST(fall_either_order) {
+    std::vector<double> ratio(5, 16.0);
+    std::vector<double> one = {0, 16, 31.968, 47.968, 63.96, 79.96};
+    std::vector<double> other = {0, 16, 31.992, 47.992, 63.96, 79.96};
+    near(largest_fall_pct(one, ratio), 0.2, 1e-9, "large fall first");
+    near(largest_fall_pct(other, ratio), 0.2, 1e-9, "large fall last");
+    near(largest_fall_pct({0, 16.01, 32.02}, {16, 16}), 0.0, 0, "never below");
+    near(largest_rise_pct(one, ratio), 0.0, 1e-9, "a fall is no rise");
+}
+
+TEST(fall_garbled) {
+    raises([] { largest_fall_pct({0, 16, 32}, {16}); }, "ratio count");
+    raises([] { largest_fall_pct({0, missing, 32}, {16, 16}); }, "not a number");
+    raises([] { largest_fall_pct({0, 16, 32}, {16, -16}); }, "negative ratio");
+}
+
+// 0.1 cycle lost over two cycles after the change at edge 3, and won back
+TEST(excursion_known_dip) {
+    std::vector<double> phase = {0, 16, 32, 48, 63.95, 79.9, 95.95, 112, 128};
+    std::vector<double> ratio(8, 16.0);
+    std::vector<int> bands = {100, 100, 100, 101, 101, 101, 101, 101, 101};
+    near(step_excursion(phase, ratio, bands, 2, 4), 0.1, 1e-9, "dip");
+    near(step_excursion(phase, ratio, std::vector<int>(9, 100), 2, 4), 0.0, 0, "no change");
+
+    // a lead counts by its size
+    std::vector<double> ahead = {0, 16, 32, 48, 64.1, 80.2, 96.1, 112, 128};
+    near(step_excursion(ahead, ratio, bands, 2, 4), 0.2, 1e-9, "lead");
+}
+
+TEST(excursion_either_order) {
+    std::vector<double> ratio(16, 16.0), small(17), large(17);
+    std::vector<int> bands(17, 100);
+    for (size_t k = 9; k < 17; ++k) bands[k] = 101;
+    bands[3] = bands[4] = bands[5] = bands[6] = bands[7] = bands[8] = 99;
+    for (size_t k = 0; k < 17; ++k) small[k] = large[k] = 16.0 * static_cast<double>(k);
+    small[4] -= 0.1;
+    small[11] -= 0.3;
+    large[4] -= 0.3;
+    large[11] -= 0.1;
+    near(step_excursion(small, ratio, bands, 1, 3), 0.3, 1e-9, "large excursion at the second change");
+    near(step_excursion(large, ratio, bands, 1, 3), 0.3, 1e-9, "large excursion at the first change");
+}
+
+TEST(excursion_garbled) {
+    std::vector<double> phase = {0, 16, 32, 48};
+    std::vector<double> ratio(3, 16.0);
+    raises([&] { step_excursion(phase, ratio, {100, 101, 101}, 1, 2); }, "band count");
+    raises([&] { step_excursion(phase, ratio, {100, 101, 101, 101}, 1, 0); }, "no span after");
+    raises([&] { step_excursion(phase, ratio, {100, 101, 101, 101}, -1, 2); }, "negative span before");
+    raises([&] { step_excursion({0, missing, 32, 48}, ratio, {100, 101, 101, 101}, 1, 2); }, "not a number");
+}
+
+// 0.05 % of ripple far from the change, 0.3 % beside it
+TEST(ripple_away_from_steps) {
+    std::vector<double> ratio(10, 16.0), phase(11);
+    std::vector<int> bands(11, 100);
+    for (size_t k = 6; k < 11; ++k) bands[k] = 101;
+    double sum = 0;
+    for (size_t k = 0; k < 11; ++k) {
+        phase[k] = sum;
+        sum += k == 1 ? 16.008 : k == 6 ? 16.048 : 16.0;
+    }
+    near(rise_away_pct(phase, ratio, bands, 1, 2), 0.05, 1e-9, "ripple only");
+    near(largest_rise_pct(phase, ratio), 0.3, 1e-9, "the step's rise");
+
+    // the same two rises, the larger far from the change
+    std::vector<int> moved(11, 100);
+    moved[1] = 100;
+    for (size_t k = 2; k < 11; ++k) moved[k] = 101;
+    near(rise_away_pct(phase, ratio, moved, 1, 2), 0.3, 1e-9, "step's rise far from the change");
+    near(rise_away_pct(phase, ratio, std::vector<int>(11, 100), 1, 2), 0.3, 1e-9, "no change at all");
+}
+
+TEST(ripple_garbled) {
+    std::vector<double> phase = {0, 16, 32, 48};
+    std::vector<double> ratio(3, 16.0);
+    raises([&] { rise_away_pct(phase, ratio, {100, 101}, 1, 2); }, "band count");
+    raises([&] { rise_away_pct(phase, ratio, {100, 101, 101, 101}, 1, 0); }, "no span after");
+    raises([&] { rise_away_pct(phase, {16, 16}, {100, 101, 101, 101}, 1, 2); }, "ratio count");
+}
+
 TEST(reversals_either_order) {
     truth(band_reversals({100, 100, 101, 101, 102}) == 0, "steady steps up");
     truth(band_reversals({102, 101, 101, 100}) == 0, "steady steps down");
