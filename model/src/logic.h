@@ -15,7 +15,8 @@ class Logic : public Controller {
 public:
     // register map
     enum Address : int { control = 0x0, ratio = 0x1, spread = 0x2, profile = 0x3, loop = 0x4, window = 0x5,
-                         band_register = 0x6, status = 0x7, learned = 0x8 };
+                         band_register = 0x6, status = 0x7, learned = 0x8, bounds = 0x9, step = 0xA,
+                         preset = 0xB, learned_down = 0xC };
     enum Control : uint32_t { enable = 1u << 0, standby = 1u << 1, fractional = 1u << 2, spread_en = 1u << 3,
                               track_en = 1u << 4, band_override = 1u << 5, recalibrate = 1u << 8 };
 

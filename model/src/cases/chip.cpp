@@ -23,8 +23,10 @@ Chip::Chip(const Parameters& parameters, const Settings& chosen, SimulatorOption
     logic.write(Logic::spread, settings.spread_step);
     logic.write(Logic::profile, settings.half_period);
     logic.write(Logic::loop, static_cast<uint32_t>(settings.icp | settings.wake_trim << 4));
-    logic.write(Logic::window, static_cast<uint32_t>(settings.upper_code | settings.lower_code << 8 |
-                                                     settings.step_code << 16 | settings.mid_code << 24));
+    logic.write(Logic::window, settings.window_word());
+    logic.write(Logic::bounds, settings.bounds_word());
+    logic.write(Logic::step, settings.step_word());
+    logic.write(Logic::preset, settings.preset_word());
 }
 
 void Chip::set_control(bool spread, bool tracking, bool standby_on) {
@@ -48,9 +50,9 @@ long Chip::run_until(const std::function<bool()>& done, long limit, const std::s
 void Chip::calibrate(bool spread, bool tracking) {
     set_control(spread, tracking, false);
     run_until([] { return true; }, 16, "the register writes");
-    const uint32_t window = static_cast<uint32_t>(settings.upper_code | settings.lower_code << 8 |
-                                                  settings.step_code << 16 | settings.mid_code << 24);
-    if (logic.read(Logic::ratio) != settings.ratio_word || logic.read(Logic::window) != window)
+    if (logic.read(Logic::ratio) != settings.ratio_word || logic.read(Logic::window) != settings.window_word() ||
+        logic.read(Logic::bounds) != settings.bounds_word() || logic.read(Logic::step) != settings.step_word() ||
+        logic.read(Logic::preset) != settings.preset_word())
         throw ModelError("the logic's registers do not read back what was written");
     run_until([this] {
         int state = logic.state();
