@@ -8,6 +8,7 @@
 #include "cases/relock.h"
 #include "cases/settings.h"
 #include "cases/spread.h"
+#include "cases/tracking.h"
 #include "check.h"
 #include "test_file.h"
 #include "linear_loop.h"
@@ -58,6 +59,51 @@ TEST(settings_of_the_test_file) {
     truth(s.spread_step == 344, "spread step " + std::to_string(s.spread_step));
     Settings fractional = chip_settings(test_file(), 12.8);
     truth(fractional.fractional && fractional.ratio_word == (12u << 24 | 13421773u) && fractional.icp == 6, "12.8");
+}
+
+// The band step's registers, worked by hand from the test file. The up bound is
+// 29.35 MHz from 17 mV over the upper threshold, 0.392 V, where the fine curve
+// falls 17 mV at 858.8 MHz/V and 16.8 mV at 878.8 MHz/V (33.8 codes, plus 0.35
+// of spread, up). The carry from 127 to 128 is twice that and the only step
+// in range whose neighbours disagree with it. The pull is the preset's share,
+// 1 k over 10.4 k, left after one cycle of C1's 22.1 ns (24.2 pF on 1 k in
+// parallel with 10.4 k): 64 x 0.0962 x 0.834 = 5.1, up. C1 halves its distance
+// in 15.3 ns, 3.8 cycles, up, and comes within a code of the largest move, 67 and
+// its pull of 7, in 22.1 ns x ln 74 = 95 ns, 23.8 cycles, up, less the lead.
+TEST(step_registers_of_the_test_file) {
+    Settings s = chip_settings(test_file(), 16);
+    truth(s.step_code == 33 && s.down_code == 31, "start steps " + std::to_string(s.step_code) + " and " +
+                                                     std::to_string(s.down_code));
+    truth(s.up_bound == 35 && s.down_bound == 29, "plain bounds " + std::to_string(s.up_bound) + " and " +
+                                                     std::to_string(s.down_bound));
+    truth(s.carry_bit == 7 && s.carry_up_bound == 67 && s.carry_down_bound == 61,
+          "carry bit " + std::to_string(s.carry_bit) + ", bounds " + std::to_string(s.carry_up_bound) + " and " +
+              std::to_string(s.carry_down_bound));
+    truth(s.up_guard == 3 && s.down_guard == 4, "guards");
+    truth(s.pull == 6 && s.halving_cycles == 4 && s.lead_cycles == 1 && s.preset_cycles == 23,
+          "pull " + std::to_string(s.pull) + ", halving " + std::to_string(s.halving_cycles) + ", lead " +
+              std::to_string(s.lead_cycles) + ", preset " + std::to_string(s.preset_cycles));
+    truth(s.bounds_word() == (35u | 29u << 8 | 67u << 16 | 61u << 24), "bounds word");
+    truth(s.step_word() == (31u | 7u << 8 | 3u << 12 | 4u << 16 | 6u << 20), "step word");
+    truth(s.preset_word() == (23u | 4u << 8 | 1u << 12), "preset word");
+}
+
+// At ss_hot vctrl settles through 2.54 ns on C2 and the 166 MHz pole, so 0.84 ns
+// of its move is still to come after one cycle and 0.17 ns after two.
+TEST(step_lead_at_ss_hot) {
+    Settings s = chip_settings(Parameters::read(CASES_DIR "/model_ss_hot.txt"), 16);
+    truth(s.lead_cycles == 2, "lead " + std::to_string(s.lead_cycles));
+    truth(s.carry_bit == 5, "the carry into bit 5 is the file's two-step carry");
+}
+
+// the row's own case: the supply across its range in 100 us, band tracking on
+TEST(band_steps_never_raise_the_output) {
+    TrackFigures down = supply_ramp(test_file(), 16, 0.735, 0.665, 100e-6);
+    truth(down.steps >= 8 && down.reversals == 0 && down.losses == 0,
+          std::to_string(down.steps) + " steps, " + std::to_string(down.reversals) + " reversals");
+    truth(down.rise_pct < 0.1, "rise " + std::to_string(down.rise_pct) + " %");
+    truth(down.fall_pct > 0.2 && down.fall_pct < 1.0, "fall " + std::to_string(down.fall_pct) + " %");
+    truth(down.excursion_s > 10e-12 && down.excursion_s < 200e-12, "excursion " + std::to_string(down.excursion_s));
 }
 
 // bands nearest 3.2, 4.0 and 4.4 GHz at mid-window in the test file

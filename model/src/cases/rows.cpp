@@ -121,9 +121,16 @@ int rows_case(const Parameters& parameters, Options& options, std::ostream& figu
     TrackFigures falling = supply_ramp(parameters, 16.0, supply_high, supply_low, supply_ramp_s);
     TrackFigures rising = supply_ramp(parameters, 16.0, supply_low, supply_high, supply_ramp_s);
     print_figure(figures, "track_rise_pct", measure::largest({falling.rise_pct, rising.rise_pct}));
+    print_figure(figures, "track_fall_pct", measure::largest({falling.fall_pct, rising.fall_pct}));
+    print_figure(figures, "track_excursion_ps", measure::largest({falling.excursion_s, rising.excursion_s}) * 1e12);
     print_figure(figures, "track_losses", static_cast<double>(falling.losses + rising.losses));
     print_figure(figures, "track_steps", static_cast<double>(falling.steps + rising.steps));
     TrackFigures carry = carry_crossing(parameters);
+    print_figure(figures, "carry_rise_pct", carry.rise_pct);
+    print_figure(figures, "carry_fall_pct", carry.fall_pct);
+    print_figure(figures, "carry_excursion_ps", carry.excursion_s * 1e12);
+    print_figure(figures, "carry_ripple_pct", carry.ripple_pct);
+    print_figure(figures, "carry_losses", static_cast<double>(carry.losses));
     print_figure(figures, "carry_band_changes", static_cast<double>(carry.reversals));
     print_figure(figures, "carry_band_steps", static_cast<double>(carry.steps));
     print_figure(figures, "time_tracking_s", cpu_seconds() - start);

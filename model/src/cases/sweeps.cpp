@@ -68,6 +68,23 @@ int drift_case(const Parameters& parameters, Options& options, std::ostream& fig
         bool supply;
         double from, to, span;
     };
+    Settings settings = chip_settings(parameters, ratio);
+    print_figure(figures, "window_upper_code", settings.upper_code);
+    print_figure(figures, "window_lower_code", settings.lower_code);
+    print_figure(figures, "step_up_start", settings.step_code);
+    print_figure(figures, "step_down_start", settings.down_code);
+    print_figure(figures, "step_up_bound", settings.up_bound);
+    print_figure(figures, "step_down_bound", settings.down_bound);
+    print_figure(figures, "step_carry_up_bound", settings.carry_up_bound);
+    print_figure(figures, "step_carry_down_bound", settings.carry_down_bound);
+    print_figure(figures, "step_carry_bit", settings.carry_bit);
+    print_figure(figures, "step_up_guard", settings.up_guard);
+    print_figure(figures, "step_down_guard", settings.down_guard);
+    print_figure(figures, "step_pull_64ths", settings.pull);
+    print_figure(figures, "step_preset_cycles", settings.preset_cycles);
+    print_figure(figures, "step_halving_cycles", settings.halving_cycles);
+    print_figure(figures, "step_lead_cycles", settings.lead_cycles);
+
     const Run runs[] = {{"supply_down", true, 0.735, 0.665, 100e-6}, {"supply_up", true, 0.665, 0.735, 100e-6},
                         {"temp_up", false, -40.0, 125.0, 1e-3}, {"temp_down", false, 125.0, -40.0, 1e-3}};
     for (const Run& run : runs) {
@@ -75,6 +92,8 @@ int drift_case(const Parameters& parameters, Options& options, std::ostream& fig
                                          : temperature_ramp(parameters, ratio, run.from, run.to, run.span);
         const std::string name = run.name;
         print_figure(figures, name + "_rise_pct", result.rise_pct);
+        print_figure(figures, name + "_fall_pct", result.fall_pct);
+        print_figure(figures, name + "_excursion_ps", result.excursion_s * 1e12);
         print_figure(figures, name + "_losses", static_cast<double>(result.losses));
         print_figure(figures, name + "_steps", static_cast<double>(result.steps));
         print_figure(figures, name + "_reversals", static_cast<double>(result.reversals));

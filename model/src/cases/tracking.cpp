@@ -7,17 +7,23 @@
 #include <vector>
 
 #include "cases/chip.h"
+#include "cases/spread.h"
 #include "error.h"
 #include "measure/tracking.h"
 #include "oscillator.h"
 
 namespace {
 
-constexpr long   settle       = 256;
-constexpr double hold_s       = 20e-6;
-constexpr double carry_drift  = 2.5;   // median band steps of drift
+constexpr long   settle        = 256;
+constexpr double hold_s        = 20e-6;
+constexpr double carry_drift   = 2.5;   // median band steps of drift
 constexpr long   carry_periods = 10;
 constexpr long   ramp_periods  = 3;
+
+// a step up moves the filter a cycle ahead of the band, and the loop has
+// settled from a step within about 2 us
+constexpr long excursion_before = 4;
+constexpr long excursion_after  = 512;
 
 struct Trace {
     std::vector<double> phase;
@@ -35,19 +41,21 @@ void follow(Chip& chip, Trace& trace) {
     };
 }
 
-TrackFigures figures_of(const Trace& trace, double ratio) {
+// phase (cycles) against a constant programmed ratio
+TrackFigures figures_of(const Trace& trace, const std::vector<double>& phase, double ratio, double fref) {
     TrackFigures figures;
-    figures.rise_pct = measure::largest_rise_pct(trace.phase, std::vector<double>(trace.phase.size() - 1, ratio));
+    const std::vector<double> ratios(phase.size() - 1, ratio);
+    figures.rise_pct = measure::largest_rise_pct(phase, ratios);
+    figures.fall_pct = measure::largest_fall_pct(phase, ratios);
+    figures.excursion_s = measure::step_excursion(phase, ratios, trace.bands, excursion_before, excursion_after) /
+                          (ratio * fref);
+    figures.ripple_pct = measure::rise_away_pct(phase, ratios, trace.bands, excursion_before, excursion_after);
     figures.losses = trace.losses;
     figures.reversals = measure::band_reversals(trace.bands);
     for (size_t k = 1; k < trace.bands.size(); ++k)
         if (trace.bands[k] != trace.bands[k - 1]) ++figures.steps;
     return figures;
 }
-
-}  // namespace
-
-namespace {
 
 // calibrate at one end, then ramp to the other and hold, through the given drift input
 TrackFigures ramp(const Parameters& parameters, double ratio, double from, double to, double ramp_s,
@@ -63,7 +71,7 @@ TrackFigures ramp(const Parameters& parameters, double ratio, double from, doubl
     Trace trace;
     follow(chip, trace);
     chip.simulator.run(std::lround((ramp_s + hold_s) * parameters.fref));
-    return figures_of(trace, ratio);
+    return figures_of(trace, trace.phase, ratio, parameters.fref);
 }
 
 }  // namespace
@@ -110,7 +118,13 @@ TrackFigures carry_crossing(const Parameters& parameters) {
     Trace trace;
     follow(chip, trace);
     chip.simulator.run(carry_periods * period);
-    TrackFigures figures = figures_of(trace, ratio);
+
+    // The spread lowers the programmed frequency along its triangle, so the
+    // output is judged against the triangle fitted to the record.
+    std::vector<double> residue = profile_removed(trace.phase, settings);
+    std::vector<double> phase(residue.size());
+    for (size_t k = 0; k < residue.size(); ++k) phase[k] = ratio * static_cast<double>(k) + residue[k];
+    TrackFigures figures = figures_of(trace, phase, ratio, parameters.fref);
     if (trace.bands.back() <= below)
         throw ModelError("the carry case never stepped across band " + std::to_string(below) + " to " + std::to_string(below + 1));
     return figures;

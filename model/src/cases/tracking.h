@@ -6,10 +6,13 @@
 #include "parameters.h"
 
 struct TrackFigures {
-    double rise_pct = 0;   // largest rise over any reference cycle
-    long   losses   = 0;   // falls of locked
-    long   steps    = 0;   // band steps taken
-    long   reversals = 0;  // band steps that undo the one before
+    double rise_pct    = 0;   // largest rise over any reference cycle
+    double fall_pct    = 0;   // largest fall over any reference cycle
+    double excursion_s = 0;   // largest output phase excursion at a band step
+    double ripple_pct  = 0;   // largest rise away from every band step
+    long   losses      = 0;   // falls of locked
+    long   steps       = 0;   // band steps taken
+    long   reversals   = 0;   // band steps that undo the one before
 };
 
 // Calibrate at one supply, then ramp to the other in ramp_s with tracking on, and hold.
