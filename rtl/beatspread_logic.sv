@@ -63,6 +63,7 @@ module beatspread_logic #(
     logic [7:0]  up_bound, down_bound, carry_up_bound, carry_down_bound, down_start, learned_down;
     logic [3:0]  carry_bit, up_guard, down_guard, pull;
     logic [7:0]  preset_cycles;
+    logic [3:0]  icp_code;
     logic [3:0]  halving_cycles, lead_cycles;
 
     logic        calibration_failed, track_bottom, track_top, lock_lost_seen;
@@ -87,7 +88,7 @@ module beatspread_logic #(
         .ratio              (ratio),
         .spread_step        (spread_step),
         .half_period        (half_period),
-        .icp                (icp),
+        .icp                (icp_code),
         .wake_trim          (wake_trim),
         .upper_code         (upper_code),
         .lower_code         (lower_code),
@@ -204,6 +205,7 @@ module beatspread_logic #(
         .spread_step        (spread_step),
         .half_period        (half_period),
         .wake_trim          (wake_trim),
+        .icp_code           (icp_code),
         .upper_code         (upper_code),
         .lower_code         (lower_code),
         .band_step          (band_step),
@@ -256,6 +258,7 @@ module beatspread_logic #(
         .dco_en             (dco_en),
         .divider_rstb       (divider_rstb),
         .pump_en            (pump_en),
+        .icp                (icp),
         .preset             (preset),
         .buffer_en          (buffer_en),
         .dcc_en             (dcc_en),

@@ -9,7 +9,7 @@ module sequencer #(
     parameter int SEARCH_ATTEMPTS       = 4,
     parameter int TRACK_INTERVAL        = 512,
     parameter int VSET_SETTLE           = 4,
-    parameter int STEP_SETTLE_CYCLES    = 128,
+    parameter int STEP_SETTLE_CYCLES    = 256,
     parameter int STANDBY_SETTLE_CYCLES = 512,
     parameter int ARM_CYCLES            = 4
 ) (
@@ -27,6 +27,7 @@ module sequencer #(
     input  logic [19:0] spread_step,
     input  logic [12:0] half_period,
     input  logic [3:0]  wake_trim,
+    input  logic [3:0]  icp_code,
     input  logic [7:0]  upper_code,
     input  logic [7:0]  lower_code,
     input  logic [7:0]  band_step,
@@ -89,6 +90,7 @@ module sequencer #(
     output logic        dco_en,
     output logic        divider_rstb,
     output logic        pump_en,
+    output logic [3:0]  icp,
     output logic        preset,
     output logic        buffer_en,
     output logic        dcc_en,
@@ -561,6 +563,28 @@ module sequencer #(
                 filter_code <= comparator_result;
             end
         end
+    end
+
+    // ---------------------------------------------------------------- pump current
+    // After the preset lets go the loop takes back the phase that the step
+    // cost at a quarter of its pump current for half the settle, then at
+    // half. A weaker loop repays the lag with a smaller rise. The current
+    // comes back in halves because under a fast drift the weaker loop holds
+    // a larger phase error, which each increase releases as a rise.
+    localparam int SOFT_CYCLES = STEP_SETTLE_CYCLES / 2;
+
+    logic [1:0] weaken;
+    logic [3:0] reduced;
+
+    assign weaken  = state_next != TRACK || phase_next != STEP_SETTLE ? 2'd0 :
+                     timer_next >= TIMER_WIDTH'(SOFT_CYCLES)             ? 2'd2 : 2'd1;
+    assign reduced = icp_code >> weaken;
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb)
+            icp <= '0;
+        else
+            icp <= reduced == 4'd0 ? 4'd1 : reduced;
     end
 
     // ---------------------------------------------------------------- flags

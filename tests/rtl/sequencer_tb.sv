@@ -29,7 +29,7 @@ module sequencer_tb;
     logic [28:0] ratio       = {5'd16, 24'd0};
     logic [19:0] spread_step = 20'd344;
     logic [12:0] half_period = 13'd3906;
-    logic [3:0]  wake_trim   = 4'd5;
+    logic [3:0]  wake_trim   = 4'd5, icp_code = 4'd8, icp;
     logic [7:0]  upper_code  = 8'd180, lower_code = 8'd80, band_step = 8'd20, mid_code = 8'd130;
     logic [7:0]  up_bound = 8'd24, down_bound = 8'd14, carry_up_bound = 8'd44, carry_down_bound = 8'd36;
     logic [7:0]  down_start = 8'd18, preset_cycles = 8'd8;
@@ -290,6 +290,27 @@ module sequencer_tb;
         cases++;
     endtask
 
+    // From the preset's release the pump runs at the first code for half the
+    // settle and the second for the other half, then at its own code.
+    task automatic expect_recovery(input string name, input logic [3:0] first, input logic [3:0] second);
+        #0.1;
+        if (icp !== first)
+            fail($sformatf("%s: pump code %0d as the preset lets go, expected %0d", name, icp, first));
+        repeat (STEP_SETTLE_CYCLES / 2 - 1) @(posedge clk);
+        #0.1;
+        if (icp !== first)
+            fail($sformatf("%s: pump code %0d at the end of the first half", name, icp));
+        @(posedge clk);
+        #0.1;
+        if (icp !== second)
+            fail($sformatf("%s: pump code %0d in the second half, expected %0d", name, icp, second));
+        repeat (STEP_SETTLE_CYCLES / 2) @(posedge clk);
+        #0.1;
+        if (icp !== icp_code)
+            fail($sformatf("%s: pump code %0d after the settle, expected %0d", name, icp, icp_code));
+        cases++;
+    endtask
+
     // the third measurement starts as long after the second as the second after the first
     task automatic expect_spacing(input string name);
         int n;
@@ -327,6 +348,8 @@ module sequencer_tb;
         want_lock = 1'b1;
         wait_state("locked", LOCKED, 4);
         expect_outputs("locked", 10'b11_1110_1110);
+        if (icp !== icp_code)
+            fail($sformatf("pump code %0d in lock, expected %0d", icp, icp_code));
     endtask
 
     // ---------------------------------------------------------------- cases
@@ -374,6 +397,7 @@ module sequencer_tb;
         // 190 less min(24, 20 + 2) less a pull of ceil(22 x 8 / 64) = 3, which halves
         // every two cycles from the band's edge
         expect_step("step up", 1, 8'd101, 8'd165, 8'd167, 8'd168);
+        expect_recovery("step up", 4'd2, 4'd4);
         c1 = 171.0;
         @(posedge comparator_done);
         c1 = 175.0;
@@ -405,7 +429,10 @@ module sequencer_tb;
         c1    = 60.0;
         prior = measures;
         wait_state("step down", TRACK, 3 * TRACK_INTERVAL + MEASURE_CYCLES);
+        icp_code = 4'd2;
         expect_step("step down", 0, 8'd100, 8'd75, 8'd75, 8'd75);
+        expect_recovery("step down with a low pump code", 4'd1, 4'd1);
+        icp_code = 4'd8;
         c1 = 90.0;
         @(posedge comparator_done);
         c1 = 88.0;
