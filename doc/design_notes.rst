@@ -460,6 +460,81 @@ runs of the named bench unless a note says otherwise.
    0). Icarus also refuses ?: between two values of an enum without a cast,
    so the sequencer writes those choices as if and else.
 
+12.4 Band bits ahead of the filter
+   A step up changed the band bits on the edge that raised the preset. The
+   band's step arrived at once and vctrl followed through the preset switch
+   onto C2 and the V-to-I's pole, about 2 ns at tt, so the first cycle ran half
+   a step high. A step up now presets the filter first and changes the bits
+   one or more edges later, and a step down changes the bits and raises the
+   preset on one edge, so the output only falls while the filter moves.
+
+12.5 Learned step taken up the drift
+   The step was learned from C1 before and 256 cycles after it, and under the
+   supply ramp C1 kept moving in between, so the learned step fell from 33 to
+   28 codes where 32.6 is right. A third measurement, as long after the second
+   as the second after the first, gives B + D - 2C for a step up, which takes
+   out a drift that is linear over the three. It costs no extra check, because
+   the third measurement is the first window check after the step.
+
+12.6 C1 pulling vctrl back under the preset
+   With both switches closed vctrl sits above vset by the divider's share of
+   C1's distance from vset, 1 kΩ over 10.4 kΩ at tt, which was still 2.6 codes
+   when the band bits changed and gave a rise of up to 0.09 % in that cycle at
+   the carry. vset now starts lower by that share (the pull, in 64ths of the
+   move) and climbs back in halves as C1 closes half its distance. Holding the
+   whole pull for the preset instead cost 20 to 30 ps of phase on each step.
+
+12.7 One learned step for both directions
+   At ss_hot, with the fine curve of model_ss_hot_curved, a step up from the
+   upper threshold moves vctrl by 41 codes and a step down from the lower one
+   by 19, and the learned step, started from the median step at mid-window
+   (31 codes), let the first cycle of a step up rise by 0.10 to 0.19 %. Each
+   direction now learns its own step, started from the move at its own
+   threshold.
+
+12.8 Tracking slower than the ss_hot supply ramp
+   The ramp moves C1 by up to 7 mV/µs at ss_hot, and the step's sequence with
+   its own first measurement and a separate drift measurement allowed one step
+   every 8 µs, where 5.4 µs is needed. C1 ran to the top of the window and
+   excursions reached 1.3 ns. The check after one beyond the window now
+   measures C1 in full and serves as the step's first measurement, and the
+   drift measurement serves as the next check, so a step takes about 1200
+   cycles at ss_hot.
+
+12.9 One lead cycle too short at ss_hot
+   vctrl settles in 2.5 ns on C2 and then the 166 MHz pole at ss_hot, so a
+   third of its move was still to come when the band bits changed and the
+   first cycle rose by 0.14 % at the carry. The lead is a register field that
+   software sets from those time constants, the least number of cycles after
+   which what is left of the move is worth 5 % of a cycle: one at tt and
+   ff_cold, two at ss_hot.
+
+12.10 The loop repaying the phase of a falling step
+   A step that only falls leaves the output 40 to 150 ps behind, and the loop
+   took it back with a rise of about 0.1 % per 100 ps at full pump current,
+   0.13 to 0.14 % at ss_hot and ff_cold. Holding vset one or two codes above the
+   neutral point at the end of the preset to repay the lag did not help,
+   because the step's margin and the drift during the preset already take
+   that much. The sequencer now drives icp and runs the pump at a quarter of
+   its code for the first half of the 256-cycle settle and at half for the
+   second. Under a fast supply ramp the weaker loop holds more phase error, and
+   returning to full current at once gave 0.09 to 0.12 %, so it returns in
+   halves.
+
+12.11 Carry bound loose on a curved fine curve (open)
+   The carry's bounds hold for any C1 from the upper threshold to the most
+   that the fastest drift carries it beyond, and on the curved fine curve of
+   model_ss_hot_curved the move needed at the threshold is 10 codes less than
+   at the far end. The carry from 159 to 160 then holds vctrl up to 10 codes
+   below the neutral point through the preset, and the loop repays the 353 ps
+   that this costs with a rise of 0.104 % on the temperature ramp. A carry
+   sized from the learned step scaled by the table's ratio, or bounds given at
+   two points of the window, would follow C1's position.
+
+12.12 Reserved words
+   ``before`` and ``after`` (sequence operators) and ``soft`` (constraints) are
+   keywords in SystemVerilog, and Verilator stops on them as names.
+
 13. Loop model
 ==============
 
@@ -493,23 +568,97 @@ beside assumed values. None is a corner's characterised figure.
    start phase of the ring, from −7/16 to +7/16 of a cycle around the
    measured latency.
 
-13.5 Frequency rise at band steps (open, review finding AR4)
-   The supply ramp gives ``track_rise_pct`` = 0.42 % against 0.1 %, and a
-   temperature ramp over 1 ms 1.04 %. In the reference cycle that changes
-   the band bits the band's step arrives at once, while vctrl reaches the
-   neutral point through the preset (1 kΩ onto C2, an assumed value) and
-   then the V-to-I's 252 MHz pole, so that cycle runs about half a step
-   high. With a 100 Ω preset and no pole the rise is still 0.12 %, and with
-   the band bits moved one cycle after the preset 0.17 %, because the
-   neutral point is off. Under the ramp C1 keeps moving through the 256
-   settling cycles, and the learned step falls from 33 to 28 codes where
-   32.6 mV is right. At the carry from 127 to 128, two median steps, the
-   learned single step leaves the output a step high for the 32 preset
-   cycles (1.04 %). The logic follows the agreed sequence. The fix lies
-   there: move the filter to the neutral point at least one reference cycle
-   before the band bits change on a step up, take a carry's step from the
-   band table, and learn the step with the drift between checks taken out.
-   The row stays open.
+13.5 Frequency rise at band steps (review finding AR4)
+   The supply ramp gave ``track_rise_pct`` = 0.42 % against 0.1 %, and a
+   temperature ramp over 1 ms 1.04 % at the carry from 127 to 128. The band
+   bits and the preset changed on one edge, so the step arrived at once while
+   vctrl reached the neutral point through the preset onto C2 and the V-to-I's
+   pole, and that cycle ran about half a step high. The neutral point was also
+   off: the learned step took up C1's drift between its two measurements, and
+   one learned step stood for a carry of two. The band step was redesigned in
+   the logic (notes 12.4 to 12.10), and the model writes the step's registers
+   from the band table (``chip_settings``). On the model's test parameter files
+   the rows case now gives the figures below (``beatspread_model FILE rows``
+   and ``drift``). The files hold today's schematic figures at each corner
+   beside assumed values, and none is a corner's characterised file.
+
+   The first table gives the largest rise over any reference cycle, in
+   percent, for each ramp of the ``drift`` case (supply over 100 µs, temperature
+   over 1 ms, each way).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - File
+        - supply down
+        - supply up
+        - temperature up
+        - temperature down
+      * - model_tt
+        - 0.045
+        - 0.016
+        - 0.024
+        - 0.023
+      * - model_ss_hot
+        - 0.059
+        - 0.022
+        - 0.031
+        - 0.030
+      * - model_ff_cold
+        - 0.031
+        - 0.022
+        - 0.032
+        - 0.024
+      * - model_ss_hot_curved
+        - 0.079
+        - 0.044
+        - **0.104**
+        - 0.076
+
+   The second table gives the trade for the same runs: the largest fall below
+   the programmed frequency over any reference cycle and the largest output
+   phase excursion at a step, over every ramp. The carry case (``rows``) runs
+   with the spread on and is judged against the fitted triangle, and its
+   ripple is the largest rise further than 512 cycles from any step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - File
+        - fall (%)
+        - excursion (ps)
+        - carry rise (%)
+        - carry ripple (%)
+        - losses, reversals
+      * - model_tt
+        - 0.75
+        - 124
+        - 0.091
+        - 0.091
+        - 0, 0
+      * - model_ss_hot
+        - 0.90
+        - 170
+        - 0.055
+        - 0.055
+        - 0, 0
+      * - model_ff_cold
+        - 1.31
+        - 108
+        - **0.135**
+        - 0.135
+        - 0, 0
+      * - model_ss_hot_curved
+        - 0.92
+        - 353
+        - 0.085
+        - 0.041
+        - 0, 0
+
+   Every ramp crosses the file's two-step carry both ways (127 to 128 at tt,
+   159 to 160 at ss_hot, 95 to 96 at ff_cold). The misses left are note 12.11
+   and note 13.7. Each run took 10.5 to 13.6 s of CPU, against 13.2 and 13.8 s
+   for the ``rows`` and ``drift`` cases before the change.
 
 13.6 Relock over the stretch row (open)
    Relock is 606 ns at 3.2 GHz, inside the 1 µs row and over the 0.5 µs
@@ -519,3 +668,12 @@ beside assumed values. None is a corner's characterised figure.
    before the eight start phases are added. A trim in half cycles would
    halve the worst wake error. The latency itself is an assumed value until
    the model bench measures it.
+
+13.7 Modulator ripple over a reference cycle at ff_cold (open)
+   With the spread on at 4.28 GHz the carry case on model_ff_cold rises
+   0.135 % above the fitted triangle in some reference cycles, and 1409 of its
+   78120 cycles exceed 0.1 %, most of them far from any band step. This is the
+   fractional divider's quantisation on the pump, which is larger at ff_cold's
+   Kvco and pump current, and it is there without tracking. The row's own
+   case, the supply ramp in integer mode, is not affected, but a rise judged
+   over single reference cycles cannot be met there while the modulator runs.
