@@ -60,6 +60,11 @@ module beatspread_logic #(
     logic [12:0] half_period;
     logic [3:0]  wake_trim;
     logic [7:0]  upper_code, lower_code, band_step, mid_code, override_band;
+    logic [7:0]  up_bound, down_bound, carry_up_bound, carry_down_bound, down_start, learned_down;
+    logic [3:0]  carry_bit, up_guard, down_guard, pull;
+    logic [7:0]  preset_cycles;
+    logic [3:0]  icp_code;
+    logic [3:0]  halving_cycles, lead_cycles;
 
     logic        calibration_failed, track_bottom, track_top, lock_lost_seen;
     logic [3:0]  state_code;
@@ -83,13 +88,25 @@ module beatspread_logic #(
         .ratio              (ratio),
         .spread_step        (spread_step),
         .half_period        (half_period),
-        .icp                (icp),
+        .icp                (icp_code),
         .wake_trim          (wake_trim),
         .upper_code         (upper_code),
         .lower_code         (lower_code),
         .band_step          (band_step),
         .mid_code           (mid_code),
         .override_band      (override_band),
+        .up_bound           (up_bound),
+        .down_bound         (down_bound),
+        .carry_up_bound     (carry_up_bound),
+        .carry_down_bound   (carry_down_bound),
+        .down_start         (down_start),
+        .carry_bit          (carry_bit),
+        .up_guard           (up_guard),
+        .down_guard         (down_guard),
+        .pull               (pull),
+        .preset_cycles      (preset_cycles),
+        .halving_cycles     (halving_cycles),
+        .lead_cycles        (lead_cycles),
         .band               (band),
         .filter_code        (filter_code_held),
         .locked             (locked),
@@ -99,7 +116,8 @@ module beatspread_logic #(
         .lock_lost_seen     (lock_lost_seen),
         .state              (state_code),
         .learned_step       (learned_step),
-        .steps_taken        (steps_taken)
+        .steps_taken        (steps_taken),
+        .learned_down       (learned_down)
     );
 
     // ---------------------------------------------------------------- fb count
@@ -187,10 +205,23 @@ module beatspread_logic #(
         .spread_step        (spread_step),
         .half_period        (half_period),
         .wake_trim          (wake_trim),
+        .icp_code           (icp_code),
         .upper_code         (upper_code),
         .lower_code         (lower_code),
         .band_step          (band_step),
         .mid_code           (mid_code),
+        .up_bound           (up_bound),
+        .down_bound         (down_bound),
+        .carry_up_bound     (carry_up_bound),
+        .carry_down_bound   (carry_down_bound),
+        .down_start         (down_start),
+        .carry_bit          (carry_bit),
+        .up_guard           (up_guard),
+        .down_guard         (down_guard),
+        .pull               (pull),
+        .preset_cycles      (preset_cycles),
+        .halving_cycles     (halving_cycles),
+        .lead_cycles        (lead_cycles),
         .band               (band),
         .search_start       (search_start),
         .search_run         (search_run),
@@ -227,6 +258,7 @@ module beatspread_logic #(
         .dco_en             (dco_en),
         .divider_rstb       (divider_rstb),
         .pump_en            (pump_en),
+        .icp                (icp),
         .preset             (preset),
         .buffer_en          (buffer_en),
         .dcc_en             (dcc_en),
@@ -239,7 +271,8 @@ module beatspread_logic #(
         .lock_lost_seen     (lock_lost_seen),
         .filter_code        (filter_code_held),
         .learned_step       (learned_step),
-        .steps_taken        (steps_taken)
+        .steps_taken        (steps_taken),
+        .learned_down       (learned_down)
     );
 
     synchroniser #(.WIDTH(2)) fb_status_sync (
