@@ -132,9 +132,9 @@ NETS = {
     "pfd":     {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"},
     "pump":    {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en", "icp": "icp",
                 "ibias": "ibias_cp", "vctrl": "vctrl"},
-    "filter":  {"vctrl": "vctrl", "vset": "vset", "preset": "preset"},
+    "filter":  {"vctrl": "vctrl", "c1": "c1", "vset": "vset", "preset": "preset"},
     "vset":    {"code": "code", "en": "en", "vset": "vset"},
-    "vcomp":   {"clk": "ref", "vctrl": "vctrl", "vset": "vset", "above": "above"},
+    "vcomp":   {"clk": "ref", "swap": "swap", "vctrl": "c1", "vset": "vset", "above": "above"},
     "vtoi":    {"vctrl": "vctrl", "en": "en", "ibias": "ibias_vtoi", "pfine": "pfine", "nfine": "nfine"},
     "dco":     {"band": "band", "pfine": "pfine", "nfine": "nfine", "en": "dco_en", "tap_div": "tap_div",
                 "tap_buf": "tap_buf"},
@@ -170,7 +170,7 @@ def settle_deck(character, corner, edges, stop):
 
 * ---------------------------------------------------------------- supply and codes
 Vdd vdd 0 {{vdd}}
-{level("en", vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["settle_code"], 6, vdd)}
+{level("en", vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["settle_code"], VSET_BITS, vdd)}
 {step_source("preset", 1, 0, PRESET_END, vdd)}
 * ---------------------------------------------------------------- reference
 Vref ref_source 0 {pulse_train(edges, PERIOD / 2, vdd)}
@@ -226,8 +226,8 @@ FINE_VCTRL     = (0.20, 0.2625, 0.325, 0.3875, 0.45, 0.50)
 FIT_LIMIT      = 1e6
 DIVIDER_WORDS  = [16] * 5
 DIVIDER_FROM   = 2
-VSET_STEP      = 0.25 / 64      # at 0.7 V, and in proportion to the supply
-VSET_NOMINAL_VDD = 0.7
+VSET_BITS      = 8
+VSET_COARSE    = (0, 32, 64, 96, 128, 160, 192, 224, 255)
 LOCK_SWEEP_STEP  = 0.005
 
 
@@ -350,18 +350,16 @@ echo beatbench_end
     return float(found[0]), sweep
 
 
-def vset_code(folder, vdd, target, name="vset_codes"):
-    """The DAC code whose output lies nearest target, from its operating point at the codes around it."""
-    guess = int(np.clip(round((target * VSET_NOMINAL_VDD / vdd - WINDOW[0]) / VSET_STEP), 0, 63))
-    codes = [code for code in range(guess - 3, guess + 4) if 0 <= code <= 63]
+def vset_outputs(folder, vdd, codes, name):
+    """The DAC's output at each code, from its operating points."""
     steps = []
     for code in codes:
-        steps += [f"alter Vcode{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(6)]
+        steps += [f"alter Vcode{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(VSET_BITS)]
         steps += ["op", f"let vset_{code} = v(vset)", f"print vset_{code}"]
     body = f"""
 {OPTIONS}
 Vdd vdd 0 {{vdd}}
-{level("en", vdd)}{bits("code", 0, 6, vdd)}
+{level("en", vdd)}{bits("code", 0, VSET_BITS, vdd)}
 {block("vset")}{wires("vset")}
 .control
 {chr(10).join(steps)}
@@ -370,10 +368,24 @@ echo beatbench_end
 """
     log = spice.run(name, body, folder=folder)
     found = spice.measures(log, [f"vset_{code}" for code in codes])
-    best = min(codes, key=lambda code: abs(found[f"vset_{code}"] - target))
-    if best in (codes[0], codes[-1]) and best not in (0, 63):
+    return {code: found[f"vset_{code}"] for code in codes}
+
+
+def vset_code(folder, vdd, target, name="vset_codes"):
+    """The DAC code whose output lies nearest target: a coarse pass over the codes, then
+    the codes around the crossing."""
+    top = 2 ** VSET_BITS - 1
+    coarse = vset_outputs(folder, vdd, VSET_COARSE, f"{name}_coarse")
+    volts = np.array([coarse[code] for code in VSET_COARSE])
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the DAC output does not rise with the code")
+    guess = int(round(np.interp(target, volts, VSET_COARSE)))
+    codes = [code for code in range(guess - 3, guess + 4) if 0 <= code <= top]
+    found = vset_outputs(folder, vdd, codes, name)
+    best = min(codes, key=lambda code: abs(found[code] - target))
+    if best in (codes[0], codes[-1]) and best not in (0, top):
         raise measure.MeasureError(f"the DAC output nearest {target:.4f} V lies beyond the codes tried")
-    return best, found[f"vset_{best}"]
+    return best, found[best]
 
 
 def characterise(corner):
@@ -420,7 +432,7 @@ RELEASE       = 0.3e-9           # divider rstb rises
 FINDER_STOP   = RELEASE + (N + 4) / TARGET    # the first fb edge comes about N + 2 clock periods after release
 MARK          = -300e-12         # quiet point ahead of each reference edge
 TRANSISTOR_STEP = "2.5p"         # at 5 ps Newton stalls on the ring now and then
-FILTER_NODE   = "c1node"
+FILTER_NODE   = "c1"
 MASH_VVP      = "loop_mash.vvp"
 BLOCKS = ("pfd", "pump", "filter", "vset", "vcomp", "vtoi", "dco", "divider", "bias", "buffer")
 WAVES  = ("ref", "fb", "clock", "up", "dn", "vctrl", "c1", *BLOCKS)
@@ -457,7 +469,7 @@ def transistor_deck(name, character, corner, edges, stop, nodesets=None):
     vdd = corner["vdd"]
     supplies = "".join(f"Vdd_{block_name} vdd_{block_name} 0 {{vdd}}\n" for block_name in BLOCKS)
     reference = f"pwl(0 0 {stop:.6e} 0)" if edges is None else pulse_train(edges, PERIOD / 2, vdd)
-    probes = " ".join(["v(ref) v(fb) v(tap_div) v(up) v(dn) v(vctrl)", f"v(xfilter.{FILTER_NODE})",
+    probes = " ".join(["v(ref) v(fb) v(tap_div) v(up) v(dn) v(vctrl)", f"v({FILTER_NODE})",
                        *(f"i(Vdd_{block_name})" for block_name in BLOCKS)])
     blocks = "".join(block(block_name, f"vdd_{block_name}") for block_name in BLOCKS if block_name != "buffer")
     if nodesets is None:
@@ -475,7 +487,7 @@ Vdd vdd 0 {{vdd}}
 {supplies}
 * ---------------------------------------------------------------- codes and controls
 {level("en", vdd)}{level("vskew", vdd / 2)}{step_source("preset", 1, 0, PRESET_END, vdd)}
-{bits("band", character["band"], 8, vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["vset_code"], 6, vdd)}
+{bits("band", character["band"], 8, vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["vset_code"], VSET_BITS, vdd)}{level("swap", 0.0)}
 {step_source("dco_en", 0, 1, WAKE, vdd)}{step_source("rstb", 0, 1, RELEASE, vdd)}
 Vref ref_source 0 {reference}
 Rref ref_source ref {SOURCE_OHMS}
@@ -490,7 +502,7 @@ Coutb  outb 0 2f
 Nabove_p above_b above vdd vdd pmos_rvt nfin=2 l=20n
 Nabove_n above_b above 0   0   nmos_rvt nfin=2 l=20n
 {wires("ref", "fb", "en", "up", "upb", "dn", "dnb", "vctrl", "vset", "preset", "dco_en", "rstb", "vskew",
-       "pfine", "nfine", "tap_div", "tap_buf", "above", "above_b", "ibias_cp", "ibias_vtoi", "ibias_dcc",
+       "pfine", "nfine", "tap_div", "tap_buf", "above", "above_b", "swap", "ibias_cp", "ibias_vtoi", "ibias_dcc",
        "out", "outb", *(f"mod{bit}" for bit in range(5)))}
 * ---------------------------------------------------------------- modulator
 {mash_cosim(vdd)}

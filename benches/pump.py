@@ -72,7 +72,7 @@ GAIN_VCTRL = (0.275, 0.325, 0.375)
 # C1 and C2 of the filter block, which count the charge of each cycle
 C1 = 24.2e-12
 C2 = 1.51e-12
-FILTER_NODE = "xfilter.c1node"
+FILTER_NODE = "c1"
 
 # The bias block needs more Newton steps than the default to find its operating
 # point at ff_cold and at ss, -40 C, and fails there without them.
@@ -196,7 +196,7 @@ Rfb  fb_source  fb  {SOURCE_OHMS}
 {levels("vset", "vset", 0.0)}
 Xpfd    ref fb en up upb dn dnb vdd 0 pfd
 Xpump   up upb dn dnb en icp3 icp2 icp1 icp0 ibias vctrl vdd 0 pump
-Xfilter vctrl vset preset vdd 0 filter
+Xfilter vctrl c1 vset preset vdd 0 filter
 {VTOI_LOAD}
 .ic v(vctrl)={start:.5f} v({FILTER_NODE})={start:.5f}
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# restore.py   DAC, preset, kickback and comparator offset measurements
+# restore.py   DAC, preset, kick, offset and restore-error measurements
 # ----------------------------------------------------------------------------
 import re
 
@@ -14,7 +14,7 @@ def _inside(time, instant, what):
 
 
 # ---------------------------------------------------------------- codes
-def code_bits(code, width=6):
+def code_bits(code, width=8):
     """Bits of code, most significant first."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** width:
         raise MeasureError(f"code {code!r} is not an integer from 0 to {2 ** width - 1}")
@@ -22,19 +22,42 @@ def code_bits(code, width=6):
 
 
 # ---------------------------------------------------------------- DAC
-def dac_linearity(volts):
-    """Mean step and worst INL in steps, against the line through the end codes.
+def dac_steps(volts, window):
+    """Span and steps of a DAC from its output at codes 0, 1, 2 and so on.
 
-    volts holds the output for codes 0, 1, 2 and so on. An output that does not rise
-    with every code is a broken DAC or a garbled sweep, so it raises.
+    Returns the outputs at the first and last code, the largest step between two
+    consecutive codes that both lie inside window (the codes in use) and the smallest
+    step over every code. A step that does not rise is a broken DAC or a garbled sweep,
+    so it raises, as does a window that holds fewer than two codes.
     """
     volts = vector(volts, "DAC output", 3)
-    if np.any(np.diff(volts) <= 0):
-        raise MeasureError("the DAC output does not rise with every code")
-    step = (volts[-1] - volts[0]) / (volts.size - 1)
-    line = volts[0] + step * np.arange(volts.size)
-    deviation = (volts - line) / step
-    return float(step), float(deviation[np.argmax(np.abs(deviation))])
+    low, high = window
+    if not low < high:
+        raise MeasureError("the window is empty")
+    steps = np.diff(volts)
+    if np.any(steps <= 0):
+        code = int(np.argmax(steps <= 0))
+        raise MeasureError(f"the DAC output falls or stays from code {code} to {code + 1}")
+    inside = (volts >= low) & (volts <= high)
+    used = inside[:-1] & inside[1:]
+    if not np.any(used):
+        raise MeasureError("fewer than two codes lie inside the window")
+    return float(volts[0]), float(volts[-1]), float(np.max(steps[used])), float(np.min(steps))
+
+
+def settling_errors(time, volts, changes, sample, final):
+    """Distance of volts from its final level at sample seconds after each change.
+
+    The final level is the value at final seconds after the same change, which must come
+    later than sample.
+    """
+    time, volts = waveform(time, volts)
+    changes = vector(changes, "changes")
+    if not 0 < sample < final:
+        raise MeasureError("the sample must fall after the change and before the final level")
+    for change in changes:
+        _inside(time, change + final, "a final level")
+    return np.interp(changes + sample, time, volts) - np.interp(changes + final, time, volts)
 
 
 # ---------------------------------------------------------------- preset
@@ -75,19 +98,7 @@ def release_step(time, volts, release, hold, window):
     return float(departure[np.argmax(np.abs(departure))])
 
 
-# ---------------------------------------------------------------- kickback
-def edge_steps(time, volts, edges, before, after):
-    """Change of volts across each edge, from before seconds ahead of it to after seconds past it."""
-    time, volts = waveform(time, volts)
-    edges = vector(edges, "edges")
-    if before <= 0 or after <= 0:
-        raise MeasureError("before and after must be positive")
-    for edge in edges:
-        _inside(time, edge - before, "a step's start")
-        _inside(time, edge + after, "a step's end")
-    return np.interp(edges + after, time, volts) - np.interp(edges - before, time, volts)
-
-
+# ---------------------------------------------------------------- kick
 def peak_to_peak(time, volts, start, stop):
     """Peak-to-peak excursion of volts between start and stop."""
     time, volts = waveform(time, volts)
@@ -121,33 +132,111 @@ def trip_bracket(levels, decisions):
     return first - 1, first
 
 
-def narrow(low, high, levels, decisions):
-    """The bracket (low, high) of a trip point, narrowed by decisions at levels inside it.
+def search_bracket(levels, decisions):
+    """The last level decided low and the first decided high, from a search in any order.
 
-    low is known to decide low and high to decide high, so the levels between them
-    must keep the decisions monotonic.
+    A successive-approximation search visits its levels out of order. Sorted, they must
+    give decisions that are low up to one point and high after it.
     """
-    levels = vector(levels, "levels")
-    if not (low < levels[0] and levels[-1] < high):
-        raise MeasureError("the levels do not lie inside the bracket")
-    below, above = trip_bracket([low, *levels, high], [False, *decisions, True])
-    full = [low, *levels, high]
-    return full[below], full[above]
+    levels = vector(levels, "levels", 2)
+    decisions = [bool(decision) for decision in decisions]
+    if len(decisions) != levels.size:
+        raise MeasureError("one decision is needed for each level")
+    order = np.argsort(levels, kind="stable")
+    if np.any(np.diff(levels[order]) == 0):
+        raise MeasureError("a level was visited twice")
+    below, above = trip_bracket(levels[order], [decisions[index] for index in order])
+    return float(levels[order][below]), float(levels[order][above])
 
 
-def refine(low, high, count):
-    """count levels spread evenly strictly inside (low, high)."""
-    if not high > low:
-        raise MeasureError("the bracket is empty")
-    if count < 1:
-        raise MeasureError("at least one level is needed")
-    return list(np.linspace(low, high, count + 2)[1:-1])
+def swap_average(straight, crossed):
+    """Offset and residual of a comparator from its trip points taken both ways.
+
+    Each trip point is the level of c1 - vset at which the decision (inverted for the
+    crossed inputs) turns high. With the straight inputs it lies at -vos, with the
+    crossed inputs at +vos, and a search each way lands vset at c1 - trip. Returns vos
+    and the mean of the two trip points, which the averaged code keeps.
+    """
+    straight = vector(straight, "straight trip points")
+    crossed = vector(crossed, "crossed trip points")
+    if straight.size != crossed.size:
+        raise MeasureError("each seed needs a trip point each way")
+    return 0.5 * (crossed - straight), 0.5 * (crossed + straight)
 
 
 def sample_sigma(values):
     """Sample standard deviation (n - 1) of two or more finite values."""
     values = vector(values, "samples", 2)
     return float(np.std(values, ddof=1))
+
+
+# ---------------------------------------------------------------- modulator ripple
+def mash_offsets(fraction, count, bits=24):
+    """Modulus less N_int of a MASH 1-1 over count fb cycles, as the logic's modulator makes it.
+
+    fraction is the fractional word, an integer below 2**bits. Both accumulators start at
+    zero, and the second one feeds from the first one's new value.
+    """
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, np.integer)) or not 0 <= fraction < 2 ** bits:
+        raise MeasureError(f"fraction {fraction!r} is not a {bits}-bit word")
+    if count < 1:
+        raise MeasureError("count must be positive")
+    top = 2 ** bits
+    first = second = carry_last = 0
+    offsets = np.empty(int(count), int)
+    for cycle in range(int(count)):
+        first += int(fraction)
+        carry_first, first = divmod(first, top)
+        second += first
+        carry_second, second = divmod(second, top)
+        offsets[cycle] = carry_first + carry_second - carry_last
+        carry_last = carry_second
+    return offsets
+
+
+def c1_ripple(offsets, fraction, icp, period, r1, c1, c2, reference, settle=0):
+    """Largest distance of the C1 node from its mean, at the reference edges, from a MASH sequence.
+
+    The detector sees fb ahead of or behind ref by the running sum of (modulus - mean
+    ratio) oscillator periods, less the loop's static offset, and the pump puts icp times
+    that into C2 at each reference edge. R1 then shares it with C1 before the next edge
+    (the exact solution of the two capacitors). C1 is read just before each edge, where
+    the comparator samples it, and the first settle edges are left out. The loop's own
+    correction is left out, which can only add ripple.
+    """
+    offsets = vector(offsets, "modulus offsets", 2)
+    for name, value in (("icp", icp), ("period", period), ("r1", r1), ("c1", c1), ("c2", c2),
+                        ("reference", reference)):
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} must be positive")
+    if not 0 <= fraction < 1:
+        raise MeasureError("the fraction must lie in [0, 1)")
+    if not 0 <= settle < offsets.size - 1:
+        raise MeasureError("settle leaves no edges")
+    phase = period * np.concatenate([[0.0], np.cumsum(offsets - fraction)[:-1]])
+    charge = icp * (phase - np.mean(phase))
+    decay = np.exp(-reference * (c1 + c2) / (r1 * c1 * c2))
+    node, control, samples = 0.0, 0.0, np.empty(charge.size)
+    for edge, packet in enumerate(charge):
+        samples[edge] = node
+        control += packet / c2
+        mean = (c1 * node + c2 * control) / (c1 + c2)
+        spread = (control - node) * decay
+        node, control = mean - spread * c2 / (c1 + c2), mean + spread * c1 / (c1 + c2)
+    kept = samples[settle:]
+    return float(np.max(np.abs(kept - np.mean(kept))))
+
+
+# ---------------------------------------------------------------- restore budget
+def restore_error(step, residuals, ripple):
+    """Restore error at 3 sigma over seeds: one DAC step, the residual offsets' mean
+    and three sigmas, and the ripple on C1, added in the worst sense."""
+    residuals = vector(residuals, "residual offsets", 2)
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError("the DAC step must be positive")
+    if not np.isfinite(ripple) or ripple < 0:
+        raise MeasureError("the ripple must be zero or positive")
+    return float(step + abs(np.mean(residuals)) + 3 * sample_sigma(residuals) + ripple)
 
 
 # ---------------------------------------------------------------- mismatch

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_restore.py   known-answer tests of the DAC, preset and offset measurements
+# test_restore.py   known-answer tests of the DAC, preset, offset and ripple measurements
 # ----------------------------------------------------------------------------
 import sys
 import unittest
@@ -11,50 +11,76 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 from beatbench import restore  # noqa: E402
 from beatbench.measure import MeasureError  # noqa: E402
 
-LSB = 0.25 / 64
+LSB = 1e-3
 
 
 class CodeBits(unittest.TestCase):
     def test_most_significant_first(self):
-        self.assertEqual(restore.code_bits(1), [0, 0, 0, 0, 0, 1])
-        self.assertEqual(restore.code_bits(32), [1, 0, 0, 0, 0, 0])
-        self.assertEqual(restore.code_bits(44), [1, 0, 1, 1, 0, 0])
-        self.assertEqual(restore.code_bits(63), [1] * 6)
+        self.assertEqual(restore.code_bits(1), [0, 0, 0, 0, 0, 0, 0, 1])
+        self.assertEqual(restore.code_bits(128), [1, 0, 0, 0, 0, 0, 0, 0])
+        self.assertEqual(restore.code_bits(0xA5), [1, 0, 1, 0, 0, 1, 0, 1])
+        self.assertEqual(restore.code_bits(255), [1] * 8)
+        self.assertEqual(restore.code_bits(44, 6), [1, 0, 1, 1, 0, 0])
 
     def test_out_of_range(self):
-        for code in (-1, 64, 2.0, True, "3"):
+        for code in (-1, 256, 2.0, True, "3"):
             with self.assertRaises(MeasureError):
                 restore.code_bits(code)
 
 
-class DacLinearity(unittest.TestCase):
-    def test_ideal_string(self):
-        volts = 0.2 + LSB * np.arange(64)
-        step, inl = restore.dac_linearity(volts)
+class DacSteps(unittest.TestCase):
+    WINDOW = (0.20, 0.45)
+
+    def test_ideal_dac(self):
+        volts = 0.2 + LSB * np.arange(256)
+        low, high, step, least = restore.dac_steps(volts, self.WINDOW)
+        self.assertAlmostEqual(low, 0.2, places=12)
+        self.assertAlmostEqual(high, 0.455, places=12)
         self.assertAlmostEqual(step, LSB, places=12)
-        self.assertAlmostEqual(inl, 0.0, places=9)
+        self.assertAlmostEqual(least, LSB, places=12)
 
-    def test_bowed_string_both_orders(self):
-        # a quarter-step bow upward at code 20 and a half-step dip at code 40
-        volts = 0.2 + LSB * np.arange(64)
-        volts[20] += 0.25 * LSB
-        volts[40] -= 0.5 * LSB
-        self.assertAlmostEqual(restore.dac_linearity(volts)[1], -0.5, places=9)
-        volts = 0.2 + LSB * np.arange(64)
-        volts[20] -= 0.5 * LSB
-        volts[40] += 0.25 * LSB
-        self.assertAlmostEqual(restore.dac_linearity(volts)[1], -0.5, places=9)
-
-    def test_gain_error_is_not_inl(self):
-        step, inl = restore.dac_linearity(0.19 + 2 * LSB * np.arange(64))
-        self.assertAlmostEqual(step, 2 * LSB, places=12)
-        self.assertAlmostEqual(inl, 0.0, places=9)
+    def test_worst_step_inside_the_window_both_orders(self):
+        for first, second in ((1.5, 1.8), (1.8, 1.5)):
+            steps = np.full(255, LSB)
+            steps[50], steps[150] = first * LSB, second * LSB
+            steps[100] = 0.4 * LSB
+            steps[253] = 3.0 * LSB          # beyond 0.45 V, so not in use
+            volts = 0.2 + np.concatenate([[0.0], np.cumsum(steps)])
+            _, _, step, least = restore.dac_steps(volts, self.WINDOW)
+            self.assertAlmostEqual(step, 1.8 * LSB, places=12)
+            self.assertAlmostEqual(least, 0.4 * LSB, places=12)
 
     def test_garbled_sweep(self):
-        volts = 0.2 + LSB * np.arange(64)
-        for bad in (volts[::-1], np.where(np.arange(64) == 10, np.nan, volts), volts[:2], np.full(64, 0.3)):
+        volts = 0.2 + LSB * np.arange(256)
+        falling = volts.copy()
+        falling[101] = falling[99]
+        for bad in (volts[::-1], falling, np.where(np.arange(256) == 10, np.nan, volts), volts[:2], np.full(256, 0.3)):
             with self.assertRaises(MeasureError):
-                restore.dac_linearity(bad)
+                restore.dac_steps(bad, self.WINDOW)
+        with self.assertRaises(MeasureError):
+            restore.dac_steps(volts, (0.5, 0.6))
+        with self.assertRaises(MeasureError):
+            restore.dac_steps(volts, (0.45, 0.2))
+
+
+class SettlingErrors(unittest.TestCase):
+    def test_exponential_known_error(self):
+        tau, size = 2e-9, 0.25
+        time = np.linspace(0, 100e-9, 200001)
+        volts = np.full(time.size, 0.2)
+        for change, sign in ((10e-9, 1), (50e-9, -1)):
+            after = time >= change
+            volts[after] = 0.2 + (sign > 0) * size - sign * size * np.exp(-(time[after] - change) / tau)
+        errors = restore.settling_errors(time, volts, [10e-9, 50e-9], 16e-9, 35e-9)
+        expected = size * (np.exp(-35 / 2) - np.exp(-16 / 2))
+        np.testing.assert_allclose(errors, [expected, -expected], rtol=1e-3)
+
+    def test_faults(self):
+        time = np.linspace(0, 50e-9, 501)
+        with self.assertRaises(MeasureError):
+            restore.settling_errors(time, np.zeros(501), [10e-9], 16e-9, 10e-9)
+        with self.assertRaises(MeasureError):
+            restore.settling_errors(time, np.zeros(501), [30e-9], 16e-9, 30e-9)
 
 
 class Settling(unittest.TestCase):
@@ -105,18 +131,17 @@ class ReleaseStep(unittest.TestCase):
             restore.release_step(time, np.full(1001, 0.3), 90e-9, 10e-9, 40e-9)
 
 
-class Kickback(unittest.TestCase):
-    def test_steps_and_span(self):
+class PeakToPeak(unittest.TestCase):
+    def test_span(self):
         time = np.linspace(0, 20e-9, 20001)
         volts = 0.3 + 1e-3 * ((time > 5e-9) & (time < 7e-9)) + 4e-3 * ((time > 5e-9) & (time < 5.05e-9))
-        steps = restore.edge_steps(time, volts, [5e-9, 7e-9], 20e-12, 0.5e-9)
-        np.testing.assert_allclose(steps, [1e-3, -1e-3], atol=1e-12)
         self.assertAlmostEqual(restore.peak_to_peak(time, volts, 4e-9, 10e-9), 5e-3, places=9)
+        self.assertAlmostEqual(restore.peak_to_peak(time, volts, 6e-9, 10e-9), 1e-3, places=9)
 
-    def test_edge_outside(self):
+    def test_span_outside(self):
         time = np.linspace(0, 10e-9, 101)
         with self.assertRaises(MeasureError):
-            restore.edge_steps(time, np.zeros(101), [9.8e-9], 20e-12, 0.5e-9)
+            restore.peak_to_peak(time, np.zeros(101), 9e-9, 11e-9)
 
 
 class TripSearch(unittest.TestCase):
@@ -125,25 +150,26 @@ class TripSearch(unittest.TestCase):
         self.assertEqual(restore.trip_bracket(levels, [0, 0, 0, 1, 1, 1]), (2, 3))
         self.assertEqual(restore.trip_bracket(levels, [0, 1, 1, 1, 1, 1]), (0, 1))
 
-    def test_search_finds_a_known_offset(self):
-        for offset in (2.7e-3, -6.1e-3, 3.05e-3):
-            levels = list(np.linspace(-15e-3, 15e-3, 6))
-            low, high = restore.trip_bracket(levels, [level > offset for level in levels])
-            low, high = levels[low], levels[high]
-            for _ in range(2):
-                levels = restore.refine(low, high, 4)
-                low, high = restore.narrow(low, high, levels, [level > offset for level in levels])
-            self.assertLess(high - low, 0.25e-3)
-            self.assertTrue(low < offset < high)
-            self.assertLess(abs(0.5 * (low + high) - offset), 0.13e-3)
+    def test_search_in_any_order(self):
+        for trip in (2.7e-3, -6.1e-3, 0.03e-3):
+            levels, level, step = [], 0.0, 4e-3
+            for _ in range(12):
+                levels.append(level)
+                level += -step if level > trip else step
+                step *= 0.55
+            low, high = restore.search_bracket(levels, [level > trip for level in levels])
+            self.assertTrue(low < trip < high)
+            self.assertLess(high - low, 0.05e-3)
 
-    def test_narrow_keeps_the_ends(self):
-        self.assertEqual(restore.narrow(0.0, 5.0, [1.0, 2.0, 3.0, 4.0], [1, 1, 1, 1]), (0.0, 1.0))
-        self.assertEqual(restore.narrow(0.0, 5.0, [1.0, 2.0, 3.0, 4.0], [0, 0, 0, 0]), (4.0, 5.0))
+    def test_search_faults(self):
         with self.assertRaises(MeasureError):
-            restore.narrow(0.0, 5.0, [1.0, 2.0, 3.0, 4.0], [1, 0, 0, 0])
+            restore.search_bracket([1e-3, -1e-3, 1e-3], [1, 0, 1])
         with self.assertRaises(MeasureError):
-            restore.narrow(0.0, 5.0, [0.0, 2.0], [0, 1])
+            restore.search_bracket([1e-3, -1e-3, 2e-3], [0, 1, 1])
+        with self.assertRaises(MeasureError):
+            restore.search_bracket([1e-3, 2e-3], [1, 1])
+        with self.assertRaises(MeasureError):
+            restore.search_bracket([1e-3, np.nan], [1, 0])
 
     def test_faults(self):
         levels = [-2e-3, -1e-3, 1e-3, 2e-3]
@@ -152,8 +178,13 @@ class TripSearch(unittest.TestCase):
                 restore.trip_bracket(levels, decisions)
         with self.assertRaises(MeasureError):
             restore.trip_bracket(levels[::-1], [0, 0, 1, 1])
+
+    def test_swap_average(self):
+        offsets, residuals = restore.swap_average([-1e-3, 2e-3], [1.2e-3, -1.8e-3])
+        np.testing.assert_allclose(offsets, [1.1e-3, -1.9e-3], atol=1e-15)
+        np.testing.assert_allclose(residuals, [0.1e-3, 0.1e-3], atol=1e-15)
         with self.assertRaises(MeasureError):
-            restore.refine(1e-3, 1e-3, 4)
+            restore.swap_average([1e-3, 2e-3], [1e-3])
 
     def test_sigma(self):
         self.assertAlmostEqual(restore.sample_sigma([1e-3, -1e-3, 1e-3, -1e-3]), 2e-3 / np.sqrt(3), places=12)
@@ -161,6 +192,64 @@ class TripSearch(unittest.TestCase):
         for bad in ([1e-3], [1e-3, np.nan]):
             with self.assertRaises(MeasureError):
                 restore.sample_sigma(bad)
+
+
+class Ripple(unittest.TestCase):
+    def test_half_fraction_sequence(self):
+        offsets = restore.mash_offsets(2 ** 23, 8)
+        self.assertEqual(list(offsets), [0, 1, 1, 0, 0, 1, 1, 0])
+
+    def test_mean_and_bounded_double_sum(self):
+        fraction = int(0.6 * 2 ** 24)
+        offsets = restore.mash_offsets(fraction, 5000)
+        self.assertTrue(set(np.unique(offsets)) <= {-1, 0, 1, 2})
+        error = np.cumsum(np.cumsum(offsets - fraction / 2 ** 24))
+        self.assertLess(np.max(error) - np.min(error), 1.0 + 1e-9)
+        self.assertAlmostEqual(np.mean(offsets), fraction / 2 ** 24, places=3)
+
+    def test_alternating_charge_known_answer(self):
+        # fb alternates one period early and late, so after the loop's static offset the
+        # pump puts -q, +q, -q ... with q = icp period / 2; with R1 small C1 follows the
+        # charge at once and swings by q / (C1 + C2) about its mean
+        icp, period, c1, c2 = 40e-6, 250e-12, 24e-12, 1.5e-12
+        offsets = np.tile([1, -1], 500)
+        fast = restore.c1_ripple(offsets, 0.0, icp, period, 1.0, c1, c2, 4e-9, 10)
+        self.assertAlmostEqual(fast / (icp * period / 4 / (c1 + c2)), 1.0, places=3)
+        slow = restore.c1_ripple(offsets, 0.0, icp, period, 1e9, c1, c2, 4e-9, 10)
+        self.assertLess(slow, 0.01 * fast)
+
+    def test_faults(self):
+        for bad in (2 ** 24, -1, 0.5, True):
+            with self.assertRaises(MeasureError):
+                restore.mash_offsets(bad, 10)
+        with self.assertRaises(MeasureError):
+            restore.mash_offsets(1, 0)
+        offsets = np.tile([1, -1], 50)
+        with self.assertRaises(MeasureError):
+            restore.c1_ripple(offsets, 0.0, -40e-6, 250e-12, 9.4e3, 24e-12, 1.5e-12, 4e-9)
+        with self.assertRaises(MeasureError):
+            restore.c1_ripple(offsets, 1.0, 40e-6, 250e-12, 9.4e3, 24e-12, 1.5e-12, 4e-9)
+        with self.assertRaises(MeasureError):
+            restore.c1_ripple(offsets, 0.0, 40e-6, 250e-12, 9.4e3, 24e-12, 1.5e-12, 4e-9, 100)
+        with self.assertRaises(MeasureError):
+            restore.c1_ripple([1, np.nan], 0.0, 40e-6, 250e-12, 9.4e3, 24e-12, 1.5e-12, 4e-9)
+
+
+class RestoreError(unittest.TestCase):
+    def test_known_sum(self):
+        residuals = [1e-4, -1e-4, 1e-4, -1e-4]
+        total = restore.restore_error(1e-3, residuals, 2e-4)
+        self.assertAlmostEqual(total, 1e-3 + 3 * 2e-4 / np.sqrt(3) + 2e-4, places=12)
+        shifted = restore.restore_error(1e-3, [-3e-4, -5e-4], 0.0)
+        self.assertAlmostEqual(shifted, 1e-3 + 4e-4 + 3 * np.sqrt(2) * 1e-4, places=12)
+
+    def test_faults(self):
+        with self.assertRaises(MeasureError):
+            restore.restore_error(1e-3, [1e-4], 0.0)
+        with self.assertRaises(MeasureError):
+            restore.restore_error(-1e-3, [1e-4, 2e-4], 0.0)
+        with self.assertRaises(MeasureError):
+            restore.restore_error(1e-3, [1e-4, 2e-4], -1e-4)
 
 
 NETLIST = """* cells
