@@ -292,10 +292,73 @@ runs of the named bench unless a note says otherwise.
    and lost the bracket's ends. Its unit test caught it, and the search keeps
    them.
 
-8.7 vset span follows the supply (open)
-   The string runs from vdd to ground, so at ss_hot it spans only 0.187 to
-   0.417 V, and a vctrl above 0.417 V cannot be stored. At ff_cold its
-   bottom is 0.211 V. The item ``vset-span`` stays open.
+8.7 vset span follows the supply (fixed)
+   The 6-bit string ran from vdd to ground, so at ss_hot it spanned only
+   0.187 to 0.417 V in 3.65 mV steps, and a vctrl above 0.417 V could not be
+   stored. vset is now an 8-bit DAC of binary-weighted conductances, each bit
+   driven from vdd or vss, with its output at (227.6 + code) / 750 of vdd.
+   The ``filter`` bench reads 0.2013 to 0.4272 V in 0.887 mV steps at
+   ss_hot, 0.2120 to 0.4500 V in 0.934 mV steps at tt, and 0.2228 to
+   0.4726 V in 0.980 mV steps at ff_cold. A 256-tap string would have met
+   the same span with about 600 devices, which the loop's settling run
+   carries at every time step, where this DAC has 55. Its monotonicity rests
+   on the resistors' ratios, so in layout the most significant resistor must
+   match the rest to 1 part in 512, which an array of unit resistors gives.
+
+8.8 Kick through closed swap gates
+   With the swap gates closed through the decision, the pair's channel
+   charge (about 4.5 fC a side) moved vset behind Cout by 3 mV and c1 behind
+   C1 by 0.2 mV. The comparator saw an offset of −2.27 mV that followed the
+   sources, not the pair, so the swap did not cancel it. The gates now close
+   only while clk is low, and the tail waits for them to open, so the kick
+   lands on ina and inb alone. What is left after the swap is 0.004 mV mean
+   and 0.011 mV σ at tt over 10 seeds.
+
+8.9 Floating gates
+   With the gates open through the decision, the dummy gates on clkb pulled
+   ina and inb down to −0.24 V. Without the dummies, the pair's gates
+   followed its source up to 0.67 V, the pair turned off and a decision took
+   3 ns. The dummies are gone, and 300 fF on each gate holds the swing near
+   20 mV.
+
+8.10 Leakage of the swap gates
+   slvt nmos halves in the swap gates leaked 15 nA into the filter at tt
+   with the vset block off, since an off nmos then sees VGS = 0. rvt nmos
+   halves bring it to 0.18 nA. With vset on, the comparator adds at most
+   1.9 nA at ss_hot with 0.25 V between c1 and vset.
+
+8.11 Operating points that diverge silently
+   An operating point of the DAC at code 126, with its code inputs on ideal
+   sources, returned −1.6·10\ :sup:`19` V and no error. The benches drive the
+   codes through 2 kΩ, and the ``filter`` bench rejects any operating point
+   outside the rails.
+
+8.12 Time step on the comparator
+   The comparator's runs stalled on too small a time step at the latch's
+   edges with a maximum step above 20 ps (trap) or 30 ps (gear), and a deck
+   of 20 comparators stalled at 20 ps as well. A deck of all seeds also
+   costs more than one deck a seed, since the seeds decide at different
+   instants and every device is then solved at every seed's edges. The
+   offset runs use gear at 20 ps, one deck a seed, with 10 and 5 ps as the
+   fallback.
+
+8.13 Search lag at ss_hot
+   The bench's search moved vset through the DAC's 972 Ω and Cout, so only
+   about 70 % of each step had arrived at the next decision, and at ss_hot
+   the search ended up to 0.78 mV wide. It now drives vset through 100 Ω.
+   The inputs are sampled while clk is low, so the source resistance does
+   not reach the decision, and the DAC's own settling is read separately
+   (``vset_settle_mv``). The searches end within 0.061 mV.
+
+8.14 Bench time
+   A first offset run with all 20 comparators in one deck took 2.9 CPU
+   minutes on its own. Counted by part at tt, the ``filter`` bench now takes
+   10 s for the DAC's 256 codes, 8 s for its settling, 6 s for the two
+   preset runs, 7 s for the kick and 100 s for the ten offset decks,
+   2.2 CPU minutes in all (2.0 at ss_hot). The old string and its decoders
+   had been more than half the devices of the loop bench's settling run,
+   which took 3.9 CPU minutes at tt with the new DAC, against 19.2 in the
+   recorded run with the string.
 
 9. Oscillator and V-to-I
 ========================
