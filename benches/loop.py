@@ -200,7 +200,7 @@ def settle(corner, character):
     stop = edges[-1] + 0.75 * PERIOD
     spice.run("settle", settle_deck(character, corner, edges, stop), folder=folder,
               extra_includes=[element.SUBCIRCUIT])
-    waves = loop.read_waves(folder / "settle.txt", ["ref", "fb", "vctrl", "nfine"], stop=stop)
+    waves = spice.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "nfine"], stop=stop)
 
     vdd = corner["vdd"]
     reference, feedback = read_edges(waves, "ref", vdd), read_edges(waves, "fb", vdd)
@@ -342,7 +342,7 @@ echo beatbench_end
 .endc
 """
     spice.run("vtoi_dc", body, folder=folder)
-    sweep = loop.read_waves(folder / "vtoi_dc.txt", ["nfine"])
+    sweep = spice.read_wrdata(folder / "vtoi_dc.txt", ["nfine"])
     frequency = element.frequency(fit, sweep["nfine"])
     found = measure.crossings(sweep["time"], frequency, TARGET, "rise")
     if found.size != 1:
@@ -534,7 +534,7 @@ def transistor(corner, character):
     finder = corner["dir"] / "finder"
     build_mash(finder)
     spice.run("finder", transistor_deck("finder", character, corner, None, FINDER_STOP, nodesets), folder=finder)
-    waves = loop.read_waves(finder / "finder.txt", WAVES, stop=FINDER_STOP)
+    waves = spice.read_wrdata(finder / "finder.txt", WAVES, stop=FINDER_STOP)
     landed = read_edges(waves, "fb", vdd)
     landed = landed[landed > RELEASE]
     if landed.size == 0:
@@ -545,7 +545,7 @@ def transistor(corner, character):
     folder = corner["dir"] / "transistor"
     build_mash(folder)
     spice.run("transistor", transistor_deck("transistor", character, corner, edges, stop, nodesets), folder=folder)
-    waves = loop.read_waves(folder / "transistor.txt", WAVES, stop=stop)
+    waves = spice.read_wrdata(folder / "transistor.txt", WAVES, stop=stop)
     reference = read_edges(waves, "ref", vdd)
     if reference.size != CYCLES + 1:
         raise measure.MeasureError(f"{reference.size} reference edges at the detector, {CYCLES + 1} sent")

@@ -240,27 +240,6 @@ Npdcc ibias_dcc ibias_dcc vdd vdd pmos_rvt nfin=2 l=20n
     return body, stop
 
 
-def distinct_times(path):
-    """A copy of a wrdata file without the rows whose time prints the same as the row before.
-
-    ngspice can take steps shorter than wrdata's eight digits show, so equal times are
-    printing, not a garbled run. A time that goes back still fails when the copy is read.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path}: no such file")
-    rows, last = [], None
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] == last:
-            continue
-        last = fields[0] if fields else last
-        rows.append(line)
-    copy = path.with_name(path.stem + "_distinct.txt")
-    copy.write_text("\n".join(rows) + "\n")
-    return copy
-
-
 def run_case(name, folder, body, stop, words, vdd):
     """Run one deck with its words and return the clock and fb rising edges and the waveforms.
 
@@ -272,7 +251,7 @@ def run_case(name, folder, body, stop, words, vdd):
     if "mismatched" in log or "Unable to open" in log:
         raise spice.SimulationError(f"{name}: the sequencer did not load")
     marked = "condition met" in log
-    wave = spice.read_wrdata(distinct_times(folder / f"{name}.txt"), ["clk", "fb", "current"],
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["clk", "fb", "current"],
                              stop=None if marked else stop)
     band = 0.1 * vdd
     clock = measure.crossings(wave["time"], wave["clk"], vdd / 2, "rise", band)

@@ -6,29 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import divider
-from .measure import MeasureError, counts_between, load_table, pair_edges, vector, worst
+from .measure import MeasureError, counts_between, pair_edges, vector, worst
 
 
 # ---------------------------------------------------------------- files
-def read_waves(path, names, stop=None):
-    """Columns of an ngspice wrdata file as {name: array}, with 'time' first.
-
-    A deck with event-driven parts solves the circuit again at the time of each digital
-    event, so a time can repeat. The last row of each repeated time is kept. A cut,
-    ragged or short file, or one that ends before stop, raises.
-    """
-    table = load_table(path, 2 * len(names))
-    if np.any(table[:, 2::2] != table[:, :1]):
-        raise MeasureError(f"{path}: the time columns disagree")
-    step = np.diff(table[:, 0])
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    table = table[np.append(step > 0, True)]
-    if stop is not None and table[-1, 0] < stop * (1 - 1e-6):
-        raise MeasureError(f"{path}: ends at {table[-1, 0]:.4g} s, before {stop:.4g} s")
-    return {"time": table[:, 0], **{name: table[:, 2 * k + 1] for k, name in enumerate(names)}}
-
-
 def read_operating_point(path):
     """Node voltages at the first point of an ASCII ngspice raw file, as {"v(node)": volts}.
 

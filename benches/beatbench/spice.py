@@ -70,13 +70,20 @@ def run(name, body, folder=None, extra_includes=()):
 def read_wrdata(path, names, stop=None):
     """Columns of an ngspice wrdata file as {name: array}, with 'time' first.
 
-    wrdata writes a time column before every vector. A file whose rows are cut or whose last
-    time falls short of stop (a transient that aborted) raises.
+    wrdata writes a time column before every vector. A time can repeat, because a deck with
+    event-driven parts solves the circuit again at each digital event and a step can be
+    shorter than the printed digits. The last row of a repeated time is kept. A cut or ragged
+    file, time columns that disagree, a time that goes back, or a last time short of stop (a
+    transient that aborted) raises.
     """
     table = load_table(path, 2 * len(names), error=SimulationError)
+    if np.any(table[:, 2::2] != table[:, :1]):
+        raise SimulationError(f"{path}: the time columns disagree")
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    table = table[np.append(step > 0, True)]
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise SimulationError(f"{path}: time does not increase")
     if stop is not None and time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path}: ends at {time[-1]:.4g} s, before {stop:.4g} s")
     return {"time": time, **{name: table[:, 2 * k + 1] for k, name in enumerate(names)}}

@@ -131,18 +131,6 @@ class Decks(unittest.TestCase):
         self.assertEqual(lines[:5], ["08", "1f", "10", "10", "30"])
         self.assertEqual(len(lines), divider.WORDS)
 
-    def test_equal_printed_times_are_dropped(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "run.txt"
-            path.write_text("1.0e-9 0.1\n2.0e-9 0.2\n2.0e-9 0.3\n3.0e-9 0.4\n")
-            kept = divider.distinct_times(path).read_text().split()
-            self.assertEqual(kept, ["1.0e-9", "0.1", "2.0e-9", "0.2", "3.0e-9", "0.4"])
-            path.write_text("1.0e-9 0.1\n3.0e-9 0.2\n2.0e-9 0.3\n")
-            with self.assertRaises(spice.SimulationError):
-                spice.read_wrdata(divider.distinct_times(path), ["v"])
-            with self.assertRaises(spice.SimulationError):
-                divider.distinct_times(Path(folder) / "absent.txt")
-
     def test_too_many_or_no_words_raise(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(measure.MeasureError):

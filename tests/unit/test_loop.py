@@ -25,38 +25,6 @@ def divided(clock, modulus=16, delay=DELAY, start=3):
     return clock[start::modulus] + delay
 
 
-class ReadWaves(unittest.TestCase):
-    def write(self, rows):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
-        handle.close()
-        self.addCleanup(Path(handle.name).unlink)
-        return handle.name
-
-    def test_repeated_time_keeps_last_row(self):
-        rows = [(0, 0.1, 0, 0.2), (1e-12, 0.3, 1e-12, 0.4), (1e-12, 0.5, 1e-12, 0.6), (2e-12, 0.7, 2e-12, 0.8)]
-        waves = loop.read_waves(self.write(rows), ["a", "b"], stop=2e-12)
-        np.testing.assert_allclose(waves["time"], [0, 1e-12, 2e-12])
-        np.testing.assert_allclose(waves["a"], [0.1, 0.5, 0.7])
-        np.testing.assert_allclose(waves["b"], [0.2, 0.6, 0.8])
-
-    def test_garbled_files_raise(self):
-        good = [(0, 0.1, 0, 0.2), (1e-12, 0.3, 1e-12, 0.4)]
-        cases = {
-            "short run": (good, ["a", "b"], 5e-12),
-            "wrong columns": (good, ["a"], None),
-            "backwards": ([(1e-12, 0.1, 1e-12, 0.2), (0, 0.3, 0, 0.4)], ["a", "b"], None),
-            "disagreeing times": ([(0, 0.1, 0, 0.2), (1e-12, 0.3, 2e-12, 0.4)], ["a", "b"], None),
-        }
-        for label, (rows, names, stop) in cases.items():
-            with self.subTest(label), self.assertRaises(measure.MeasureError):
-                loop.read_waves(self.write(rows), names, stop)
-        with self.assertRaises(measure.MeasureError):
-            loop.read_waves(self.write([(0, float("nan"), 0, 1), (1, 2, 1, 3)]), ["a", "b"])
-        with self.assertRaises(measure.MeasureError):
-            loop.read_waves("/nonexistent/waves.txt", ["a"])
-
-
 RAW = """Title: * finder at tt
 Date: today
 Plotname: Operating Point
