@@ -99,15 +99,21 @@ def highest_counting_frequency(errors_by_frequency):
 
 
 def mean_power(time, current, vdd, start, stop):
-    """Mean power drawn through a supply source between two times (ngspice's current sign)."""
+    """Mean power drawn through a supply source between two times (ngspice's current sign).
+
+    The window's ends are interpolated, because a window that starts on an fb edge would
+    otherwise drop part of that edge's charge.
+    """
     time, current = np.asarray(time, float), np.asarray(current, float)
     if not start < stop or start < time[0] or stop > time[-1]:
         raise measure.MeasureError("the power window lies outside the run")
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10:
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 10:
         raise measure.MeasureError("too few samples in the power window")
-    charge = np.trapezoid(current[window], time[window])
-    return -vdd * charge / (time[window][-1] - time[window][0])
+    ends = np.interp([start, stop], time, current)
+    charge = np.trapezoid(np.concatenate(([ends[0]], current[inside], [ends[1]])),
+                          np.concatenate(([start], time[inside], [stop])))
+    return -vdd * charge / (stop - start)
 
 
 # ---------------------------------------------------------------- decks

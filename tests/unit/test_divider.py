@@ -115,6 +115,12 @@ class Power(unittest.TestCase):
         power = divider.mean_power(time, current, 0.7, 2e-9, 8e-9)
         self.assertAlmostEqual(power * 1e6, 14.0, places=3)
 
+    def test_window_between_samples(self):
+        time = np.linspace(0, 10e-9, 101)
+        current = -1e-6 * (1 + time / 1e-9)
+        power = divider.mean_power(time, current, 0.5, 2.55e-9, 7.93e-9)
+        self.assertAlmostEqual(power * 1e6, 0.5 * (1 + 5.24), places=9)
+
     def test_window_outside_raises(self):
         time = np.linspace(0, 10e-9, 101)
         with self.assertRaises(measure.MeasureError):
