@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # divider.py   divider bench: counts, delay, power and top-band run
 # ----------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -17,15 +16,11 @@ POWER_FROM       = 1
 SLOWEST_TOP_BAND = 3.0e9         # bounds the run, which ends at the sequencer's mark
 
 
-def ngspice_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def counted(name, clock, fb, words):
     counts = divider.period_counts(clock, fb, len(words))
     errors = divider.modulus_errors(counts, words)
     print(f"# {name}: {errors} of {len(words)} periods wrong, counts {' '.join(str(count) for count in counts)}, "
-          f"{ngspice_seconds():.0f} s of simulation so far", flush=True)
+          f"{spice.cpu_minutes():.2f} CPU minutes so far", flush=True)
     return errors
 
 
@@ -59,6 +54,7 @@ def main():
         raise measure.MeasureError("the oscillator run gave fewer than two fb edges")
     spice.figure("f_top_ghz", measure.frequency(clock, after=fb[0]) / 1e9)
     spice.figure("modulus_errors", errors)
+    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
