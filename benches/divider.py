@@ -11,7 +11,7 @@ from beatbench import divider, measure, spice  # noqa: E402
 # ---------------------------------------------------------------- cases
 SOURCE_FREQUENCY = 4.4e9
 POWER_FREQUENCY  = 4.0e9
-POWER_WORDS      = [16] * 4      # one period to settle, three to measure
+POWER_WORDS      = [16] * 2      # one period to settle, one to measure
 POWER_FROM       = 1
 SLOWEST_TOP_BAND = 3.0e9         # bounds the run, which ends at the sequencer's mark
 
@@ -41,13 +41,13 @@ def main():
     spice.figure("power_mw", divider.mean_power(wave["time"], wave["current"], vdd, settled[0], settled[-1]) * 1e3)
 
     # clock source at 4.4 GHz
-    body, stop = divider.source_deck("source", program, vdd, SOURCE_FREQUENCY, words)
-    clock, fb, _ = divider.run_case("source", folder / "source", body, stop, words, vdd)
+    deck = lambda step: divider.source_deck("source", program, vdd, SOURCE_FREQUENCY, words, step)
+    clock, fb, _ = divider.run_counts("source", folder / "source", deck, words, vdd)
     errors += counted("source at 4.4 GHz", clock, fb, words)
 
     # oscillator at its top band
-    body, stop = divider.oscillator_deck("oscillator", program, vdd, words, SLOWEST_TOP_BAND)
-    clock, fb, _ = divider.run_case("oscillator", folder / "oscillator", body, stop, words, vdd)
+    deck = lambda step: divider.oscillator_deck("oscillator", program, vdd, words, SLOWEST_TOP_BAND, step)
+    clock, fb, _ = divider.run_counts("oscillator", folder / "oscillator", deck, words, vdd)
     errors += counted("oscillator at band 255", clock, fb, words)
 
     if fb.size < 2:

@@ -19,10 +19,11 @@ WORDS = 1024
 # 11 to 19 in an order that crosses the three/four-cell boundary both ways and
 # takes the largest steps. 8 is followed by a ratio below 16 because its word
 # must be settled within one clk period (see the divider's sampling rule).
-SEQUENCE = [8, 9, 10, 16, 11, 19, 11, 17, 12, 18, 13, 19, 14, 15, *range(20, 32)]
-CHANGING = SEQUENCE[3:14]
+SEQUENCE = [8, 9, 10, 16, 11, 19, 11, 17, 12, 18, 13, 14, 15, *range(20, 32)]
+CHANGING = SEQUENCE[3:13]
 
-MAX_STEP      = 2.5e-12    # larger steps stall Newton on ASAP7's gate-current model
+MAX_STEP      = 2.5e-12    # delay and power, which read 1.2 ps high at 5 ps
+COUNT_STEPS   = (5e-12, 3.5e-12, 2.5e-12)  # counts only, tried in turn: ff_cold stalls at 4 ps and above
 SOURCE_OHMS   = 2e3
 WIRE_LOAD     = 1e-15      # mod lines and the clock source node
 MOD_EDGE      = 20e-12
@@ -155,7 +156,8 @@ def common(program, vdd):
         f"Rmod{bit} mod{bit}_source mod{bit} {SOURCE_OHMS:g}\nCmod{bit} mod{bit} 0 {WIRE_LOAD:g}"
         for bit in range(4, -1, -1))
     return f"""
-.options method=trap
+* XSPICE parts lower trtol to 1 unless xtrtol is set. 7 is ngspice's default.
+.options method=trap klu xtrtol=7
 
 * ---------------------------------------------------------------- supplies and reset
 Vdd   vdd   0 pwl(0 0 {SUPPLY_RAMP:g} {vdd})
@@ -187,40 +189,42 @@ amod [done_digital word4 word3 word2 word1 word0] [done mod4_source mod3_source 
 """
 
 
-def control(name, stop, nodes, vdd):
+def control(name, stop, nodes, vdd, step):
     """Transient from zero under the supply ramp, ended by the sequencer's mark.
 
     The deck skips the operating point because the dynamic nodes leave it singular at ff_cold.
+    Only the probes and the mark are kept in memory.
     """
     probes = " ".join(nodes)
     return f"""
 .control
+save {probes} v(done)
 stop when v(done) > {vdd / 2:.4f}
-tran 1e-12 {stop:.6e} 0 {MAX_STEP:g} uic
+tran 1e-12 {stop:.6e} 0 {step:g} uic
 wrdata {name}.txt {probes}
 echo beatbench_end
 .endc
 """
 
 
-def source_deck(name, program, vdd, frequency, words):
-    """The divider clocked at a frequency from a pulse source through a resistor and two kit inverters."""
-    period = 1.0 / frequency
+def source_deck(name, program, vdd, frequency, words, step=MAX_STEP):
+    """The divider clocked at a frequency from a sine source through a resistor and two kit inverters."""
     stop = stop_time(words, frequency)
     body = common(program, vdd) + f"""
 * ---------------------------------------------------------------- clock source
-Vclk clk_source 0 pulse(0 {vdd} {period / 4:.6e} {period / 4:.6e} {period / 4:.6e} {period / 4:.6e} {period:.6e})
+* a sine sets no breakpoints, and the inverters give clk its edges
+Vclk clk_source 0 sin({vdd / 2:g} {vdd / 2:g} {frequency:.6e} 0 0 -90)
 Rclk clk_source clk_in {SOURCE_OHMS:g}
 Cclk clk_in 0 {WIRE_LOAD:g}
 Npsh clk_mid clk_in  vdd vdd pmos_rvt nfin=2 l=20n
 Nnsh clk_mid clk_in  0   0   nmos_rvt nfin=2 l=20n
 Npdr clk     clk_mid vdd vdd pmos_rvt nfin=4 l=20n
 Nndr clk     clk_mid 0   0   nmos_rvt nfin=4 l=20n
-""" + control(name, stop, ["v(clk)", "v(fb)", "i(vdiv)"], vdd)
+""" + control(name, stop, ["v(clk)", "v(fb)", "i(vdiv)"], vdd, step)
     return body, stop
 
 
-def oscillator_deck(name, program, vdd, words, frequency_guess):
+def oscillator_deck(name, program, vdd, words, frequency_guess, step=MAX_STEP):
     """The divider clocked by the oscillator at band 255 with vctrl mid-window through the V-to-I."""
     stop = stop_time(words, frequency_guess)
     bands = " ".join(["vdd"] * 8)
@@ -242,7 +246,7 @@ Nnbuf buffer_in tap_buf 0   0   nmos_rvt nfin=4 l=20n
 Cbuf  buffer_in 0 {WIRE_LOAD:g}
 Npcp  ibias_cp  ibias_cp  vdd vdd pmos_rvt nfin=2 l=20n
 Npdcc ibias_dcc ibias_dcc vdd vdd pmos_rvt nfin=2 l=20n
-""" + control(name, stop, ["v(clk)", "v(fb)", "i(vdiv)"], vdd)
+""" + control(name, stop, ["v(clk)", "v(fb)", "i(vdiv)"], vdd, step)
     return body, stop
 
 
@@ -263,3 +267,19 @@ def run_case(name, folder, body, stop, words, vdd):
     clock = measure.crossings(wave["time"], wave["clk"], vdd / 2, "rise", band)
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise", band)
     return clock, fb, wave
+
+
+def run_counts(name, folder, deck, words, vdd):
+    """run_case at each of COUNT_STEPS in turn until a run does not stall.
+
+    deck(step) gives the body and stop time. A stall at the last step raises, and a line
+    starting with # names each step that stalled.
+    """
+    for step, finer in zip(COUNT_STEPS, [*COUNT_STEPS[1:], None]):
+        body, stop = deck(step)
+        try:
+            return run_case(name, folder, body, stop, words, vdd)
+        except spice.SimulationError as error:
+            if "imestep too small" not in str(error) or finer is None:
+                raise
+            print(f"# {name}: stalled at a {step * 1e12:g} ps step, rerun at {finer * 1e12:g} ps", flush=True)

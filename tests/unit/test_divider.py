@@ -5,6 +5,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -149,6 +150,8 @@ class Decks(unittest.TestCase):
         self.assertEqual(sorted(set(words)), list(range(8, 32)))
         self.assertEqual(sorted(set(divider.CHANGING)), list(range(11, 20)))
         self.assertTrue(all(a != b for a, b in zip(words, words[1:])))
+        steps = np.diff(divider.CHANGING)
+        self.assertEqual((steps.min(), steps.max()), (-8, 8))
         self.assertGreater(divider.stop_time(words, 4.4e9), divider.RESET_RELEASE + sum(words) / 4.4e9)
 
     def test_source_deck_names_the_divider_and_the_sequencer(self):
@@ -156,7 +159,47 @@ class Decks(unittest.TestCase):
         self.assertIn("Xdivider clk mod4 mod3 mod2 mod1 mod0 rstb fb vdiv 0 divider", body)
         self.assertIn('sim_args=["/run/x.vvp"]', body)
         self.assertIn("echo beatbench_end", body)
+        self.assertIn(f"0 {divider.MAX_STEP:g} uic", body)
         self.assertAlmostEqual(stop, divider.stop_time([16, 17], 4.4e9))
+
+    def test_decks_take_the_given_step(self):
+        body, _ = divider.source_deck("source", Path("/run/x.vvp"), 0.7, 4.4e9, [16], 5e-12)
+        self.assertIn("0 5e-12 uic", body)
+        body, _ = divider.oscillator_deck("oscillator", Path("/run/x.vvp"), 0.7, [16], 3e9, 3.5e-12)
+        self.assertIn("0 3.5e-12 uic", body)
+        self.assertIn("save v(clk) v(fb) i(vdiv) v(done)", body)
+
+
+class CountSteps(unittest.TestCase):
+    def run_with(self, failures):
+        """run_counts with run_case replaced: failures maps a step to the error its run raises."""
+        tried = []
+
+        def run_case(name, folder, body, stop, words, vdd):
+            tried.append(body)
+            if body in failures:
+                raise failures[body]
+            return body
+
+        with mock.patch.object(divider, "run_case", run_case):
+            result = divider.run_counts("source", Path("x"), lambda step: (step, 1e-9), [16], 0.7)
+        return result, tried
+
+    def test_first_step_that_runs_is_kept(self):
+        first, second = divider.COUNT_STEPS[:2]
+        stall = spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4e-10")
+        result, tried = self.run_with({first: stall})
+        self.assertEqual((result, tried), (second, [first, second]))
+        result, tried = self.run_with({})
+        self.assertEqual((result, tried), (first, [first]))
+
+    def test_other_errors_and_a_last_stall_raise(self):
+        first = divider.COUNT_STEPS[0]
+        with self.assertRaises(spice.SimulationError):
+            self.run_with({first: spice.SimulationError("the run stopped before its end")})
+        stall = spice.SimulationError("Timestep too small")
+        with self.assertRaises(spice.SimulationError):
+            self.run_with({step: stall for step in divider.COUNT_STEPS})
 
 
 if __name__ == "__main__":
