@@ -254,10 +254,108 @@ runs of the named bench unless a note says otherwise.
    With en high from t = 0, the oscillator-driven run did not finish after
    13 minutes of CPU; the cause was not found. en rises at 0.2 ns.
 
-7.6 Run time (open)
-   The divider bench takes 17 to 20 minutes a corner, against the 5 minutes
-   that the plan gives it (review finding DR7); the changing-modulus case
-   takes two thirds of it.
+7.6 Run time
+   The divider bench took 8.4 to 9.8 CPU minutes a corner on an idle
+   machine, against a budget of 4. Nearly all of it is the kit's device
+   evaluation (92 % of the oscillator deck's analysis time), and the
+   oscillator deck, with 555 devices at about four Newton iterations a step,
+   took two thirds. The steps that changed the time are listed below, each
+   tried alone at tt. CPU times come from runs on a shared machine with a
+   load of 4 to 14, so the Newton iteration counts are the firmer measure.
+
+   ===============================  ==========================  ============================
+   Change                           Before, after               Result
+   ===============================  ==========================  ============================
+   ``klu``                          factor and solve 5 % of     kept, about 1 % faster
+                                    the oscillator deck
+   ``save`` of the probes only      overhead 16 % to 10 % of    kept
+                                    device load time
+   vntol, reltol, abstol looser     iterations −0.3 to −2.7 %   not kept
+   5 ps step, trtol 1               power deck 30,465 to        delay 1.2 ps high, ring
+                                    18,657 iterations           steps rejected (7.9)
+   5 ps step, ``xtrtol=7``          oscillator 114,525 to       kept for the counts, top
+                                    70,372 iterations,          band 0.4 % slow
+                                    511 to 204 s
+   Gear                             no fewer iterations         ring 1.8 % slow at 5 ps
+   6 to 10 ps step                  stalls (7.7)                not kept
+   ``chgtol=1e-18``                 power deck 1.7 times the    delay right (34.93 ps),
+                                    iterations at 5 ps          not kept
+   sine clock source                4.4 GHz deck 116,918 to     kept, delay +0.1 ps,
+                                    97,757 iterations           power −0.06 %
+   power case of two periods        20.2 to 12.2 ns run         kept, periods agree to
+                                    at 4.0 GHz                  0.02 % after the first
+   second 19 dropped                498 to 479 counted clock    kept
+                                    periods a count case
+   ===============================  ==========================  ============================
+
+   The 4.0 GHz delay and power case keeps its own deck at a 2.5 ps step,
+   because its delay reads 35.4 ps at 2.5 ps, 36.6 ps at 5 ps and 35.1 ps at
+   1.25 ps. Folding it into the 4.4 GHz deck would have saved one start-up of
+   about 4 ns but put the delay 1.6 ps high. The co-simulation itself costs
+   little (under 1 % more steps from its breakpoints), but its XSPICE
+   bridges lower trtol to 1. A shorter start-up was not taken. Reset is
+   released 0.2 ns after the supply settles, and the first fb edge comes
+   about 17 clock periods later at every frequency, so less than 1 % was to
+   be had.
+
+   The bench was then run once at each corner with ``signoff sim`` on this
+   revision (schematic). Its figures are given in the table below.
+
+   =========  ==========  ==========  =========  ======  =======  =============
+   Corner     Delay (ps)  Power (mW)  f_top      Errors  CPU min  Count step
+   =========  ==========  ==========  =========  ======  =======  =============
+   tt         35.47       0.01656     7.400 GHz  0       4.95     5 ps
+   ss_hot     47.60       0.01470     5.471 GHz  0       6.56     5 ps
+   ff_cold    27.36       0.01988     9.407 GHz  0       6.62     3.5 ps
+   =========  ==========  ==========  =========  ======  =======  =============
+
+   The same decks gave 4.83 minutes at tt and 5.19 at ss_hot in an earlier
+   run, and the 4.0 GHz case alone took 0.25 minutes there against 0.45
+   here, so the machine's speed moved these times by up to a third. The
+   budget of 4 minutes is still missed by 20 to 65 %. The oscillator deck
+   takes two thirds of each run, and it cannot step faster than 5 ps (7.7)
+   or shed devices, because its bias and V-to-I must stay transistors.
+
+7.7 Newton stalls above 5 ps
+   At a maximum step of 6 ps and more the runs stalled with "timestep too
+   small" between 0.45 and 0.85 ns, at the first clock edges after reset,
+   with klu, Gear, ``itl4=100``, ``gmin=1e-15`` or ``rshunt=1e9`` alike.
+   With 2.5 ps steps forced through the first 2 ns, 7.5 ps stalled at
+   2.24 ns. At ff_cold both count decks stalled at 5 ps (0.42 and 0.50 ns)
+   and the 4.4 GHz deck at 4 ps (1.55 ns). The clock and the ring's taps
+   switch 20 to 80 % in 3 to 4 ps, so one step takes a node across most of
+   the supply, and after the failed Newton step ngspice starts the shorter
+   step from the failed solution (7.2). The count decks try 5 ps, then
+   3.5 ps, then 2.5 ps, and print a line for each step that stalled. A
+   1-fin clock driver ran at 5 ps at ff_cold but was not taken, because it
+   changes the stimulus.
+
+7.8 Trapezoidal ringing at 1 ps
+   The 4.0 GHz deck at a 1 ps maximum step stalled at 9.56 ns with trouble
+   at the supply source, its current changing sign from step to step. Gear
+   ran at 1 ps. No bench uses a 1 ps step, so nothing was changed.
+
+7.9 Truncation error held off by the charge tolerance
+   With ngspice's default chgtol the truncation error never limited the
+   step in the divider decks, and the delay follows the maximum step alone.
+   With ``chgtol=1e-18`` the delay is right at 5 ps but the run takes more
+   iterations than at 2.5 ps without it. In the oscillator deck the ring's
+   capacitors do set the truncation error, and with the trtol of 1 that the
+   XSPICE bridges impose, 1,078 of 4,446 steps were rejected at 5 ps. The
+   decks set ``xtrtol=7``, ngspice's default trtol.
+
+7.10 Power window ends
+   The mean power took the samples inside the window and divided by their
+   span, so a window from one fb edge to the next dropped up to one step of
+   each edge's charge. With one period it read 0.16 % low. The window's ends
+   are now interpolated and its charge is integrated over the exact span.
+
+7.11 Repeated times in wrdata files
+   Decks with XSPICE parts solve again at each digital event, so a time can
+   repeat in a wrdata file. The divider bench dropped the later rows into a
+   copy file, while the loop bench kept the last row in memory. One reader
+   now serves every bench and keeps the last row, which holds the solution
+   after the event.
 
 8. Filter, vset and vcomp
 =========================
