@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # divider.py   divider bench: counts, delay, power and top-band run
 # ----------------------------------------------------------------------------
-import resource
 import sys
 from pathlib import Path
 
@@ -12,20 +11,16 @@ from beatbench import divider, measure, spice  # noqa: E402
 # ---------------------------------------------------------------- cases
 SOURCE_FREQUENCY = 4.4e9
 POWER_FREQUENCY  = 4.0e9
-POWER_WORDS      = [16] * 4      # one period to settle, three to measure
+POWER_WORDS      = [16] * 2      # one period to settle, one to measure
 POWER_FROM       = 1
 SLOWEST_TOP_BAND = 3.0e9         # bounds the run, which ends at the sequencer's mark
-
-
-def ngspice_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def counted(name, clock, fb, words):
     counts = divider.period_counts(clock, fb, len(words))
     errors = divider.modulus_errors(counts, words)
     print(f"# {name}: {errors} of {len(words)} periods wrong, counts {' '.join(str(count) for count in counts)}, "
-          f"{ngspice_seconds():.0f} s of simulation so far", flush=True)
+          f"{spice.cpu_minutes():.2f} CPU minutes so far", flush=True)
     return errors
 
 
@@ -46,19 +41,20 @@ def main():
     spice.figure("power_mw", divider.mean_power(wave["time"], wave["current"], vdd, settled[0], settled[-1]) * 1e3)
 
     # clock source at 4.4 GHz
-    body, stop = divider.source_deck("source", program, vdd, SOURCE_FREQUENCY, words)
-    clock, fb, _ = divider.run_case("source", folder / "source", body, stop, words, vdd)
+    deck = lambda step: divider.source_deck("source", program, vdd, SOURCE_FREQUENCY, words, step)
+    clock, fb, _ = divider.run_counts("source", folder / "source", deck, words, vdd)
     errors += counted("source at 4.4 GHz", clock, fb, words)
 
     # oscillator at its top band
-    body, stop = divider.oscillator_deck("oscillator", program, vdd, words, SLOWEST_TOP_BAND)
-    clock, fb, _ = divider.run_case("oscillator", folder / "oscillator", body, stop, words, vdd)
+    deck = lambda step: divider.oscillator_deck("oscillator", program, vdd, words, SLOWEST_TOP_BAND, step)
+    clock, fb, _ = divider.run_counts("oscillator", folder / "oscillator", deck, words, vdd)
     errors += counted("oscillator at band 255", clock, fb, words)
 
     if fb.size < 2:
         raise measure.MeasureError("the oscillator run gave fewer than two fb edges")
     spice.figure("f_top_ghz", measure.frequency(clock, after=fb[0]) / 1e9)
     spice.figure("modulus_errors", errors)
+    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

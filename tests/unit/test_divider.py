@@ -5,6 +5,7 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -115,6 +116,12 @@ class Power(unittest.TestCase):
         power = divider.mean_power(time, current, 0.7, 2e-9, 8e-9)
         self.assertAlmostEqual(power * 1e6, 14.0, places=3)
 
+    def test_window_between_samples(self):
+        time = np.linspace(0, 10e-9, 101)
+        current = -1e-6 * (1 + time / 1e-9)
+        power = divider.mean_power(time, current, 0.5, 2.55e-9, 7.93e-9)
+        self.assertAlmostEqual(power * 1e6, 0.5 * (1 + 5.24), places=9)
+
     def test_window_outside_raises(self):
         time = np.linspace(0, 10e-9, 101)
         with self.assertRaises(measure.MeasureError):
@@ -131,18 +138,6 @@ class Decks(unittest.TestCase):
         self.assertEqual(lines[:5], ["08", "1f", "10", "10", "30"])
         self.assertEqual(len(lines), divider.WORDS)
 
-    def test_equal_printed_times_are_dropped(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "run.txt"
-            path.write_text("1.0e-9 0.1\n2.0e-9 0.2\n2.0e-9 0.3\n3.0e-9 0.4\n")
-            kept = divider.distinct_times(path).read_text().split()
-            self.assertEqual(kept, ["1.0e-9", "0.1", "2.0e-9", "0.2", "3.0e-9", "0.4"])
-            path.write_text("1.0e-9 0.1\n3.0e-9 0.2\n2.0e-9 0.3\n")
-            with self.assertRaises(spice.SimulationError):
-                spice.read_wrdata(divider.distinct_times(path), ["v"])
-            with self.assertRaises(spice.SimulationError):
-                divider.distinct_times(Path(folder) / "absent.txt")
-
     def test_too_many_or_no_words_raise(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(measure.MeasureError):
@@ -155,6 +150,8 @@ class Decks(unittest.TestCase):
         self.assertEqual(sorted(set(words)), list(range(8, 32)))
         self.assertEqual(sorted(set(divider.CHANGING)), list(range(11, 20)))
         self.assertTrue(all(a != b for a, b in zip(words, words[1:])))
+        steps = np.diff(divider.CHANGING)
+        self.assertEqual((steps.min(), steps.max()), (-8, 8))
         self.assertGreater(divider.stop_time(words, 4.4e9), divider.RESET_RELEASE + sum(words) / 4.4e9)
 
     def test_source_deck_names_the_divider_and_the_sequencer(self):
@@ -162,7 +159,47 @@ class Decks(unittest.TestCase):
         self.assertIn("Xdivider clk mod4 mod3 mod2 mod1 mod0 rstb fb vdiv 0 divider", body)
         self.assertIn('sim_args=["/run/x.vvp"]', body)
         self.assertIn("echo beatbench_end", body)
+        self.assertIn(f"0 {divider.MAX_STEP:g} uic", body)
         self.assertAlmostEqual(stop, divider.stop_time([16, 17], 4.4e9))
+
+    def test_decks_take_the_given_step(self):
+        body, _ = divider.source_deck("source", Path("/run/x.vvp"), 0.7, 4.4e9, [16], 5e-12)
+        self.assertIn("0 5e-12 uic", body)
+        body, _ = divider.oscillator_deck("oscillator", Path("/run/x.vvp"), 0.7, [16], 3e9, 3.5e-12)
+        self.assertIn("0 3.5e-12 uic", body)
+        self.assertIn("save v(clk) v(fb) i(vdiv) v(done)", body)
+
+
+class CountSteps(unittest.TestCase):
+    def run_with(self, failures):
+        """run_counts with run_case replaced: failures maps a step to the error its run raises."""
+        tried = []
+
+        def run_case(name, folder, body, stop, words, vdd):
+            tried.append(body)
+            if body in failures:
+                raise failures[body]
+            return body
+
+        with mock.patch.object(divider, "run_case", run_case):
+            result = divider.run_counts("source", Path("x"), lambda step: (step, 1e-9), [16], 0.7)
+        return result, tried
+
+    def test_first_step_that_runs_is_kept(self):
+        first, second = divider.COUNT_STEPS[:2]
+        stall = spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4e-10")
+        result, tried = self.run_with({first: stall})
+        self.assertEqual((result, tried), (second, [first, second]))
+        result, tried = self.run_with({})
+        self.assertEqual((result, tried), (first, [first]))
+
+    def test_other_errors_and_a_last_stall_raise(self):
+        first = divider.COUNT_STEPS[0]
+        with self.assertRaises(spice.SimulationError):
+            self.run_with({first: spice.SimulationError("the run stopped before its end")})
+        stall = spice.SimulationError("Timestep too small")
+        with self.assertRaises(spice.SimulationError):
+            self.run_with({step: stall for step in divider.COUNT_STEPS})
 
 
 if __name__ == "__main__":
