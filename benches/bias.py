@@ -177,4 +177,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

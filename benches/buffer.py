@@ -253,8 +253,10 @@ def main():
     # en toggled at every phase of the top frequency
     for name, value in gate_sweep(corner).items():
         spice.figure(name, value)
-    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

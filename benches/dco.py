@@ -196,7 +196,6 @@ def main():
           ", ".join(f"{name} {response[name][0].real:+.3f} V/V, -3 dB at {corners[name] / 1e6:.0f} MHz"
                     for name in corners), flush=True)
     spice.figure("vtoi_pole_mhz", bandwidth.lowest(corners)[1] / 1e6)
-    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
@@ -205,3 +204,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

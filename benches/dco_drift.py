@@ -127,3 +127,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"dco_drift bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

@@ -54,7 +54,6 @@ def main():
         raise measure.MeasureError("the oscillator run gave fewer than two fb edges")
     spice.figure("f_top_ghz", measure.frequency(clock, after=fb[0]) / 1e9)
     spice.figure("modulus_errors", errors)
-    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
@@ -63,3 +62,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

@@ -543,7 +543,6 @@ def main():
           "(simulated) + MASH ripple on C1 at N = 17.6 (computed, not simulated)", flush=True)
     for part, seconds in times.items():
         spice.figure(f"time_{part}_s", seconds)
-    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
@@ -552,3 +551,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, MeasureError, OSError) as error:
         print(f"filter bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())

@@ -32,7 +32,6 @@ def main():
 
     spice.figure("failures", failures)
     spice.figure("unknown_outputs", unknown)
-    spice.figure("cpu_min", spice.cpu_minutes())
 
 
 if __name__ == "__main__":
@@ -41,3 +40,5 @@ if __name__ == "__main__":
     except TallyError as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())
