@@ -8,6 +8,11 @@
 // It is checked on every cycle, which is stricter than at the window ends
 // alone. The synchronised count can read one edge early or late, so a loop
 // in lock reads -1 to +1 and never 2.
+//
+// In lock fb sits on the reference edge, so the reads take the two values on
+// either side of it. Once both -1 and 0, or 0 and +1, have been read, the
+// third value is a whole cycle away from that pair and is taken as a slip.
+// Before that the base may lie on either side, and +-1 stays allowed.
 module lock_detect #(
     parameter int WIDTH   = 16,
     parameter int WINDOW  = 256,
@@ -30,35 +35,39 @@ module lock_detect #(
     logic [WIDTH-1:0]       expected, error;
     logic [TIMER_WIDTH-1:0] timer;
     logic [GOOD_WIDTH-1:0]  good;
-    logic                   in_step;
+    logic                   read_low, read_high, seen_low, seen_high, in_step;
 
-    assign error   = count - expected;
-    assign in_step = error == '0 || error == WIDTH'(1) || error == '1;
+    assign error     = count - expected;
+    assign read_low  = error == '1;
+    assign read_high = error == WIDTH'(1);
+    assign in_step   = error == '0 ||
+                       (read_low  && (seen_low  || !seen_high)) ||
+                       (read_high && (seen_high || !seen_low));
 
     always_ff @(posedge clk or negedge rstb) begin
         if (!rstb) begin
-            expected <= '0;
-            timer    <= '0;
-            good     <= '0;
-            locked   <= 1'b0;
-            lost     <= 1'b0;
-        end else if (!run) begin
-            expected <= count + 1'b1;
-            timer    <= '0;
-            good     <= '0;
-            locked   <= 1'b0;
-            lost     <= 1'b0;
-        end else if (!in_step) begin
+            expected  <= '0;
+            timer     <= '0;
+            good      <= '0;
+            seen_low  <= 1'b0;
+            seen_high <= 1'b0;
+            locked    <= 1'b0;
+            lost      <= 1'b0;
+        end else if (!run || !in_step) begin
             // new base
-            expected <= count + 1'b1;
-            timer    <= '0;
-            good     <= '0;
-            locked   <= 1'b0;
-            lost     <= locked;
+            expected  <= count + 1'b1;
+            timer     <= '0;
+            good      <= '0;
+            seen_low  <= 1'b0;
+            seen_high <= 1'b0;
+            locked    <= 1'b0;
+            lost      <= run && locked;
         end else begin
-            expected <= expected + 1'b1;
-            timer    <= timer == WINDOW_LAST ? '0 : timer + 1'b1;
-            lost     <= 1'b0;
+            expected  <= expected + 1'b1;
+            timer     <= timer == WINDOW_LAST ? '0 : timer + 1'b1;
+            seen_low  <= seen_low  || read_low;
+            seen_high <= seen_high || read_high;
+            lost      <= 1'b0;
             if (timer == WINDOW_LAST && !locked) begin
                 good <= good + 1'b1;
                 if (good == GOOD_LAST)
