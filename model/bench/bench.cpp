@@ -15,6 +15,7 @@ SimulatorOptions Bench::options() const {
 const std::vector<CaseKind>& case_kinds() {
     static const std::vector<CaseKind> kinds = {
         {"calibration",   calibration_case,   {"ratio", "spread"}},
+        {"hold",          hold_case,          {"ratio", "spread", "hold_us"}},
         {"no_band",       no_band_case,       {"ratio", "band_scale", "band_shift_hz"}},
         {"fb_frequency",  fb_frequency_case,  {"fb_ratio", "cycles"}},
         {"fb_swept",      fb_swept_case,      {"windows", "sweep_ps", "sweep_cycles", "ratio_low", "ratio_high",

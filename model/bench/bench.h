@@ -36,6 +36,7 @@ const CaseKind& case_kind(const std::string& name);
 
 // ---------------------------------------------------------------- cases
 Outcome calibration_case(const Bench& bench, Options& settings);
+Outcome hold_case(const Bench& bench, Options& settings);
 Outcome no_band_case(const Bench& bench, Options& settings);
 Outcome fb_frequency_case(const Bench& bench, Options& settings);
 Outcome fb_swept_case(const Bench& bench, Options& settings);
