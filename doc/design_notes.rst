@@ -888,20 +888,60 @@ beside assumed values. None is a corner's characterised figure.
    their figures move by two cycles and by 0.36 ppm. No other case reaches
    a limit.
 
-13.8 Loss reported at the second slip (open, review finding DR11)
+13.8 Loss reported at the second slip (review finding DR11)
    With tracking off, the ramp of ``drift_loss_hot`` (note 15.6) takes vctrl
    to the last fine row (0.50 V) at about 364 µs and on to 0.69 V, where the
    pump's up current runs out. fb falls a whole cycle behind at 368.04 µs,
-   and the loss is declared 453 reference cycles (1.8 windows) later, when
-   fb is about two cycles behind. The lock detector allows ±1 about the
+   and the loss was declared 453 reference cycles (1.8 windows) later, when
+   fb was about two cycles behind. The lock detector allowed ±1 about the
    count it took as its base, because a loop in lock reads the synchronised
-   count one edge early or late. A single slip is therefore reported only
-   where the base happened to be the higher of the two reads. The loss
-   still restarts the search, and the loop relocks. The fix lies in the
-   logic's loss rule, which must report a change of one cycle once lock is
-   declared, for instance by allowing only the values read through the four
-   lock windows. No such rule was tried here, and the case stays in as a
-   failure.
+   count one edge early or late. A single slip was therefore reported only
+   where the base happened to be the higher of the two reads.
+
+   In lock fb sits on the reference edge, so the reads take the two values
+   on either side of it, and with the modulator running both appear within
+   a few cycles. The detector now records whether it has read −1 or +1
+   since the base. Once one of them has been read, the other lies a whole
+   cycle from that pair and is reported as loss, beside the rule of a change
+   of 2 or more. Until then both stay allowed, so reads that hold one value
+   (no dither, and fb clear of the edge) are still reported only at the
+   second slip in one direction. The rule also holds while lock is sought,
+   where reads spanning three values take a new base. It adds two flops, and
+   Yosys gives 5958 cells for the logic against 5930, with no latch.
+
+   A rule on the window's mean count was not used. The mean follows the
+   phase inside a cycle, by half a count where the dither is a fraction of a
+   cycle wide, so it would report an excursion of a fraction of a cycle, and
+   a check at the window ends alone can leave up to two windows between a
+   slip and its loss.
+
+   The logic bench now reports the loss 5 cycles after the slip, at
+   368.06 µs, and the case passes. The second loss moves from about 742 to
+   740.96 µs, the searches still land on bands 124 and 128, and vctrl ends
+   at 0.458 V against 0.457 V. ``standby_wake`` relocks in 4.120 µs against
+   4.248 µs. On wake the reads run +1, 0, −1, so the base is taken afresh at
+   the third read, where the old rule waited about 32 cycles for a change
+   of 2. Every other figure of the bench is unchanged, and the hold cases
+   of note 15.7 see no loss at N = 12.8, 16 and 17.6.
+
+   The rule fires where fb is a whole cycle from the reference edge, not
+   from its mean phase in lock. fb sits 0.7 ps behind ref in the model (note
+   15.3), so the loss follows the bench's slip by the count's latency. A
+   loop held further behind ref would be reported up to that offset's worth
+   of drift before the bench's slip, which the case's limit of 0 to 256
+   cycles would count as a miss.
+
+   In the lock detector's testbench one fb edge is dropped after lock, with
+   fb 0.1 or 0.2 ns either side of ref and phase steps of one ring period
+   (250 ps) up to ±1 and ±4, and the base fell on both sides. Each loss came
+   3 cycles after the first edge a whole cycle behind its lag in lock and at
+   most 7 cycles after the gap, where the old rule, run on the same
+   testbench, reported five of the eight not at all. A drift of 1 in 400
+   either way was reported 168 to 188 cycles after the phase had moved half
+   a cycle and at most 13 cycles after the first edge a whole cycle from its
+   lag in lock (the testbench checks those bounds, and a copy of it printed
+   the figures). With the same steps, a wander of ±300 ps over 7812 cycles
+   and fb at −0.2, 0 and +0.2 ns, no loss came in 200 windows.
 
 13.9 Band judged against a moving ring
    The first version of ``drift_loss_hot`` asked for exactly the band
@@ -968,13 +1008,20 @@ file at tt. They are model figures, none of them a corner's characterised one.
    widened to ±3, ``slip_400`` declares lock 25 times in 156 windows. With
    the profile clamped at the fraction instead of borrowing from N_int,
    ``spread_16`` reads a mean 669,879 LSBs high and moduli of 16 only.
+   With the lock detector's two flags swapped in its pair rule, no case
+   that needs lock reaches it, and ``fb_swept`` reports 800 losses.
 
-15.5 Frequency rise at band steps (open, review finding AR4)
-   ``track_supply_down`` gives a rise of 0.422 % against 0.1 % (note 13.5),
+15.5 Frequency rise at band steps (review finding AR4)
+   ``track_supply_down`` gave a rise of 0.422 % against 0.1 % (note 13.5),
    and ``track_supply_up`` 0.099 %. Across the carry from 127 to 128 the
-   output rises 1.0 % (``track_carry``, shown but judged only on band
-   reversals there). The case stays in as a failure until the band step is
-   made frequency-neutral.
+   output rose 1.0 % (``track_carry``, shown but judged only on band
+   reversals there). The band bits and the preset changed on one edge, so
+   the band's step arrived at once while vctrl reached the neutral point
+   through the preset, and that cycle ran about half a step high. The band
+   step was redesigned in the logic (notes 12.4 to 12.10). The bench now
+   gives 0.045 % for ``track_supply_down``, 0.016 % for
+   ``track_supply_up`` and 0.091 % across the carry, each with 0 losses and
+   0 reversals, and both supply cases pass.
 
 15.6 Temperature ramp past the fine range (review finding DR11)
    Two cases calibrate at 25 °C and 4.0 GHz with the spread on, ramp to
@@ -989,18 +1036,26 @@ file at tt. They are model figures, none of them a corner's characterised one.
    ===============  ========  ==============================  ========================================  ======
    Case             Tracking  Checks                          Figures                                   Result
    ===============  ========  ==============================  ========================================  ======
-   drift_loss_hot   off       loss within 256 cycles after    slip at 368.04 µs, loss 453 cycles         fail
-                              the first slip, loss bit,       later, 2 losses, relocked on band 128
+   drift_loss_hot   off       loss within 256 cycles after    slip at 368.04 µs, loss 5 cycles later,    pass
+                              the first slip, loss bit,       2 losses, relocked on band 128
                               locked at the end, band within  (nearest 129 at the search's end),
-                              one of the nearest              vctrl 0.457 V at the end
-   drift_track_hot  on        no loss, vctrl within 0.20 to   vctrl 0.274 to 0.386 V, 14 band steps      pass
+                              one of the nearest              vctrl 0.458 V at the end
+   drift_track_hot  on        no loss, vctrl within 0.20 to   vctrl 0.302 to 0.385 V, 14 band steps      pass
                               0.45 V, locked at the end       from 118 to 132
    ===============  ========  ==============================  ========================================  ======
 
-   Without tracking the loop loses lock at about 370 and 742 µs, and the
+   Without tracking the loop loses lock at 368.06 and 740.96 µs, and the
    searches land on bands 124 and 128. It ends at 125 °C on band 128 with
-   vctrl at 0.457 V, past the V-to-I's window, which the test file's assumed
+   vctrl at 0.458 V, past the V-to-I's window, which the test file's assumed
    fine rows allow up to 0.500 V. On a fine curve that flattens at 0.45 V
    it would lose lock a third time near 125 °C and search again (band 133
-   there). The first case fails on the loss rule (note 13.8). Each case
-   takes about 5.5 s of CPU time.
+   there). The first case failed on the loss rule until the fix of note
+   13.8. Each case takes 5 to 7 s of CPU time.
+
+15.7 Hold in lock with the modulator running
+   Three cases lock with the spread on at N = 12.8, 16 and 17.6 and hold
+   for 400 µs (390 windows, about 12.8 periods of the profile) with
+   tracking off. Each must end locked with no loss and the loss bit clear.
+   Each also shows how many values the count read less the elapsed cycles
+   took over the hold, and every case read 2, so the pair rule of note 13.8
+   was armed throughout. All three pass, in 1.7 to 3.5 s of CPU time each.
