@@ -11,14 +11,21 @@ charge-pump loop whose oscillator is built from eight binary-weighted
 parallel tristate rings on three shared nodes, with a ninth, current-starved
 ring for fine tuning through a V-to-I converter. A fractional divider driven
 by a second-order MASH modulator sets the ratio, and an output buffer with a
-glitch-free gate drives the chip's clock tree.
+glitch-free gate drives the chip's clock tree. Synthesisable control logic
+searches the band, detects lock and its loss, steps the band in lock as the
+ring drifts with supply and temperature, stores the filter in standby and
+generates the triangular down-spread.
 
-This is a pre-layout design. Every analog block exists as a hand-written
-subcircuit on the kit. The second-order MASH exists as synthesisable
-SystemVerilog. In simulation the loop settles into lock at all three
-corners, and ten reference cycles with every block on transistors count
-right at each of them. The duty-cycle corrector, the control logic and the C++ loop model are not built
-yet (section 5).
+This is a pre-layout design. Every analog block but the duty-cycle
+corrector exists as a hand-written subcircuit on the kit, and the control
+logic exists as SystemVerilog that passes its testbenches, lint and
+synthesis. A C++ loop model runs the Verilated logic in an event-driven
+loop, and the logic bench closes the logic's loops around it. In
+simulation the loop settles into lock at all three corners, and ten
+reference cycles with every block on transistors count right at each of
+them. The duty-cycle corrector, the model bench that gives the model its
+parameters at each corner, and the logic's pass through the OpenROAD flow
+are not built yet (section 8).
 
 ## 1. Getting started
 
@@ -31,63 +38,102 @@ make loop
 make check
 ```
 
-The project needs the tools below on the path.
+The project needs the tools below on the path. The versions in parentheses
+are those of the build machine.
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI and XSPICE | every bench |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the modulator's test and its co-simulation in the loop |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's testbenches and reset test, the modulator's co-simulation in the loop bench |
+| Verilator 5 (5.046) | lint of the logic, and the Verilated logic inside the loop model |
+| Yosys with the slang front end (0.69) | synthesis check of the logic (`read_slang`, `synth`) |
+| CMake 3.19 or later (3.31) and g++ with C++17 (12.4) | the loop model, the logic bench and their tests |
 | Python 3 with NumPy (`/usr/bin/python3`) | bench scripts and their unit tests |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models and the compiled OSDI library |
 
-`.ci/run` installs NumPy and make from Debian where they are missing, checks
-that the rest are there and runs `make check`. `make check` runs the unit tests of the
-bench measurements, the modulator's Icarus test and the phase-domain
-element's tests, then `signoff run signoff/beatspread.toml`, and prints
-`signoff/pending`.
+`.ci/run` installs NumPy, make, CMake and g++ from Debian where they are
+missing. It then checks that `signoff`, `ngspice`, `iverilog`, `vvp`,
+`verilator` and `yosys` are on the path and that ASAP7 lies under
+`$PDK_ROOT` (`/opt/pdk` by default), and fails if one is not. It runs
+`make check` and then prints the CPU minutes of every bench at every
+corner (`make cpu-table`). The table is a figure and not a gate, but a
+run whose table cannot be made fails.
+
+`make check` runs `make test`, then `signoff run signoff/beatspread.toml`,
+and prints `signoff/pending` whatever the verdict. The targets that
+`make test` runs are listed below.
+
+| Target | Runs |
+|---|---|
+| `make test-unit` | unit tests of the bench measurements (Python unittest, tests/unit/) |
+| `make test-logic` | the logic's ten Icarus testbenches, the modulator's test, the reset test and the reset test's own test, Verilator lint and a Yosys synthesis that must hold no latch |
+| `make test-element` | tests of the phase-domain element of the loop bench |
+| `make test-model` | builds the model (`make model`) and runs its tests with ctest |
+
+The sign-off's `logic` bench runs the logic bench binary and fails if it
+is missing, so the model must be built before `signoff run`. `make check`
+builds it through `make test-model`. The targets below build or run one
+part at a time.
+
+| Target | Run |
+|---|---|
+| `make model` | configures and builds build/model/ with CMake (model, logic bench, tests) |
+| `make logic-bench` | the logic bench on tests/cases/logic_bench.txt (section 6) |
+| `make reset-test` | the Icarus reset test of the logic alone |
+| `make test-rtl` | the modulator's Icarus test alone |
+| `make cpu-table` | the CPU minutes of the last sign-off run, by bench and corner |
 
 ## 2. Block diagram
 
-The diagram below shows the loop as built. The logic and the corrector are
-shown dashed where they are not built yet.
+The diagram below shows the loop as built. The corrector is shown dashed
+because it is not built yet. vcomp compares the filter's C1 node (c1) with
+vset, and its inputs are exchanged while swap is high.
 
 ```
             +-----+ up/dn +------+ vctrl +--------+ pfine/nfine +-------------------+ tap_buf +---------+
  ref ------>| PFD |------>| pump |---+-->| V-to-I |------------>| DCO 8 band rings  |-------->| buffer  |---> clk_out
  250 MHz    +-----+       +------+   |   +--------+             | + 1 fine ring     |         | gate,   |
                ^ fb        ^ icp[3:0]+--[filter R1 C1 | C2]    +-------------------+         | skew    |
-               |                     |   preset from vset        ^ band[7:0]   | tap_div     +---------+
-          +----------+  +------+  +------+  +-------+            |             |              ^ en  ^ vskew
-          | divider  |  | bias |  | vset |  | vcomp |--> above   |             |           + - - - - -+
-          | 2/3 x4+1 |  +------+  | DAC  |  +-------+            |             |           |   DCC    |
-          +----------+            +------+                       |             |           + - - - - -+
+               |                     |   preset to vset          ^ band[7:0]   | tap_div     +---------+
+               |                     |    c1 |                   |             |              ^ en  ^ vskew
+          +----------+  +------+  +------+  +-------+            |             |           + - - - - -+
+          | divider  |  | bias |  | vset |->| vcomp |--> above   |             |           |   DCC    |
+          | 2/3 x4+1 |  +------+  | DAC  |  | swap  |            |             |           + - - - - -+
+          +----------+            +------+  +-------+            |             |
                ^ mod[4:0]  ^ clk <-----------------------------------------------+
-          +---------+   + - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - +
-          | MASH 1-1|   | sequencer, band search, lock detector, standby, registers  |
-          +---------+   + - - - - - - - - - - - - - - - - - - - - - - - - - - - - - - +
+          +---------------------------------------------------------------------------------------+
+          | beatspread_logic                                                                      |
+          |   reference domain: registers, sequencer, band search, lock detector, filter code     |
+          |   fb domain: fb counter, spread profile, MASH 1-1                                     |
+          +---------------------------------------------------------------------------------------+
 ```
 
 The blocks and their ports are listed in the following table, in netlist
-order.
+order. vcomp's vctrl input is tied to the filter's c1 port.
 
 | Block | File | Ports |
 |---|---|---|
 | pfd | circuits/pfd.sp | ref fb en up upb dn dnb vdd vss |
 | pump | circuits/pump.sp | up upb dn dnb en icp[3:0] ibias vctrl vdd vss |
-| filter | circuits/filter.sp | vctrl vset preset vdd vss |
-| vset | circuits/vset.sp | code[5:0] en vset vdd vss |
-| vcomp | circuits/vcomp.sp | clk vctrl vset above vdd vss |
+| filter | circuits/filter.sp | vctrl c1 vset preset vdd vss |
+| vset | circuits/vset.sp | code[7:0] en vset vdd vss |
+| vcomp | circuits/vcomp.sp | clk swap vctrl vset above vdd vss |
 | vtoi | circuits/vtoi.sp | vctrl en ibias pfine nfine vdd vss |
 | dco | circuits/dco.sp | band[7:0] pfine nfine en tap_div tap_buf vdd vss |
 | divider | circuits/divider.sp | clk mod[4:0] rstb fb vdd vss |
 | bias | circuits/bias.sp | en ibias_cp ibias_vtoi ibias_dcc vdd vss |
 | buffer | circuits/buffer.sp | in en vskew out outb vdd vss |
-| mash | rtl/mash.sv | fb rstb load fractional ratio[28:0] mod[4:0] |
+| beatspread_logic | rtl/beatspread_logic.sv | section 4.1 |
+| mash | rtl/mash.sv | fb rstb load fractional ratio[28:0] hold hold_mod[4:0] mod[4:0] |
 
-Resistors and capacitors are ideal and scaled by the corner's `rscale` and
-`cscale`, and every local net carries `cwire` (0.15 fF). Devices are sized from the kit tables (section 4), and the reason for
-each size is given beside the device.
+The MASH is part of beatspread_logic and also runs alone in the loop
+bench's co-simulation, where its hold ports stay off. vset is an 8-bit
+ratiometric DAC whose output is (227.6 + code) / 750 of vdd, about 1 mV a
+step. Resistors and capacitors are ideal and scaled by the corner's
+`rscale` and `cscale`, and every local net carries `cwire` (0.15 fF).
+Devices are sized from the kit tables (section 7), and the reason for each
+size is given beside the device.
 
 ## 3. Results
 
@@ -95,8 +141,9 @@ The table below gives each row of the specification that has a figure
 today, at the three corners of the sign-off (tt: 0.700 V, 25 °C; ss_hot:
 0.665 V, 125 °C, passives +20 %; ff_cold: 0.735 V, −40 °C, passives −20 %).
 Every figure comes from a schematic (transistor) run of the named bench,
-among the runs of section 3.1. No figure here comes from the model, which
-is not built yet, and none from an extracted layout.
+among the runs of section 3.1. No figure here comes from the model, whose
+rows wait for the model bench (section 8), and none from an extracted
+layout.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and run |
 |---|---|---|---|---|---|
@@ -115,8 +162,9 @@ is not built yet, and none from an extracted layout.
 | gate_hold | 1 | 1 | 1 | 1 | buffer (own row, RV4) |
 
 Rows of the model (relock, bandwidth, phase margin, jitter, spread), of the
-corrector (duty), of the logic and its flow, and the model's agreement with
-the transistors have no figure yet and are listed as open.
+corrector (duty), of the logic's flow, and the model's agreement with the
+transistors have no figure yet and are listed as open (section 8). The
+logic bench and the reset test are given in section 6.
 
 The loop bench also prints the figures below, which hold no row but show
 the state of the loop at each corner.
@@ -147,11 +195,17 @@ block on transistors for ten reference cycles, started in lock
 
 Each figure above was made on 2026-12-22 by one run of
 `signoff sim signoff/beatspread.toml BENCH --corner CORNER` (what
-`make bench` calls) for each bench and corner, on the circuits and benches
-of this revision, with the corner's fixed seed. `make check` makes the same
-runs again inside `signoff run`, which judges them. The bench names above
-are those of signoff/beatspread.toml. The one miss among them, lock_sign
-at ff_cold, is explained in section 11.6 of the design notes.
+`make bench` calls) for each bench and corner, with the corner's fixed
+seed. `make check` makes the same runs again inside `signoff run`, which
+judges them. The bench names above are those of signoff/beatspread.toml.
+The one miss among them, lock_sign at ff_cold, is explained in section 11.6
+of the design notes.
+
+The loop and pump benches ran before vset became an 8-bit DAC, the filter
+brought out c1 and vcomp gained its swap gates (design notes, 8.7 and 8.8),
+and they have not been run on this revision. The divider bench has since
+been made faster and was run again at each corner with no modulus error
+(design notes, 7.6).
 
 ### 3.2 Bench times
 
@@ -172,12 +226,17 @@ Up to eleven of these runs shared eight cores, so the wall times are upper
 bounds. Each run is one ngspice thread, and `signoff run` runs the benches
 in parallel, so the longest loop run sets its length. That is over the
 30 minutes that the plan aims at, mainly in the loop bench and in the
-divider's changing-modulus case.
+divider's changing-modulus case. Both have been shortened since. The
+divider bench takes 5.0 to 6.6 CPU minutes a corner (design notes, 7.6),
+and with the 8-bit vset the loop's settling run took 3.9 CPU minutes at tt
+against 19.2 (design notes, 8.14). A whole sign-off run has not been timed
+since, and its CPU table is not recorded yet.
 
 The benches below hold no row of the specification's. They are run with
-`make bench` and the targets of section 6, and their times come from their
-last runs, on 2026-12-21. Of the circuits they use, only vcomp has changed
-since, after the filter bench's run.
+`make bench` and the targets of section 9, and their times come from their
+runs on 2026-12-21. vset, vcomp and the filter have changed since, and a
+run of the filter bench on this revision took 1.6, 1.4 and 1.8 CPU minutes
+at tt, ss_hot and ff_cold (2026-12-22).
 
 | Bench | tt | ss_hot | ff_cold | Measured as |
 |---|---|---|---|---|
@@ -189,41 +248,488 @@ since, after the filter bench's run.
 | kit_mos | 0.05 | 0.05 | 1.1 | minutes |
 | kit_delay | 0.5 | 0.5 | 0.5 | minutes |
 
-## 4. Design documents
+## 4. Control logic
+
+The control logic is the module beatspread_logic and the modules below it
+in rtl/, one module a file, all synthesisable SystemVerilog. It runs in two
+clock domains. The reference domain holds the registers, the sequencer,
+the band search, the lock detector, the filter-code search (filter_code)
+and the size of a band step (step_size). The fb domain holds a Gray counter
+of fb cycles (fb_counter), the spread profile and the MASH. The Gray count
+reaches the reference domain through two-flop synchronisers (synchroniser).
+The ratio and spread words reach the fb domain through a toggle handshake
+synchronised the same way, and a word is sent only while the divider runs.
+ref and fb are asynchronous.
+
+### 4.1 Ports
+
+The ports of beatspread_logic are listed in the table below.
+
+| Port | Direction | Domain | Connects to | Function |
+|---|---|---|---|---|
+| ref_clk | in | ref | reference | 250 MHz clock of the reference domain |
+| fb | in | fb | divider fb | clock of the fb domain |
+| rstb | in | both | chip reset | asynchronous reset, active low; must stay low for longer than one fb period |
+| reg_write | in | ref | register bus | write strobe, taken on a rising edge of ref_clk |
+| reg_address[3:0] | in | ref | register bus | register address (section 4.2) |
+| reg_write_data[31:0] | in | ref | register bus | write data |
+| reg_read_data[31:0] | out | ref | register bus | the addressed register, combinational |
+| above | in | async | vcomp above | comparator decision, through a two-flop synchroniser |
+| vcomp_clk | out | ref | vcomp clk | one pulse a decision, only when a decision is wanted |
+| vcomp_swap | out | ref | vcomp swap | exchanges the comparator's inputs for the second search |
+| bias_en | out | ref | bias en | bias on from BIAS onwards |
+| dco_en | out | ref | dco en | ring running |
+| band[7:0] | out | ref | dco band[7:0] | band code, all bits changed on one edge |
+| divider_rstb | out | ref | divider rstb | divider released, low stops it |
+| mod[4:0] | out | fb | divider mod[4:0] | modulus from the MASH |
+| pump_en | out | ref | pfd en, pump en | loop closed |
+| icp[3:0] | out | ref | pump icp[3:0] | pump code, reduced through a band step's settle |
+| preset | out | ref | filter preset | ties vctrl and C1 to vset |
+| vset_en | out | ref | vset en | DAC on from BIAS onwards |
+| vset_code[7:0] | out | ref | vset code[7:0] | preset level, window thresholds and search codes |
+| buffer_en | out | ref | buffer en | output gate, low through every band search |
+| dcc_en | out | ref | corrector en | corrector running, held while the gate is closed |
+| locked | out | ref | chip status | loop in lock |
+| alarm | out | ref | chip status | calibration failed, or tracking stopped at band 0 or 255 |
+
+### 4.2 Registers
+
+Registers are written on a rising edge of ref_clk while reg_write is high
+and read combinationally at reg_address. rstb resets every field to the
+value given below. Codes of vset are in DAC steps of about 1 mV, and
+cycles are reference cycles unless stated. Addresses 0xD to 0xF read 0 and
+ignore writes.
+
+| Address | Name | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 0 | RW |
+| | | 1 | standby | 0 | RW |
+| | | 2 | fractional (MASH in fractional mode) | 0 | RW |
+| | | 3 | spread_en | 0 | RW |
+| | | 4 | track_en (band tracking in lock) | 0 | RW |
+| | | 5 | band_override (search takes override_band) | 0 | RW |
+| | | 8 | recalibrate, a one-cycle pulse when written as 1 | 0 | W1P |
+| 0x1 | RATIO | 28:0 | ratio {N_int[28:24], F[23:0]} | 16.0 (0x1000000) | RW |
+| 0x2 | SPREAD | 19:0 | spread_step, profile step a fb cycle, in LSBs of F | 0 | RW |
+| 0x3 | PROFILE | 12:0 | half_period, fb cycles a half triangle | 3906 | RW |
+| 0x4 | LOOP | 3:0 | icp, pump code | 8 | RW |
+| | | 7:4 | wake_trim, cycles taken off the first modulus after wake | 0 | RW |
+| 0x5 | WINDOW | 7:0 | upper_code, upper tracking threshold | 0 | RW |
+| | | 15:8 | lower_code, lower tracking threshold | 0 | RW |
+| | | 23:16 | band_step, start of the learned step up | 0 | RW |
+| | | 31:24 | mid_code, preset level of a search | 128 | RW |
+| 0x6 | BAND | 7:0 | override_band | 0 | RW |
+| 0x7 | STATUS | 7:0 | band | 0 | RO |
+| | | 15:8 | filter_code, taken at standby entry | 0 | RO |
+| | | 16 | locked | 0 | RO |
+| | | 17 | calibration_failed | 0 | RO |
+| | | 18 | track_bottom, tracking stopped at band 0 | 0 | RO |
+| | | 19 | track_top, tracking stopped at band 255 | 0 | RO |
+| | | 20 | lock_lost_seen, loss of lock since enable | 0 | RO |
+| | | 27:24 | state (section 4.3) | 0 | RO |
+| 0x8 | LEARNED | 7:0 | learned_step, the learned step up | 0 | RO |
+| | | 31:16 | steps_taken, band steps since enable, saturating | 0 | RO |
+| 0x9 | BOUNDS | 7:0 | up_bound, most a plain step up moves vctrl | 255 | RW |
+| | | 15:8 | down_bound, least a plain step down moves vctrl | 0 | RW |
+| | | 23:16 | carry_up_bound, move of a carry up | 255 | RW |
+| | | 31:24 | carry_down_bound, move of a carry down | 0 | RW |
+| 0xA | STEP | 7:0 | down_start, start of the learned step down | 0 | RW |
+| | | 11:8 | carry_bit, lowest band bit whose change makes a carry (8: none) | 8 | RW |
+| | | 15:12 | up_guard, added to the learned step up | 0 | RW |
+| | | 19:16 | down_guard, taken from the learned step down | 0 | RW |
+| | | 23:20 | pull, 64ths of a step up by which vset starts lower | 0 | RW |
+| 0xB | PRESET | 7:0 | preset_cycles, preset held after the band bits change (0 counts as 1) | 32 | RW |
+| | | 11:8 | halving_cycles, cycles for each halving of the pull | 0 | RW |
+| | | 15:12 | lead_cycles, preset ahead of the band bits on a step up (0 counts as 1) | 1 | RW |
+| 0xC | DOWN | 7:0 | learned_down, the learned step down | 0 | RO |
+
+The window, bounds, guards, pull and timing fields follow from the corner's
+band table and filter. The model's register settings (`chip_settings` in
+model/src/cases/settings.cpp) show how they are worked out.
+
+### 4.3 Sequencer
+
+The sequencer's states are listed in the table below, in the order of a
+normal start. Three events leave any state. enable low goes to OFF. Loss
+of lock in LOCKED, TRACK, SPREAD_STOP or FILTER_CODE goes to SEARCH. A
+recalibrate write goes to SEARCH from every state but OFF, BIAS, PARK and
+STANDBY.
+
+| State | Code | Action | Left for |
+|---|---|---|---|
+| OFF | 0 | everything off, preset high | BIAS when enable is set |
+| BIAS | 1 | bias and vset on, vset at mid_code, ring stopped | SEARCH after 128 cycles |
+| SEARCH | 2 | ring and divider running, gate closed, vctrl preset to mid_code, band search (section 4.4) | LOCK_WAIT on a band, SEARCH again on an untrusted count, FAILED on a target outside the bands or after four attempts |
+| LOCK_WAIT | 3 | preset released, pump on, lock detector running | LOCKED on lock, SEARCH (or FAILED after four attempts) after 16,384 cycles |
+| LOCKED | 4 | locked asserted, gate and corrector on, spread running if enabled, window checks every 512 cycles if tracking | TRACK after two checks beyond the window, SPREAD_STOP on standby |
+| TRACK | 5 | one band step (section 4.6) | LOCKED when C1 has been measured after the step |
+| SPREAD_STOP | 6 | spread drained to zero, then 512 cycles of settling | FILTER_CODE, or LOCKED if standby is cleared |
+| FILTER_CODE | 7 | filter code searched with the inputs both ways, vset set to it | PARK, or LOCKED if standby is cleared |
+| PARK | 8 | preset closed on the filter code, pump and gate off, wake hold armed in the fb domain | STANDBY 4 cycles after the fb domain has taken the hold |
+| STANDBY | 9 | ring, divider, pump, gate and corrector off, bias and vset on, preset held | LOCK_WAIT when standby is cleared, ring and divider started on one edge |
+| FAILED | 10 | calibration_failed and alarm asserted, ring stopped | OFF, or SEARCH on recalibrate |
+
+### 4.4 Calibration
+
+After enable the sequencer waits 128 reference cycles for the bias, with
+the filter preset to mid_code, and then starts the ring and the divider
+with the buffer's gate closed. The band search waits 64 cycles for the
+preset and sets the band bits from the MSB down. Each trial counts fb over
+256 cycles after 8 cycles of settling, and a trial that counts more than
+256 loses its bit. Bands k and k+1 are then counted over 1024 cycles each
+and the nearer is kept. If the nearer still misses by more than 12 counts
+(1.2 %), the target lies outside the bands when the band is 255 reading
+slow or 0 reading fast, and calibration fails. Otherwise the count cannot
+be trusted and the search is repeated.
+
+A search that passes ends with a sweep of bands 0, 16, 32 and upward to
+the chosen band, 256 cycles each, whose counts must rise and stay at or
+below the chosen band's. A fall shows a divider that drops edges at high
+bands (design notes, 12.1), and the search is repeated. Four attempts are
+allowed. With band_override set the search takes override_band after the
+preset wait.
+
+### 4.5 Lock detection
+
+fb clocks a 16-bit Gray counter, which the reference domain reads through
+two-flop synchronisers. The lock detector takes a base count and compares
+the cumulative fb − ref count with it on every reference cycle. The
+synchronised count can read one edge early or late, so a loop in lock
+reads −1 to +1. Four windows of 256 cycles inside ±1 declare lock
+(4.1 µs). A reading outside ±1 takes a new base, and once lock is declared
+it is loss of lock, which sets lock_lost_seen and starts a new search.
+
+### 4.6 Band tracking in lock
+
+With track_en set, C1 is checked every 512 reference cycles (2 µs). vset is
+set to upper_code and vcomp fires once, then the same is done with
+lower_code. A check that follows one beyond the window measures C1 in full
+by successive approximation, and two checks in a row beyond the window
+step the band by one. The checks therefore fall at 0.49 MHz, inside the
+loop bandwidth, where the loop suppresses the comparator's kick.
+
+A band step only ever lowers the output while the filter moves. On a step
+up the filter is preset to the neutral point lead_cycles before the band
+bits change. On a step down the bits change on the edge that raises the
+preset. The neutral point is C1 moved by the learned step of that
+direction with its guard, held within up_bound and down_bound, or by the
+carry bound when the changing bits reach carry_bit. On a step up vset
+starts lower by pull/64 of the move and climbs back in halves every
+halving_cycles, because C1 still pulls vctrl through R1 while the preset
+holds it. The preset holds for preset_cycles after the bits change. The
+pump then runs at a quarter of its code for 128 cycles and at half for 128
+more, so that the loop takes back the step's phase with a small rise.
+
+C1 is measured before the step, after the 256-cycle settle, and once more
+as long after. The step is learned from those three codes (B, C and D) as
+B + D − 2C for a step up and 2C − B − D for a step down, which removes a
+drift that is linear over them, and the learned value of that direction
+moves halfway towards it. A carry teaches nothing about plain
+steps. Tracking stops at bands 0 and 255 and sets track_bottom or
+track_top and alarm.
+
+### 4.7 Standby and wake
+
+Setting standby in lock drains the spread to zero and waits 512 cycles.
+The filter code is then found twice by successive approximation of vset
+against C1, with vcomp's inputs exchanged the second time, and the rounded
+mean of the two codes is kept, which cancels the comparator's offset. vset
+is set to that code, the preset closes on vctrl and C1, a hold is armed in
+the fb domain, and the ring, divider, pump, gate and corrector stop. The
+bias and vset stay on, so vset holds the filter for the whole standby, and
+the band and filter codes stay in their registers.
+
+Clearing standby releases the preset, starts the ring and the divider on
+one reference edge and opens the buffer's gate. The first modulus after
+wake is N_int less wake_trim (no less than 8), which takes up the ring's
+start latency, and the loop returns to LOCK_WAIT without a search.
+
+### 4.8 Spread
+
+The triangle is made in the fb domain. An offset climbs by spread_step on
+each fb cycle for half_period cycles and falls back over as many, and it
+is subtracted from the whole ratio word {N_int, F} with borrow, so at
+N = 16.000 the moduli run 14 to 17. The peak depth is
+spread_step × half_period / 2^24 and the mean ratio lies half of it below
+N. The reset half period of 3906 fb cycles gives 32.0 kHz at N = 16. The
+spread runs only while the loop is locked with spread_en set, and the MASH
+runs in fractional mode meanwhile.
+
+### 4.9 Tests
+
+`make test-logic` runs the testbenches below in Icarus Verilog 13, each
+self-checking, together with the modulator's test, the reset test and its
+own test, Verilator lint with -Wall, and a Yosys synthesis of
+beatspread_logic that must leave no latch and no warning. The counts are
+from a run on 2026-12-22, in which every check passed and synthesis gave
+5930 cells.
+
+| Testbench | Cases | Subject |
+|---|---|---|
+| synchroniser_tb | 17 | two-flop synchroniser |
+| registers_tb | 36 | register map, reset values, read-back |
+| fb_counter_tb | 22 | Gray count and its read in the reference domain |
+| lock_detect_tb | 12 | lock over four windows, loss, slips |
+| band_search_tb | 16 | binary search, final compare, sweep, divider dropping edges |
+| filter_code_tb | 73 | comparator searches both ways, single compares |
+| step_size_tb | 25 | neutral point, bounds, carry, learned steps |
+| spread_profile_tb | 9 | triangle, borrow, drain, wake hold |
+| sequencer_tb | 34 | states, timing, standby and wake, band steps |
+| beatspread_logic_tb | 4 | wiring of the top module |
+
+The reset test (`make reset-test`) holds the logic's inputs, releases
+reset away from the clock edges and counts every output bit (69 in all)
+that is unknown in any of the 256 reference cycles that follow, with every
+register address read meanwhile. It gives
+unknown_outputs = 0. Its own test runs it on a clean copy (0), on a copy
+with 13 unknown bits, which it must count exactly, and on garbled, renamed
+and truncated copies, which must fail.
+
+## 5. Loop model
+
+The loop model (model/) is a C++17 event-driven simulator of the loop
+around the Verilated logic. Its events are the edges of ref and fb, the
+detector's inputs and reset, the ring's start and timed changes of the
+controls. Between
+events the filter (R1, C1, C2 and the preset switches to vset) and the
+V-to-I's pole form a linear third-order network, which is solved exactly
+through its modes, so the step between events does not set the accuracy.
+While a pump output is on, a step lasts at most 50 ps, because the pump's
+currents follow vctrl. The ring's phase is the integral of f(band, fine),
+where fine is vctrl seen through the V-to-I's pole. It is taken by
+three-point Gauss-Legendre quadrature over pieces of 0.25 ns, and the
+divider's next edge is found where the phase reaches its count. The
+detector has its reset pulse and static offset, the pump its currents over
+code and vctrl, falling to zero at the rails, and the comparator its
+offset and the charge it kicks into C1. The ring drifts with supply and
+temperature by the slopes of the parameter file.
+
+The logic is beatspread_logic as synthesised, Verilated with -Wall and
+clocked on every ref and fb edge. ref and fb edges closer than an aperture
+reach it in an order drawn from a fixed seed, so that the Gray count's
+capture is exercised both ways. The model counts any logic output that
+changes on the other domain's edge. The response case replaces the logic
+by fixed codes, like the loop bench's settling run.
+
+### 5.1 Parameter file
+
+The model reads one parameter file, which holds the block figures of one
+corner. It is plain text with one record a line, a key followed by its
+fields, separated by spaces, and `#` starts a comment. The first record
+must be `format beatspread-model 1`. A scalar key appears once, and a
+table key once for each row. A file is refused, with its line number, when
+it cannot be read, when a required key is missing, or when a key is
+unknown, a scalar is given twice, a record has the wrong number of fields,
+a field is not a finite number or lies out of its range, or table rows do
+not rise. The keys are listed below.
+
+| Key | Fields | Content |
+|---|---|---|
+| format | 2 | `beatspread-model 1` |
+| corner | 1 | corner name |
+| vdd_v, temp_c, wire_f, fref_hz | 1 each | supply (V), temperature (°C), wire load (F), reference (Hz) |
+| r1_ohm, c1_f, c2_f | 1 each | filter |
+| leak_a | 1 | leakage into the filter (A) |
+| preset_vctrl_ohm, preset_c1_ohm | 1 each | preset switches from vset to vctrl and to C1 |
+| vset | 2 a row | DAC code and volts, two rows or more, codes rising |
+| vcomp_offset_v, vcomp_sigma_v | 1 each | comparator offset and its σ |
+| vcomp_kick_c | 1 | charge a firing puts on C1 (C) |
+| vtoi_pole_hz | 1 | V-to-I pole from vctrl to the fine ring's biases |
+| vctrl_mid_v | 1 | middle of the vctrl window |
+| band | 2 a row | band code and frequency (Hz), nine rows or more, codes rising |
+| fine | 3 a row | band, vctrl and frequency, three rows or more a band, vctrl rising |
+| drift_supply_hz_per_v, drift_temp_hz_per_c | 1 each | ring drift at the 4.0 GHz band |
+| osc_start_s | 1 | ring start latency after dco_en |
+| divider_delay_s, divider_start_cycles, divider_fmax_hz | 1 each | divider delay, oscillator edges before the first count, highest counting frequency |
+| pfd_reset_s, pfd_offset_s | 1 each | detector reset pulse and static offset |
+| pump | 4 a row | code, vctrl, up and down current (A), two rows or more a code |
+| pump_headroom_v | 2, optional | least voltage across the up source and the down sink at full current |
+| osc_noise | 2 a row, optional | offset (Hz) and L(f) (dBc/Hz) |
+| pump_noise, vtoi_noise, ref_noise | 2 a row, optional | offset (Hz) and density: pump output (A²/Hz), referred to vctrl (V²/Hz), reference edge (s²/Hz) |
+
+The jitter estimate needs all four noise tables. Past its last rows a fine
+curve holds its end value, and each pump current holds until its headroom
+and then falls to zero at its rail (design notes, 13.7). Bands that are not
+listed follow a least-squares fit of one weight a bit, which keeps the
+binary carries, plus the fit's residual interpolated between listed bands.
+
+The parameter files in tests/cases/ (model_tt.txt, model_ss_hot.txt,
+model_ff_cold.txt and model_ss_hot_curved.txt) hold the schematic figures
+of section 3 beside assumed values, each marked in the file. They serve
+the model's tests and the logic bench. None is a corner's characterised
+set, which the model bench will write from block runs at each corner.
+
+### 5.2 Cases
+
+The model is run as `build/model/beatspread_model PARAMS CASE
+[name=value ...]`. It prints its figures as `name = value` lines. An
+option that the case does not take, an option given twice and a value that
+is not a number are refused. The cases are listed below.
+
+| Case | Options (default) | Run and figures |
+|---|---|---|
+| rows | none | relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns); bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg); spread at N = 16 and 13 (peak_reduction_db, deviation_pct); jitter at N = 16, integer, icp 8 (jitter_ps and a term a source, jitter_spread_ps); band tracking through supply ramps each way and across the largest carry (track_rise_pct, carry_band_changes and others); CPU seconds of each part |
+| response | ratio (16), band, icp, vset_code, vctrl_v, c1_v, preset_end_s (0.5 ns), lag_s (110 ps), cycles (200), step_cycle, step_hz, phase_cycle, phase_s, out | the loop bench's settling run on fixed codes, with an optional frequency or phase step of the reference; writes the phase error of every cycle to out (CSV) and prints start_error_ps and lock_error_ps |
+| trade | ratio (16) | relock over the eight wake phases and the jitter estimate for every pump code, to trade one against the other |
+| calibration | from_hz (3.2 GHz), to_hz (4.4 GHz), step_hz (5 MHz) | calibrates with the spread on at every target and counts the targets that fail or leave less than 20 mV to the edges of the 0.20 to 0.45 V window over a profile period |
+| drift | ratio (16) | prints the band step's register settings, then ramps the supply from 0.735 to 0.665 V and back over 100 µs and the temperature from −40 to 125 °C and back over 1 ms with tracking on (rise, fall, excursion, losses, steps and reversals of each ramp) |
+
+The unset options of the response case take the closed-loop codes and the
+lock point of the parameter file. Without noise tables the rows case
+prints only the comparator's kick term of the jitter.
+
+### 5.3 Measurements
+
+The model's measurements are listed below.
+
+| Figure | Measured as |
+|---|---|
+| relock | time from the wake request, the reference edge after the write, until the phase error stays within ±10 ps of its final value (the mean of the last 100 cycles), interpolated between cycles; the run goes on until that mean moves by less than 1 ps, and fails after 3000 cycles |
+| bandwidth, phase margin | the reference phase is moved by a 10 ps sine from 0.5 to 40 MHz, and the closed-loop transfer is the least-squares fit of the output's phase over the input's at that frequency; the bandwidth lies where it falls to −3 dB, and the margin is read from G = H / (1 − H) where Re H = 1/2, both to 0.2 % in frequency |
+| spectral peak | the output phase at every reference edge, carrier removed, is transformed, and the largest power in any 1 MHz window is the peak; the reduction is spread off less spread on, over two profile periods each |
+| deviation | highest less lowest mean frequency over windows of 64 reference cycles, in percent of the highest |
+| rms jitter, 10 kHz to 100 MHz | an estimate: the ring's phase noise (impulse sensitivity and .noise), the pump's, R1's (4kTR) and the V-to-I's noise and the reference's, each shaped by the loop linearised at its lock point (Icp, Kvco, R1, C1, C2, V-to-I pole) and integrated as power-law segments, added to the comparator's kick, which is the rms output lag of a noiseless run with vcomp firing at the tracking rate |
+| jitter with spread | the spread run's phase with the programmed profile removed, in rms over 10 kHz to 100 MHz, added to the estimate above |
+| tracking | largest rise above and fall below the programmed frequency over any reference cycle, phase excursion at a step, losses and band reversals |
+
+The model's runs are noiseless, so no figure of the model is random jitter
+read from a run. Every jitter figure is the estimate above and is printed
+with a note that says so.
+
+### 5.4 Tests
+
+`make test-model` builds the model and runs ctest, which runs the eight
+test programs and eight command-line tests below. Each measurement is
+tested on a signal with a known answer, with unequal values in both orders
+wherever it picks a worst, and on a missing or garbled input, which must
+fail. On 2026-12-22 all 16 passed.
+
+| Test | Cases | Subject |
+|---|---|---|
+| measure | 31 | settling, lock-in, bandwidth, phase margin, spectrum, deviation, jitter, tracking figures, worst-case picks |
+| parameters | 6 | the parameter file and its refusals |
+| parts | 17 | filter, oscillator, divider, detector, pump, comparator and DAC, reference |
+| simulator | 9 | open and closed loop: whole cycles, sign of a correction, settling, fractional mean, comparator kick, standby skip |
+| cases | 12 | linear loop's figures at tt, response against the linear loop, register settings, calibration, relock, spread, kick term |
+| logic_measure | 23 | the logic bench's measurements (lock flags, count error, ratio word, moduli, output gate, first slip) |
+| hooks | 10 | order of coincident edges, fb driven straight into the logic, the logic's probes |
+| bench | 6 | the logic bench's case file and its refusals |
+| command line | 8 | a response run, and a missing file, unknown case, unknown or garbled option and garbled case file that must fail |
+
+## 6. Logic bench
+
+The logic bench (build/model/logic_bench, sources in model/bench/) closes
+the logic's loops around the model. It reads a case file whose first
+record is `format beatspread-logic-bench 1`, followed by the parameter
+file, the seed that orders coincident edges, the aperture inside which
+they count as coincident, and one case a line with its kind and settings.
+Every setting of every case is checked before the first case runs, and a
+file with a missing or unknown record is refused. A case whose run raises
+an error fails, and the bench goes on. Each case prints PASS or FAIL with
+its figures against their limits, and the last line is `failures = N`.
+The sign-off bench `logic` runs the bench on tests/cases/logic_bench.txt
+and the Icarus reset test, and its figures failures and unknown_outputs
+are held by the rows logic_bench and logic_reset.
+
+The cases of tests/cases/logic_bench.txt are listed below with their
+results. They come from a run of `make logic-bench` on 2026-12-22, which
+is the model with the Verilated logic on the test parameter file at tt
+(model_tt.txt, section 5.1), seed 20731 and an aperture of 5 ps. The run
+took 17 s of CPU. A run of `signoff sim signoff/beatspread.toml logic
+--corner tt` on the same day gave failures = 1 and unknown_outputs = 0
+(cpu_min = 0.27), so the row logic_reset is met and logic_bench is missed.
+
+| Case | Run | Checks | Figures | Verdict |
+|---|---|---|---|---|
+| cold_3200 | cold start and calibration at N = 12.8, spread on | band nearest the target, vctrl inside the tracking window over a profile period, no loss | band 91, 24.8 mV inside, lock after 27.9 µs | pass |
+| cold_4000 | as above at N = 16 | as above | band 118, 30.0 mV inside, lock after 30.2 µs | pass |
+| cold_4400 | as above at N = 17.6 | as above | band 131, 16.9 mV inside, lock after 31.1 µs | pass |
+| no_band_above | bands halved (band 255 at 4.02 GHz), target 4.4 GHz | calibration fails: FAILED, calibration_failed, alarm, gate never open, no lock | all as required | pass |
+| no_band_below | bands raised by 2.5 GHz (band 0 at 3.03 GHz), target 2.25 GHz | as above | all as required | pass |
+| fb_0.50 | fb driven straight at 0.5 fref for 20,000 cycles (DR2, DR3) | count read within 1 of the fb edges, no lock, no modulus the MASH did not send | count error 0, no lock | pass |
+| fb_0.99 | as above at 0.99 fref | as above | count error 0, no lock | pass |
+| fb_1.01 | as above at 1.01 fref | as above | count error 0, no lock | pass |
+| fb_1.50 | as above at 1.5 fref | as above | count error 0, no lock | pass |
+| fb_swept | fb at fref swept ±320 ps about ref, ratio word rewritten between 15.99 and 16.01, 10,000 windows in lock (DR2) | no false loss, loss bit clear, count error at most 1, no modulus the MASH did not send | no false loss, count error 1, 39,782 coincident edges ordered by draw | pass |
+| slip_400 | fb slipping one cycle in 400 for 40,000 cycles (DR3) | never lock | no lock in 156 windows | pass |
+| divider_drops | divider counting every second edge above 4.17 GHz (DR5) | the loop never closes on a wrong band | 0 cycles closed on a wrong band, calibration failed after 26,468 search cycles | pass |
+| spread_16 | 0.5 % spread at N = 16.000 (DR1) | mean word within 1 LSB of the programmed mean, least ratio at least 0.995 N, moduli 14 to 17 | mean error 0 LSB, least ratio 15.9201, moduli 14 to 17 | pass |
+| spread_13 | 0.5 % spread at N = 13.000 (DR1) | as above, moduli 11 to 14 | mean error 0 LSB, least ratio 12.935, moduli 11 to 14 | pass |
+| search_gate | cold start at N = 12.8, then a recalibration in lock, spread on (RV4) | gate closed through every search, no output cycle above the programmed frequency by more than a band step, no runt | none of each, 1056 fast trial cycles held behind the gate | pass |
+| loss_recal | two reference edges dropped in lock | loss bit, loss within 256 cycles, relock on the right band, gate closed through the search | loss after 6 cycles, relock on band 118 in 29.5 µs | pass |
+| standby_wake | standby entry, 10 µs of standby, wake (DR6) | ring, divider, pump, gate and corrector off and preset on in standby, relock without a search on the same band, gate open within 2 cycles of wake, no fast cycle or runt | all as required, gate open after 2 cycles, lock declared 4.25 µs after wake | pass |
+| writes_locked | writes of icp, window, spread, profile, control and a ratio of 16.05 in lock | read-back, icp taken, no loss, mean ratio within 50 ppm | no error, icp taken, −0.21 ppm | pass |
+| track_supply_down | supply from 0.735 to 0.665 V over 100 µs, tracking on (RV1, AR4) | rise above the programmed frequency at most 0.1 % over any reference cycle, no loss, no band reversal | rise 0.045 %, 10 band steps | pass |
+| track_supply_up | supply from 0.665 to 0.735 V over 100 µs (RV1, AR4) | as above | rise 0.016 %, 10 band steps | pass |
+| track_carry | band walked across the two-step carry from 127 to 128, spread on, ten profile periods (AR1) | no band reversal, no loss | none, 1 step, rise 0.091 % | pass |
+| drift_loss_hot | calibration at 25 °C, spread on, tracking off, ramp to 125 °C over 1 ms, 100 µs hold (DR11) | loss within 256 cycles of the first slip, loss bit, relock, band within one of the nearest | first slip at 368.04 µs, loss **453 cycles** later, 2 losses, relock on band 128 | **fail** |
+| drift_track_hot | as above with tracking on (DR11, RV1) | no loss, vctrl within 0.20 to 0.45 V, locked at the end | no loss, vctrl 0.302 to 0.385 V, 14 band steps from 118 to 132 | pass |
+
+The one failure is the loss rule of the lock detector, which reports a
+single slip only where its base count was the higher of the two reads
+(design notes, 13.8, and the design review, DR11). The case stays in as a
+listed miss. The cases run on one parameter file with assumed values beside
+the tt figures, so they show the logic's behaviour, not a corner's margins.
+
+## 7. Design documents
+
+The design documents are listed below.
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | review findings DR1 to DR11 and RV1 to RV4, their fixes, covering runs and status |
-| doc/design_notes.rst | each design failure met, with cause and fix, and the oscillator's phase-noise figures |
+| doc/design_review.rst | review findings DR1 to DR11, RV1 to RV4 and AR1 to AR5, their fixes, covering runs and status |
+| doc/design_notes.rst | each design failure met in the blocks, the logic, the model and the logic bench, with cause and fix, and the oscillator's phase-noise figures |
 | doc/kit_tables.rst | gm/ID, current density and delay tables of the kit (generated by `make kit-tables`) |
 
-## 5. Misses and open items
+## 8. Misses and open items
 
-Every row not yet met and every part not yet built stands in
-`signoff/pending`, which CI prints. In short:
+`signoff/pending` lists the rows and parts that are still open, and CI
+prints it. On this revision they are the following.
 
 - lock_sign misses by one cycle at ff_cold, where the transistor run
   crosses zero phase error and one cycle's error lies inside the
-  detector's static offset (section 11.6 of the design notes).
-- The C++ loop model does not exist, so every model row (relock,
-  bandwidth, phase margin, jitter, spread reduction and deviation) and the
-  model's agreement with the transistors on a phase and a frequency step are
-  unmet.
+  detector's static offset (design notes, 11.6).
+- The logic bench misses one case, drift_loss_hot, where loss of lock is
+  declared 453 reference cycles after the first slip against 256 (section
+  6, design review DR11).
+- The model rows (relock and its stretch row, bandwidth, phase margin,
+  jitter and its stretch row with spread, spread reduction and deviation)
+  have no figure. The model, its cases and their tests exist, but the
+  model bench that gives it each corner's parameters from block runs and
+  prints its rows is not built yet. On the test parameter file at tt the
+  model gives a relock of 606 ns at 3.2 GHz, inside the 1 µs row and over
+  the 0.5 µs stretch row, because the wake trim is a whole number of
+  oscillator cycles (design notes, 13.6).
+- The model's agreement with the transistors on a phase step and a
+  frequency step has no figure, because the loop bench does not yet run
+  the model beside its settling run.
+- On the test parameter files the model's largest rise at a band step is
+  above 0.1 % in two runs: 0.104 % on the temperature ramp of
+  model_ss_hot_curved, where the carry's bounds do not follow C1's place in
+  the window (design notes, 12.11), and 0.135 % in the carry case at
+  ff_cold, from the modulator's quantisation (design notes, 13.10). No
+  sign-off row holds this figure yet.
 - The duty-cycle corrector does not exist, so the duty rows are unmet, and
-  the power figure above leaves the corrector out.
-- The logic (sequencer, band search, lock detector, filter code, registers,
-  fb counter, spread profile) and its flow do not exist, so the logic and
-  flow rows are unmet. Without the logic nothing yet holds the buffer's
-  gate through a band search, steps the band as the ring drifts (RV1) or
-  cancels the comparator's offset (RV3).
-- Random mismatch of the pump was run outside its bench, over 10 fixed
-  seeds at tt, and gave a 25 % σ of up/down mismatch. No row covers it yet.
-- vset's span follows the supply. At ss_hot it reaches only 0.187 to
-  0.417 V, so a vctrl above 0.417 V cannot be stored in standby.
+  the power figure of section 3 leaves the corrector out.
+- The logic has not been through the stock OpenROAD flow, so the flow rows
+  are unmet.
+- The pump bench runs no mismatch seeds. A run of 10 fixed seeds at tt
+  outside the bench gave 25 % σ of up/down mismatch, against 5 % in the
+  architecture.
+- The loop and pump benches have not been run since vset became an 8-bit
+  DAC, the filter brought out c1 and vcomp gained its swap gates
+  (section 3.1).
+- The ring's start latency after wake is an assumed value, and the
+  transistor run of the wake latency at ss_hot (design review DR6) is not
+  built. The pump bench does not fire the comparator at the tracking rate
+  (design review AR5).
+- The runs at doubled wire loads, at the crossings of the ranges and the
+  band tables at the ends of the ranges have not been made.
 - No planted fault exists yet.
-- CI takes longer than the 30 minutes that the plan aims at (section 3.2).
+- CI took longer than the 30 minutes that the plan aims at in the recorded
+  run (section 3.2), and no CPU table of a whole run is recorded since.
 
-## 6. Other make targets
+## 9. Other make targets
 
 The targets below are design runs outside CI. Their results are recorded in
 the design notes.
