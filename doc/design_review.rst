@@ -6,20 +6,29 @@
 beatspread design review
 =============================
 
-1. Findings
-===========
+1. First review
+===============
 
 The plan was reviewed before any design work by reviewers who had only the
 specification, the locked limits and the plan. Each finding below comes with
 the case that failed, the fix taken into the plan and the test or run that
-covers it. Status gives what the project holds today. A covering run marked
-*not built yet* is listed in ``signoff/pending``.
+covers it.
+
+Status gives what the project holds on 2026-12-22. A finding whose covering
+case exists and passes is met by the run named, one whose case exists and
+fails is open with its figure, and a covering run that does not exist yet is
+marked *not built yet*. Schematic figures come from the runs of the
+datasheet, section 3.1, and from a run of the ``filter`` bench at each corner
+on this revision. Logic-bench figures (cases named in code type) come from
+the model with the Verilated logic on the model's test parameter file at tt
+(the datasheet, section 6). They show the logic's behaviour and are not a
+corner's characterised figures. No figure comes from an extracted layout.
 
 The table below lists the findings of the first review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 16 10
+   :widths: 6 30 8 24 16 16
 
    * - ID
      - Failing case
@@ -34,27 +43,35 @@ The table below lists the findings of the first review.
      - severe
      - The profile subtracts from the whole ratio word {N_int, F} with borrow,
        so the moduli run 14 to 17 at N = 16.
-     - Logic bench at N = 16.000 and 13.000 with 0.5 % spread. Model spread rows.
-     - not built yet
+     - Logic bench at N = 16.000 and 13.000 with 0.5 % spread. Model spread
+       rows.
+     - Logic-bench cases met by ``spread_16`` and ``spread_13`` (mean within 1
+       LSB, moduli 14 to 17 and 11 to 14, model). Model spread rows not built
+       yet, for want of the model bench.
    * - DR2
      - fb counted directly in the reference domain beats at 5 MHz near lock, a
        count taken mid-carry reads 511 or 0, and the ratio word reaches the
        MASH unsynchronised.
      - severe
      - Gray counter clocked by fb, two-flop synchronisers, ratio and spread
-       words through a synchronised load strobe. ref and fb asynchronous in
-       the flow.
+       words through a synchronised load strobe. ref and fb asynchronous in the
+       flow.
      - Logic bench with fb at 0.5, 0.99, 1.01 and 1.5 fref and edges swept
        around ref. The MASH already takes its word only on ``load``.
-     - not built yet
+     - Met by ``fb_0.50``, ``fb_0.99``, ``fb_1.01``, ``fb_1.50`` and
+       ``fb_swept`` (no false loss in 10,000 windows, count error at most 1, no
+       stray modulus, model). Edges within 5 ps reach the logic in a drawn
+       order, so the one changing Gray bit is taken old or new. The flow is not
+       built yet.
    * - DR3
-     - A loop slipping one cycle every 85 to 128 reference cycles reads
-       256 ± 3 and stays locked under a ±1 lock and ≥ 4 loss rule.
+     - A loop slipping one cycle every 85 to 128 reference cycles reads 256 ± 3
+       and stays locked under a ±1 lock and ≥ 4 loss rule.
      - major
      - Lock is the cumulative fb − ref count within ±1 over four windows, and
        any change of 2 or more is loss of lock, which starts recalibration.
      - Logic bench with a loop slipping one cycle in 400.
-     - not built yet
+     - Met by ``slip_400`` (no lock in 156 windows, model) and the lock
+       detector's testbench.
    * - DR4
      - At ff_cold the old fine range held 4.3 band steps, less than the search
        can land away from target, so vctrl rails.
@@ -63,25 +80,32 @@ The table below lists the findings of the first review.
        1024 cycles, Icp rescaled.
      - dco bench prints the fine range in band steps at every corner. Model
        calibration with worst-seed band tables.
-     - dco bench in CI; model not built yet
+     - Fine range met by the dco bench at every corner (6.57 band steps at
+       ff_cold, schematic). Cold starts at 3.2, 4.0 and 4.4 GHz met by the
+       logic bench (model). The model's calibration case exists, and its
+       worst-seed band tables are not built yet.
    * - DR5
      - The search visits frequencies above 4.4 GHz. A divider that drops edges
        there reads slow, and the search runs to the top band.
      - major
-     - The divider counts every modulus up to the oscillator's top band at
-       each corner.
+     - The divider counts every modulus up to the oscillator's top band at each
+       corner.
      - divider bench at 4.4 GHz and driven by the oscillator at its top band.
        Logic-bench case with a divider model that drops edges.
-     - divider bench in CI; logic bench not built yet
+     - Met by the divider bench at every corner (no modulus error, schematic)
+       and ``divider_drops`` (never closed on a wrong band, model). The
+       fb-domain timing waits for the flow, not built yet.
    * - DR6
      - Standby floats the filter, which leaks out of the window in 1 s, and a
        wake phase error of 400 ps takes about 1 µs to settle.
      - major
-     - Standby stores the filter as a vset code found with vcomp, wake
-       restores vctrl and the C1 node and releases the divider on the same
-       reference edge as the ring.
+     - Standby stores the filter as a vset code found with vcomp, wake restores
+       vctrl and the C1 node and releases the divider on the same reference
+       edge as the ring.
      - Model relock at every corner. One transistor run of the wake latency.
-     - blocks built (filter, vset, vcomp); model and logic not built yet
+     - Standby and wake met by ``standby_wake`` (model). Model relock row not
+       built yet (606 ns at 3.2 GHz on the test parameter file at tt, model).
+       Transistor run of the wake latency not built yet.
    * - DR7
      - The loop bench as first planned took about 45 min a corner, over the
        30-minute limit, with no time for the faults.
@@ -89,30 +113,32 @@ The table below lists the findings of the first review.
      - One phase-domain element that emits only fb edges, one settling run for
        both step responses, characterisation of the visited bands only.
      - Run times of every bench at every corner, recorded in the datasheet.
-     - recorded; still over the aim: the loop bench takes 37 to 43 CPU
-       minutes a corner and the divider bench 21 to 25 minutes
+     - Open: the recorded loop bench took 36.9 to 42.8 CPU minutes a corner
+       (schematic). Times are recorded in the datasheet, section 3.2, and no
+       whole run has been timed since the loop was shortened.
    * - DR8
-     - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring
-       at ss_hot, near the limit of such rings at 3 mW.
+     - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring at
+       ss_hot, near the limit of such rings at 3 mW.
      - major
      - The ring's power is sized from its noise, up to 9 mW.
      - ``make dco-noise``: impulse sensitivity and .noise of the ring at
        ss_hot, recorded in the design notes.
-     - met on the schematic: −92.6 dBc/Hz at 4.33 mW (``dco_noise``, ss_hot)
+     - Met on the schematic: −92.6 dBc/Hz at 4.33 mW (``dco_noise``, ss_hot).
    * - DR9
      - 15 mV of ripple at 600 MHz/V gives −34.9 dBc of reference spur, and
        −33.3 dBc at ff_cold.
      - minor
      - At most 8.8 mV of ripple at 1.2 times the nominal Kvco, budget 5 mV.
      - Pump bench at every corner with the measured Kvco.
-     - pump bench in CI (row ``ref_spur``)
+     - Met by the pump bench at every corner (−101.1 dBc at worst, ss_hot,
+       schematic), run before the 8-bit vset and without mismatch seeds.
    * - DR10
      - A 20-fin input pair and the load mirror give 6.7 mV σ of offset in the
        corrector, 1.5 % of duty at 3σ.
      - minor
      - Offset within 4.7 mV σ, pairs and loads of 40 fins or more.
      - Corrector bench with 10 seeds, 100-seed make target.
-     - not built yet
+     - Not built yet.
    * - DR11
      - With spread on at ss_hot, about 0.7 band step was left on the low side
        of the old fine range, so any drift pinned vctrl and the slip went
@@ -121,10 +147,12 @@ The table below lists the findings of the first review.
      - Six band steps of fine range at ff_cold, a drift line from the band
        table at −40 and 125 °C, recalibration on loss of lock.
      - Model run that calibrates at 25 °C and moves to 125 °C over 1 ms.
-     - not built yet
+     - Open: ``drift_loss_hot`` declares loss **453** reference cycles after
+       the first slip, against 256 (model). With tracking on,
+       ``drift_track_hot`` is met (no loss, model).
 
-2. Second review
-================
+2. Second reading of the plan
+=============================
 
 A second reading of the plan against the specification gave four more cases.
 Each was checked with the shortest run that shows it, and each case that held
@@ -132,7 +160,7 @@ is listed below with what the project does about it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 16 10
+   :widths: 6 30 8 24 16 16
 
    * - ID
      - Failing case
@@ -141,44 +169,49 @@ is listed below with what the project does about it.
      - Covering test or run
      - Status
    * - RV1
-     - The fine range has no room for drift after calibration. At the
-       4.0 GHz band at tt the ring moves by +4.84 MHz/mV of supply and
-       −4.06 MHz/°C, so a part calibrated at 0.735 V loses about 170 MHz when
-       the supply falls to 0.70 V, against a half fine range of about
-       110 MHz. Lock is lost although both supplies are within the
-       specification.
+     - The fine range has no room for drift after calibration. At the 4.0 GHz
+       band at tt the ring moves by +4.84 MHz/mV of supply and −4.06 MHz/°C, so
+       a part calibrated at 0.735 V loses about 170 MHz when the supply falls
+       to 0.70 V, against a half fine range of about 110 MHz. Lock is lost
+       although both supplies are within the specification.
      - major
-     - While locked, the sequencer steps the band by one, with all bits
-       retimed together, whenever vctrl leaves an inner window sensed with
-       vcomp against vset. Model runs ramp temperature and supply across
-       their whole ranges.
+     - While locked, the sequencer steps the band by one, with all bits retimed
+       together, whenever vctrl leaves an inner window sensed with vcomp
+       against vset. Model runs ramp temperature and supply across their whole
+       ranges.
      - ``dco_drift`` bench (drift per °C and per mV at each corner). Logic
        bench and model runs.
-     - held; sequencer and model not built yet
+     - Met by ``track_supply_down``, ``track_supply_up`` and
+       ``drift_track_hot`` (no loss, model). The model's ramps at each corner
+       are not built yet, for want of the model bench.
    * - RV2
      - The settling run replaced the V-to-I by the fitted element, and the
-       model omits the V-to-I, so a pole at the V-to-I output would take
-       phase margin that neither side sees.
+       model omits the V-to-I, so a pole at the V-to-I output would take phase
+       margin that neither side sees.
      - major
      - The settling run keeps the V-to-I as transistors, loaded by the fine
        ring's bias gates, driving the behavioural oscillator. The V-to-I's
        measured pole (165 MHz at ss_hot) is held by a row and goes into the
        model.
      - ``loop`` bench settling run. Row ``vtoi_pole`` of the dco bench.
-     - fixed in the settling run; model not built yet
+     - Met by the settling run and ``vtoi_pole`` at every corner (166 MHz at
+       worst, ss_hot, schematic). The model integrates the phase through the
+       pole, whose value at each corner waits for the model bench.
    * - RV3
-     - The relock budget omits the comparator's offset and the time to
-       restore the filter. Measured vcomp offset is 1.5 to 1.85 mV σ (3σ
-       about 5.5 mV, plus half a DAC step), and restoring C1 takes 247 ns at
-       ss_hot, so relock within 1 µs is not shown by the budget.
+     - The relock budget omits the comparator's offset and the time to restore
+       the filter. Measured vcomp offset is 1.5 to 1.85 mV σ (3σ about 5.5 mV,
+       plus half a DAC step), and restoring C1 takes 247 ns at ss_hot, so
+       relock within 1 µs is not shown by the budget.
      - major
      - The filter-code search cancels vcomp's offset by averaging two codes
-       with the inputs swapped. Relock is timed from the wake request, with
-       the remaining restore error and the measured preset settling in the
-       model.
+       with the inputs swapped. Relock is timed from the wake request, with the
+       remaining restore error and the measured preset settling in the model.
      - ``filter`` bench (offset over 10 seeds, preset settling). Model relock
        row.
-     - held; filter-code logic and model not built yet
+     - Offset cancelling met by the filter bench: restore error 1.21, 1.09 and
+       1.40 mV at 3σ at tt, ss_hot and ff_cold against 2 mV (schematic). The
+       model times relock from the wake request, and its relock row is not
+       built yet.
    * - RV4
      - During a band search the trial bands (up to 9.3 GHz at ff_cold) passed
        the buffer to clk_out, the running chip's main clock, specified to
@@ -189,4 +222,104 @@ is listed below with what the project does about it.
        search. The corrector holds vskew meanwhile.
      - Rows ``gate_runts`` and ``gate_hold`` of the buffer bench. Logic-bench
        case that no trial band reaches the output.
-     - fixed in the buffer; logic bench not built yet
+     - Met by ``gate_runts`` and ``gate_hold`` at every corner (schematic) and
+       ``search_gate`` (gate closed through every search, model). The
+       corrector's hold is not built yet.
+
+3. Review of the band-tracking change
+=====================================
+
+After the first loop was measured, the plan gained band tracking in lock,
+because the ring moves by 2.0 to 4.6 times the half fine range over the
+supply range. It also gained an offset-cancelled filter code, the buffer's
+gate through every search and a CPU budget for CI machines of two cores. The
+change was reviewed, with only the specification, the plan, the first review
+and the first loop's measured figures as inputs, by working cases through it.
+Each finding was checked against the plan and the plan was fixed. No
+requirement or limit was eased.
+
+The table below lists the findings of this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - AR1
+     - Near 4.27 GHz at tt the window held one median step (32.5 mV) and the
+       spread's swing (23.6 mV). The carry from band 127 to 128 is worth about
+       65 mV at 3σ, so after a step up C1 lands below the lower threshold, the
+       band steps back, and clk_out hops by 1.4 % every profile period.
+     - severe
+     - The window is sized from the largest step of the corner's band table at
+       3σ, a carry counting twice, plus the spread's swing and the comparator's
+       error, about 100 mV at ss_hot, and lies inside vset's span.
+     - Model and logic-bench cases with a carry of two steps inside the window
+       and the spread on: no band change back and forth over ten profile
+       periods.
+     - Met by ``track_carry`` (no reversal over ten profile periods, model).
+       The model's carry case gives no reversal on all four test parameter
+       files. Its figures at each corner wait for the model bench.
+   * - AR2
+     - The CPU budget summed to 268 core-minutes, with the faults counted at
+       every corner, which takes 134 minutes on a two-core CI machine against
+       120.
+     - severe
+     - Budgets cut bench by bench to 196 core-minutes in all. Band tables at
+       the ends of the ranges, doubled wire loads and the crossings are make
+       targets. Circuit faults are planted in the shortest benches. .ci/run
+       prints each bench's CPU minutes and the total.
+     - .ci/run's CPU table, recorded in the datasheet at each landing.
+     - Open: every bench prints its CPU minutes and .ci/run prints the table
+       (``make cpu-table``), but no whole run's table is recorded yet. The last
+       recorded loop bench took up to 42.8 CPU minutes a corner.
+   * - AR3
+     - At ss_hot, with a 6-bit vset of 3.65 mV steps, the mean of two
+       offset-cancelled codes can lie half a step (2.7 mV) low, and at N = 17.6
+       the MASH leaves 2 to 3 mV rms on vctrl where vcomp samples it. With 87
+       to 247 ns of preset settling the relock sum also broke the 0.5 µs
+       stretch row.
+     - major
+     - vset has 8 bits and a step of 1 mV or less. vcomp senses the C1 node,
+       which the filter brings out. vset holds the filter through standby, so
+       wake waits for no preset settling.
+     - Filter bench restore error at 3σ over seeds at every corner. Model
+       relock cases at N = 12.8, 16 and 17.6 with the MASH running.
+     - Met by the filter bench at every corner: restore error at most 1.40 mV
+       at 3σ, vset step at most 0.980 mV, span rows met (schematic). Model
+       relock rows not built yet. On the test parameter file at tt, relock at
+       3.2 GHz is 606 ns, over the 0.5 µs stretch row (model).
+   * - AR4
+     - At ff_cold and 4.4 GHz with the spread on, a band step up adds 40 MHz
+       (up to 4.48 GHz at a 3σ carry) for about 90 ns, so a down-spread clock
+       runs 1 % above its programmed frequency.
+     - major
+     - A band step is frequency-neutral. On the reference edge that changes the
+       band the filter moves by the step's equivalent in vctrl.
+     - A model row of the project's own: the largest rise of the output above
+       its programmed frequency over any reference cycle during the supply
+       ramp, at most 0.1 %.
+     - Met by ``track_supply_down`` and ``track_supply_up`` (0.045 and 0.016 %,
+       model). The model's supply ramps stay within 0.1 % on all four test
+       parameter files, and its row waits for the model bench. Open on the test
+       files: 0.104 % on a temperature ramp with a curved fine curve and
+       0.135 % in the carry case at ff_cold (model).
+   * - AR5
+     - vcomp fired twice every 64 cycles, so its kick made lines every 3.9 MHz,
+       at the loop bandwidth where the loop does not suppress them, about
+       −35 dBc and 1 ps rms, with no term in the jitter estimate.
+     - moderate
+     - Tracking checks every 512 cycles (lines at 0.49 MHz, inside the
+       bandwidth), vcomp senses C1, and the kick is measured and added to the
+       jitter estimate as a term of its own.
+     - Pump bench with the comparator firing at the tracking rate, and the kick
+       term in the model's jitter report.
+     - The logic checks every 512 cycles, and the kick is a term of the model's
+       jitter (``jitter_kick_ps``). The filter bench measures a net 0.49 to
+       2.74 fC a firing (schematic). The pump bench case is not built yet, and
+       the kick term has no corner figure until the model bench.
