@@ -269,7 +269,7 @@ The ports of beatspread_logic are listed in the table below.
 |---|---|---|---|---|
 | ref_clk | in | ref | reference | 250 MHz clock of the reference domain |
 | fb | in | fb | divider fb | clock of the fb domain |
-| rstb | in | both | chip reset | asynchronous reset, active low; must stay low for longer than one fb period |
+| rstb | in | both | chip reset | asynchronous reset, active low, held low for longer than one fb period |
 | reg_write | in | ref | register bus | write strobe, taken on a rising edge of ref_clk |
 | reg_address[3:0] | in | ref | register bus | register address (section 4.2) |
 | reg_write_data[31:0] | in | ref | register bus | write data |
@@ -424,9 +424,9 @@ C1 is measured before the step, after the 256-cycle settle, and once more
 as long after. The step is learned from those three codes (B, C and D) as
 B + D − 2C for a step up and 2C − B − D for a step down, which removes a
 drift that is linear over them, and the learned value of that direction
-moves halfway towards it. A carry teaches nothing about plain
-steps. Tracking stops at bands 0 and 255 and sets track_bottom or
-track_top and alarm.
+moves halfway towards it. A carry teaches nothing about plain steps.
+Tracking stops at bands 0 and 255 and sets track_bottom or track_top and
+alarm.
 
 ### 4.7 Standby and wake
 
@@ -449,9 +449,9 @@ start latency, and the loop returns to LOCK_WAIT without a search.
 The triangle is made in the fb domain. An offset climbs by spread_step on
 each fb cycle for half_period cycles and falls back over as many, and it
 is subtracted from the whole ratio word {N_int, F} with borrow, so at
-N = 16.000 the moduli run 14 to 17. The peak depth is
-spread_step × half_period / 2^24 and the mean ratio lies half of it below
-N. The reset half period of 3906 fb cycles gives 32.0 kHz at N = 16. The
+N = 16.000 the moduli run 14 to 17. The largest offset is
+spread_step × half_period / 2^24 of the ratio, and the mean ratio lies half
+of that below N. The reset half period of 3906 fb cycles gives 32.0 kHz at N = 16. The
 spread runs only while the loop is locked with spread_en set, and the MASH
 runs in fractional mode meanwhile.
 
@@ -490,10 +490,10 @@ and truncated copies, which must fail.
 The loop model (model/) is a C++17 event-driven simulator of the loop
 around the Verilated logic. Its events are the edges of ref and fb, the
 detector's inputs and reset, the ring's start and timed changes of the
-controls. Between
-events the filter (R1, C1, C2 and the preset switches to vset) and the
-V-to-I's pole form a linear third-order network, which is solved exactly
-through its modes, so the step between events does not set the accuracy.
+controls. Between events the filter (R1, C1, C2 and the preset switches to
+vset) and the V-to-I's pole form a linear third-order network, which is
+solved exactly through its modes, so the step between events does not set
+the accuracy.
 While a pump output is on, a step lasts at most 50 ps, because the pump's
 currents follow vctrl. The ring's phase is the integral of f(band, fine),
 where fine is vctrl seen through the V-to-I's pole. It is taken by
@@ -504,7 +504,7 @@ code and vctrl, falling to zero at the rails, and the comparator its
 offset and the charge it kicks into C1. The ring drifts with supply and
 temperature by the slopes of the parameter file.
 
-The logic is beatspread_logic as synthesised, Verilated with -Wall and
+The logic is the RTL of beatspread_logic, Verilated with -Wall and
 clocked on every ref and fb edge. ref and fb edges closer than an aperture
 reach it in an order drawn from a fixed seed, so that the Gray count's
 capture is exercised both ways. The model counts any logic output that
@@ -568,8 +568,8 @@ is not a number are refused. The cases are listed below.
 
 | Case | Options (default) | Run and figures |
 |---|---|---|
-| rows | none | relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns); bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg); spread at N = 16 and 13 (peak_reduction_db, deviation_pct); jitter at N = 16, integer, icp 8 (jitter_ps and a term a source, jitter_spread_ps); band tracking through supply ramps each way and across the largest carry (track_rise_pct, carry_band_changes and others); CPU seconds of each part |
-| response | ratio (16), band, icp, vset_code, vctrl_v, c1_v, preset_end_s (0.5 ns), lag_s (110 ps), cycles (200), step_cycle, step_hz, phase_cycle, phase_s, out | the loop bench's settling run on fixed codes, with an optional frequency or phase step of the reference; writes the phase error of every cycle to out (CSV) and prints start_error_ps and lock_error_ps |
+| rows | none | Relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns). Bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg). Spread at N = 16 and 13 (peak_reduction_db, deviation_pct). Jitter at N = 16, integer mode, icp 8 (jitter_ps with a term for each source, jitter_spread_ps). Band tracking through supply ramps each way and across the largest carry (track_rise_pct, carry_band_changes and others). The CPU seconds of each part. |
+| response | ratio (16), band, icp, vset_code, vctrl_v, c1_v, preset_end_s (0.5 ns), lag_s (110 ps), cycles (200), step_cycle, step_hz, phase_cycle, phase_s, out | the loop bench's settling run on fixed codes, with an optional frequency or phase step of the reference. It writes the phase error of every cycle to out (CSV) and prints start_error_ps and lock_error_ps |
 | trade | ratio (16) | relock over the eight wake phases and the jitter estimate for every pump code, to trade one against the other |
 | calibration | from_hz (3.2 GHz), to_hz (4.4 GHz), step_hz (5 MHz) | calibrates with the spread on at every target and counts the targets that fail or leave less than 20 mV to the edges of the 0.20 to 0.45 V window over a profile period |
 | drift | ratio (16) | prints the band step's register settings, then ramps the supply from 0.735 to 0.665 V and back over 100 µs and the temperature from −40 to 125 °C and back over 1 ms with tracking on (rise, fall, excursion, losses, steps and reversals of each ramp) |
@@ -584,17 +584,17 @@ The model's measurements are listed below.
 
 | Figure | Measured as |
 |---|---|
-| relock | time from the wake request, the reference edge after the write, until the phase error stays within ±10 ps of its final value (the mean of the last 100 cycles), interpolated between cycles; the run goes on until that mean moves by less than 1 ps, and fails after 3000 cycles |
-| bandwidth, phase margin | the reference phase is moved by a 10 ps sine from 0.5 to 40 MHz, and the closed-loop transfer is the least-squares fit of the output's phase over the input's at that frequency; the bandwidth lies where it falls to −3 dB, and the margin is read from G = H / (1 − H) where Re H = 1/2, both to 0.2 % in frequency |
-| spectral peak | the output phase at every reference edge, carrier removed, is transformed, and the largest power in any 1 MHz window is the peak; the reduction is spread off less spread on, over two profile periods each |
+| relock | time from the wake request, the reference edge after the write, until the phase error stays within ±10 ps of its final value (the mean of the last 100 cycles), interpolated between cycles. The run goes on until that mean moves by less than 1 ps, and fails after 3000 cycles. |
+| bandwidth, phase margin | the reference phase is moved by a 10 ps sine from 0.5 to 40 MHz, and the closed-loop transfer is the least-squares fit of the output's phase over the input's at that frequency. The bandwidth lies where it falls to −3 dB, and the margin is read from G = H / (1 − H) where Re H = 1/2, both to 0.2 % in frequency |
+| spectral peak | the output phase at every reference edge, carrier removed, is transformed, and the largest power in any 1 MHz window is the peak. The reduction is spread off less spread on, over two profile periods each |
 | deviation | highest less lowest mean frequency over windows of 64 reference cycles, in percent of the highest |
-| rms jitter, 10 kHz to 100 MHz | an estimate: the ring's phase noise (impulse sensitivity and .noise), the pump's, R1's (4kTR) and the V-to-I's noise and the reference's, each shaped by the loop linearised at its lock point (Icp, Kvco, R1, C1, C2, V-to-I pole) and integrated as power-law segments, added to the comparator's kick, which is the rms output lag of a noiseless run with vcomp firing at the tracking rate |
+| rms jitter, 10 kHz to 100 MHz | an estimate from the ring's phase noise (impulse sensitivity and .noise), the pump's, R1's (4kTR) and the V-to-I's noise and the reference's, each shaped by the loop linearised at its lock point (Icp, Kvco, R1, C1, C2, V-to-I pole) and integrated as power-law segments, added to the comparator's kick, which is the rms output lag of a noiseless run with vcomp firing at the tracking rate |
 | jitter with spread | the spread run's phase with the programmed profile removed, in rms over 10 kHz to 100 MHz, added to the estimate above |
 | tracking | largest rise above and fall below the programmed frequency over any reference cycle, phase excursion at a step, losses and band reversals |
 
 The model's runs are noiseless, so no figure of the model is random jitter
-read from a run. Every jitter figure is the estimate above and is printed
-with a note that says so.
+read from a run. Every jitter figure is the estimate above, and the cases
+print a note that says so.
 
 ### 5.4 Tests
 
