@@ -147,9 +147,10 @@ The table below lists the findings of the first review.
      - Six band steps of fine range at ff_cold, a drift line from the band
        table at −40 and 125 °C, recalibration on loss of lock.
      - Model run that calibrates at 25 °C and moves to 125 °C over 1 ms.
-     - Open: ``drift_loss_hot`` declares loss **453** reference cycles after
-       the first slip, against 256 (model). With tracking on,
-       ``drift_track_hot`` is met (no loss, model).
+     - Met by the logic bench: ``drift_loss_hot`` declares loss 5 reference
+       cycles after the first slip, against 256, since the lock detector
+       counts a read a whole cycle from the other neighbour as loss (model).
+       With tracking on, ``drift_track_hot`` is met (no loss, model).
 
 2. Second reading of the plan
 =============================

@@ -398,6 +398,12 @@ synchronised count can read one edge early or late, so a loop in lock
 reads −1 to +1. Four windows of 256 cycles inside ±1 declare lock
 (4.1 µs). A reading outside ±1 takes a new base, and once lock is declared
 it is loss of lock, which sets lock_lost_seen and starts a new search.
+The detector also records which of −1 and +1 it has read since its base.
+Once one of them has been read, the other lies a whole cycle away and is
+loss of lock too, so one slip is reported at once (the design review,
+DR11). A loop whose reads never leave one value is still reported only at
+its second slip in one direction, but with the modulator running both
+values appear within a few cycles.
 
 ### 4.6 Band tracking in lock
 
@@ -632,12 +638,12 @@ and the Icarus reset test, and its figures failures and unknown_outputs
 are held by the rows logic_bench and logic_reset.
 
 The cases of tests/cases/logic_bench.txt are listed below with their
-results. They come from a run of `make logic-bench` on 2026-12-22, which
-is the model with the Verilated logic on the test parameter file at tt
-(model_tt.txt, section 5.1), seed 20731 and an aperture of 5 ps. The run
-took 17 s of CPU. A run of `signoff sim signoff/beatspread.toml logic
---corner tt` on the same day gave failures = 1 and unknown_outputs = 0
-(cpu_min = 0.27), so the row logic_reset is met and logic_bench is missed.
+results. They come from a run of `make logic-bench` on 2026-12-22 after
+the lock detector's first-slip rule, which is the model with the Verilated
+logic on the test parameter file at tt (model_tt.txt, section 5.1), seed
+20731 and an aperture of 5 ps. Every case passes (failures = 0), so the
+row logic_bench is met, and the Icarus reset test gives
+unknown_outputs = 0, so logic_reset is met.
 
 | Case | Run | Checks | Figures | Verdict |
 |---|---|---|---|---|
@@ -646,6 +652,9 @@ took 17 s of CPU. A run of `signoff sim signoff/beatspread.toml logic
 | cold_4400 | as above at N = 17.6 | as above | band 131, 16.9 mV inside, lock after 31.1 µs | pass |
 | no_band_above | bands halved (band 255 at 4.02 GHz), target 4.4 GHz | calibration fails: FAILED, calibration_failed, alarm, gate never open, no lock | all as required | pass |
 | no_band_below | bands raised by 2.5 GHz (band 0 at 3.03 GHz), target 2.25 GHz | as above | all as required | pass |
+| hold_3200 | lock at N = 12.8 with spread on, held 400 µs (DR11) | no loss, loss bit clear, locked at the end | no loss in 390 windows, both −1 and +1 read | pass |
+| hold_4000 | as above at N = 16 | as above | as above | pass |
+| hold_4400 | as above at N = 17.6 | as above | as above | pass |
 | fb_0.50 | fb driven straight at 0.5 fref for 20,000 cycles (DR2, DR3) | count read within 1 of the fb edges, no lock, no modulus the MASH did not send | count error 0, no lock | pass |
 | fb_0.99 | as above at 0.99 fref | as above | count error 0, no lock | pass |
 | fb_1.01 | as above at 1.01 fref | as above | count error 0, no lock | pass |
@@ -657,19 +666,16 @@ took 17 s of CPU. A run of `signoff sim signoff/beatspread.toml logic
 | spread_13 | 0.5 % spread at N = 13.000 (DR1) | as above, moduli 11 to 14 | mean error 0 LSB, least ratio 12.935, moduli 11 to 14 | pass |
 | search_gate | cold start at N = 12.8, then a recalibration in lock, spread on (RV4) | gate closed through every search, no output cycle above the programmed frequency by more than a band step, no runt | none of each, 1056 fast trial cycles held behind the gate | pass |
 | loss_recal | two reference edges dropped in lock | loss bit, loss within 256 cycles, relock on the right band, gate closed through the search | loss after 6 cycles, relock on band 118 in 29.5 µs | pass |
-| standby_wake | standby entry, 10 µs of standby, wake (DR6) | ring, divider, pump, gate and corrector off and preset on in standby, relock without a search on the same band, gate open within 2 cycles of wake, no fast cycle or runt | all as required, gate open after 2 cycles, lock declared 4.25 µs after wake | pass |
+| standby_wake | standby entry, 10 µs of standby, wake (DR6) | ring, divider, pump, gate and corrector off and preset on in standby, relock without a search on the same band, gate open within 2 cycles of wake, no fast cycle or runt | all as required, gate open after 2 cycles, lock declared 4.12 µs after wake | pass |
 | writes_locked | writes of icp, window, spread, profile, control and a ratio of 16.05 in lock | read-back, icp taken, no loss, mean ratio within 50 ppm | no error, icp taken, −0.21 ppm | pass |
 | track_supply_down | supply from 0.735 to 0.665 V over 100 µs, tracking on (RV1, AR4) | rise above the programmed frequency at most 0.1 % over any reference cycle, no loss, no band reversal | rise 0.045 %, 10 band steps | pass |
 | track_supply_up | supply from 0.665 to 0.735 V over 100 µs (RV1, AR4) | as above | rise 0.016 %, 10 band steps | pass |
 | track_carry | band walked across the two-step carry from 127 to 128, spread on, ten profile periods (AR1) | no band reversal, no loss | none, 1 step, rise 0.091 % | pass |
-| drift_loss_hot | calibration at 25 °C, spread on, tracking off, ramp to 125 °C over 1 ms, 100 µs hold (DR11) | loss within 256 cycles of the first slip, loss bit, relock, band within one of the nearest | first slip at 368.04 µs, loss **453 cycles** later, 2 losses, relock on band 128 | **fail** |
+| drift_loss_hot | calibration at 25 °C, spread on, tracking off, ramp to 125 °C over 1 ms, 100 µs hold (DR11) | loss within 256 cycles of the first slip, loss bit, relock, band within one of the nearest | first slip at 368.04 µs, loss 5 cycles later, 2 losses, relock on band 128 | pass |
 | drift_track_hot | as above with tracking on (DR11, RV1) | no loss, vctrl within 0.20 to 0.45 V, locked at the end | no loss, vctrl 0.302 to 0.385 V, 14 band steps from 118 to 132 | pass |
 
-The one failure is the loss rule of the lock detector, which reports a
-single slip only where its base count was the higher of the two reads
-(design notes, 13.8, and the design review, DR11). The case stays in as a
-listed miss. The cases run on one parameter file with assumed values beside
-the tt figures, so they show the logic's behaviour, not a corner's margins.
+The cases run on one parameter file with assumed values beside the tt
+figures, so they show the logic's behaviour, not a corner's margins.
 
 ## 7. Design documents
 
@@ -689,9 +695,6 @@ prints it. On this revision they are the following.
 - lock_sign misses by one cycle at ff_cold, where the transistor run
   crosses zero phase error and one cycle's error lies inside the
   detector's static offset (design notes, 11.6).
-- The logic bench misses one case, drift_loss_hot, where loss of lock is
-  declared 453 reference cycles after the first slip against 256 (section
-  6, design review DR11).
 - The model rows (relock and its stretch row, bandwidth, phase margin,
   jitter and its stretch row with spread, spread reduction and deviation)
   have no figure. The model, its cases and their tests exist, but the
