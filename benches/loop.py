@@ -3,7 +3,6 @@
 # loop.py   closed-loop bench: fit, settling run, transistor cycles
 # ----------------------------------------------------------------------------
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -43,8 +42,7 @@ XTRTOL = 7
 
 def cpu():
     """CPU seconds of this process and of every finished child (ngspice and its co-simulation)."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return 60 * spice.cpu_minutes()
 
 
 def level(node, volts):
@@ -644,3 +642,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError, element.ElementError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        spice.figure("cpu_min", spice.cpu_minutes())
