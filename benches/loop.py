@@ -211,7 +211,11 @@ def settle(corner, character):
         table.write("cycle,ref_ns,error_ps,vctrl_v\n")
         for cycle, (when, error, volts) in enumerate(zip(reference, errors, vctrl)):
             table.write(f"{cycle},{when * 1e9:.6f},{error * 1e12:.4f},{volts:.6f}\n")
-    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors), "span": span}
+
+    # The static offset is taken as the mean error over the last ten cycles. The filter's slow
+    # tail is still in it, 0.2 to 0.5 ps a decade at the end.
+    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors), "span": span,
+            "offset": loop.settled_error(errors)}
 
 
 # ---------------------------------------------------------------- characterisation
@@ -422,12 +426,15 @@ def characterise(corner):
 
 
 # ---------------------------------------------------------------- transistor run
-CYCLES        = 10
-START_LEAD    = 20e-12           # fb behind ref at the first reference edge
+CYCLES        = 5                # each of the two runs
+START_TIMES   = 4                # start error against the static offset
+START_AIM     = 1e-12            # aimed beyond the least start error
 START_WINDOW  = (10e-12, 30e-12)
 WAKE          = 0.1e-9           # dco en rises
 RELEASE       = 0.3e-9           # divider rstb rises
 FINDER_STOP   = RELEASE + (N + 4) / TARGET    # the first fb edge comes about N + 2 clock periods after release
+FINDER_REF    = FINDER_STOP - 0.3e-9          # one reference edge after the first fb edge
+CLOCK_FROM    = 1.5e-9           # the ring's period has settled after wake
 MARK          = -300e-12         # quiet point ahead of each reference edge
 TRANSISTOR_STEP = "2.5p"         # at 5 ps Newton stalls on the ring now and then
 FILTER_NODE   = "c1"
@@ -529,30 +536,36 @@ def guided_nodesets(character, corner):
     return ".nodeset " + "\n+ ".join(lines) + "\n"
 
 
-def transistor(corner, character):
-    """Ten reference cycles with every block on transistors, started in lock.
+def find_landing(character, corner, nodesets):
+    """Where the first fb edge lands, how far the phase drifts per reference cycle at the
+    preset, and the delay from the reference source to the detector's input.
 
-    The run uses the loose reltol of the settling run, which moves the ring by about
-    0.15 % from its characterisation. The reference is placed on fb from a run in the same
-    settings, so that shift only changes how fast the phase drifts over the ten cycles.
+    The run has one reference edge, after the first fb edge. Up to that fb edge the
+    detector is idle and vctrl holds its preset, so the ring's period there gives the drift
+    of the transistor runs before the loop corrects it.
     """
-    vdd, cscale = corner["vdd"], corner["cscale"]
-
-    nodesets = guided_nodesets(character, corner)
-
-    # a first run without reference edges finds where fb lands
-    finder = corner["dir"] / "finder"
-    build_mash(finder)
-    spice.run("finder", transistor_deck("finder", character, corner, None, FINDER_STOP, nodesets), folder=finder)
-    waves = spice.read_wrdata(finder / "finder.txt", WAVES, stop=FINDER_STOP)
+    vdd, folder = corner["vdd"], corner["dir"] / "finder"
+    build_mash(folder)
+    spice.run("finder", transistor_deck("finder", character, corner, [FINDER_REF], FINDER_STOP, nodesets),
+              folder=folder)
+    waves = spice.read_wrdata(folder / "finder.txt", WAVES, stop=FINDER_STOP)
     landed = read_edges(waves, "fb", vdd)
     landed = landed[landed > RELEASE]
-    if landed.size == 0:
-        raise measure.MeasureError(f"no fb edge within {FINDER_STOP * 1e9:.1f} ns of the divider's release")
-    edges = landed[0] - START_LEAD + PERIOD * np.arange(CYCLES + 1)
-    stop = edges[-1] + 0.5e-9
+    if landed.size == 0 or landed[0] > FINDER_REF - 0.1e-9:
+        raise measure.MeasureError(f"no fb edge between the divider's release and {FINDER_REF * 1e9:.1f} ns")
+    reference = read_edges(waves, "ref", vdd)
+    if reference.size != 1:
+        raise measure.MeasureError(f"{reference.size} reference edges at the detector in the finder, 1 sent")
+    clock = read_edges(waves, "clock", vdd)
+    drift = loop.cycle_drift(clock[(clock >= CLOCK_FROM) & (clock < landed[0])], N, PERIOD)
+    return landed[0], drift, reference[0] - FINDER_REF
 
-    folder = corner["dir"] / "transistor"
+
+def transistor_run(folder, character, corner, nodesets, first_edge):
+    """CYCLES reference cycles with every block on transistors, from a first reference edge."""
+    vdd, cscale = corner["vdd"], corner["cscale"]
+    edges = first_edge + PERIOD * np.arange(CYCLES + 1)
+    stop = edges[-1] + 0.5e-9
     build_mash(folder)
     spice.run("transistor", transistor_deck("transistor", character, corner, edges, stop, nodesets), folder=folder)
     waves = spice.read_wrdata(folder / "transistor.txt", WAVES, stop=stop)
@@ -565,7 +578,6 @@ def transistor(corner, character):
     count_errors, counts = loop.count_errors(read_edges(waves, "clock", vdd), reference + errors, N)
     charge = pump.filter_charge(waves["time"], waves["vctrl"], waves["c1"], C1 * cscale, C2 * cscale,
                                 reference + MARK)
-    sign_errors = loop.sign_errors(errors[:CYCLES], charge)
     power = loop.block_power(waves["time"], {name: waves[name] for name in BLOCKS}, vdd,
                              reference[0], reference[CYCLES])
     with open(folder / "transistor_cycles.csv", "w") as table:
@@ -573,7 +585,27 @@ def transistor(corner, character):
         for cycle in range(CYCLES):
             table.write(f"{cycle},{reference[cycle] * 1e9:.6f},{errors[cycle] * 1e12:.4f},"
                         f"{counts[cycle]},{charge[cycle] * 1e15:.5f}\n")
-    return {"errors": errors, "count_errors": count_errors, "sign_errors": sign_errors, "power": power}
+    return {"errors": errors, "count_errors": count_errors, "sign_errors": loop.sign_errors(errors[:CYCLES], charge),
+            "clearance": loop.clearance(errors[:CYCLES]), "power": power}
+
+
+def transistor(corner, character, offset):
+    """Two runs with every block on transistors, started in lock, one with fb lagging and one
+    with fb leading by several times the static offset.
+
+    The runs use the loose reltol of the settling run, which moves the ring by about 0.15 %
+    from its characterisation, and the phase drifts by 2 to 3 ps a cycle. The run that
+    drifts towards zero starts farther out, so that no cycle of either run comes near the
+    offset, where the detector's correction may take either sign.
+    """
+    nodesets = guided_nodesets(character, corner)
+    landed, drift, delay = find_landing(character, corner, nodesets)
+    lag, lead = loop.start_errors(offset, drift, START_TIMES, START_WINDOW[0], CYCLES)
+    runs = {}
+    for name, aim in (("lag", lag + START_AIM), ("lead", lead - START_AIM)):
+        folder = corner["dir"] / f"transistor_{name}"
+        runs[name] = transistor_run(folder, character, corner, nodesets, landed - aim - delay)
+    return {"drift": drift, "delay": delay, "least": max(START_TIMES * abs(offset), START_WINDOW[0]), "runs": runs}
 
 
 # ---------------------------------------------------------------- main
@@ -608,6 +640,7 @@ def main():
     spice.figure("start_error_ps", settled["start"] * 1e12)
     spice.figure("lock_error_ps", settled["lock"] * 1e12)
     spice.figure("settle_drift_ps", settled["drift"] * 1e12)
+    spice.figure("offset_ps", settled["offset"] * 1e12)
     spice.figure("settle_vctrl_min_v", settled["span"][0])
     spice.figure("settle_vctrl_max_v", settled["span"][1])
     spice.figure("time_settle_s", cpu() - start)
@@ -620,16 +653,26 @@ def main():
         problems.append(f"the settling run still drifts {settled['drift'] * 1e12:.2f} ps at its end")
 
     start = cpu()
-    run = transistor(corner, character)
-    spice.figure("transistor_start_ps", run["errors"][0] * 1e12)
-    spice.figure("count_errors", run["count_errors"])
-    spice.figure("sign_errors", run["sign_errors"])
-    for name, watts in run["power"].items():
+    run = transistor(corner, character, settled["offset"])
+    runs = run["runs"]
+    spice.figure("transistor_drift_ps", run["drift"] * 1e12)
+    spice.figure("transistor_start_lag_ps", runs["lag"]["errors"][0] * 1e12)
+    spice.figure("transistor_start_lead_ps", runs["lead"]["errors"][0] * 1e12)
+    spice.figure("transistor_clearance_ps", min(found["clearance"] for found in runs.values()) * 1e12)
+    spice.figure("count_errors", sum(found["count_errors"] for found in runs.values()))
+    spice.figure("sign_errors", sum(found["sign_errors"] for found in runs.values()))
+    for name, watts in runs["lag"]["power"].items():
         spice.figure(f"power_{name}_mw", watts * 1e3)
-    spice.figure("power_mw", sum(run["power"].values()) * 1e3)
+    spice.figure("power_mw", sum(runs["lag"]["power"].values()) * 1e3)
     spice.figure("time_transistor_s", cpu() - start)
-    if not START_WINDOW[0] <= run["errors"][0] <= START_WINDOW[1]:
-        problems.append(f"the transistor run starts {run['errors'][0] * 1e12:.1f} ps off, outside 10 to 30 ps")
+    for name, side in (("lag", 1), ("lead", -1)):
+        first = side * runs[name]["errors"][0]
+        if not run["least"] <= first <= START_WINDOW[1]:
+            problems.append(f"the {name} run starts {first * 1e12:.1f} ps off, outside "
+                            f"{run['least'] * 1e12:.1f} to {START_WINDOW[1] * 1e12:.0f} ps")
+        if runs[name]["clearance"] <= abs(settled["offset"]):
+            problems.append(f"the {name} run comes within {runs[name]['clearance'] * 1e12:.1f} ps of zero, "
+                            f"inside the static offset of {settled['offset'] * 1e12:.1f} ps")
 
     for problem in problems:
         print(f"loop: {problem}", file=sys.stderr)

@@ -115,6 +115,48 @@ def drift(errors, last=10):
     return float(np.mean(errors[-last:]) - np.mean(errors[-2 * last:-last]))
 
 
+def settled_error(errors, last=10):
+    """Mean phase error of the last cycles, where the loop holds once settled."""
+    errors = vector(errors, "phase errors")
+    if last < 1 or errors.size < last:
+        raise MeasureError(f"{errors.size} cycles, need {last} or more")
+    return float(np.mean(errors[-last:]))
+
+
+def cycle_drift(clock, modulus, period):
+    """Change of the phase error per reference cycle with the loop open: modulus oscillator
+    periods, from the mean over the edges, minus the reference period. Negative when fb gains."""
+    clock = _increasing(clock, "oscillator edges", 4)
+    if modulus < 1 or not np.isfinite(period) or period <= 0:
+        raise MeasureError("the modulus and the reference period must be positive")
+    return float(modulus * (clock[-1] - clock[0]) / (clock.size - 1) - period)
+
+
+def start_errors(offset, drift, times, least, cycles):
+    """Phase errors to start a lagging and a leading run with, as (lag, lead).
+
+    Both lie times |offset| from zero, and least at the smallest. The run that the drift
+    carries towards zero starts farther out by the drift over its cycles, so that its last
+    cycle still lies that far out.
+    """
+    values = vector([offset, drift, times, least], "offset, drift, times and least")
+    if values[2] < 1 or values[3] <= 0 or cycles < 1:
+        raise MeasureError("times must be 1 or more, least positive and cycles 1 or more")
+    nearest = max(values[2] * abs(values[0]), values[3])
+    travel = abs(values[1]) * (cycles - 1)
+    lag, lead = nearest + travel * (values[1] < 0), nearest + travel * (values[1] > 0)
+    return float(lag), float(-lead)
+
+
+def clearance(errors):
+    """Nearest approach of a run's phase errors to zero, counted positive on the side of its
+    first cycle, so a run that reaches the other side gives a negative figure."""
+    errors = vector(errors, "phase errors")
+    if errors[0] == 0:
+        raise MeasureError("the run starts at zero phase error and has no side")
+    return float(np.min(np.sign(errors[0]) * errors))
+
+
 # ---------------------------------------------------------------- divider count
 def count_errors(clock, feedback, modulus):
     """Cycles between successive fb edges whose count of oscillator edges differs from modulus.
