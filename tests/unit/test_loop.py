@@ -160,6 +160,86 @@ class LockError(unittest.TestCase):
             loop.drift(ramp[:19])
 
 
+class Offset(unittest.TestCase):
+    def test_mean_of_the_last_ten(self):
+        settled = [-1e-12, -3e-12, -2e-12, -2e-12, -1.5e-12, -2.5e-12, -2e-12, -1e-12, -3e-12, -2e-12]
+        self.assertAlmostEqual(loop.settled_error([110e-12] * 20 + settled), -2e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.settled_error([110e-12] * 20 + [-x for x in settled]), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.settled_error([4e-12] * 5, last=4), 4e-12, delta=1e-18)
+
+    def test_too_few_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.settled_error([1e-12] * 9)
+        with self.assertRaises(measure.MeasureError):
+            loop.settled_error([1e-12] * 9 + [np.nan])
+        with self.assertRaises(measure.MeasureError):
+            loop.settled_error([1e-12] * 10, last=0)
+
+
+class Drift(unittest.TestCase):
+    def test_fast_and_slow_ring(self):
+        fast = 1.5e-9 + CLOCK * (1 - 7.5e-4) * np.arange(11)
+        slow = 1.5e-9 + CLOCK * (1 + 2.5e-4) * np.arange(11)
+        self.assertAlmostEqual(loop.cycle_drift(fast, 16, PERIOD), -3e-12, delta=1e-17)
+        self.assertAlmostEqual(loop.cycle_drift(slow, 16, PERIOD), 1e-12, delta=1e-17)
+        self.assertAlmostEqual(loop.cycle_drift(fast, 8, PERIOD / 2), -1.5e-12, delta=1e-17)
+
+    def test_short_or_garbled(self):
+        clock = 1.5e-9 + CLOCK * np.arange(11)
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_drift(clock[:3], 16, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_drift(clock[::-1], 16, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_drift(clock, 0, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            loop.cycle_drift(clock, 16, float("nan"))
+
+
+class Starts(unittest.TestCase):
+    def test_drift_towards_zero_moves_that_run_out(self):
+        lag, lead = loop.start_errors(-3e-12, -2.5e-12, 4, 10e-12, 5)
+        self.assertAlmostEqual(lag, 22e-12, delta=1e-18)
+        self.assertAlmostEqual(lead, -12e-12, delta=1e-18)
+        lag, lead = loop.start_errors(3e-12, 2.5e-12, 4, 10e-12, 5)
+        self.assertAlmostEqual(lag, 12e-12, delta=1e-18)
+        self.assertAlmostEqual(lead, -22e-12, delta=1e-18)
+
+    def test_least_start(self):
+        self.assertEqual(loop.start_errors(1e-12, 0.0, 4, 10e-12, 5), (10e-12, -10e-12))
+        lag, lead = loop.start_errors(-1e-12, -1e-12, 4, 10e-12, 3)
+        self.assertAlmostEqual(lag, 12e-12, delta=1e-18)
+        self.assertAlmostEqual(lead, -10e-12, delta=1e-18)
+
+    def test_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.start_errors(np.nan, -1e-12, 4, 10e-12, 5)
+        with self.assertRaises(measure.MeasureError):
+            loop.start_errors(1e-12, -1e-12, 4, 0.0, 5)
+        with self.assertRaises(measure.MeasureError):
+            loop.start_errors(1e-12, -1e-12, 0.5, 10e-12, 5)
+
+
+class Clearance(unittest.TestCase):
+    def test_nearest_approach_on_either_side(self):
+        self.assertAlmostEqual(loop.clearance([22e-12, 19e-12, 16e-12, 13e-12]), 13e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.clearance([13e-12, 16e-12, 19e-12, 22e-12]), 13e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.clearance([-12e-12, -15e-12, -18e-12]), 12e-12, delta=1e-18)
+
+    def test_crossing_is_negative(self):
+        self.assertAlmostEqual(loop.clearance([4e-12, 1e-12, -2e-12, -5e-12]), -5e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.clearance([-4e-12, -1e-12, 0.5e-12]), -0.5e-12, delta=1e-18)
+        self.assertEqual(loop.clearance([3e-12, 0.0]), 0.0)
+
+    def test_no_side_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.clearance([0.0, 3e-12])
+        with self.assertRaises(measure.MeasureError):
+            loop.clearance([])
+        with self.assertRaises(measure.MeasureError):
+            loop.clearance([3e-12, np.nan])
+
+
 class Counts(unittest.TestCase):
     def test_sixteen_every_cycle(self):
         clock = 0.3e-9 + CLOCK * np.arange(200)
