@@ -435,7 +435,7 @@ RELEASE       = 0.3e-9           # divider rstb rises
 FINDER_STOP   = RELEASE + (N + 4) / TARGET    # the first fb edge comes about N + 2 clock periods after release
 FINDER_REF    = FINDER_STOP - 0.3e-9          # one reference edge after the first fb edge
 CLOCK_FROM    = 1.5e-9           # the ring's period has settled after wake
-MARK          = -300e-12         # quiet point ahead of each reference edge
+MARK          = -300e-12         # quiet point ahead of each reference edge and each falling edge
 TRANSISTOR_STEP = "2.5p"         # at 5 ps Newton stalls on the ring now and then
 FILTER_NODE   = "c1"
 MASH_VVP      = "loop_mash.vvp"
@@ -574,10 +574,13 @@ def transistor_run(folder, character, corner, nodesets, first_edge):
         raise measure.MeasureError(f"{reference.size} reference edges at the detector, {CYCLES + 1} sent")
     errors = loop.cycle_errors(reference, read_edges(waves, "fb", vdd))
 
-    # count, correction and power of each cycle
+    # The comparator on C1 is clocked by the reference and resets on its falling edge, which
+    # leaves 2.0 fC on C1 the first time after the start and -0.08 fC each later time at
+    # ff_cold. Neither is the pump's correction, so a cycle's charge is read over the high
+    # half of the reference, from ahead of its rising edge to ahead of its falling edge.
     count_errors, counts = loop.count_errors(read_edges(waves, "clock", vdd), reference + errors, N)
-    charge = pump.filter_charge(waves["time"], waves["vctrl"], waves["c1"], C1 * cscale, C2 * cscale,
-                                reference + MARK)
+    marks = np.column_stack((reference[:CYCLES] + MARK, reference[:CYCLES] + PERIOD / 2 + MARK)).ravel()
+    charge = pump.filter_charge(waves["time"], waves["vctrl"], waves["c1"], C1 * cscale, C2 * cscale, marks)[::2]
     power = loop.block_power(waves["time"], {name: waves[name] for name in BLOCKS}, vdd,
                              reference[0], reference[CYCLES])
     with open(folder / "transistor_cycles.csv", "w") as table:
@@ -585,8 +588,9 @@ def transistor_run(folder, character, corner, nodesets, first_edge):
         for cycle in range(CYCLES):
             table.write(f"{cycle},{reference[cycle] * 1e9:.6f},{errors[cycle] * 1e12:.4f},"
                         f"{counts[cycle]},{charge[cycle] * 1e15:.5f}\n")
-    return {"errors": errors, "count_errors": count_errors, "sign_errors": loop.sign_errors(errors[:CYCLES], charge),
-            "clearance": loop.clearance(errors[:CYCLES]), "power": power}
+    return {"errors": errors, "charge": charge, "count_errors": count_errors,
+            "sign_errors": loop.sign_errors(errors[:CYCLES], charge), "clearance": loop.clearance(errors[:CYCLES]),
+            "power": power}
 
 
 def transistor(corner, character, offset):
@@ -658,21 +662,26 @@ def main():
     spice.figure("transistor_drift_ps", run["drift"] * 1e12)
     spice.figure("transistor_start_lag_ps", runs["lag"]["errors"][0] * 1e12)
     spice.figure("transistor_start_lead_ps", runs["lead"]["errors"][0] * 1e12)
-    spice.figure("transistor_clearance_ps", min(found["clearance"] for found in runs.values()) * 1e12)
     spice.figure("count_errors", sum(found["count_errors"] for found in runs.values()))
     spice.figure("sign_errors", sum(found["sign_errors"] for found in runs.values()))
     for name, watts in runs["lag"]["power"].items():
         spice.figure(f"power_{name}_mw", watts * 1e3)
     spice.figure("power_mw", sum(runs["lag"]["power"].values()) * 1e3)
     spice.figure("time_transistor_s", cpu() - start)
+
+    # zero correction of the transistor runs, from the line through both
+    zero = loop.zero_charge_error(np.concatenate([found["errors"][:CYCLES] for found in runs.values()]),
+                                  np.concatenate([found["charge"] for found in runs.values()]))
+    spice.figure("zero_charge_ps", zero * 1e12)
+    spice.figure("transistor_clearance_ps", min(found["clearance"] for found in runs.values()) * 1e12)
     for name, side in (("lag", 1), ("lead", -1)):
         first = side * runs[name]["errors"][0]
         if not run["least"] <= first <= START_WINDOW[1]:
             problems.append(f"the {name} run starts {first * 1e12:.1f} ps off, outside "
                             f"{run['least'] * 1e12:.1f} to {START_WINDOW[1] * 1e12:.0f} ps")
-        if runs[name]["clearance"] <= abs(settled["offset"]):
-            problems.append(f"the {name} run comes within {runs[name]['clearance'] * 1e12:.1f} ps of zero, "
-                            f"inside the static offset of {settled['offset'] * 1e12:.1f} ps")
+        if runs[name]["clearance"] <= max(abs(settled["offset"]), abs(zero)):
+            problems.append(f"the {name} run comes within {runs[name]['clearance'] * 1e12:.1f} ps of zero, inside "
+                            f"the offset ({settled['offset'] * 1e12:.1f} ps settled, {zero * 1e12:.1f} ps zero charge)")
 
     for problem in problems:
         print(f"loop: {problem}", file=sys.stderr)

@@ -188,6 +188,27 @@ def sign_errors(phase_errors, corrections):
     return int(np.count_nonzero(np.sign(phase_errors) != np.sign(corrections)))
 
 
+def zero_charge_error(errors, charges):
+    """Phase error at which the line fitted to each cycle's correction against its phase
+    error crosses zero.
+
+    The cycles must lie on both sides of the crossing, so that it is read between them. A
+    line that does not rise with the error raises, since a lagging fb needs an up correction.
+    """
+    errors, charges = vector(errors, "phase errors", 2), vector(charges, "corrections", 2)
+    if errors.shape != charges.shape:
+        raise MeasureError("phase errors and corrections are not paired")
+    if np.ptp(errors) == 0:
+        raise MeasureError("the phase errors are all equal")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise MeasureError("the correction does not rise with the phase error")
+    zero = -intercept / slope
+    if not errors.min() < zero < errors.max():
+        raise MeasureError(f"zero correction lies at {zero * 1e12:.3g} ps, beyond the cycles")
+    return float(zero)
+
+
 # ---------------------------------------------------------------- power
 def block_power(time, currents, vdd, start, stop):
     """Mean power of each block from its own supply source between two times, in W.

@@ -240,6 +240,35 @@ class Clearance(unittest.TestCase):
             loop.clearance([3e-12, np.nan])
 
 
+class ZeroCharge(unittest.TestCase):
+    ERRORS = np.array([19e-12, 16e-12, 13e-12, 10e-12, 7e-12, -11e-12, -12.5e-12, -14e-12, -15e-12, -16.5e-12])
+
+    def test_known_crossing_in_any_order(self):
+        charges = 47e-6 * (self.ERRORS + 2.8e-12)
+        self.assertAlmostEqual(loop.zero_charge_error(self.ERRORS, charges), -2.8e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.zero_charge_error(self.ERRORS[::-1], charges[::-1]), -2.8e-12, delta=1e-18)
+        charges = 29e-6 * (self.ERRORS - 0.7e-12)
+        self.assertAlmostEqual(loop.zero_charge_error(self.ERRORS, charges), 0.7e-12, delta=1e-18)
+
+    def test_scatter_is_averaged(self):
+        charges = 40e-6 * (self.ERRORS + 1e-12) + np.resize([20e-18, -20e-18], self.ERRORS.size)
+        self.assertAlmostEqual(loop.zero_charge_error(self.ERRORS, charges), -1e-12, delta=0.05e-12)
+
+    def test_swapped_one_sided_or_garbled(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.zero_charge_error(self.ERRORS, -47e-6 * self.ERRORS)
+        with self.assertRaises(measure.MeasureError):
+            loop.zero_charge_error(self.ERRORS[:5], 47e-6 * (self.ERRORS[:5] + 2.8e-12))
+        with self.assertRaises(measure.MeasureError):
+            loop.zero_charge_error(self.ERRORS, 47e-6 * self.ERRORS[:-1])
+        with self.assertRaises(measure.MeasureError):
+            loop.zero_charge_error([5e-12, 5e-12], [1e-16, -1e-16])
+        charges = 47e-6 * self.ERRORS
+        charges[3] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            loop.zero_charge_error(self.ERRORS, charges)
+
+
 class Counts(unittest.TestCase):
     def test_sixteen_every_cycle(self):
         clock = 0.3e-9 + CLOCK * np.arange(200)
