@@ -213,7 +213,7 @@ def settle(corner, character):
             table.write(f"{cycle},{when * 1e9:.6f},{error * 1e12:.4f},{volts:.6f}\n")
 
     # The static offset is taken as the mean error over the last ten cycles. The filter's slow
-    # tail is still in it, 0.2 to 0.5 ps a decade at the end.
+    # tail is still in it, up to 0.5 ps a decade at the end.
     return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors), "span": span,
             "offset": loop.settled_error(errors)}
 
@@ -609,7 +609,7 @@ def transistor(corner, character, offset):
     for name, aim in (("lag", lag + START_AIM), ("lead", lead - START_AIM)):
         folder = corner["dir"] / f"transistor_{name}"
         runs[name] = transistor_run(folder, character, corner, nodesets, landed - aim - delay)
-    return {"drift": drift, "delay": delay, "least": max(START_TIMES * abs(offset), START_WINDOW[0]), "runs": runs}
+    return {"drift": drift, "least": max(START_TIMES * abs(offset), START_WINDOW[0]), "runs": runs}
 
 
 # ---------------------------------------------------------------- main

@@ -572,19 +572,44 @@ runs of the named bench unless a note says otherwise.
    ff_cold), and the bench fails if vctrl leaves the fitted span during the
    settling run. It stayed within 0.318 to 0.328 V at ff_cold.
 
-11.6 Sign of a correction near zero phase error (open)
-   At ff_cold the transistor run started 13.0 ps behind and drifted through
-   zero, because the preset code leaves the ring about 0.1 % off. In the
-   cycle at +0.45 ps the net charge was −0.013 fC, and the row
-   ``lock_sign`` reads one wrong cycle there. Over the other cycles the
-   charge follows 46.7 µA times the error within 0.03 fC, so the loop's
-   zero-charge point lies near +0.7 ps, where the detector's inputs are
-   judged at vdd/2. The pump bench, with other edge rates into the
-   detector, puts it at −2.8 ps. A sign taken from an error inside that
-   offset does not tell the loop's direction. The bench still counts it,
-   and the row stays open at ff_cold until the bench judges each cycle
-   against an offset measured at the corner, or the run starts far enough
-   from lock that it never crosses zero.
+11.6 Sign of a correction near zero phase error (fixed)
+   At ff_cold the first transistor run started 13.0 ps behind and drifted
+   through zero, because the ring runs 0.05 to 0.07 % fast at the preset.
+   In the cycle at +0.45 ps the net charge was −0.013 fC, inside the
+   detector's static offset, and the row ``lock_sign`` read one wrong cycle
+   there. The same bench on this revision read one at ss_hot as well, with
+   +0.026 fC at −0.21 ps.
+
+   The bench now takes the static offset as the settling run's mean phase
+   error over its last ten cycles, and starts two transistor runs of five
+   cycles, one with fb lagging and one with fb leading by four times that
+   offset and at least 10 ps. The finder run reads the ring's period ahead
+   of its first fb edge, and the run that this drift carries towards zero
+   starts farther out by the drift over its cycles. The bench fails if a
+   cycle of either run comes nearer zero than the offset or than the
+   zero-charge point of the line through both runs' charge against error.
+   The loop's own correction adds 0.35 to 1.1 ps a cycle to the drift, so
+   the lagging run ends 1.4 to 4.4 ps nearer zero than aimed.
+
+   One ``signoff sim`` run a corner on this revision (schematic) gave the
+   figures below. sign_errors and count_errors are 0 at every corner.
+
+   =========  ==========  ===========  =========  ==============  ========  =======
+   Corner     Offset      Zero charge  Drift      Starts          Nearest   CPU min
+              (ps)        (ps)         (ps/cyc)   (ps)            (ps)
+   =========  ==========  ===========  =========  ==============  ========  =======
+   tt         −1.84       −3.48        −2.70      +21.6, −11.1    8.53      12.97
+   ss_hot     −3.55       −3.70        −2.28      +24.3, −15.2    13.75     12.12
+   ff_cold    −1.20       −2.63        −1.99      +18.9, −11.2    6.60      11.40
+   =========  ==========  ===========  =========  ==============  ========  =======
+
+11.7 Comparator kick in the first cycle
+   The first leading run at ff_cold read a positive charge of 1.59 fC in its
+   first cycle at −11.2 ps. The comparator on C1 is clocked by the
+   reference, and its first reset after the start leaves 2.0 fC on C1, more
+   than the pump's correction, while every later reset leaves about
+   −0.08 fC. A cycle's charge is now read over the reference's high half,
+   from 300 ps ahead of its rising edge to 300 ps ahead of its falling edge.
 
 12. Control logic
 =================
