@@ -19,7 +19,7 @@ check: test
 
 test: test-unit test-logic test-element test-model
 
-test-unit:
+test-unit: model
 	$(PYTHON) -m unittest discover -s tests/unit
 
 test-rtl:

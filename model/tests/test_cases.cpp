@@ -106,6 +106,13 @@ TEST(band_steps_never_raise_the_output) {
     truth(down.excursion_s > 10e-12 && down.excursion_s < 200e-12, "excursion " + std::to_string(down.excursion_s));
 }
 
+// the carry row's own case: two median steps across 127 to 128, spread on
+TEST(carry_steps_without_chatter) {
+    TrackFigures carry = carry_crossing(test_file());
+    truth(carry.steps >= 1 && carry.reversals == 0 && carry.losses == 0,
+          std::to_string(carry.steps) + " steps, " + std::to_string(carry.reversals) + " reversals");
+}
+
 // bands nearest 3.2, 4.0 and 4.4 GHz at mid-window in the test file
 TEST(logic_calibrates_to_the_band_table) {
     Parameters p = test_file();

@@ -131,7 +131,7 @@ int rows_case(const Parameters& parameters, Options& options, std::ostream& figu
     print_figure(figures, "carry_excursion_ps", carry.excursion_s * 1e12);
     print_figure(figures, "carry_ripple_pct", carry.ripple_pct);
     print_figure(figures, "carry_losses", static_cast<double>(carry.losses));
-    print_figure(figures, "carry_band_changes", static_cast<double>(carry.reversals));
+    print_figure(figures, "carry_reversals", static_cast<double>(carry.reversals));
     print_figure(figures, "carry_band_steps", static_cast<double>(carry.steps));
     print_figure(figures, "time_tracking_s", cpu_seconds() - start);
     print_figure(figures, "logic_domain_errors", static_cast<double>(Logic::all_domain_errors()));
