@@ -13,7 +13,7 @@ from beatbench import params  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "model_ss_hot.txt"
 
 
-class Written(unittest.TestCase):
+class InFolder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = Path(self.folder.name) / "model_params.txt"
@@ -22,6 +22,8 @@ class Written(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+
+class Written(InFolder):
     def test_the_model_reads_what_is_written(self):
         params.write(self.path, self.values, {"leak_a": "assumed", "band": "measured\nat vctrl_mid_v"})
         summary = params.check(self.path)
@@ -52,15 +54,7 @@ class Written(unittest.TestCase):
         self.assertEqual(params.check(self.path)["noise_rows"], 0)
 
 
-class Refused(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = Path(self.folder.name) / "model_params.txt"
-        self.values = params.read(CASE)
-
-    def tearDown(self):
-        self.folder.cleanup()
-
+class Refused(InFolder):
     def test_a_missing_key_is_not_written(self):
         del self.values["pfd_reset_s"]
         with self.assertRaises(params.ParamsError):
