@@ -29,7 +29,6 @@ starving gates as its load. A short transient there gives the mean of each ring 
 whole periods, and the AC run holds the nodes at those voltages, so the fine ring sits at
 the mean bias of the running ring.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -47,29 +46,6 @@ TARGET       = 4.0e9
 MARGIN       = 2             # codes measured beyond the estimate at each end
 EXTEND       = 6             # codes added where the span runs into the table's edge
 ATTEMPTS     = 3
-AC_SWEEP     = "dec 40 1e6 1e11"
-NODES        = ("n0", "n1", "n2")
-
-
-def code_at(placing, frequency):
-    """Code at which the placing run crosses frequency, by linear interpolation, or an end."""
-    codes = sorted(placing)
-    values = [placing[code].frequency for code in codes]
-    if frequency <= values[0]:
-        return codes[0]
-    for (below, low), (above, high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
-        if low <= frequency <= high and high > low:
-            return below + (frequency - low) / (high - low) * (above - below)
-    return codes[-1]
-
-
-def frequency_at(placing, code):
-    """Frequency of code from the placing run, linear between its codes and beyond its ends."""
-    codes = sorted(placing)
-    values = [placing[each].frequency for each in codes]
-    index = min(max(np.searchsorted(codes, code) - 1, 0), len(codes) - 2)
-    below, above = codes[index], codes[index + 1]
-    return values[index] + (code - below) * (values[index + 1] - values[index]) / (above - below)
 
 
 def measured(name, codes, table, placing):
@@ -81,55 +57,12 @@ def measured(name, codes, table, placing):
     codes = [code for code in codes if code not in table and 0 <= code <= 255]
     if not codes:
         return False
-    slots = oscillator.slots_for([0.9 * frequency_at(placing, code) for code in codes])
+    slots = oscillator.slots_for([0.9 * oscillator.frequency_at(placing, code) for code in codes])
     low = oscillator.band_table(f"{name}_low", codes, oscillator.WINDOW[0], slots=slots)
     high = oscillator.band_table(f"{name}_high", codes, oscillator.WINDOW[1], slots=slots)
     for code in codes:
         table[code] = (low[code], high[code])
     return True
-
-
-def ring_bias(band, folder):
-    """Mean voltage of each ring node over whole periods, at band and mid-window."""
-    vdd = spice.corner()["vdd"]
-    guess = oscillator.operating_guess(folder, vdd)
-    slot = oscillator.SLOT
-    for step in (oscillator.MAX_STEP, oscillator.RETRY_STEP):
-        stop = oscillator.FIRST + slot + 5 * step
-        try:
-            spice.run("lock", oscillator.deck("lock", vdd, [band], [oscillator.MIDDLE], [slot], stop,
-                                              step=step, guess=guess), folder=folder)
-            break
-        except spice.SimulationError as error:
-            if "imestep too small" not in str(error) or step == oscillator.RETRY_STEP:
-                raise
-            print(f"# lock: stalled at a {step * 1e12:g} ps step, rerun at {oscillator.RETRY_STEP * 1e12:g} ps",
-                  flush=True)
-    wave = spice.read_wrdata(folder / "lock.txt", ["tap_div", "current", "pfine", "nfine", *NODES], stop=stop)
-    rises = measure.crossings(wave["time"], wave["n0"], vdd / 2, "rise", 0.1 * vdd)
-    rises = rises[rises >= oscillator.slot_windows([slot], oscillator.SETTLE)[0][0]]
-    if rises.size < 3:
-        raise measure.MeasureError(f"{rises.size} rising edges of n0 after the settle, need three or more")
-    return [oscillator.window_mean(wave["time"], wave[node], (rises[0], rises[-1])) for node in NODES]
-
-
-def vtoi_response(band, holds, folder):
-    """AC response from vctrl to pfine and nfine, with the ring nodes held at holds."""
-    vdd = spice.corner()["vdd"]
-    body = oscillator.deck("vtoi_ac", vdd, [band], [oscillator.MIDDLE], [1e-9], 1e-9,
-                           guess=oscillator.operating_guess(folder, vdd))
-    body = body[:body.index(".control")]
-    for pattern, line in ((r"(?m)^Ven .*$", "Ven   en_source 0 {vdd}"),
-                          (r"(?m)^Vvctrl .*$", f"Vvctrl vctrl_source 0 dc {oscillator.MIDDLE} ac 1")):
-        body, count = re.subn(pattern, line, body)
-        if count != 1:
-            raise spice.SimulationError(f"the oscillator deck holds {count} lines matching {pattern}")
-    holding = [f"Vhold{index} xdco.{node} 0 dc {volts:.6f}" for index, (node, volts) in enumerate(zip(NODES, holds))]
-    control = [".control", f"ac {AC_SWEEP}",
-               "let pfine_gain = v(pfine) / v(vctrl)", "let nfine_gain = v(nfine) / v(vctrl)",
-               "wrdata vtoi_ac.txt pfine_gain nfine_gain", "echo beatbench_end", ".endc"]
-    spice.run("vtoi_ac", "\n".join([body, *holding, *control]), folder=folder)
-    return bandwidth.read_ac(folder / "vtoi_ac.txt", ["pfine", "nfine"])
 
 
 def main():
@@ -140,8 +73,8 @@ def main():
               f"{placing[high].frequency / 1e9:.4f} GHz, step {step / 1e6:.1f} MHz", flush=True)
 
     # every band of the range at both ends
-    first = max(int(np.floor(code_at(placing, BOTTOM))) - MARGIN, 0)
-    last = min(int(np.ceil(code_at(placing, oscillator.RANGE[1] - FINE))) + MARGIN, 255)
+    first = max(int(np.floor(oscillator.code_at(placing, BOTTOM))) - MARGIN, 0)
+    last = min(int(np.ceil(oscillator.code_at(placing, oscillator.RANGE[1] - FINE))) + MARGIN, 255)
     table = {}
     measured("table", range(first, last + 1), table, placing)
     for attempt in range(ATTEMPTS):
@@ -188,8 +121,8 @@ def main():
 
     # V-to-I response at the lock point
     folder = spice.corner()["dir"]
-    holds = ring_bias(band, folder)
-    response = vtoi_response(band, holds, folder)
+    holds, _ = oscillator.ring_bias(band, folder)
+    response = oscillator.vtoi_response(band, holds, folder)
     corners = {name: bandwidth.corner_frequency(response["frequency"], response[name]) for name in ("pfine", "nfine")}
     print(f"# V-to-I at band {band}, vctrl {oscillator.MIDDLE} V, ring held at its mean bias "
           f"{', '.join(f'{volts:.3f}' for volts in holds)} V: " +

@@ -24,8 +24,6 @@ vctrl to the end of its window, and the loop loses lock until the band is search
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from beatbench import drift, measure, oscillator, spice  # noqa: E402
 
@@ -34,40 +32,6 @@ TARGET      = 4.0e9
 TEMPERATURE = (-40.0, 125.0)
 SUPPLY      = (0.665, 0.735)
 VCTRLS      = {"low": oscillator.WINDOW[0], "middle": oscillator.MIDDLE, "high": oscillator.WINDOW[1]}
-NODES       = ("n0", "n1", "n2")
-
-
-def held_point(name, band, vctrl, temperature, supply, guess, folder):
-    """Frequency, power and biases of band at one vctrl, temperature and supply."""
-    slot = oscillator.SLOT
-    for step in (oscillator.MAX_STEP, oscillator.RETRY_STEP):
-        stop = oscillator.FIRST + slot + 5 * step
-        body = oscillator.deck(name, supply, [band], [vctrl], [slot], stop, step=step, guess=guess)
-        try:
-            log = spice.run(name, drift.at_condition(body, temperature, supply), folder=folder)
-            break
-        except spice.SimulationError as error:
-            if "imestep too small" not in str(error) or step == oscillator.RETRY_STEP:
-                raise
-            print(f"# {name}: stalled at a {step * 1e12:g} ps step, rerun at "
-                  f"{oscillator.RETRY_STEP * 1e12:g} ps", flush=True)
-    drift.check_condition(log, temperature, supply)
-
-    wave = spice.read_wrdata(folder / f"{name}.txt", ["tap_div", "current", "pfine", "nfine", *NODES], stop=stop)
-    time = wave["time"]
-    edges = [measure.crossings(time, wave[node], supply / 2, edge, 0.1 * supply)
-             for node in NODES for edge in ("rise", "fall")]
-    tap = measure.crossings(time, wave["tap_div"], supply / 2, "rise", 0.1 * supply)
-    window = oscillator.slot_windows([slot], oscillator.SETTLE)[0]
-    tap_count = np.count_nonzero((tap >= window[0]) & (tap < window[1]))
-    node_count = np.count_nonzero((edges[0] >= window[0]) & (edges[0] < window[1]))
-    if abs(tap_count - node_count) > 1:
-        raise measure.MeasureError(f"{name}: tap_div gives {tap_count} edges where the ring gives {node_count}")
-    return oscillator.Point(code=band, vctrl=vctrl,
-                            frequency=oscillator.window_frequency(edges, window),
-                            power=-supply * oscillator.window_mean(time, wave["current"], window),
-                            pfine=oscillator.window_mean(time, wave["pfine"], window),
-                            nfine=oscillator.window_mean(time, wave["nfine"], window))
 
 
 def main():
@@ -91,7 +55,7 @@ def main():
         if condition in curves:
             continue
         temperature, supply = condition
-        points = {end: held_point(f"{label}_{end}", band, vctrl, temperature, supply, guess, folder)
+        points = {end: drift.held_point(f"{label}_{end}", band, vctrl, temperature, supply, guess, folder)
                   for end, vctrl in VCTRLS.items()}
         curves[condition] = drift.fine_curve(*(points[end].frequency for end in VCTRLS))
         print(f"# {temperature:5g} C {supply:.3f} V: " +

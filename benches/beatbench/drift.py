@@ -6,6 +6,7 @@ from collections import namedtuple
 
 import numpy as np
 
+from . import measure, oscillator, spice
 from .measure import MeasureError
 
 Curve = namedtuple("Curve", "low middle high")
@@ -110,3 +111,38 @@ def worst_move(moves):
         raise MeasureError("a share is not a number")
     name = max(sorted(moves), key=lambda key: moves[key]["share"])
     return name, moves[name]
+
+
+# ---------------------------------------------------------------- held band
+
+def held_point(name, band, vctrl, temperature, supply, guess, folder):
+    """Frequency, power and biases of band at one vctrl, temperature and supply."""
+    slot = oscillator.SLOT
+    for step in (oscillator.MAX_STEP, oscillator.RETRY_STEP):
+        stop = oscillator.FIRST + slot + 5 * step
+        body = oscillator.deck(name, supply, [band], [vctrl], [slot], stop, step=step, guess=guess)
+        try:
+            log = spice.run(name, at_condition(body, temperature, supply), folder=folder)
+            break
+        except spice.SimulationError as error:
+            if "imestep too small" not in str(error) or step == oscillator.RETRY_STEP:
+                raise
+            print(f"# {name}: stalled at a {step * 1e12:g} ps step, rerun at "
+                  f"{oscillator.RETRY_STEP * 1e12:g} ps", flush=True)
+    check_condition(log, temperature, supply)
+
+    wave = spice.read_wrdata(folder / f"{name}.txt", ["tap_div", "current", "pfine", "nfine", *oscillator.RING_NODES], stop=stop)
+    time = wave["time"]
+    edges = [measure.crossings(time, wave[node], supply / 2, edge, 0.1 * supply)
+             for node in oscillator.RING_NODES for edge in ("rise", "fall")]
+    tap = measure.crossings(time, wave["tap_div"], supply / 2, "rise", 0.1 * supply)
+    window = oscillator.slot_windows([slot], oscillator.SETTLE)[0]
+    tap_count = np.count_nonzero((tap >= window[0]) & (tap < window[1]))
+    node_count = np.count_nonzero((edges[0] >= window[0]) & (edges[0] < window[1]))
+    if abs(tap_count - node_count) > 1:
+        raise measure.MeasureError(f"{name}: tap_div gives {tap_count} edges where the ring gives {node_count}")
+    return oscillator.Point(code=band, vctrl=vctrl,
+                            frequency=oscillator.window_frequency(edges, window),
+                            power=-supply * oscillator.window_mean(time, wave["current"], window),
+                            pfine=oscillator.window_mean(time, wave["pfine"], window),
+                            nfine=oscillator.window_mean(time, wave["nfine"], window))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import bandwidth, measure, spice
 
 # ---------------------------------------------------------------- conditions
 WINDOW      = (0.20, 0.45)     # vctrl
@@ -30,6 +30,8 @@ FINE_SLOT   = 6.5e-9           # one vctrl point
 # 10 MHz short of where it settled.
 FINE_SETTLE = 5.0e-9
 NODES       = ("v(xdco.n0)", "v(xdco.n1)", "v(xdco.n2)")
+RING_NODES  = ("n0", "n1", "n2")
+AC_SWEEP    = "dec 40 1e6 1e11"
 
 # The kit's devices do not limit Newton's steps, so from a poor first guess an operating
 # point can run off to NaN. One converged stop state per run folder, found by the first of
@@ -198,6 +200,27 @@ def at_frequency(frequencies, values, target):
     if not -0.5 <= share <= 1.5:
         raise measure.MeasureError("the target lies far outside the two points")
     return v1 + share * (v2 - v1)
+
+
+def code_at(placing, frequency):
+    """Code at which the placing run crosses frequency, by linear interpolation, or an end."""
+    codes = sorted(placing)
+    values = [placing[code].frequency for code in codes]
+    if frequency <= values[0]:
+        return codes[0]
+    for (below, low), (above, high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if low <= frequency <= high and high > low:
+            return below + (frequency - low) / (high - low) * (above - below)
+    return codes[-1]
+
+
+def frequency_at(placing, code):
+    """Frequency of code from the placing run, linear between its codes and beyond its ends."""
+    codes = sorted(placing)
+    values = [placing[each].frequency for each in codes]
+    index = min(max(np.searchsorted(codes, code) - 1, 0), len(codes) - 2)
+    below, above = codes[index], codes[index + 1]
+    return values[index] + (code - below) * (values[index + 1] - values[index]) / (above - below)
 
 
 # ---------------------------------------------------------------- decks
@@ -409,3 +432,63 @@ def find_band(name, target, vctrl=MIDDLE, folder=None):
     table = {**coarse, **fine}
     band = min(table, key=lambda code: (abs(table[code].frequency - target), code))
     return band, table
+
+
+# ---------------------------------------------------------------- V-to-I at the lock point
+
+def ring_bias(band, folder):
+    """Mean voltage of each ring node over whole periods at band and mid-window, and the
+    ring's start latency: from en crossing half the supply to the first rise of tap_div."""
+    vdd = spice.corner()["vdd"]
+    guess = operating_guess(folder, vdd)
+    slot = SLOT
+    for step in (MAX_STEP, RETRY_STEP):
+        stop = FIRST + slot + 5 * step
+        try:
+            spice.run("lock", deck("lock", vdd, [band], [MIDDLE], [slot], stop, probes=("v(en)",),
+                                   step=step, guess=guess), folder=folder)
+            break
+        except spice.SimulationError as error:
+            if "imestep too small" not in str(error) or step == RETRY_STEP:
+                raise
+            print(f"# lock: stalled at a {step * 1e12:g} ps step, rerun at {RETRY_STEP * 1e12:g} ps",
+                  flush=True)
+    wave = spice.read_wrdata(folder / "lock.txt", ["tap_div", "current", "pfine", "nfine", *RING_NODES, "en"],
+                             stop=stop)
+    rises = measure.crossings(wave["time"], wave["n0"], vdd / 2, "rise", 0.1 * vdd)
+    rises = rises[rises >= slot_windows([slot], SETTLE)[0][0]]
+    if rises.size < 3:
+        raise measure.MeasureError(f"{rises.size} rising edges of n0 after the settle, need three or more")
+    holds = [window_mean(wave["time"], wave[node], (rises[0], rises[-1])) for node in RING_NODES]
+    return holds, start_latency(wave["time"], wave["en"], wave["tap_div"], vdd)
+
+
+def start_latency(time, en, tap, vdd):
+    """Time from the first rise of en through half the supply to the first rise of the tap after it."""
+    wake = measure.crossings(time, en, vdd / 2, "rise", 0.1 * vdd)
+    if wake.size != 1:
+        raise measure.MeasureError(f"en rises {wake.size} times, not once")
+    edges = measure.crossings(time, tap, vdd / 2, "rise", 0.1 * vdd)
+    edges = edges[edges > wake[0]]
+    if edges.size == 0:
+        raise measure.MeasureError("the tap never rises after en")
+    return float(edges[0] - wake[0])
+
+
+def vtoi_response(band, holds, folder):
+    """AC response from vctrl to pfine and nfine, with the ring nodes held at holds."""
+    vdd = spice.corner()["vdd"]
+    body = deck("vtoi_ac", vdd, [band], [MIDDLE], [1e-9], 1e-9,
+                           guess=operating_guess(folder, vdd))
+    body = body[:body.index(".control")]
+    for pattern, line in ((r"(?m)^Ven .*$", "Ven   en_source 0 {vdd}"),
+                          (r"(?m)^Vvctrl .*$", f"Vvctrl vctrl_source 0 dc {MIDDLE} ac 1")):
+        body, count = re.subn(pattern, line, body)
+        if count != 1:
+            raise spice.SimulationError(f"the oscillator deck holds {count} lines matching {pattern}")
+    holding = [f"Vhold{index} xdco.{node} 0 dc {volts:.6f}" for index, (node, volts) in enumerate(zip(RING_NODES, holds))]
+    control = [".control", f"ac {AC_SWEEP}",
+               "let pfine_gain = v(pfine) / v(vctrl)", "let nfine_gain = v(nfine) / v(vctrl)",
+               "wrdata vtoi_ac.txt pfine_gain nfine_gain", "echo beatbench_end", ".endc"]
+    spice.run("vtoi_ac", "\n".join([body, *holding, *control]), folder=folder)
+    return bandwidth.read_ac(folder / "vtoi_ac.txt", ["pfine", "nfine"])

@@ -1,9 +1,102 @@
 # ----------------------------------------------------------------------------
-# pfd.py   detector pulse widths, transfer and hold measurements
+# pfd.py   detector deck, pulse widths, transfer and hold
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from . import spice
 from .measure import MeasureError, crossings, pair_edges, worst
+
+# ---------------------------------------------------------------- stimulus
+PERIOD      = 4e-9
+FIRST       = 1e-9
+REF_EDGE    = 20e-12     # 0 to 100 %, so about 16 ps from 10 to 90 %
+FB_EDGE     = 36e-12     # about 29 ps from 10 to 90 %
+FB_HIGH     = 250e-12    # a divider output can be far shorter than half a period
+SOURCE_OHMS = "2k"
+SWITCH_FINS = 8          # the pump switches, main and dummy
+VCTRL       = 0.3
+STEP        = "0.5p"
+MAX_STEP    = "1p"
+
+# phase error (fb minus ref) of each reference cycle, and what the cycle is for
+CYCLES = [
+    (0.0,      "settle"),
+    (0.0,      "reset"),
+    (5e-12,    "transfer"),
+    (-5e-12,   "transfer"),
+    (20e-12,   "transfer"),
+    (-20e-12,  "transfer"),
+    (100e-12,  "transfer"),
+    (-100e-12, "transfer"),
+    (1e-9,     "disable"),
+    (-300e-12, "off"),
+    (20e-12,   "transfer"),
+    (-20e-12,  "transfer"),
+]
+EN_RISE      = 0.5e-9
+EN_FALL      = FIRST + 8 * PERIOD + 300e-12    # while up of the disable cycle is high
+EN_RETURN    = FIRST + 9 * PERIOD + 3e-9       # both inputs low, no edge near
+EN_SETTLE    = 100e-12
+SMALLEST     = 1e-12
+# zero error alone, for the reset pulse and offset
+ZERO_CYCLES  = CYCLES[:2] + [(0.0, "reset")]
+
+
+def pulse_train(edges, high, ramp, vdd):
+    """PWL points of one pulse of the given high time at each edge, ramps centred on the edge."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for when, level in ((edge - ramp / 2, 0.0), (edge + ramp / 2, vdd),
+                            (edge + high - ramp / 2, vdd), (edge + high + ramp / 2, 0.0)):
+            points.append((when, level))
+    return points
+
+
+def pwl(name, node, points):
+    pairs = " ".join(f"{when:.6e} {level:.4f}" for when, level in points)
+    return f"{name} {node} 0 pwl({pairs})"
+
+
+def stop_time(cycles):
+    return FIRST + len(cycles) * PERIOD - 1e-9
+
+
+def deck(vdd, cycles=CYCLES):
+    """The detector deck with one reference cycle for each entry of cycles. en falls in
+    the ninth cycle and returns in the tenth, so a shorter list keeps it high."""
+    reference = FIRST + PERIOD * np.arange(len(cycles))
+    feedback = reference + np.array([error for error, _ in cycles])
+    enable = [(0.0, 0.0), (EN_RISE, 0.0), (EN_RISE + 20e-12, vdd), (EN_FALL, vdd), (EN_FALL + 20e-12, 0.0),
+              (EN_RETURN, 0.0), (EN_RETURN + 20e-12, vdd)]
+    return f"""
+.options method=trap
+
+* ---------------------------------------------------------------- sources
+Vdd  vdd 0 {{vdd}}
+{pwl("Vref", "ref_source", pulse_train(reference, PERIOD / 2, REF_EDGE, vdd))}
+{pwl("Vfb", "fb_source", pulse_train(feedback, FB_HIGH, FB_EDGE, vdd))}
+{pwl("Ven", "en_source", enable)}
+Rref ref_source ref {SOURCE_OHMS}
+Rfb  fb_source  fb  {SOURCE_OHMS}
+Ren  en_source  en  {SOURCE_OHMS}
+
+* ---------------------------------------------------------------- detector and pump switch gates
+Xpfd ref fb en up upb dn dnb vdd 0 pfd
+Vctrl vctrl 0 {VCTRL}
+Nupb_load vctrl upb vctrl vdd pmos_lvt nfin={SWITCH_FINS} l=20n
+Nup_load  vctrl up  vctrl vdd pmos_lvt nfin={SWITCH_FINS} l=20n
+Ndn_load  vctrl dn  vctrl 0   nmos_lvt nfin={SWITCH_FINS} l=20n
+Ndnb_load vctrl dnb vctrl 0   nmos_lvt nfin={SWITCH_FINS} l=20n
+
+.tran {STEP} {stop_time(cycles):.6e} 0 {MAX_STEP}
+.control
+run
+linearize v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)
+wrdata pfd.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)
+echo beatbench_end
+.endc
+"""
+
 
 
 def pulses(time, volts, level, hysteresis=0.0):
@@ -115,3 +208,30 @@ def skew(true_edges, complement_edges, span):
             raise MeasureError(f"edge at {edge:.4g} s has no complement edge within {span:.3g} s")
         gaps.append(nearest - edge)
     return worst(gaps)
+
+
+# ---------------------------------------------------------------- bench run
+def bench_run(corner, cycles=CYCLES):
+    """Run the detector deck at the corner, and return its waveforms, the ref and fb edges at
+    the pins and the up and dn pulses."""
+    vdd = corner["vdd"]
+    spice.run("pfd", deck(vdd, cycles), folder=corner["dir"])
+    wave = spice.read_wrdata(corner["dir"] / "pfd.txt", ["ref", "fb", "en", "up", "upb", "dn", "dnb"],
+                             stop=stop_time(cycles))
+    time, half, band = wave["time"], vdd / 2, 0.1 * vdd
+    reference = crossings(time, wave["ref"], half, "rise", band)
+    feedback = crossings(time, wave["fb"], half, "rise", band)
+    if reference.size != len(cycles) or feedback.size != len(cycles):
+        raise MeasureError(f"{reference.size} ref and {feedback.size} fb edges, expected {len(cycles)} each")
+    return wave, reference, feedback, pulses(time, wave["up"], half, band), pulses(time, wave["dn"], half, band)
+
+
+def zero_error(reference, feedback, up, down, cycles=CYCLES):
+    """Reset pulse (the shortest overlap of up and dn) and static offset (net width less
+    the error) over the reset cycles of the run."""
+    errors, nets = transfer(reference, feedback, up, down)
+    zero = [index for index, (_, use) in enumerate(cycles) if use == "reset"]
+    if not zero or len(errors) != len(cycles):
+        raise MeasureError("the run does not hold the zero-error cycles of the deck")
+    reset = overlaps(up, down, windows(reference))[zero]
+    return float(np.min(reset)), float(np.mean(nets[zero] - errors[zero]))

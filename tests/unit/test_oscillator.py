@@ -94,6 +94,26 @@ class Slots(unittest.TestCase):
             oscillator.window_mean(time, np.zeros(11), (5e-9, 6e-9))
 
 
+class Start(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 2e-9, 20001)
+        self.en = np.where(self.time > 0.1e-9, 0.7, 0.0)
+
+    def test_latency_from_en_to_the_first_rise(self):
+        tap = np.where((self.time > 0.15e-9) & (self.time < 0.28e-9) | (self.time > 0.40e-9), 0.0, 0.7)
+        tap = np.where(self.time > 0.55e-9, 0.7 * (np.sin(2 * np.pi * 4e9 * (self.time - 0.55e-9)) > 0), tap)
+        latency = oscillator.start_latency(self.time, self.en, tap, 0.7)
+        self.assertAlmostEqual(latency, 0.28e-9 - 0.1e-9, delta=0.2e-12)
+
+    def test_no_wake_or_no_edge_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            oscillator.start_latency(self.time, np.zeros_like(self.time), self.en, 0.7)
+        with self.assertRaises(measure.MeasureError):
+            oscillator.start_latency(self.time, self.en, np.full_like(self.time, 0.7), 0.7)
+        with self.assertRaises(measure.MeasureError):
+            oscillator.start_latency(self.time, self.en, np.where(self.time < 0.05e-9, 0.0, 0.7), 0.7)
+
+
 class Span(unittest.TestCase):
     def test_span_of_a_linear_table(self):
         # bands 100 to 160 at 30 MHz a step from 3.0 GHz, fine range 210 MHz

@@ -165,5 +165,31 @@ class Skew(unittest.TestCase):
             pfd.skew([1e-9], [], 20e-12)
 
 
+class ZeroError(unittest.TestCase):
+    CYCLES = [(0.0, "settle"), (0.0, "reset"), (0.0, "reset")]
+
+    def run_case(self, up_extra, down_extra):
+        reference = 1e-9 + PERIOD * np.arange(3)
+        up = np.column_stack([reference, reference + 54e-12 + up_extra])
+        down = np.column_stack([reference, reference + 54e-12 + down_extra])
+        return pfd.zero_error(reference, reference, up, down, self.CYCLES)
+
+    def test_reset_and_offset_in_both_orders(self):
+        reset, offset = self.run_case(0.7e-12, 0.0)
+        self.assertAlmostEqual(reset, 54e-12, delta=1e-15)
+        self.assertAlmostEqual(offset, 0.7e-12, delta=1e-15)
+        reset, offset = self.run_case(0.0, 0.7e-12)
+        self.assertAlmostEqual(reset, 54e-12, delta=1e-15)
+        self.assertAlmostEqual(offset, -0.7e-12, delta=1e-15)
+
+    def test_a_run_without_its_reset_cycles_raises(self):
+        reference = 1e-9 + PERIOD * np.arange(3)
+        pulses = np.column_stack([reference, reference + 54e-12])
+        with self.assertRaises(MeasureError):
+            pfd.zero_error(reference, reference, pulses, pulses, [(0.0, "settle")] * 3)
+        with self.assertRaises(MeasureError):
+            pfd.zero_error(reference, reference, pulses, pulses, self.CYCLES[:2])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
-from beatbench import measure, phasenoise  # noqa: E402
+from beatbench import measure, phasenoise, ringnoise  # noqa: E402
 
 PERIOD = 0.25e-9
 
@@ -115,6 +115,25 @@ class PhaseNoise(unittest.TestCase):
                                -90.0 - 20 * math.log10(4000) + 10 * math.log10(9), places=9)
         with self.assertRaises(measure.MeasureError):
             phasenoise.figure_of_merit(-90.0, 4e9, 1e6, 0.0)
+
+
+class Spectrum(unittest.TestCase):
+    def test_flicker_read_between_points(self):
+        frequency = np.array([1e4, 1e5, 1e6, 1e7])
+        psd = 1e-20 * 1e4 / frequency
+        found = ringnoise.spectrum_at(frequency, psd, [3e4, 2e6, 1e7])
+        np.testing.assert_allclose(found, 1e-20 * 1e4 / np.array([3e4, 2e6, 1e7]), rtol=1e-9)
+
+    def test_outside_or_garbled_sweep_raises(self):
+        frequency, psd = np.array([1e4, 1e5, 1e6]), np.array([3e-22, 2e-22, 1e-22])
+        for wanted in ([5e3], [2e6]):
+            with self.assertRaises(measure.MeasureError):
+                ringnoise.spectrum_at(frequency, psd, wanted)
+        for bad in ((frequency[::-1], psd), (frequency, -psd), (frequency, psd[:2]), (frequency, [1e-22, np.nan, 1e-22])):
+            with self.assertRaises(measure.MeasureError):
+                ringnoise.spectrum_at(*bad, [1e5])
+
+
 
 
 if __name__ == "__main__":
