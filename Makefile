@@ -4,9 +4,10 @@
 PYTHON  ?= /usr/bin/python3
 CONFIG  := signoff/beatspread.toml
 CORNER  ?= tt
+TRADE   := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_params.txt
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
-        signoff pending cpu-table kit-tables dco-noise dco-drift bench clean
+        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift bench clean
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -44,6 +45,15 @@ model:
 
 logic-bench: model
 	build/model/logic_bench tests/cases/logic_bench.txt
+
+model-bench: model
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# relock time against jitter over the pump code, on the file that the model bench
+# wrote at ss_hot
+trade: model
+	@test -f $(TRADE) || signoff sim $(CONFIG) model --corner ss_hot
+	build/model/beatspread_model $(TRADE) trade
 
 signoff:
 	signoff run $(CONFIG)

@@ -82,6 +82,25 @@ def clock_to_fb(clock_edges, fb_edges):
     return float(np.mean(delay))
 
 
+def start_cycles(clock_edges, fb_edges, release, modulus):
+    """Clock edges counted before the first count after a reset release.
+
+    The first fb edge is caused by the last clock edge before it, and the clock edges after
+    release up to that one hold the first modulus and the start. Fewer edges than the
+    modulus raises.
+    """
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if clock_edges.size < 2 or fb_edges.size < 1 or np.any(np.diff(clock_edges) <= 0):
+        raise measure.MeasureError("need increasing clock edges and one or more fb edges")
+    cause = int(np.searchsorted(clock_edges, fb_edges[0])) - 1
+    first = int(np.searchsorted(clock_edges, release, side="right"))
+    counted = cause - first + 1
+    if cause < 0 or counted < modulus:
+        raise measure.MeasureError(f"{counted} clock edges from the release to the first fb edge, "
+                                   f"fewer than the modulus {modulus}")
+    return counted - modulus
+
+
 def highest_counting_frequency(errors_by_frequency):
     """The highest clock frequency below which every tested frequency counted every period right."""
     if not errors_by_frequency:

@@ -154,19 +154,39 @@ def read(path):
 
 
 # ---------------------------------------------------------------- the model's verdict
-def check(path, model=MODEL):
-    """Have the model read the file and build its parts, and return its summary figures.
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-    A missing model, a file it refuses or a summary it does not print raises.
-    """
+
+def run_case(path, case, options=(), model=MODEL):
+    """Run one case of the model on the file, and return its figures in the order printed
+    and its notes. A missing model, a file or option it refuses, a line it prints that is
+    neither a figure nor a note, or a figure that is not a number raises."""
     model = Path(model)
     if not model.is_file():
         raise ParamsError(f"{model} is missing: build the model first (make model)")
-    done = subprocess.run([str(model), str(path), "check"], capture_output=True, text=True)
+    done = subprocess.run([str(model), str(path), case, *options], capture_output=True, text=True)
     if done.returncode != 0:
-        raise ParamsError(f"the model refuses {path}: {(done.stderr or done.stdout).strip()}")
-    found = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", done.stdout))
+        raise ParamsError(f"the model refuses {path} ({case}): {(done.stderr or done.stdout).strip()}")
+    figures, notes = {}, []
+    for line in done.stdout.splitlines():
+        if line.startswith("note: "):
+            notes.append(line[len("note: "):])
+            continue
+        match = FIGURE.match(line)
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or match[1] in figures:
+            raise ParamsError(f"the model's {case} case printed {line!r}")
+        figures[match[1]] = value
+    return figures, notes
+
+
+def check(path, model=MODEL):
+    """Have the model read the file and build its parts, and return its summary figures."""
+    figures, _ = run_case(path, "check", model=model)
     wanted = ("band_rows", "fine_rows", "pump_codes", "vset_rows", "noise_rows")
-    if any(name not in found for name in wanted):
+    if any(name not in figures for name in wanted):
         raise ParamsError(f"the model's check of {path} printed no summary")
-    return {name: float(found[name]) for name in wanted}
+    return {name: figures[name] for name in wanted}

@@ -202,5 +202,23 @@ class CountSteps(unittest.TestCase):
             self.run_with({step: stall for step in divider.COUNT_STEPS})
 
 
+class Start(unittest.TestCase):
+    def test_edges_before_the_first_count(self):
+        clock = 0.05e-9 + 0.25e-9 * np.arange(60)
+        release = 0.28e-9
+        fb = [clock[1 + 2 + 16 - 1] + 60e-12]
+        self.assertEqual(divider.start_cycles(clock, fb, release, 16), 2)
+        self.assertEqual(divider.start_cycles(clock, [clock[16] + 60e-12], release, 16), 0)
+
+    def test_too_few_edges_or_garbled_input_raises(self):
+        clock = 0.05e-9 + 0.25e-9 * np.arange(60)
+        with self.assertRaises(measure.MeasureError):
+            divider.start_cycles(clock, [clock[10] + 60e-12], 0.3e-9, 16)
+        with self.assertRaises(measure.MeasureError):
+            divider.start_cycles(clock[::-1], [clock[20]], 0.3e-9, 16)
+        with self.assertRaises(measure.MeasureError):
+            divider.start_cycles(clock, [], 0.3e-9, 16)
+
+
 if __name__ == "__main__":
     unittest.main()
