@@ -17,7 +17,7 @@ those listed in ASSUMED, which the file's header and its comments repeat. The ru
     V-to-I pole     AC from vctrl to pfine and nfine with the ring held at its mean bias
     start latency   en to the first rise of tap_div at the 4.0 GHz band
     drift           the 4.0 GHz band at 0.665 and 0.735 V, and at -40 and 125 C
-    pump table      up and down current of every code over vctrl, to 25 mV from the rails
+    pump table      up and down current of nine codes over vctrl, to 25 mV from the rails
     leakage         idle pump, filter with preset low and comparator into vctrl, at vset
                     0.20 and 0.45 V, the larger in size
     filter          R1, C1 and C2 from the filter's admittance at 1 kHz and 100 MHz, and
@@ -57,9 +57,9 @@ FINE_VCTRL   = (0.10, 0.20, 0.45, 0.55)
 ROUNDS       = 2
 SUPPLY       = (0.665, 0.735)
 TEMPERATURE  = (-40.0, 125.0)
-PUMP_CODES   = list(range(1, 16))
+PUMP_CODES   = [2, 4, 6, 7, 8, 9, 10, 12, 14]           # round(N/2) of every case, and the trade's sweep
 PUMP_RAIL    = 0.025
-PUMP_STEP    = 0.025
+PUMP_STEP    = 0.05
 PUMP_FLOOR   = 50e-9                                  # a reading below zero by less is the rail's leakage
 LOCK_CODE    = 8
 LEAK_VSET    = (0.20, 0.45)
@@ -254,7 +254,7 @@ def main():
                   vset=[(code, float(volts)) for code, volts in enumerate(dac)],
                   vcomp_offset_v=measure.worst(offsets), vcomp_sigma_v=restore.sample_sigma(offsets),
                   vcomp_kick_c=kick)
-    notes.update(pump="measured, every code, vctrl to 25 mV from each rail; readings below zero within "
+    notes.update(pump="measured, vctrl to 25 mV from each rail; readings below zero within "
                       f"{PUMP_FLOOR * 1e9:g} nA (the rail's leakage) are set to zero",
                  leak_a=f"measured at vctrl {oscillator.MIDDLE} V, larger of vset {LEAK_VSET[0]} and {LEAK_VSET[1]} V",
                  r1_ohm=f"measured from the admittance at {FILTER_AC[0]:g} and {FILTER_AC[1]:g} Hz",

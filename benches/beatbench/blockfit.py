@@ -115,11 +115,14 @@ def filter_elements(low_hz, low_admittance, high_hz, high_admittance, passes=8):
         c2 = (y_high.imag - w_high * c1 / (1 + (w_high * r1 * c1) ** 2)) / w_high
         c1 = (y_low.imag / w_low - c2) * (1 + (w_low * r1 * c1) ** 2)
 
-    # the fitted network must give both admittances back
-    for w, y in ((w_low, y_low), (w_high, y_high)):
-        fitted = 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1)) if c1 > 0 else math.inf
-        if not abs(fitted - y) <= 1e-3 * abs(y):
-            raise MeasureError("the admittance is not that of R1 and C1 beside C2")
+    # The fitted network must give back the three parts it was fitted to. The real part
+    # far below the zero is left out, since the switches' leakage lies there.
+    def fitted(w):
+        return 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+
+    parts = ((fitted(w_low).imag, y_low.imag), (fitted(w_high).imag, y_high.imag), (fitted(w_high).real, y_high.real))
+    if c1 <= 0 or c2 <= 0 or any(not abs(model - value) <= 1e-3 * abs(value) for model, value in parts):
+        raise MeasureError("the admittance is not that of R1 and C1 beside C2")
     return r1, c1, c2
 
 

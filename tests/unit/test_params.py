@@ -110,5 +110,33 @@ class Refused(InFolder):
             params.check(self.path, Path(self.folder.name) / "beatspread_model")
 
 
+class Case(InFolder):
+    def fake_model(self, output, status=0):
+        """A stand-in for the model that prints the given lines and exits with status."""
+        model = Path(self.folder.name) / "fake_model"
+        model.write_text("#!/bin/sh\ncat <<'END'\n" + output + "END\nexit " + str(status) + "\n")
+        model.chmod(0o755)
+        return model
+
+    def test_figures_and_notes_in_order(self):
+        model = self.fake_model("relock_ns = 605.9\nnote: an estimate\nbw_min_mhz = 4.17\n")
+        figures, notes = params.run_case(self.path, "rows", model=model)
+        self.assertEqual(list(figures.items()), [("relock_ns", 605.9), ("bw_min_mhz", 4.17)])
+        self.assertEqual(notes, ["an estimate"])
+
+    def test_the_model_runs_its_rows_on_a_written_file(self):
+        params.write(self.path, self.values)
+        figures, _ = params.run_case(self.path, "check")
+        self.assertEqual(figures["band_rows"], len(self.values["band"]))
+
+    def test_garbled_output_or_a_failed_run_raises(self):
+        for output in ("relock_ns = fast\n", "relock_ns = 1\nrelock_ns = 2\n", "relock_ns = nan\n",
+                       "relock_ns: 605\n", "relock_ns = 605 ns\n"):
+            with self.assertRaises(params.ParamsError):
+                params.run_case(self.path, "rows", model=self.fake_model(output))
+        with self.assertRaises(params.ParamsError):
+            params.run_case(self.path, "rows", model=self.fake_model("relock_ns = 605\n", status=1))
+
+
 if __name__ == "__main__":
     unittest.main()
