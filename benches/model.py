@@ -8,9 +8,10 @@ Every value of the file comes from a transistor run of this bench at the corner,
 those listed in ASSUMED, which the file's header and its comments repeat. The runs are:
 
     band table      bands at vctrl 0.325 V: a placing run over the binary carries, then
-                    every code from below 3.184 GHz (3.2 GHz less the spread) to above
-                    4.4 GHz, since the per-bit fit of the model does not hold a table of
-                    a few codes
+                    from below 3.184 GHz (3.2 GHz less the spread) to above 4.4 GHz every
+                    even code, both codes of every carry into a multiple of 16, and the
+                    codes around 3.2, 3.25, 4.0 and 4.4 GHz; the model's per-bit fit does
+                    not hold a table of a few clusters
     fine curves     the bands nearest 3.2, 4.0 and 4.4 GHz at vctrl 0.10 to 0.55 V, one
                     run a vctrl so that the V-to-I starts settled; every other band takes
                     the curve of the nearest of these, as the model does
@@ -49,10 +50,11 @@ from beatbench import (bandwidth, blockdecks, blockfit, divider, drift, filterde
 # ---------------------------------------------------------------- conditions
 REFERENCE    = 250e6
 SPAN         = (3.184e9, 4.4e9)                       # 3.2 GHz less the spread, and 4.4 GHz
+TARGETS      = (3.2e9, 3.25e9, 4.0e9, 4.4e9)          # N = 12.8, 13, 16 and 17.6
 MARGIN       = 2                                      # codes measured beyond each end of the span
 EXTEND       = 3
 FINE_TARGETS = (3.2e9, 4.0e9, 4.4e9)
-PLACING      = [64, 96, 127, 128, 160, 191, 192, 224, 255]
+PLACING      = [64, 96, 128, 160, 192, 224, 255]
 FINE_VCTRL   = (0.10, 0.20, 0.45, 0.55)
 ROUNDS       = 2
 SUPPLY       = (0.665, 0.735)
@@ -68,8 +70,8 @@ OFFSET_SEEDS = filterdecks.SEEDS[:4]
 DIVIDER_WORDS = [16] * 2
 NOISE_AT     = "ss_hot"
 OFFSETS      = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
-KICKS        = 20
-SPACING      = 3
+KICKS        = 16
+SPACING      = 3.5                                    # kicks at 16 phases, 2.05 periods fitted after each
 FMAX_MARGIN  = 1.05
 
 ASSUMED = {
@@ -97,7 +99,7 @@ def band_rows(folder):
     table = dict(placing)
     first = math.floor(oscillator.code_at(placing, SPAN[0])) - MARGIN
     last = math.ceil(oscillator.code_at(placing, SPAN[1])) + MARGIN
-    wanted = list(range(first, last + 1))
+    wanted = blockfit.span_codes(first, last, blockfit.codes_around(placing, TARGETS))
     for round_number in range(ROUNDS + 1):
         codes = sorted(set(wanted) - set(table))
         if codes:
@@ -135,12 +137,17 @@ def fine_rows(table, folder):
     return bands, rows
 
 
-def drift_slopes(band, here, folder):
-    """Mid-window frequency of band against supply and temperature, in Hz/V and Hz/C."""
+def drift_slopes(band, own, here, folder):
+    """Mid-window frequency of band against supply and temperature, in Hz/V and Hz/C. own is
+    the band's frequency at the corner, which stands for the end of a range that the corner
+    sits at."""
     guess = oscillator.operating_guess(folder, here["vdd"])
     points = {}
     for label, temperature, supply in (("low", here["temp"], SUPPLY[0]), ("high", here["temp"], SUPPLY[1]),
                                        ("cold", TEMPERATURE[0], here["vdd"]), ("hot", TEMPERATURE[1], here["vdd"])):
+        if (temperature, supply) == (here["temp"], here["vdd"]):
+            points[label] = own
+            continue
         points[label] = drift.held_point(f"drift_{label}", band, oscillator.MIDDLE, temperature, supply, guess,
                                          folder).frequency
     note("drift of band {}: {}".format(band, ", ".join(f"{label} {hz / 1e9:.4f} GHz" for label, hz in points.items())))
@@ -228,7 +235,7 @@ def main():
     response = timed("vtoi", oscillator.vtoi_response, lock_band, holds, folder)
     corners = {name: bandwidth.corner_frequency(response["frequency"], response[name]) for name in ("pfine", "nfine")}
     pole = bandwidth.lowest(corners)[1]
-    per_volt, per_degree = timed("drift", drift_slopes, lock_band, here, folder)
+    per_volt, per_degree = timed("drift", drift_slopes, lock_band, frequencies[lock_band], here, folder)
     values.update(band=sorted((code, point.frequency) for code, point in table.items()), fine=fine,
                   vtoi_pole_hz=pole, vctrl_mid_v=oscillator.MIDDLE, osc_start_s=start,
                   drift_supply_hz_per_v=per_volt, drift_temp_hz_per_c=per_degree,
