@@ -7,11 +7,9 @@
 Every value of the file comes from a transistor run of this bench at the corner, except
 those listed in ASSUMED, which the file's header and its comments repeat. The runs are:
 
-    band table      bands at vctrl 0.325 V: a placing run over the binary carries, then
-                    from below 3.184 GHz (3.2 GHz less the spread) to above 4.4 GHz every
-                    even code, both codes of every carry into a multiple of 16, and the
-                    codes around 3.2, 3.25, 4.0 and 4.4 GHz; the model's per-bit fit does
-                    not hold a table of a few clusters
+    band table      bands at vctrl 0.325 V: a placing run, then every code from below
+                    3.184 GHz (3.2 GHz less the spread) to above 4.4 GHz, since the band
+                    step registers are worked out from every step in that range
     fine curves     the bands nearest 3.2, 4.0 and 4.4 GHz at vctrl 0.10 to 0.55 V, one
                     run a vctrl so that the V-to-I starts settled; every other band takes
                     the curve of the nearest of these, as the model does
@@ -19,8 +17,9 @@ those listed in ASSUMED, which the file's header and its comments repeat. The ru
     start latency   en to the first rise of tap_div at the 4.0 GHz band
     drift           the 4.0 GHz band at 0.665 and 0.735 V, and at -40 and 125 C
     pump table      up and down current of nine codes over vctrl, to 25 mV from the rails
-    leakage         idle pump, filter with preset low and comparator into vctrl, at vset
-                    0.20 and 0.45 V, the larger in size
+    leakage         the idle pump into vctrl at 0.325 V, plus the filter bench's leakage
+                    of the filter with preset low and the comparator on c1, the largest of
+                    its four cases
     filter          R1, C1 and C2 from the filter's admittance at 1 kHz and 100 MHz, and
                     the preset switches from operating points with vset held ideal
     vset DAC        every code (filter bench's transient)
@@ -50,7 +49,6 @@ from beatbench import (bandwidth, blockdecks, blockfit, divider, drift, filterde
 # ---------------------------------------------------------------- conditions
 REFERENCE    = 250e6
 SPAN         = (3.184e9, 4.4e9)                       # 3.2 GHz less the spread, and 4.4 GHz
-TARGETS      = (3.2e9, 3.25e9, 4.0e9, 4.4e9)          # N = 12.8, 13, 16 and 17.6
 MARGIN       = 2                                      # codes measured beyond each end of the span
 EXTEND       = 3
 FINE_TARGETS = (3.2e9, 4.0e9, 4.4e9)
@@ -64,7 +62,6 @@ PUMP_RAIL    = 0.025
 PUMP_STEP    = 0.05
 PUMP_FLOOR   = 50e-9                                  # a reading below zero by less is the rail's leakage
 LOCK_CODE    = 8
-LEAK_VSET    = (0.20, 0.45)
 FILTER_AC    = (1e3, 1e8)
 OFFSET_SEEDS = filterdecks.SEEDS[:4]
 DIVIDER_WORDS = [16] * 2
@@ -99,7 +96,7 @@ def band_rows(folder):
     table = dict(placing)
     first = math.floor(oscillator.code_at(placing, SPAN[0])) - MARGIN
     last = math.ceil(oscillator.code_at(placing, SPAN[1])) + MARGIN
-    wanted = blockfit.span_codes(first, last, blockfit.codes_around(placing, TARGETS))
+    wanted = list(range(first, last + 1))
     for round_number in range(ROUNDS + 1):
         codes = sorted(set(wanted) - set(table))
         if codes:
@@ -159,17 +156,26 @@ def drift_slopes(band, own, here, folder):
 def pump_rows(here):
     top = here["vdd"] - PUMP_RAIL
     count = int(math.floor((top - PUMP_RAIL) / PUMP_STEP + 1e-9))
-    table = blockdecks.pump_table(here, PUMP_CODES, (PUMP_RAIL, PUMP_RAIL + count * PUMP_STEP, PUMP_STEP))
+    table, idle = blockdecks.pump_table(here, PUMP_CODES, (PUMP_RAIL, PUMP_RAIL + count * PUMP_STEP, PUMP_STEP),
+                                        LOCK_CODE)
     rows = []
     for code, (vctrl, up, down) in table.items():
         up, down = blockfit.pump_currents(up, down, PUMP_FLOOR)
         rows += [(code, round(float(volts), 4), float(source), float(sink)) for volts, source, sink in zip(vctrl, up, down)]
-    return rows, table
+    return rows, table, float(np.interp(oscillator.MIDDLE, *idle))
 
 
-def comparator_rows(here, dac):
+def leakage(here, dac, pump_idle):
+    """Current into vctrl in lock: the idle pump's, and the filter's with preset low and
+    the comparator on c1 through the filter bench's run, the larger in size of vset off and
+    vset at the far end of its span."""
+    rout, off = filterdecks.dac_points(here)
+    filter_leak = filterdecks.leak_run(here, True, dac, rout, off)
+    return pump_idle - measure.worst(filter_leak.values()), rout
+
+
+def comparator_rows(here, dac, rout):
     """Kick of one firing and the offset over the seeds, through the filter bench's runs."""
-    rout, _ = filterdecks.dac_points(here)
     kick = filterdecks.kick_run(here, dac, rout)
     if kick["errors"]:
         raise measure.MeasureError(f"the comparator decided wrong {kick['errors']} times in the kick run")
@@ -248,22 +254,23 @@ def main():
                  drift_temp_hz_per_c=f"measured at band {lock_band}, {TEMPERATURE[0]:g} to {TEMPERATURE[1]:g} C")
 
     # pump, filter, vset and comparator
-    pump, currents = timed("pump", pump_rows, here)
-    leaks = timed("filter", blockdecks.leakage, here, LOCK_CODE, oscillator.MIDDLE, LEAK_VSET)
+    pump, currents, pump_idle = timed("pump", pump_rows, here)
+    dac = timed("vset", filterdecks.dac_transfer, here)
+    leak, rout = timed("filter", leakage, here, dac, pump_idle)
     admittance = timed("filter", blockdecks.filter_admittance, here, FILTER_AC)
     r1, c1, c2 = blockfit.filter_elements(FILTER_AC[0], admittance[0], FILTER_AC[1], admittance[1])
     impedance = timed("filter", blockdecks.preset_impedance, here, oscillator.MIDDLE)
     preset_vctrl, preset_c1, _ = blockfit.preset_resistances(impedance)
-    dac = timed("vset", filterdecks.dac_transfer, here)
-    kick, offsets, vtsigma = timed("vcomp", comparator_rows, here, dac)
-    values.update(pump=pump, r1_ohm=r1, c1_f=c1, c2_f=c2, leak_a=measure.worst(leaks.values()),
+    kick, offsets, vtsigma = timed("vcomp", comparator_rows, here, dac, rout)
+    values.update(pump=pump, r1_ohm=r1, c1_f=c1, c2_f=c2, leak_a=leak,
                   preset_vctrl_ohm=preset_vctrl, preset_c1_ohm=preset_c1,
                   vset=[(code, float(volts)) for code, volts in enumerate(dac)],
                   vcomp_offset_v=measure.worst(offsets), vcomp_sigma_v=restore.sample_sigma(offsets),
                   vcomp_kick_c=kick)
     notes.update(pump="measured, vctrl to 25 mV from each rail; readings below zero within "
                       f"{PUMP_FLOOR * 1e9:g} nA (the rail's leakage) are set to zero",
-                 leak_a=f"measured at vctrl {oscillator.MIDDLE} V, larger of vset {LEAK_VSET[0]} and {LEAK_VSET[1]} V",
+                 leak_a=f"measured: idle pump at code {LOCK_CODE} and {oscillator.MIDDLE} V, and the filter bench's "
+                        "leakage of filter and comparator, the largest of its four cases",
                  r1_ohm=f"measured from the admittance at {FILTER_AC[0]:g} and {FILTER_AC[1]:g} Hz",
                  preset_vctrl_ohm="measured with vset ideal, the DAC's output resistance left out",
                  preset_c1_ohm="measured with vset ideal, the DAC's output resistance left out",
@@ -314,7 +321,7 @@ def main():
     _, up_lock, down_lock = currents[LOCK_CODE]
     spice.figure("icp_ua", 1e6 * 0.5 * (np.interp(lock_vctrl, currents[LOCK_CODE][0], up_lock)
                                         + np.interp(lock_vctrl, currents[LOCK_CODE][0], down_lock)))
-    spice.figure("leak_na", values["leak_a"] * 1e9)
+    spice.figure("leak_na", leak * 1e9)
     spice.figure("r1_kohm", r1 / 1e3)
     spice.figure("c1_pf", c1 * 1e12)
     spice.figure("c2_pf", c2 * 1e12)

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from . import bandwidth, oscillator, restore, spice
-from .filterdecks import level, supply, wires
+from .filterdecks import SHUNT, level, supply, wires
 from .measure import MeasureError
 
 NOISE_SWEEP = "dec 10 1e4 1e9"
@@ -39,15 +39,16 @@ def set_pump(vdd, code, state):
 
 
 # ---------------------------------------------------------------- pump table
-def pump_table(here, codes, sweep):
+def pump_table(here, codes, sweep, idle_code):
     """Up and down current of each code over a vctrl sweep (start, stop, step), as
-    {code: (vctrl, up, down)}. vctrl takes the up current in at its positive terminal."""
+    {code: (vctrl, up, down)}, and the current that the pump pushes into vctrl at idle_code
+    with both switches off, as (vctrl, current). vctrl takes the up current in at its
+    positive terminal."""
     vdd, folder = here["vdd"], here["dir"]
     control = []
-    for code in codes:
-        for state in ("up", "down"):
-            control += set_pump(vdd, code, state)
-            control += [f"dc Vctrl {sweep[0]:.4f} {sweep[1]:.4f} {sweep[2]:.4f}", f"wrdata pump_{state}{code}.txt i(Vctrl)"]
+    for code, state in [(code, state) for code in codes for state in ("up", "down")] + [(idle_code, "idle")]:
+        control += set_pump(vdd, code, state)
+        control += [f"dc Vctrl {sweep[0]:.4f} {sweep[1]:.4f} {sweep[2]:.4f}", f"wrdata pump_{state}{code}.txt i(Vctrl)"]
     body = (supply(here) + level("bias_en", vdd) + BIAS + pump_inputs(vdd, codes[0], "idle")
             + f"Vctrl vctrl 0 {oscillator.MIDDLE}\n" + PUMP
             + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
@@ -60,31 +61,8 @@ def pump_table(here, codes, sweep):
         if up["time"].size != count or not np.allclose(up["time"], down["time"]):
             raise MeasureError(f"the sweep of code {code} holds {up['time'].size} points, not {count}")
         table[code] = (up["time"], up["current"], -down["current"])
-    return table
-
-
-# ---------------------------------------------------------------- leakage
-def leakage(here, code, vctrl, vsets):
-    """Current that the idle pump, the filter with preset low and the comparator on c1
-    with clk low push into vctrl held at vctrl, for each vset level, as {vset: amperes}.
-
-    No rshunt here, since it would add its own 45 pA at vctrl.
-    """
-    vdd = here["vdd"]
-    control = []
-    for index, volts in enumerate(vsets):
-        control += [f"alter Vset dc = {volts}", "op", f"echo leak {index} $&i(Vctrl)"]
-    body = (supply(here) + level("bias_en", vdd) + BIAS + pump_inputs(vdd, code, "idle")
-            + f"Vctrl vctrl 0 {vctrl}\n" + PUMP
-            + f"Vset vset 0 {vsets[0]}\n" + level("preset", 0.0) + "Xfilter vctrl c1 vset preset vdd 0 filter\n"
-            + level("clk", 0.0) + level("swap", 0.0) + "Xcomp clk swap c1 vset above vdd 0 vcomp\n"
-            + "Nload_p load above vdd vdd pmos_rvt nfin=2 l=20n\nNload_n load above 0 0 nmos_rvt nfin=2 l=20n\n"
-            + f".nodeset v(xcomp.q)=0 v(xcomp.qb)={vdd}\n.options noopiter\n"
-            + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
-    found = restore.echoed(spice.run("leak_model", body), "leak")
-    if len(found) != len(vsets):
-        raise MeasureError("the leakage run did not report every vset level")
-    return {volts: found[str(index)] for index, volts in enumerate(vsets)}
+    idle = spice.read_wrdata(folder / f"pump_idle{idle_code}.txt", ["current"])
+    return table, (idle["time"], idle["current"])
 
 
 # ---------------------------------------------------------------- filter
@@ -94,7 +72,7 @@ def preset_impedance(here, vset):
     control = ["op", "echo base v $&v(vctrl)", "echo base c $&v(c1)",
                f"alter Iv dc = {PROBE}", "op", "echo into_v v $&v(vctrl)", "echo into_v c $&v(c1)",
                "alter Iv dc = 0", f"alter Ic dc = {PROBE}", "op", "echo into_c v $&v(vctrl)", "echo into_c c $&v(c1)"]
-    body = (supply(here) + f"Vset vset 0 {vset}\n" + level("preset", vdd) + "Xfilter vctrl c1 vset preset vdd 0 filter\n"
+    body = (supply(here) + SHUNT + f"Vset vset 0 {vset}\n" + level("preset", vdd) + "Xfilter vctrl c1 vset preset vdd 0 filter\n"
             + "Iv 0 vctrl dc 0\nIc 0 c1 dc 0\n" + wires("vctrl", "preset")
             + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
     log = spice.run("preset_model", body)
@@ -108,7 +86,7 @@ def preset_impedance(here, vset):
 def filter_admittance(here, frequencies):
     """Admittance of the filter at vctrl with preset low, at each frequency."""
     low, high = min(frequencies), max(frequencies)
-    body = (supply(here) + f"Vset vset 0 {oscillator.MIDDLE}\n" + level("preset", 0.0)
+    body = (supply(here) + SHUNT + f"Vset vset 0 {oscillator.MIDDLE}\n" + level("preset", 0.0)
             + f"Vctrl vctrl 0 dc {oscillator.MIDDLE} ac 1\nXfilter vctrl c1 vset preset vdd 0 filter\n"
             + f".control\nac dec 20 {low:g} {high:g}\nlet admittance = -i(Vctrl)\n"
             + "wrdata filter_ac.txt admittance\necho beatbench_end\n.endc\n")

@@ -19,14 +19,6 @@ def codes_around(placing, targets, reach=1):
     return sorted(code for code in codes if 0 <= code <= 255)
 
 
-def span_codes(first, last, extra=()):
-    """Codes of a span for the model's per-bit fit: every even code, both codes of every carry
-    into a multiple of 16, and the extra codes, all from first to last."""
-    codes = {code for code in range(first, last + 1) if code % 2 == 0 or (code + 1) % 16 == 0}
-    codes.update(code for code in extra if first <= code <= last)
-    return sorted(code for code in codes if 0 <= code <= 255)
-
-
 def bracket(frequencies, target):
     """Adjacent codes (k, k + 1), both in {code: frequency}, whose frequencies hold target, or None."""
     for code in sorted(frequencies):

@@ -29,10 +29,6 @@ class Bands(unittest.TestCase):
         self.assertEqual(blockfit.codes_around(run, [4.0e9]), [119, 120, 121])
         self.assertEqual(blockfit.codes_around(run, [4.01e9, 3.2e9], reach=0), [88, 120, 121])
 
-    def test_span_holds_even_codes_carries_and_extras(self):
-        self.assertEqual(blockfit.span_codes(91, 100, [93, 120]), [92, 93, 94, 95, 96, 98, 100])
-        self.assertEqual(blockfit.span_codes(250, 258), [250, 252, 254, 255])
-
     def test_bracket_needs_two_neighbours_that_hold_the_target(self):
         table = {118: 3.98e9, 119: 4.01e9, 121: 4.06e9}
         self.assertEqual(blockfit.bracket(table, 4.0e9), (118, 119))
