@@ -18,8 +18,8 @@ those listed in ASSUMED, which the file's header and its comments repeat. The ru
     drift           the 4.0 GHz band at 0.665 and 0.735 V, and at -40 and 125 C
     pump table      up and down current of nine codes over vctrl, to 25 mV from the rails
     leakage         the idle pump into vctrl at 0.325 V, plus the filter bench's leakage
-                    of the filter with preset low and the comparator on c1, the largest of
-                    its four cases
+                    of the filter with preset low and the comparator on c1, with vset on
+                    at either end of its span (vset is on in every state but off)
     filter          R1, C1 and C2 from the filter's admittance at 1 kHz and 100 MHz, and
                     the preset switches from operating points with vset held ideal
     vset DAC        every code (filter bench's transient)
@@ -167,11 +167,11 @@ def pump_rows(here):
 
 def leakage(here, dac, pump_idle):
     """Current into vctrl in lock: the idle pump's, and the filter's with preset low and
-    the comparator on c1 through the filter bench's run, the larger in size of vset off and
-    vset at the far end of its span."""
+    the comparator on c1 through the filter bench's run. vset is on in every state but off,
+    so the cases with vset on count, the worse of vset at either far end of its span."""
     rout, off = filterdecks.dac_points(here)
     filter_leak = filterdecks.leak_run(here, True, dac, rout, off)
-    return pump_idle - measure.worst(filter_leak.values()), rout
+    return pump_idle - measure.worst(value for case, value in filter_leak.items() if case.startswith("on_")), rout
 
 
 def comparator_rows(here, dac, rout):
@@ -270,7 +270,7 @@ def main():
     notes.update(pump="measured, vctrl to 25 mV from each rail; readings below zero within "
                       f"{PUMP_FLOOR * 1e9:g} nA (the rail's leakage) are set to zero",
                  leak_a=f"measured: idle pump at code {LOCK_CODE} and {oscillator.MIDDLE} V, and the filter bench's "
-                        "leakage of filter and comparator, the largest of its four cases",
+                        "leakage of filter and comparator with vset on at either end of its span, the worse",
                  r1_ohm=f"measured from the admittance at {FILTER_AC[0]:g} and {FILTER_AC[1]:g} Hz",
                  preset_vctrl_ohm="measured with vset ideal, the DAC's output resistance left out",
                  preset_c1_ohm="measured with vset ideal, the DAC's output resistance left out",
