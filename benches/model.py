@@ -24,7 +24,7 @@ those listed in ASSUMED, which the file's header and its comments repeat. The ru
                     the preset switches from operating points with vset held ideal
     vset DAC        every code (filter bench's transient)
     comparator      kick of one firing (filter bench's kick run), and the offset over
-                    OFFSET_SEEDS seeds (filter bench's search)
+                    four seeds (filter bench's search)
     divider         clock-to-fb delay and start count at 4.0 GHz, N = 16
     detector        reset pulse and static offset at zero phase error
     noise (ss_hot)  the ring's impulse sensitivity and .noise, the pump's output noise with

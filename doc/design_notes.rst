@@ -921,6 +921,180 @@ beside assumed values. None is a corner's characterised figure.
    case, the supply ramp in integer mode, is not affected, but a rise judged
    over single reference cycles cannot be met there while the modulator runs.
 
+14. Model bench
+===============
+
+The model bench (``benches/model.py``) characterises every block on
+transistors at the corner through the cells that signoff passes in, writes
+the model's parameter file (``model_params.txt`` in the bench's run folder)
+and runs the model's ``rows`` case on it. Each figure of that case is
+printed under its own name, so the rows of the specification and the
+project's rows read ``model.relock_ns``, ``model.track_rise_pct`` and so on.
+The bench fails when the model is missing, refuses the file, or prints no
+figure for a row. ``make model-bench`` runs it at ``CORNER``, and
+``make trade`` runs the model's pump-code sweep on the file written at
+ss_hot. The noise runs are made at ss_hot only.
+
+The parameter file is written from the runs below. Its header and the
+comment beside each value say how the value was found.
+
+==========================  ===================================================================
+Parameter                   Run
+==========================  ===================================================================
+band                        every code from below 3.184 GHz to above 4.4 GHz at vctrl 0.325 V,
+                            and a placing run over codes 64 to 255
+fine                        the bands nearest 3.2, 4.0 and 4.4 GHz at vctrl 0.10, 0.20, 0.325,
+                            0.45 and 0.55 V, a run a vctrl
+vtoi_pole_hz, osc_start_s   the 4.0 GHz band with the ring at its mean bias, and en to the
+                            first rise of tap_div
+drift_*                     the 4.0 GHz band at 0.665 and 0.735 V and at −40 and 125 °C
+pump                        codes 2, 4, 6 to 10, 12 and 14, vctrl in 50 mV steps to 25 mV from
+                            each rail
+leak_a                      the idle pump at 0.325 V and the filter bench's leakage run
+r1_ohm, c1_f, c2_f          the filter's admittance at 1 kHz and 100 MHz
+preset_*_ohm                operating points with preset high and vset held ideal
+vset                        every code (the filter bench's transient)
+vcomp_*                     the filter bench's kick run, and its offset search over four seeds
+divider_*                   4.0 GHz, N = 16, clock from a sine through two inverters
+pfd_*                       three reference cycles at zero phase error
+osc_noise                   16 charge kicks and .noise at 24 bias points of the 4.0 GHz band
+pump_noise                  code 8 with both sources on, times the reset pulse's share of a
+                            period
+vtoi_noise                  nfine less pfine, referred to vctrl, bias block included
+==========================  ===================================================================
+
+Three inputs are not simulated and are stated as assumptions in the file.
+``divider_fmax_hz`` is set 5 % above band 255, which the divider row
+requires the divider to count. ``ref_noise`` is a floor of 1e−34 s²/Hz
+(0.1 ps rms over 100 MHz). R1's noise is the model's own 4kTR at the
+corner's temperature. The V-to-I's noise takes nfine and pfine with equal
+weight, and the preset paths leave out the DAC's output resistance
+(808 Ω at tt in the ``filter`` bench).
+
+The table below gives the model's figures on the file that the bench wrote
+at each corner (``signoff sim signoff/beatspread.toml model --corner X``,
+blocks on the schematic, rows from the model). Misses are in bold.
+
+=====================  ======================  ==========  ==========  ==========
+Figure                 Row                     tt          ss_hot      ff_cold
+=====================  ======================  ==========  ==========  ==========
+relock_ns              at most 1000            604.9       844.2       385.7
+                       at most 500 (stretch)   **604.9**   **844.2**   385.7
+bw_min_mhz             at least 2.5            4.13        2.85        4.94
+bw_max_mhz             at most 6.0             4.26        3.36        5.53
+pm_min_deg             at least 50             62.1        61.9        61.0
+jitter_ps              at most 4.0 (ss_hot)    not run     2.29        not run
+jitter_spread_ps       at most 15 (stretch)    not run     7.34        not run
+peak_reduction_db      at least 10             11.62       11.67       11.60
+deviation_pct          0.45 to 0.55            0.503       0.502       0.505
+track_rise_pct         at most 0.1             0.098       **0.113**   0.075
+track_losses           0                       0           0           0
+carry_reversals        0                       0           0           0
+cpu_min                about 5 (budget)        4.31        **6.74**    4.76
+=====================  ======================  ==========  ==========  ==========
+
+The block figures behind those rows are below, from the same runs.
+
+=====================  ==========  ==========  ==========
+Figure                 tt          ss_hot      ff_cold
+=====================  ==========  ==========  ==========
+band_4g0               118         170         90
+kvco_mhz_per_v         894         662         1038
+vtoi_pole_mhz          252         166         402
+osc_start_ps           184         429         125
+drift_mhz_per_mv       4.80        5.08        4.14
+drift_mhz_per_c        −4.03       −4.72       −3.40
+icp_ua (code 8)        35.7        28.9        46.7
+leak_na                −0.10       −3.95       −0.12
+preset_vctrl_kohm      2.23        3.35        1.42
+preset_c1_kohm         0.280       0.419       0.177
+vcomp_sigma_mv         0.81        1.36        0.63
+vcomp_kick_fc          1.14        0.49        2.74
+divider_delay_ps       35.5        47.6        27.4
+pfd_reset_ps           53.9        69.3        44.0
+pfd_offset_ps          −0.15       −0.07       −0.02
+l1mhz_dbc_hz           not run     −92.1       not run
+=====================  ==========  ==========  ==========
+
+At ss_hot the jitter estimate is made of the ring (1.36 ps), the V-to-I
+(1.74 ps), the pump (0.46 ps), R1 (0.37 ps), the comparator's kick
+(0.10 ps) and the assumed reference (0.02 ps). ``make trade`` on the same
+file gives relock and jitter from 1208 ns and 4.57 ps at code 2 to 287 ns
+and 1.87 ps at code 14, with 488 ns and 2.29 ps at code 8.
+
+The divider's delay is read from the last clock edge before each fb edge,
+so it is taken modulo one clock period, and the start count (0 at every
+corner) is counted the same way. The model adds the two, so the first fb
+edge after a release lands where the transistors put it.
+
+14.1 A band table of a few clusters
+   The first run listed 23 codes: a placing run, the codes around 3.2,
+   3.25, 4.0 and 4.4 GHz and the carries into multiples of 32. The model's
+   per-bit fit of that table gave bits 1 to 4 weights of 15.7, 39.2, 95.8
+   and 142.9 MHz against about 30, 60, 120 and 240, and read a step of
+   215 MHz from band 111 to 112. The carry case chose that step and never
+   stepped across it, and the supply ramp rose 7.8 % with two losses of
+   lock (tt). Every code of the range is now measured.
+
+14.2 Every second band
+   To save time the table then held every even code, both codes of each
+   carry into a multiple of 16 and the codes around the targets. The fitted
+   odd codes made neighbouring steps differ by more than the learned step's
+   tolerance, so the logic's step registers took bit 1 as a carry bit, and
+   the ss_hot supply ramp rose 0.153 %. The step registers are worked out
+   from every step of the range, as the logic would from a whole table, so
+   every code is measured again, at about 35 s more at ss_hot.
+
+14.3 Filter fit on the leakage
+   The filter's admittance at 1 kHz has a real part of 4.1·10⁻¹⁰ S, 0.25 %
+   of its size, from the switches' leakage, and the fit's check at 0.1 %
+   failed on it. The check now covers only the three parts the fit uses:
+   the imaginary part at 1 kHz and both parts at 100 MHz.
+
+14.4 Leakage operating point at ff_cold
+   One operating point of the idle pump, the filter and the comparator
+   failed at ff_cold after 70 s with a time step too small. The filter's
+   and the comparator's leakage now come from the filter bench's own run,
+   and the pump's from one more sweep of the pump table deck.
+
+14.5 Kicks too close for the ISF fit
+   Kicks every 3.05 periods left 1.55 periods after the 1.5-period guard,
+   and a segment held a single edge of a set. The bench kicks every
+   3.5625 periods, which puts 16 kicks at 16 distinct phases and leaves
+   2.06 periods to fit.
+
+14.6 Bench time
+   The detector bench's twelve cycles took 0.5 CPU minutes, and the model
+   bench runs three cycles at zero error (8 s). The pump table of 15 codes in
+   25 mV steps took 51 s, and nine codes in 50 mV steps take 14 to 34 s.
+   The time of each part is printed as ``time_PART_s``. At ss_hot the bands take
+   134 s, the fine curves 44 s, the noise runs 102 s and the comparator
+   32 s, and the bench took 6.74 CPU minutes on a machine loaded by other
+   runs, over the budget of about 5. The band table
+   cannot be thinned (note 14.2), so the budget is missed at ss_hot and is
+   listed.
+
+14.7 Frequency rise at band steps at ss_hot (open, review finding AR4)
+   On the table measured at ss_hot the supply ramp rises 0.113 % above
+   the programmed frequency in one reference cycle, against the row's
+   0.1 %, where the model's ss_hot test file, whose bands rise in equal
+   steps but for one two-step carry, gives 0.059 %. The measured steps in
+   the range run from 16.8 to 23.0 MHz (median 19.1 MHz, largest 159 to 160),
+   so the step registers take bit 2 as the carry bit and the lead grows to
+   four cycles. With the test file's bands and fine curve in place of the
+   measured ones, and every other value as measured, the rise is 0.071 %.
+   The test file's preset resistances lower it to 0.107 %, and its
+   comparator offset, V-to-I pole, start latency or pump table move it by
+   at most 0.01 %. The band step rule of the logic is not changed here, and
+   the row stays a listed miss at ss_hot. At tt the same ramp rises 0.098 %.
+
+14.8 Comparator spread from four seeds (open)
+   The bench searches four seeds, 32 to 39 s with the kick run, and reads
+   0.81 mV σ at tt against 1.22 mV over the filter bench's ten seeds. The
+   tracking window is sized from 3σ of this figure, so a low estimate
+   narrows it. Ten seeds would add about a minute at each corner.
+
+
 15. Logic bench
 ===============
 
