@@ -50,25 +50,25 @@ from beatbench import (bandwidth, blockdecks, blockfit, divider, drift, filterde
 REFERENCE    = 250e6
 SPAN         = (3.184e9, 4.4e9)                       # 3.2 GHz less the spread, and 4.4 GHz
 MARGIN       = 2                                      # codes measured beyond each end of the span
-EXTEND       = 3
+EXTEND       = 3                                      # codes added each side of an end still open
 FINE_TARGETS = (3.2e9, 4.0e9, 4.4e9)
 PLACING      = [64, 96, 128, 160, 192, 224, 255]
 FINE_VCTRL   = (0.10, 0.20, 0.45, 0.55)
 ROUNDS       = 2
 SUPPLY       = (0.665, 0.735)
 TEMPERATURE  = (-40.0, 125.0)
-PUMP_CODES   = [2, 4, 6, 7, 8, 9, 10, 12, 14]           # round(N/2) of every case, and the trade's sweep
+PUMP_CODES   = [2, 4, 6, 7, 8, 9, 10, 12, 14]         # round(N/2) of every case, and the trade's sweep
 PUMP_RAIL    = 0.025
 PUMP_STEP    = 0.05
 PUMP_FLOOR   = 50e-9                                  # a reading below zero by less is the rail's leakage
 LOCK_CODE    = 8
 FILTER_AC    = (1e3, 1e8)
-OFFSET_SEEDS = filterdecks.SEEDS[:4]
-DIVIDER_WORDS = [16] * 2
+OFFSET_SEEDS = filterdecks.SEEDS[:4]                  # 9 s a seed; the filter bench runs ten
+MODULI       = [16] * 2
 NOISE_AT     = "ss_hot"
 OFFSETS      = (1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 KICKS        = 16
-SPACING      = 3.5                                    # kicks at 16 phases, 2.05 periods fitted after each
+SPACING      = 3.5                                    # kicks at 16 phases, 2.06 periods fitted after each
 FMAX_MARGIN  = 1.05
 
 ASSUMED = {
@@ -187,13 +187,13 @@ def comparator_rows(here, dac, rout):
 def divider_rows(here):
     folder = here["dir"] / "divider"
     program = divider.compile_sequencer(folder)
-    body, stop = divider.source_deck("divider", program, here["vdd"], 16 * REFERENCE, DIVIDER_WORDS)
-    clock, fb, _ = divider.run_case("divider", folder, body, stop, DIVIDER_WORDS, here["vdd"])
-    errors = divider.modulus_errors(divider.period_counts(clock, fb, len(DIVIDER_WORDS) - 1), DIVIDER_WORDS[1:])
+    body, stop = divider.source_deck("divider", program, here["vdd"], 16 * REFERENCE, MODULI)
+    clock, fb, _ = divider.run_case("divider", folder, body, stop, MODULI, here["vdd"])
+    errors = divider.modulus_errors(divider.period_counts(clock, fb, len(MODULI) - 1), MODULI[1:])
     if errors:
         raise measure.MeasureError(f"the divider miscounts {errors} periods at 4.0 GHz")
     release = divider.RESET_RELEASE + divider.MOD_EDGE / 2
-    return divider.clock_to_fb(clock, fb), divider.start_cycles(clock, fb, release, DIVIDER_WORDS[0])
+    return divider.clock_to_fb(clock, fb), divider.start_cycles(clock, fb, release, MODULI[0])
 
 
 # ---------------------------------------------------------------- noise
