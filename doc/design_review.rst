@@ -103,9 +103,10 @@ The table below lists the findings of the first review.
        vctrl and the C1 node and releases the divider on the same reference
        edge as the ring.
      - Model relock at every corner. One transistor run of the wake latency.
-     - Standby and wake met by ``standby_wake`` (model). Model relock row not
-       built yet (606 ns at 3.2 GHz on the test parameter file at tt, model).
-       Transistor run of the wake latency not built yet.
+     - Standby and wake met by ``standby_wake`` (model). Relock met at every
+       corner, 844.2 ns at worst (ss_hot, model bench). The ring's start
+       latency from en is a transistor run of the model bench at each corner
+       and goes into the model's relock.
    * - DR7
      - The loop bench as first planned took about 45 min a corner, over the
        30-minute limit, with no time for the faults.
@@ -183,8 +184,10 @@ is listed below with what the project does about it.
      - ``dco_drift`` bench (drift per °C and per mV at each corner). Logic
        bench and model runs.
      - Met by ``track_supply_down``, ``track_supply_up`` and
-       ``drift_track_hot`` (no loss, model). The model's ramps at each corner
-       are not built yet, for want of the model bench.
+       ``drift_track_hot`` (no loss, model). The model bench ramps the supply
+       at each corner with the ring's drift measured there: no loss at any
+       corner, but the largest rise at a band step is 0.113 % at ss_hot
+       against 0.1 % (row ``track_rise``, open, model).
    * - RV2
      - The settling run replaced the V-to-I by the fitted element, and the
        model omits the V-to-I, so a pole at the V-to-I output would take phase
@@ -196,8 +199,8 @@ is listed below with what the project does about it.
        model.
      - ``loop`` bench settling run. Row ``vtoi_pole`` of the dco bench.
      - Met by the settling run and ``vtoi_pole`` at every corner (166 MHz at
-       worst, ss_hot, schematic). The model integrates the phase through the
-       pole, whose value at each corner waits for the model bench.
+       worst, ss_hot, schematic). The model bench measures the pole at each
+       corner and the model integrates the phase through it.
    * - RV3
      - The relock budget omits the comparator's offset and the time to restore
        the filter. Measured vcomp offset is 1.5 to 1.85 mV σ (3σ about 5.5 mV,
@@ -210,9 +213,10 @@ is listed below with what the project does about it.
      - ``filter`` bench (offset over 10 seeds, preset settling). Model relock
        row.
      - Offset cancelling met by the filter bench: restore error 1.21, 1.09 and
-       1.40 mV at 3σ at tt, ss_hot and ff_cold against 2 mV (schematic). The
-       model times relock from the wake request, and its relock row is not
-       built yet.
+       1.40 mV at 3σ at tt, ss_hot and ff_cold against 2 mV (schematic).
+       Relock from the wake request is met at every corner: 604.9, 844.2 and
+       385.7 ns at tt, ss_hot and ff_cold against 1 µs (model bench, model
+       with the blocks characterised on the schematic).
    * - RV4
      - During a band search the trial bands (up to 9.3 GHz at ff_cold) passed
        the buffer to clk_out, the running chip's main clock, specified to
@@ -264,8 +268,9 @@ The table below lists the findings of this review.
        and the spread on: no band change back and forth over ten profile
        periods.
      - Met by ``track_carry`` (no reversal over ten profile periods, model).
-       The model's carry case gives no reversal on all four test parameter
-       files. Its figures at each corner wait for the model bench.
+       The model bench's carry case gives no reversal at tt, ss_hot and
+       ff_cold (row ``carry_chatter``, model with the band table measured on
+       the schematic).
    * - AR2
      - The CPU budget summed to 268 core-minutes, with the faults counted at
        every corner, which takes 134 minutes on a two-core CI machine against
@@ -293,8 +298,9 @@ The table below lists the findings of this review.
        relock cases at N = 12.8, 16 and 17.6 with the MASH running.
      - Met by the filter bench at every corner: restore error at most 1.40 mV
        at 3σ, vset step at most 0.980 mV, span rows met (schematic). Model
-       relock rows not built yet. On the test parameter file at tt, relock at
-       3.2 GHz is 606 ns, over the 0.5 µs stretch row (model).
+       relock met at every corner, 844.2 ns at worst (ss_hot, model bench).
+       The 0.5 µs stretch row is missed at tt (604.9 ns) and ss_hot, and met
+       at ff_cold (385.7 ns).
    * - AR4
      - At ff_cold and 4.4 GHz with the spread on, a band step up adds 40 MHz
        (up to 4.48 GHz at a 3σ carry) for about 90 ns, so a down-spread clock
@@ -306,10 +312,10 @@ The table below lists the findings of this review.
        its programmed frequency over any reference cycle during the supply
        ramp, at most 0.1 %.
      - Met by ``track_supply_down`` and ``track_supply_up`` (0.045 and 0.016 %,
-       model). The model's supply ramps stay within 0.1 % on all four test
-       parameter files, and its row waits for the model bench. Open on the test
-       files: 0.104 % on a temperature ramp with a curved fine curve and
-       0.135 % in the carry case at ff_cold (model).
+       model). Row ``track_rise`` of the model bench is met at tt (0.098 %)
+       and ff_cold (0.075 %) and open at ss_hot (0.113 %), where the measured
+       band steps are uneven and the step logic takes bit 2 for a carry bit
+       (model).
    * - AR5
      - vcomp fired twice every 64 cycles, so its kick made lines every 3.9 MHz,
        at the loop bandwidth where the loop does not suppress them, about
@@ -322,5 +328,6 @@ The table below lists the findings of this review.
        term in the model's jitter report.
      - The logic checks every 512 cycles, and the kick is a term of the model's
        jitter (``jitter_kick_ps``). The filter bench measures a net 0.49 to
-       2.74 fC a firing (schematic). The pump bench case is not built yet, and
-       the kick term has no corner figure until the model bench.
+       2.74 fC a firing (schematic), and at ss_hot the kick term is 0.10 ps of
+       the 2.29 ps estimate (model bench). The pump bench case is not built
+       yet.
