@@ -147,15 +147,26 @@ def block(name, supply="vdd"):
 
 
 # ---------------------------------------------------------------- settling run
-# 800 ns, inside the 1 us of the relock row. The filter's zero at 0.70 MHz leaves a slow
-# tail of about 230 ns; at 125 cycles the tt run still moved 1.8 ps between its last
-# two decades, close to FLAT, and read 8.0 ps against the 10 ps of the lock row.
+# 800 ns to the frequency step, inside the 1 us of the relock row. The filter's zero at
+# 0.70 MHz leaves a slow tail of about 230 ns; at 125 cycles the tt run still moved 1.8 ps
+# between its last two decades, close to FLAT, and read 8.0 ps against the 10 ps of the
+# lock row.
 SETTLE_CYCLES = 200
 START_LAG     = 110e-12          # fb behind ref at the first reference edge
 LEAST_START   = 100e-12
 FLAT          = 2e-12            # largest change of the mean error between the last two decades
 PRESET_END    = 0.5e-9
 SETTLE_STEP   = "100p"
+
+# The reference steps up by 2 MHz on the edge after the last settling cycle, 32 MHz at the
+# output or 0.12 to 0.18 of the fine range. vctrl then climbs 30 to 46 mV and overshoots
+# by about a tenth of that, which stays inside the tracking window (about 49 mV either
+# side of mid-window) and the element's fit. The error peaks near 370 ps and takes about
+# 240 cycles to come back within a few ps, again through the filter's zero.
+FREQUENCY_STEP   = 2e6
+FREQUENCY_CYCLES = 240
+STEP_CYCLE       = SETTLE_CYCLES - 1     # the last cycle at the old period
+RUN_CYCLES       = SETTLE_CYCLES + FREQUENCY_CYCLES
 
 
 def settle_deck(character, corner, edges, stop):
@@ -189,12 +200,17 @@ echo beatbench_end
 """
 
 
+def settle_start(character):
+    """Time of the first reference edge: START_LAG ahead of the element's first fb edge."""
+    return 0.5 * N / character["f_preset"] + character["tdiv"] - START_LAG
+
+
 def settle(corner, character):
-    """The loop with the phase element in place of oscillator and divider, from a preset start."""
+    """The loop with the phase element in place of oscillator and divider, from a preset start,
+    then a step of the reference frequency."""
     folder = corner["dir"] / "settle"
     element.build(folder)
-    first_fb = 0.5 * N / character["f_preset"] + character["tdiv"]
-    edges = first_fb - START_LAG + PERIOD * np.arange(SETTLE_CYCLES)
+    edges = loop.stepped_edges(settle_start(character), PERIOD, RUN_CYCLES, STEP_CYCLE, FREQUENCY_STEP)
     stop = edges[-1] + 0.75 * PERIOD
     spice.run("settle", settle_deck(character, corner, edges, stop), folder=folder,
               extra_includes=[element.SUBCIRCUIT])
@@ -212,10 +228,15 @@ def settle(corner, character):
         for cycle, (when, error, volts) in enumerate(zip(reference, errors, vctrl)):
             table.write(f"{cycle},{when * 1e9:.6f},{error * 1e12:.4f},{volts:.6f}\n")
 
-    # The static offset is taken as the mean error over the last ten cycles. The filter's slow
-    # tail is still in it, up to 0.5 ps a decade at the end.
-    return {"start": errors[0], "lock": loop.lock_error(errors), "drift": loop.drift(errors), "span": span,
-            "offset": loop.settled_error(errors)}
+    # Lock, drift and offset are read over the cycles ahead of the frequency step, as they
+    # were before the run had one, so the lock rows keep their meaning. The static offset
+    # is the mean error over the last ten of them, with the filter's slow tail still in it,
+    # up to 0.5 ps a decade.
+    phase = errors[:SETTLE_CYCLES]
+    return {"errors": errors, "vctrl": vctrl, "start": errors[0], "lock": loop.lock_error(phase),
+            "drift": loop.drift(phase), "span": span, "offset": loop.settled_error(phase),
+            "step_drift": loop.drift(errors), "step_lock": loop.lock_error(errors),
+            "step_vctrl": float(np.mean(vctrl[-10:]) - np.mean(vctrl[SETTLE_CYCLES - 10:SETTLE_CYCLES]))}
 
 
 # ---------------------------------------------------------------- characterisation
@@ -647,6 +668,9 @@ def main():
     spice.figure("offset_ps", settled["offset"] * 1e12)
     spice.figure("settle_vctrl_min_v", settled["span"][0])
     spice.figure("settle_vctrl_max_v", settled["span"][1])
+    spice.figure("step_vctrl_mv", settled["step_vctrl"] * 1e3)
+    spice.figure("step_lock_error_ps", settled["step_lock"] * 1e12)
+    spice.figure("step_drift_ps", settled["step_drift"] * 1e12)
     spice.figure("time_settle_s", cpu() - start)
     if settled["start"] < LEAST_START:
         problems.append(f"the settling run starts {settled['start'] * 1e12:.1f} ps off, under 100 ps")
@@ -654,7 +678,10 @@ def main():
         problems.append(f"vctrl runs over {settled['span'][0]:.3f} to {settled['span'][1]:.3f} V in the settling run, "
                         f"beyond the element's fit over {FINE_VCTRL[0]:.2f} to {FINE_VCTRL[-1]:.2f} V")
     if abs(settled["drift"]) > FLAT:
-        problems.append(f"the settling run still drifts {settled['drift'] * 1e12:.2f} ps at its end")
+        problems.append(f"the settling run still drifts {settled['drift'] * 1e12:.2f} ps before the frequency step")
+    if abs(settled["step_drift"]) > FLAT:
+        problems.append(f"the settling run still drifts {settled['step_drift'] * 1e12:.2f} ps at its end, "
+                        "after the frequency step")
 
     start = cpu()
     run = transistor(corner, character, settled["offset"])

@@ -81,6 +81,23 @@ def cubic_crossing(fit, target, low, high):
 
 
 # ---------------------------------------------------------------- phase
+def stepped_edges(first, period, cycles, step_cycle=-1, step_hz=0.0):
+    """Reference edge times with a frequency step, as the model's reference places them.
+
+    Edges up to and including step_cycle are period apart; every later interval is the
+    period at the stepped frequency. A step_cycle below zero keeps the whole train even.
+    """
+    if cycles < 1 or not (np.isfinite(first) and np.isfinite(period) and period > 0 and np.isfinite(step_hz)):
+        raise MeasureError("the reference train needs a start, a positive period and one cycle or more")
+    if step_cycle < 0:
+        return first + period * np.arange(cycles)
+    if not 1 / period + step_hz > 0:
+        raise MeasureError(f"a step of {step_hz:g} Hz leaves the reference at no frequency")
+    count = np.arange(cycles)
+    stepped = first + period * step_cycle + (count - step_cycle) / (1 / period + step_hz)
+    return np.where(count > step_cycle, stepped, first + period * count)
+
+
 def cycle_errors(reference, feedback):
     """fb minus ref at every reference edge, positive when fb lags.
 

@@ -102,6 +102,25 @@ class CubicCrossing(unittest.TestCase):
             loop.cubic_crossing({**self.FIT, "fit1": float("nan")}, 4e9, 0.1, 0.5)
 
 
+class SteppedEdges(unittest.TestCase):
+    def test_intervals_change_after_the_step_cycle(self):
+        edges = loop.stepped_edges(1e-9, PERIOD, 6, 2, 2e6)
+        np.testing.assert_allclose(edges[:3], 1e-9 + PERIOD * np.arange(3), rtol=0, atol=1e-18)
+        np.testing.assert_allclose(np.diff(edges), [PERIOD, PERIOD] + [1 / 252e6] * 3, rtol=1e-12)
+
+    def test_a_step_down_lengthens_the_period(self):
+        self.assertAlmostEqual(np.diff(loop.stepped_edges(0.0, PERIOD, 3, 0, -2e6))[-1], 1 / 248e6, delta=1e-20)
+
+    def test_no_step_keeps_the_train_even(self):
+        np.testing.assert_allclose(np.diff(loop.stepped_edges(0.0, PERIOD, 5, -1, 2e6)), [PERIOD] * 4, rtol=1e-12)
+
+    def test_a_step_to_no_frequency_or_no_period_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            loop.stepped_edges(0.0, PERIOD, 5, 1, -250e6)
+        with self.assertRaises(measure.MeasureError):
+            loop.stepped_edges(0.0, 0.0, 5)
+
+
 class CycleErrors(unittest.TestCase):
     def test_known_lag_and_lead(self):
         ref = reference()
