@@ -11,7 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from beatbench import bandwidth, divider, element, loop, loopcalc, measure, oscillator, pump, spice, timing  # noqa: E402
+from beatbench import (bandwidth, divider, element, loop, loopcalc, measure, oscillator, params, pfd, pump,  # noqa: E402
+                       spice, timing)
 
 # ---------------------------------------------------------------- conditions
 N           = 16
@@ -239,6 +240,124 @@ def settle(corner, character):
             "step_vctrl": float(np.mean(vctrl[-10:]) - np.mean(vctrl[SETTLE_CYCLES - 10:SETTLE_CYCLES]))}
 
 
+# ---------------------------------------------------------------- model run
+# Codes the bench adds to the band table when it has not measured them, so that the model's
+# per-bit fit has every bit. The response case runs on one band and reads no other.
+BIT_BANDS   = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+MODEL_FILE  = "model_params.txt"
+MODEL_CSV   = "model_response.csv"
+FMAX_MARGIN = 1.05
+
+ASSUMED = {
+    "preset_vctrl_ohm": "1 kOhm, assumed: the case starts vctrl and c1 on vset, so the preset carries no current",
+    "preset_c1_ohm": "1 kOhm, assumed, as for vctrl",
+    "vcomp_offset_v": "0, assumed: the settling run has no comparator and the case never fires it",
+    "vcomp_sigma_v": "0, assumed, as for the offset",
+    "vcomp_kick_c": "0, assumed, as for the offset",
+    "drift_supply_hz_per_v": "0, assumed: the case holds supply and temperature",
+    "drift_temp_hz_per_c": "0, assumed, as for the supply",
+    "osc_start_s": "0, assumed: the case starts the ring running at t = 0",
+    "divider_fmax_hz": "assumed 5 % above the fastest band measured; the case drops no edges",
+}
+
+
+def model_parameters(corner, character):
+    """The model's parameter file as values, notes and header, from what this bench measured."""
+    vctrl, hertz = character["element_curve"]
+    lock_band = character["band"]
+    bands = {code: hz for code, hz in character["bands"].items()}
+    bands[lock_band] = float(np.interp(oscillator.MIDDLE, vctrl, hertz))
+    codes = sorted(bands)
+    slope, offset = np.polyfit(codes, [bands[code] for code in codes], 1)
+    guessed = [code for code in BIT_BANDS if code not in bands]
+    for code in guessed:
+        bands[code] = float(offset + slope * code)
+    pump = character["pump"]
+    at_lock = int(np.argmin(np.abs(pump["vctrl"] - character["locked"])))
+    values = {
+        "corner": corner["name"], "vdd_v": corner["vdd"], "temp_c": corner["temp"], "wire_f": corner["cwire"],
+        "fref_hz": REFERENCE,
+        "r1_ohm": R1 * corner["rscale"], "c1_f": C1 * corner["cscale"], "c2_f": C2 * corner["cscale"],
+        "leak_a": float(pump["idle"][at_lock]), "preset_vctrl_ohm": 1e3, "preset_c1_ohm": 1e3,
+        "vset": sorted((code, float(volts)) for code, volts in character["dac"].items()),
+        "vcomp_offset_v": 0.0, "vcomp_sigma_v": 0.0, "vcomp_kick_c": 0.0,
+        "vtoi_pole_hz": character["pole"], "vctrl_mid_v": oscillator.MIDDLE,
+        "band": sorted(bands.items()),
+        "fine": [(lock_band, float(volts), float(hz)) for volts, hz in zip(vctrl, hertz)],
+        "drift_supply_hz_per_v": 0.0, "drift_temp_hz_per_c": 0.0, "osc_start_s": 0.0,
+        "divider_delay_s": character["tdiv"], "divider_start_cycles": character["divider_start"],
+        "divider_fmax_hz": FMAX_MARGIN * max(character["bands"].values()),
+        "pfd_reset_s": character["pfd_reset"], "pfd_offset_s": -character["pfd_offset"],
+        "pump": [(CODE, float(volts), float(up), float(down))
+                 for volts, up, down in zip(pump["vctrl"], pump["up"], pump["down"])],
+    }
+    notes = {
+        "r1_ohm": "drawn value times the corner's rscale", "c1_f": "drawn value times the corner's cscale",
+        "c2_f": "drawn value times the corner's cscale",
+        "leak_a": f"measured, the idle pump into vctrl at {pump['vctrl'][at_lock]:.4f} V",
+        "vset": "measured, every DAC code this bench read",
+        "vtoi_pole_hz": "measured at lock, lower of pfine and nfine",
+        "band": f"measured at vctrl {oscillator.MIDDLE} V, band {lock_band} from the element's fit"
+                + (f"\nassumed on the line through the measured bands: {', '.join(map(str, guessed))}"
+                   if guessed else ""),
+        "fine": "the element's curve: its fit through nfine against vctrl from the V-to-I's DC sweep",
+        "divider_delay_s": "measured at 4.0 GHz, N = 16", "divider_start_cycles": "measured",
+        "pfd_reset_s": "measured", "pfd_offset_s": "measured, the up less dn width at zero error as a delay of fb",
+        "pump": f"measured at code {CODE}, vctrl held",
+        **{name: "assumed, see the header" for name in ASSUMED},
+    }
+    header = ["Written by the loop bench from its runs at this corner, for the response case.",
+              "Assumed, not simulated:", *(f"  {name}: {text}" for name, text in ASSUMED.items()),
+              "Left out, since the response case visits neither: pump_headroom_v and the noise tables."]
+    return values, notes, header
+
+
+def model_response(corner, character, settled, model=params.MODEL):
+    """The model's response case on this bench's parameter file, with the settling run's
+    stimulus, as (errors, vctrl) at each reference cycle.
+
+    The start lag is the settling run's first error at the detector, which is START_LAG
+    less the reference's delay through its source resistance, so both runs start from the
+    same phase step.
+    """
+    folder = corner["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    values, notes, header = model_parameters(corner, character)
+    path = params.write(folder / MODEL_FILE, values, notes, f"{MODEL_FILE}   loop model parameters at "
+                        f"{corner['name']}", header)
+    table = folder / MODEL_CSV
+    table.unlink(missing_ok=True)
+    options = {"ratio": N, "band": character["band"], "icp": CODE, "vset_code": character["settle_code"],
+               "preset_end_s": PRESET_END, "lag_s": settled["start"], "cycles": RUN_CYCLES,
+               "step_cycle": STEP_CYCLE, "step_hz": FREQUENCY_STEP, "out": table}
+    params.run_case(path, "response", [f"{name}={value}" for name, value in options.items()], model=model)
+    return loop.read_response(table, RUN_CYCLES)
+
+
+def compare_with_model(corner, character, settled, model=params.MODEL):
+    """Run the model on the settling run's stimulus and print how far it lies from the run."""
+    errors, vctrl = model_response(corner, character, settled, model)
+    phase, frequency = agreement(settled["errors"], errors)
+    before, after = slice(SETTLE_CYCLES - 10, SETTLE_CYCLES), slice(-10, None)
+    spice.figure("model_lock_error_ps", loop.lock_error(errors[:SETTLE_CYCLES]) * 1e12)
+    spice.figure("model_offset_ps", loop.settled_error(errors[:SETTLE_CYCLES]) * 1e12)
+    spice.figure("model_step_peak_error_ps", measure.worst(errors[SETTLE_CYCLES:]) * 1e12)
+    spice.figure("model_step_vctrl_mv", (np.mean(vctrl[after]) - np.mean(vctrl[before])) * 1e3)
+    spice.figure("phase_step_error_pct", phase)
+    spice.figure("freq_step_error_pct", frequency)
+
+
+def agreement(transistors, model):
+    """phase_step_error_pct and freq_step_error_pct (see loop.step_error_pct) of the model's
+    errors against the settling run's, both over RUN_CYCLES cycles."""
+    if len(model) != len(transistors):
+        raise measure.MeasureError(f"the model gives {len(model)} cycles and the settling run {len(transistors)}")
+    baseline = loop.settled_error(transistors[:SETTLE_CYCLES])
+    phase = loop.step_error_pct(model[:SETTLE_CYCLES], transistors[:SETTLE_CYCLES], baseline)
+    frequency = loop.step_error_pct(model[SETTLE_CYCLES:], transistors[SETTLE_CYCLES:], baseline)
+    return phase, frequency
+
+
 # ---------------------------------------------------------------- characterisation
 BAND_PROBES    = (112, 160, 208)
 BAND_ROUNDS    = 4
@@ -285,7 +404,8 @@ def search_band(folder):
 
 
 def divider_timing(folder, vdd):
-    """Clock-to-fb delay at 4.0 GHz, N = 16, and the 20 to 80 % rise of fb into the detector."""
+    """Clock-to-fb delay at 4.0 GHz, N = 16, the 20 to 80 % rise of fb into the detector, and
+    the clock edges counted from the reset's release to the first count."""
     program = divider.compile_sequencer(folder)
     body, stop = divider.source_deck("divider", program, vdd, TARGET, DIVIDER_WORDS)
     clock, fb, wave = divider.run_case("divider", folder / "divider", body, stop, DIVIDER_WORDS, vdd)
@@ -294,35 +414,40 @@ def divider_timing(folder, vdd):
     if errors:
         raise measure.MeasureError(f"the divider miscounts {errors} periods at 4.0 GHz")
     rise = timing.transition_times(wave["time"], wave["fb"], 0.0, vdd, "rise", after=settled[0] - 0.1e-9)
-    return divider.clock_to_fb(clock, settled), float(np.median(rise))
+    start = divider.start_cycles(clock, fb, divider.RESET_RELEASE + divider.MOD_EDGE / 2, DIVIDER_WORDS[0])
+    return divider.clock_to_fb(clock, settled), float(np.median(rise)), start
 
 
-def pump_current(folder, vdd, vctrl):
-    """Up and down current of the pump at code 8 into vctrl held at the locked value."""
-    states = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0)}
+def pump_table(folder, vdd, vctrls):
+    """Up, down and idle current of the pump at code 8 into vctrl held at each voltage, as
+    arrays over vctrls. Idle is what the pump leaks into vctrl with both switches off."""
+    states = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0), "idle": (0, 1, 0, 1)}
     steps = []
-    for name, (up, upb, dn, dnb) in states.items():
-        for node, value in zip(("up", "upb", "dn", "dnb"), (up, upb, dn, dnb)):
-            steps.append(f"alter V{node} dc={value * vdd:.4f}")
-        steps += ["op", f"let {name}_current = i(Vctrl)", f"print {name}_current"]
+    for index, vctrl in enumerate(vctrls):
+        steps.append(f"alter Vctrl dc={vctrl:.5f}")
+        for name, switches in states.items():
+            for node, value in zip(("up", "upb", "dn", "dnb"), switches):
+                steps.append(f"alter V{node} dc={value * vdd:.4f}")
+            steps += ["op", f"let {name}_{index} = i(Vctrl)", f"print {name}_{index}"]
     body = f"""
 {OPTIONS}
 Vdd vdd 0 {{vdd}}
 {level("en", vdd)}{bits("icp", CODE, 4, vdd)}{"".join(level(node, 0.0) for node in ("up", "upb", "dn", "dnb"))}
 {bias_block()}
 Nvtoi_diode ibias_vtoi ibias_vtoi vdd vdd pmos_rvt nfin=4 l=20n
-{block("pump")}Vctrl vctrl 0 {vctrl:.5f}
+{block("pump")}Vctrl vctrl 0 {vctrls[0]:.5f}
 .control
 {chr(10).join(steps)}
 echo beatbench_end
 .endc
 """
     log = spice.run("pump_current", body, folder=folder)
-    found = spice.measures(log, ["up_current", "down_current"])
-    up, down = found["up_current"], -found["down_current"]
-    if up <= 0 or down <= 0:
-        raise measure.MeasureError(f"pump currents {up:.3g} A up and {down:.3g} A down are not both positive")
-    return 0.5 * (up + down)
+    found = spice.measures(log, [f"{name}_{index}" for index in range(len(vctrls)) for name in states])
+    table = {name: np.array([found[f"{name}_{index}"] for index in range(len(vctrls))]) for name in states}
+    table["down"] = -table["down"]
+    if np.any(table["up"] <= 0) or np.any(table["down"] <= 0):
+        raise measure.MeasureError("the pump's up and down currents are not all positive")
+    return {"vctrl": np.asarray(vctrls, float), **table}
 
 
 def vtoi_pole(folder, vdd, vctrl):
@@ -395,8 +520,8 @@ echo beatbench_end
 
 
 def vset_code(folder, vdd, target, name="vset_codes"):
-    """The DAC code whose output lies nearest target: a coarse pass over the codes, then
-    the codes around the crossing."""
+    """The DAC code whose output lies nearest target, its output and every output read on
+    the way: a coarse pass over the codes, then the codes around the crossing."""
     top = 2 ** VSET_BITS - 1
     coarse = vset_outputs(folder, vdd, VSET_COARSE, f"{name}_coarse")
     volts = np.array([coarse[code] for code in VSET_COARSE])
@@ -408,14 +533,14 @@ def vset_code(folder, vdd, target, name="vset_codes"):
     best = min(codes, key=lambda code: abs(found[code] - target))
     if best in (codes[0], codes[-1]) and best not in (0, top):
         raise measure.MeasureError(f"the DAC output nearest {target:.4f} V lies beyond the codes tried")
-    return best, found[best]
+    return best, found[best], {**coarse, **found}
 
 
 def characterise(corner):
-    """Band, fine curve and element fit, gain, divider timing, pump current and preset code."""
+    """Band, fine curve and element fit, gain, divider timing, pump currents, detector and preset code."""
     vdd, folder = corner["vdd"], corner["dir"] / "characterise"
     folder.mkdir(parents=True, exist_ok=True)
-    band, _ = search_band(folder)
+    band, bands = search_band(folder)
 
     points = oscillator.fine_curve("fine_curve", band, FINE_VCTRL, folder)
     vctrl = np.array([point.vctrl for point in points])
@@ -433,17 +558,28 @@ def characterise(corner):
 
     # the settling run presets to where the element locks, the transistor run to where the ring does
     element_locked, sweep = element_lock(folder, vdd, fit)
-    settle_code, settle_preset = vset_code(folder, vdd, element_locked, "vset_settle")
-    code, preset = vset_code(folder, vdd, locked)
+    settle_code, settle_preset, dac = vset_code(folder, vdd, element_locked, "vset_settle")
+    code, preset, more = vset_code(folder, vdd, locked)
+    dac.update(more)
     f_preset = element.frequency(fit, np.interp(settle_preset, sweep["time"], sweep["nfine"]))
 
+    # the pump at the fit's points and at lock
+    pump_vctrl = sorted({*FINE_VCTRL, round(locked, 4)})
+    currents = pump_table(folder, vdd, pump_vctrl)
+    at_lock = pump_vctrl.index(round(locked, 4))
+    icp = 0.5 * (currents["up"][at_lock] + currents["down"][at_lock])
+
     # a linear ramp spends 60 % of its time between 20 and 80 %
-    delay, rise = divider_timing(folder, vdd)
-    return {"band": band, "points": points, "fit": fit, "fit_error": fit_error, "control": control,
-            "locked": locked, "kvco": kvco, "tdiv": delay, "fb_ramp": rise / 0.6,
-            "icp": pump_current(folder, vdd, locked), "pole": vtoi_pole(folder, vdd, locked),
+    delay, rise, start = divider_timing(folder, vdd)
+    _, reference, feedback, up, down = pfd.bench_run({**corner, "dir": folder}, pfd.ZERO_CYCLES)
+    reset, offset = pfd.zero_error(reference, feedback, up, down, pfd.ZERO_CYCLES)
+    return {"band": band, "bands": {code: point.frequency for code, point in bands.items()}, "points": points,
+            "fit": fit, "fit_error": fit_error, "control": control, "locked": locked, "kvco": kvco,
+            "element_curve": (sweep["time"], element.frequency(fit, sweep["nfine"])),
+            "tdiv": delay, "fb_ramp": rise / 0.6, "divider_start": start, "pfd_reset": reset, "pfd_offset": offset,
+            "icp": icp, "pump": currents, "pole": vtoi_pole(folder, vdd, locked),
             "element_locked": element_locked, "settle_code": settle_code, "f_preset": float(f_preset),
-            "vset_code": code, "vset": preset}
+            "vset_code": code, "vset": preset, "dac": dac}
 
 
 # ---------------------------------------------------------------- transistor run
@@ -647,6 +783,8 @@ def main():
     spice.figure("divider_delay_ps", character["tdiv"] * 1e12)
     spice.figure("icp_ua", character["icp"] * 1e6)
     spice.figure("vtoi_pole_mhz", character["pole"] / 1e6)
+    spice.figure("pfd_reset_ps", character["pfd_reset"] * 1e12)
+    spice.figure("pfd_offset_ps", -character["pfd_offset"] * 1e12)
     spice.figure("vctrl_lock_element_v", character["element_locked"])
     spice.figure("vset_code_settle", character["settle_code"])
     spice.figure("vset_code", character["vset_code"])
@@ -669,6 +807,7 @@ def main():
     spice.figure("settle_vctrl_min_v", settled["span"][0])
     spice.figure("settle_vctrl_max_v", settled["span"][1])
     spice.figure("step_vctrl_mv", settled["step_vctrl"] * 1e3)
+    spice.figure("step_peak_error_ps", measure.worst(settled["errors"][SETTLE_CYCLES:]) * 1e12)
     spice.figure("step_lock_error_ps", settled["step_lock"] * 1e12)
     spice.figure("step_drift_ps", settled["step_drift"] * 1e12)
     spice.figure("time_settle_s", cpu() - start)
@@ -682,6 +821,10 @@ def main():
     if abs(settled["step_drift"]) > FLAT:
         problems.append(f"the settling run still drifts {settled['step_drift'] * 1e12:.2f} ps at its end, "
                         "after the frequency step")
+
+    start = cpu()
+    compare_with_model(corner, character, settled)
+    spice.figure("time_model_s", cpu() - start)
 
     start = cpu()
     run = transistor(corner, character, settled["offset"])
@@ -715,11 +858,20 @@ def main():
     return 1 if problems else 0
 
 
-if __name__ == "__main__":
+FAILURES = (spice.SimulationError, measure.MeasureError, element.ElementError, params.ParamsError, OSError)
+
+
+def entry(body=main):
+    """Run the bench and give its exit status. A failure prints no further figure, only
+    cpu_min."""
     try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, element.ElementError) as error:
+        return body()
+    except FAILURES as error:
         print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
     finally:
         spice.figure("cpu_min", spice.cpu_minutes())
+
+
+if __name__ == "__main__":
+    sys.exit(entry())

@@ -174,6 +174,60 @@ def clearance(errors):
     return float(np.min(np.sign(errors[0]) * errors))
 
 
+# ---------------------------------------------------------------- model against transistors
+RESPONSE_HEADER = "cycle,ref_s,error_s,vctrl_v"
+
+
+def read_response(path, cycles):
+    """Phase error and vctrl at each reference cycle from the model's response file, as
+    (errors, vctrl). The file must hold exactly cycles rows, numbered from 0 in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != RESPONSE_HEADER:
+        raise MeasureError(f"{path}: the first line is not '{RESPONSE_HEADER}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a field is not a number") from None
+        if len(row) != 4 or not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path}:{number}: not four finite numbers")
+        rows.append(row)
+    table = np.array(rows).reshape(-1, 4)
+    if table.shape[0] != cycles or np.any(table[:, 0] != np.arange(cycles)):
+        raise MeasureError(f"{path}: {table.shape[0]} cycles, not cycles 0 to {cycles - 1} in order")
+    return table[:, 2], table[:, 3]
+
+
+def step_error_pct(model, transistors, baseline):
+    """How far the model's response to a step lies from the transistors', in percent.
+
+    model and transistors are the phase error at the detector (fb less ref) at each
+    reference cycle of one response window, from the first cycle that the step moves to
+    the end of the window. The figure is the largest difference between the two over the
+    window, as a percentage of the transistors' largest excursion from baseline over the
+    same window. baseline is the transistors' settled error just before the frequency step,
+    where the phase step's response ends and the frequency step's begins.
+
+    Identical responses give 0, a model that moves half or twice as far 50 or 100 %, and
+    one that moves the wrong way about 200 %. Windows of different lengths, or a window
+    in which the transistors do not move, raise.
+    """
+    model, transistors = vector(model, "model errors"), vector(transistors, "transistor errors")
+    if model.shape != transistors.shape:
+        raise MeasureError(f"the model gives {model.size} cycles and the transistors {transistors.size}")
+    if not np.isfinite(baseline):
+        raise MeasureError("the baseline is not a number")
+    excursion = float(np.max(np.abs(transistors - baseline)))
+    if excursion == 0:
+        raise MeasureError("the transistors' response does not move")
+    return 100 * float(np.max(np.abs(model - transistors))) / excursion
+
+
 # ---------------------------------------------------------------- divider count
 def count_errors(clock, feedback, modulus):
     """Cycles between successive fb edges whose count of oscillator edges differs from modulus.
