@@ -159,13 +159,15 @@ FLAT          = 2e-12            # largest change of the mean error between the 
 PRESET_END    = 0.5e-9
 SETTLE_STEP   = "100p"
 
-# The reference steps up by 2 MHz on the edge after the last settling cycle, 32 MHz at the
-# output or 0.12 to 0.18 of the fine range. vctrl then climbs 30 to 46 mV and overshoots
-# by about a tenth of that, which stays inside the tracking window (about 49 mV either
-# side of mid-window) and the element's fit. The error peaks near 370 ps and takes about
-# 240 cycles to come back within a few ps, again through the filter's zero.
-FREQUENCY_STEP   = 2e6
-FREQUENCY_CYCLES = 240
+# The reference steps up by 1.5 MHz on the edge after the last settling cycle, 24 MHz at
+# the output or 0.10 to 0.14 of the fine range. C1 then climbs 23 to 37 mV (the most at
+# ss_hot) and overshoots by a tenth of that, which keeps it about 20 mV inside the top of
+# the tracking window (about 50 mV above mid-window) and vctrl inside the element's fit.
+# 2 MHz took C1 to within 6 mV of the window's top at ss_hot. The error peaks at 210 to
+# 390 ps and decays through the filter's zero, slowest at ss_hot, where 320 cycles bring
+# the change between the last two decades to about 0.7 ps.
+FREQUENCY_STEP   = 1.5e6
+FREQUENCY_CYCLES = 320
 STEP_CYCLE       = SETTLE_CYCLES - 1     # the last cycle at the old period
 RUN_CYCLES       = SETTLE_CYCLES + FREQUENCY_CYCLES
 
