@@ -611,6 +611,59 @@ runs of the named bench unless a note says otherwise.
    −0.08 fC. A cycle's charge is now read over the reference's high half,
    from 300 ps ahead of its rising edge to 300 ps ahead of its falling edge.
 
+11.8 Frequency step of the settling run
+   The settling run now steps the reference frequency on the edge after its
+   200th cycle and runs on until the loop settles again, so one run gives the
+   responses to a phase step (the preset start, about 110 ps) and to a
+   frequency step. Lock, drift and the static offset are still read over the
+   200 cycles ahead of the step, so the lock rows keep their meaning.
+
+   The first version stepped by 2 MHz and ran 240 cycles after it. At ss_hot,
+   where the loop is slowest (3.3 MHz), the error was still 17.8 ps at the end
+   and its mean moved −4.30 ps between the last two decades against the 2 ps
+   that the bench allows, so the bench failed there. The same step took vctrl
+   at the reference edges to 0.369 V, within about 6 mV of the top of the
+   tracking window. The step is now 1.5 MHz (24 MHz at the output, 0.10 to
+   0.14 of the fine range), and the run goes on for 320 cycles. vctrl then
+   moves 22.6 to 36.1 mV and stays within 0.314 to 0.365 V over the run, and
+   the mean moves at most 0.56 ps between the last two decades. The settling
+   run costs 11.1 to 12.3 CPU minutes a corner, against 3.9 at tt before the
+   step (note 8.14).
+
+11.9 Model against the transistors
+   The loop bench writes the model's parameter file from its own runs at the
+   corner and runs the model's response case on the settling run's stimulus
+   (same codes, preset release, phase error at the first reference edge,
+   cycles and step). The file holds the element's curve as the fine curve,
+   so that the model runs the oscillator that the settling run runs, and the
+   pump's up, down and idle currents at code 8 from 0.20 to 0.50 V, the
+   detector's reset pulse and offset, the divider's delay, the V-to-I's pole,
+   the DAC outputs read and the filter's drawn values scaled at the corner.
+   The values that the case does not use are assumed, as the file's header
+   says. Bands that the bench did not measure are placed on the line through
+   those it did, only so that the model's per-bit fit has every bit.
+
+   One ``signoff sim`` run a corner on this revision gave the figures below,
+   from the schematic (settling run with the phase element) and from the
+   model.
+
+   =========  ==========  ==========  ===============  ==============  =========
+   Corner     Phase step  Freq. step  Peak after the   Offset (ps),    CPU min
+              (%)         (%)         freq. step (ps)  run and model   (bench)
+   =========  ==========  ==========  ===============  ==============  =========
+   tt         1.51        0.87        277.6, 277.5     −1.84, −0.86    21.7
+   ss_hot     0.93        0.97        387.3, 386.8     −3.55, −2.80    20.6
+   ff_cold    1.66        0.85        211.3, 211.9     −1.20, −0.04    23.1
+   =========  ==========  ==========  ===============  ==============  =========
+
+   The largest difference on the phase step, 1.0 to 1.8 ps, falls on its
+   undershoot and is about the difference between the two static offsets.
+   The model holds the detector's offset (−0.02 to −0.15 ps) and the pump's
+   mismatch at DC, and the rest of the transistors' offset is not in it. On
+   the frequency step the largest difference is 1.8 to 3.8 ps, on the decay
+   after the peak at tt and ss_hot and in the tail at ff_cold. The first
+   version's 2 MHz step gave 0.68 to 1.08 % there.
+
 12. Control logic
 =================
 
