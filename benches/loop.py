@@ -236,7 +236,7 @@ def settle(corner, character):
     # is the mean error over the last ten of them, with the filter's slow tail still in it,
     # up to 0.5 ps a decade.
     phase = errors[:SETTLE_CYCLES]
-    return {"errors": errors, "vctrl": vctrl, "start": errors[0], "lock": loop.lock_error(phase),
+    return {"errors": errors, "start": errors[0], "lock": loop.lock_error(phase),
             "drift": loop.drift(phase), "span": span, "offset": loop.settled_error(phase),
             "step_drift": loop.drift(errors), "step_lock": loop.lock_error(errors),
             "step_vctrl": float(np.mean(vctrl[-10:]) - np.mean(vctrl[SETTLE_CYCLES - 10:SETTLE_CYCLES]))}
@@ -267,7 +267,7 @@ def model_parameters(corner, character):
     """The model's parameter file as values, notes and header, from what this bench measured."""
     vctrl, hertz = character["element_curve"]
     lock_band = character["band"]
-    bands = {code: hz for code, hz in character["bands"].items()}
+    bands = dict(character["bands"])
     bands[lock_band] = float(np.interp(oscillator.MIDDLE, vctrl, hertz))
     codes = sorted(bands)
     slope, offset = np.polyfit(codes, [bands[code] for code in codes], 1)
