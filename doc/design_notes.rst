@@ -664,6 +664,24 @@ runs of the named bench unless a note says otherwise.
    after the peak at tt and ss_hot and in the tail at ff_cold. The first
    version's 2 MHz step gave 0.68 to 1.08 % there.
 
+11.10 Sparse solver of the settling run (review finding AR2)
+   ngspice solves with SPARSE 1.3 by default, and ``.options klu`` was 7 %
+   faster on the dco bench's lock deck. On the settling run it was slower.
+   The same revision, run once a corner with and once without the option,
+   each time with the three corners at once on three cores, gave the times
+   below (schematic). The figures held: lock_error_ps moved by 0.015 ps at
+   most, the offset by 0.018 ps, the peak after the frequency step by
+   0.08 ps and the two agreement figures by 0.01 %. The settling run keeps
+   SPARSE.
+
+   =========  ===========  ===========
+   Corner     SPARSE (s)   KLU (s)
+   =========  ===========  ===========
+   tt         712          835
+   ss_hot     664          815
+   ff_cold    738          911
+   =========  ===========  ===========
+
 12. Control logic
 =================
 
