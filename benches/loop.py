@@ -32,7 +32,8 @@ C2 = 1.51e-12
 # A run at reltol 1e-3 and chgtol 1e-19 gave phase errors within 0.06 ps of this
 # setting over 60 cycles at three times the cost. chgtol must stay far below the
 # default, or the 0.15 fF wire loads stop limiting the step on a switching edge
-# and Newton stalls there with a time step too small.
+# and Newton stalls there with a time step too small. The solver stays ngspice's
+# default, SPARSE, because KLU took 17 to 23 % more CPU time on the settling run.
 OPTIONS = ".options method=trap reltol=1e-2 chgtol=1e-18 rshunt=1e10"
 
 # ngspice cuts trtol to 1 when a deck holds event-driven parts. The transistor

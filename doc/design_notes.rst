@@ -670,8 +670,8 @@ runs of the named bench unless a note says otherwise.
    The same revision, run once a corner with and once without the option,
    each time with the three corners at once on three cores, gave the times
    below (schematic). The figures held: lock_error_ps moved by 0.015 ps at
-   most, the offset by 0.018 ps, the peak after the frequency step by
-   0.08 ps and the two agreement figures by 0.01 %. The settling run keeps
+   most, the offset by 0.018 ps, the peak after the frequency step by 0.08 ps
+   and the two agreement figures by 0.013 % at most. The settling run keeps
    SPARSE.
 
    =========  ===========  ===========
