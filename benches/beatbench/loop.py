@@ -81,6 +81,23 @@ def cubic_crossing(fit, target, low, high):
 
 
 # ---------------------------------------------------------------- phase
+def stepped_edges(first, period, cycles, step_cycle=-1, step_hz=0.0):
+    """Reference edge times with a frequency step, as the model's reference places them.
+
+    Edges up to and including step_cycle are period apart; every later interval is the
+    period at the stepped frequency. A step_cycle below zero keeps the whole train even.
+    """
+    if cycles < 1 or not (np.isfinite(first) and np.isfinite(period) and period > 0 and np.isfinite(step_hz)):
+        raise MeasureError("the reference train needs a start, a positive period and one cycle or more")
+    if step_cycle < 0:
+        return first + period * np.arange(cycles)
+    if not 1 / period + step_hz > 0:
+        raise MeasureError(f"a step of {step_hz:g} Hz leaves the reference at no frequency")
+    count = np.arange(cycles)
+    stepped = first + period * step_cycle + (count - step_cycle) / (1 / period + step_hz)
+    return np.where(count > step_cycle, stepped, first + period * count)
+
+
 def cycle_errors(reference, feedback):
     """fb minus ref at every reference edge, positive when fb lags.
 
@@ -155,6 +172,60 @@ def clearance(errors):
     if errors[0] == 0:
         raise MeasureError("the run starts at zero phase error and has no side")
     return float(np.min(np.sign(errors[0]) * errors))
+
+
+# ---------------------------------------------------------------- model against transistors
+RESPONSE_HEADER = "cycle,ref_s,error_s,vctrl_v"
+
+
+def read_response(path, cycles):
+    """Phase error and vctrl at each reference cycle from the model's response file, as
+    (errors, vctrl). The file must hold exactly cycles rows, numbered from 0 in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].strip() != RESPONSE_HEADER:
+        raise MeasureError(f"{path}: the first line is not '{RESPONSE_HEADER}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a field is not a number") from None
+        if len(row) != 4 or not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path}:{number}: not four finite numbers")
+        rows.append(row)
+    table = np.array(rows).reshape(-1, 4)
+    if table.shape[0] != cycles or np.any(table[:, 0] != np.arange(cycles)):
+        raise MeasureError(f"{path}: {table.shape[0]} cycles, not cycles 0 to {cycles - 1} in order")
+    return table[:, 2], table[:, 3]
+
+
+def step_error_pct(model, transistors, baseline):
+    """How far the model's response to a step lies from the transistors', in percent.
+
+    model and transistors are the phase error at the detector (fb less ref) at each
+    reference cycle of one response window, from the first cycle that the step moves to
+    the end of the window. The figure is the largest difference between the two over the
+    window, as a percentage of the transistors' largest excursion from baseline over the
+    same window. baseline is the transistors' settled error just before the frequency step,
+    where the phase step's response ends and the frequency step's begins.
+
+    Identical responses give 0, a model that moves half or twice as far 50 or 100 %, and
+    one that moves the wrong way about 200 %. Windows of different lengths, or a window
+    in which the transistors do not move, raise.
+    """
+    model, transistors = vector(model, "model errors"), vector(transistors, "transistor errors")
+    if model.shape != transistors.shape:
+        raise MeasureError(f"the model gives {model.size} cycles and the transistors {transistors.size}")
+    if not np.isfinite(baseline):
+        raise MeasureError("the baseline is not a number")
+    excursion = float(np.max(np.abs(transistors - baseline)))
+    if excursion == 0:
+        raise MeasureError("the transistors' response does not move")
+    return 100 * float(np.max(np.abs(model - transistors))) / excursion
 
 
 # ---------------------------------------------------------------- divider count
