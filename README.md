@@ -66,7 +66,7 @@ and prints `signoff/pending` whatever the verdict. The targets that
 
 | Target | Runs |
 |---|---|
-| `make test-unit` | unit tests of the bench measurements (Python unittest, tests/unit/) |
+| `make test-unit` | unit tests of the bench measurements (Python unittest, tests/unit/); builds the model first, which the parameter-file tests run |
 | `make test-logic` | the logic's ten Icarus testbenches, the modulator's test, the reset test and the reset test's own test, Verilator lint and a Yosys synthesis that must hold no latch |
 | `make test-element` | tests of the phase-domain element of the loop bench |
 | `make test-model` | builds the model (`make model`) and runs its tests with ctest |
@@ -83,6 +83,8 @@ part at a time.
 | `make reset-test` | the Icarus reset test of the logic alone |
 | `make test-rtl` | the modulator's Icarus test alone |
 | `make cpu-table` | the CPU minutes of the last sign-off run, by bench and corner |
+| `make model-bench` | the model bench at `CORNER` (section 5.5) |
+| `make trade` | relock time against jitter for every pump code at ss_hot (section 5.5) |
 
 ## 2. Block diagram
 
@@ -563,7 +565,9 @@ The parameter files in tests/cases/ (model_tt.txt, model_ss_hot.txt,
 model_ff_cold.txt and model_ss_hot_curved.txt) hold the schematic figures
 of section 3 beside assumed values, each marked in the file. They serve
 the model's tests and the logic bench. None is a corner's characterised
-set, which the model bench will write from block runs at each corner.
+set. The model bench writes that set from block runs at each corner
+(section 5.5), and the loop bench writes one from its own runs for the
+comparison of section 5.6.
 
 ### 5.2 Cases
 
@@ -574,10 +578,11 @@ is not a number are refused. The cases are listed below.
 
 | Case | Options (default) | Run and figures |
 |---|---|---|
-| rows | none | Relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns). Bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg). Spread at N = 16 and 13 (peak_reduction_db, deviation_pct). Jitter at N = 16, integer mode, icp 8 (jitter_ps with a term for each source, jitter_spread_ps). Band tracking through supply ramps each way and across the largest carry (track_rise_pct, carry_band_changes and others). The CPU seconds of each part. |
+| rows | none | Relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns). Bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg). Spread at N = 16 and 13 (peak_reduction_db, deviation_pct). Jitter at N = 16, integer mode, icp 8 (jitter_ps with a term for each source, jitter_spread_ps). Band tracking through supply ramps each way and across the largest carry (track_rise_pct, track_losses, carry_reversals and others). The CPU seconds of each part. |
 | response | ratio (16), band, icp, vset_code, vctrl_v, c1_v, preset_end_s (0.5 ns), lag_s (110 ps), cycles (200), step_cycle, step_hz, phase_cycle, phase_s, out | the loop bench's settling run on fixed codes, with an optional frequency or phase step of the reference. It writes the phase error of every cycle to out (CSV) and prints start_error_ps and lock_error_ps |
 | trade | ratio (16) | relock over the eight wake phases and the jitter estimate for every pump code, to trade one against the other |
 | calibration | from_hz (3.2 GHz), to_hz (4.4 GHz), step_hz (5 MHz) | calibrates with the spread on at every target and counts the targets that fail or leave less than 20 mV to the edges of the 0.20 to 0.45 V window over a profile period |
+| check | none | reads the file and builds every part from it, so that a writer can test a file without running a case |
 | drift | ratio (16) | prints the band step's register settings, then ramps the supply from 0.735 to 0.665 V and back over 100 µs and the temperature from −40 to 125 °C and back over 1 ms with tracking on (rise, fall, excursion, losses, steps and reversals of each ramp) |
 
 The unset options of the response case take the closed-loop codes and the
@@ -605,10 +610,10 @@ print a note that says so.
 ### 5.4 Tests
 
 `make test-model` builds the model and runs ctest, which runs the eight
-test programs and eight command-line tests below. Each measurement is
+test programs and ten command-line tests below. Each measurement is
 tested on a signal with a known answer, with unequal values in both orders
 wherever it picks a worst, and on a missing or garbled input, which must
-fail. On 2026-12-22 all 16 passed.
+fail. On 2026-12-22 all 18 passed.
 
 | Test | Cases | Subject |
 |---|---|---|
@@ -620,7 +625,38 @@ fail. On 2026-12-22 all 16 passed.
 | logic_measure | 23 | the logic bench's measurements (lock flags, count error, ratio word, moduli, output gate, first slip) |
 | hooks | 10 | order of coincident edges, fb driven straight into the logic, the logic's probes |
 | bench | 6 | the logic bench's case file and its refusals |
-| command line | 8 | a response run, and a missing file, unknown case, unknown or garbled option and garbled case file that must fail |
+| command line | 10 | a response run and a check run, and a missing file, unknown case, unknown or garbled option, garbled parameter file and garbled case file that must fail |
+
+### 5.5 Model bench
+
+The sign-off bench `model` (benches/model.py) characterises every block on
+the schematic at the corner, writes the model's parameter file into its run
+folder and runs the rows case on it. Each figure is printed under its own
+name, so the rows read model.relock_ns, model.track_rise_pct and so on. The
+bench fails when the model is missing, refuses the file or prints no figure
+for a row. The runs behind each key are listed in the design notes,
+section 14, and so are the inputs that are not simulated (divider_fmax_hz,
+ref_noise, R1's noise and the V-to-I's split between its two outputs),
+which the file's header states as assumptions. The noise runs are made at
+ss_hot only, where the jitter row lies. `make model-bench` runs the bench at
+`CORNER`, and `make trade` prints relock time against the jitter estimate
+for every pump code at ss_hot, on the file written there.
+
+### 5.6 Model against the transistors
+
+The loop bench's settling run and the model's response case run the same
+stimulus: preset codes, a phase error of about 110 ps at the detector on
+the first reference edge and 200 reference cycles, then a reference step
+of +1.5 MHz and 320 cycles more. The model runs on a parameter file that
+the loop bench writes from its own runs at the corner, with the element's
+curve as the fine curve. At every reference cycle the phase error at the
+detector (fb less ref) is read from both. phase_step_error_pct is the
+largest difference between the two over cycles 0 to 199, as a percentage of
+the largest excursion of the transistors' error over those cycles from its
+settled value (the mean of cycles 190 to 199). freq_step_error_pct is the
+same over cycles 200 to 519, with the excursion taken from the same settled
+value, the one just before the step. Both compare raw phase errors, so a
+difference in static offset counts against the model.
 
 ## 6. Logic bench
 
