@@ -196,3 +196,76 @@ def lock_gain(vctrls, frequencies, target):
     if slope <= 0:
         raise MeasureError("the fine curve falls where it reaches the target")
     return centre + half * inside[0], slope
+
+
+# ---------------------------------------------------------------- mismatch seeds
+def signed_mismatch_pct(up, down):
+    """(up - dn) over the mean of the two, in percent, for each pair, sign kept."""
+    up, down = vector(up, "up current"), vector(down, "down current")
+    if up.shape != down.shape:
+        raise MeasureError("up and down currents are not paired")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a pump current is not positive")
+    return (up - down) / (0.5 * (up + down)) * 100.0
+
+
+def gate_shift(gates, currents, target, start):
+    """Gate drive less start at which a swept device carries target, interpolated in log current.
+
+    gates must rise and currents (magnitudes) rise with them, as an nmos's with its gate
+    voltage or a pmos's with its source-gate voltage. A target outside the sweep raises.
+    """
+    gates, currents = vector(gates, "gate sweep", 2), vector(currents, "currents", 2)
+    if gates.size != currents.size or np.any(np.diff(gates) <= 0):
+        raise MeasureError("the gate sweep must rise and pair with its currents")
+    if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
+        raise MeasureError("the current does not rise with the gate drive")
+    if not np.isfinite(target) or not currents[0] <= target <= currents[-1]:
+        raise MeasureError(f"{target:.4g} A lies outside the swept currents")
+    return float(np.interp(np.log(target), np.log(currents), gates) - start)
+
+
+def _span(time, values, start, stop):
+    """Samples inside [start, stop] with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the span {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, values)
+
+
+def cycle_charges(time, current, marks):
+    """Charge that a current carries between successive marks, by the trapezoid rule."""
+    time, current = waveform(time, current)
+    marks = vector(marks, "marks", 2)
+    if np.any(np.diff(marks) <= 0):
+        raise MeasureError("the marks must increase")
+    charges = []
+    for start, stop in zip(marks[:-1], marks[1:]):
+        grid, samples = _span(time, current, start, stop)
+        charges.append(np.trapezoid(samples, grid))
+    return np.array(charges)
+
+
+def current_phasor(time, current, frequency, start, cycles=1):
+    """Complex peak amplitude of a current at frequency over whole cycles from start.
+
+    The integral runs on the simulator's own time points, which are a fraction of a ps
+    apart through each pulse, so a resampled grid would miss the pulse's shape. The
+    phase is that of a cosine starting at start, as phasor() gives it.
+    """
+    time, current = waveform(time, current)
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("need a positive frequency and a whole number of cycles")
+    grid, samples = _span(time, current, start, start + cycles / frequency)
+    kernel = np.exp(-2j * np.pi * frequency * (grid - start))
+    return complex(2.0 * frequency / cycles * np.trapezoid(samples * kernel, grid))
+
+
+def filter_impedance(frequency, r1, c1, c2):
+    """Impedance of the loop filter at vctrl: C2 beside R1 in series with C1."""
+    if frequency <= 0 or min(r1, c1, c2) <= 0:
+        raise MeasureError("frequency and filter parts must be positive")
+    s = 2j * np.pi * frequency
+    return complex(1.0 / (s * c2 + 1.0 / (r1 + 1.0 / (s * c1))))
+

@@ -311,3 +311,120 @@ class Shift(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SignedMismatch(unittest.TestCase):
+    def test_known_answer_and_sign(self):
+        found = pump.signed_mismatch_pct([36e-6, 34e-6], [34e-6, 36e-6])
+        np.testing.assert_allclose(found, [200 / 35, -200 / 35], rtol=1e-12)
+
+    def test_factor_of_two(self):
+        self.assertAlmostEqual(pump.signed_mismatch_pct([40e-6], [20e-6])[0], 200 / 3, places=9)
+
+    def test_garbled_input_raises(self):
+        for up, down in (([36e-6], [36e-6, 35e-6]), ([36e-6], [0.0]), ([np.nan], [36e-6]), ([], [])):
+            with self.assertRaises(MeasureError):
+                pump.signed_mismatch_pct(up, down)
+
+
+class GateShift(unittest.TestCase):
+    def setUp(self):
+        # weak inversion at 60 mV a decade
+        self.gates = np.arange(0.18, 0.32, 0.0005)
+        self.currents = 1e-7 * 10 ** ((self.gates - 0.25) / 0.06)
+
+    def test_known_shift_both_ways(self):
+        for offset in (0.015, -0.015, 0.0075):
+            target = 1e-7 * 10 ** (offset / 0.06)
+            self.assertAlmostEqual(pump.gate_shift(self.gates, self.currents, target, 0.25), offset, delta=1e-6)
+
+    def test_outside_or_garbled_raises(self):
+        with self.assertRaises(MeasureError):
+            pump.gate_shift(self.gates, self.currents, 1e-3, 0.25)
+        with self.assertRaises(MeasureError):
+            pump.gate_shift(self.gates, self.currents[::-1], 1e-7, 0.25)
+        with self.assertRaises(MeasureError):
+            pump.gate_shift(self.gates[::-1], self.currents, 1e-7, 0.25)
+        with self.assertRaises(MeasureError):
+            pump.gate_shift(self.gates, -self.currents, 1e-7, 0.25)
+        with self.assertRaises(MeasureError):
+            pump.gate_shift(self.gates, self.currents, np.nan, 0.25)
+
+
+def pulses(start, cycles, width=60e-12, current=36e-6, lead=0.0):
+    """A current of height current for width at 1 ns into each cycle, and a lead ahead of it."""
+    time = np.arange(0.0, start + cycles * PERIOD + 0.5e-9, 0.1e-12)
+    phase = (time - start) % PERIOD
+    wave = np.where((phase >= 1e-9) & (phase < 1e-9 + width), current, 0.0)
+    wave += np.where((phase >= 1e-9 - lead) & (phase < 1e-9), -current, 0.0)
+    return time, wave
+
+
+class CycleCharge(unittest.TestCase):
+    def test_known_charge_each_cycle(self):
+        time, current = pulses(0.2e-9, 3)
+        marks = 0.2e-9 + PERIOD * np.arange(4)
+        np.testing.assert_allclose(pump.cycle_charges(time, current, marks), [2.16e-15] * 3, rtol=2e-3)
+
+    def test_sign_follows_the_current(self):
+        time, current = pulses(0.2e-9, 2, lead=120e-12)
+        self.assertAlmostEqual(pump.cycle_charges(time, current, [0.2e-9, 4.2e-9])[0] / -2.16e-15, 1, delta=2e-3)
+
+    def test_ends_are_interpolated(self):
+        time = np.array([0.0, 1e-9, 2e-9])
+        self.assertAlmostEqual(pump.cycle_charges(time, [1e-6, 1e-6, 1e-6], [0.25e-9, 1.5e-9])[0], 1.25e-15,
+                               delta=1e-24)
+
+    def test_garbled_input_raises(self):
+        time, current = pulses(0.2e-9, 2)
+        for marks in ([0.2e-9], [4.2e-9, 0.2e-9], [0.2e-9, 20e-9]):
+            with self.assertRaises(MeasureError):
+                pump.cycle_charges(time, current, marks)
+        with self.assertRaises(MeasureError):
+            pump.cycle_charges(time, current[:-1], [0.2e-9, 4.2e-9])
+
+
+class CurrentPhasor(unittest.TestCase):
+    def test_narrow_pulse(self):
+        # charge q at t1 has a fundamental of 2 q f exp(-j w t1)
+        time, current = pulses(0.2e-9, 2, width=20e-12)
+        found = pump.current_phasor(time, current, 250e6, 0.2e-9)
+        expected = 2 * 36e-6 * 20e-12 * 250e6 * np.exp(-2j * np.pi * 250e6 * 1.01e-9)
+        self.assertAlmostEqual(abs(found - expected) / abs(expected), 0, delta=2e-3)
+
+    def test_cosine_and_two_cycles(self):
+        time = np.arange(0.0, 10e-9, 0.5e-12)
+        current = 3e-6 * np.cos(2 * np.pi * 250e6 * (time - 1e-9) + 0.4) + 1e-6
+        found = pump.current_phasor(time, current, 250e6, 1e-9, 2)
+        self.assertAlmostEqual(abs(found), 3e-6, delta=1e-10)
+        self.assertAlmostEqual(np.angle(found), 0.4, delta=1e-5)
+
+    def test_garbled_input_raises(self):
+        time, current = pulses(0.2e-9, 1)
+        with self.assertRaises(MeasureError):
+            pump.current_phasor(time, current, 250e6, 2e-9)
+        with self.assertRaises(MeasureError):
+            pump.current_phasor(time, current, -250e6, 0.2e-9)
+        with self.assertRaises(MeasureError):
+            pump.current_phasor(time, current, 250e6, 0.2e-9, 1.5)
+
+
+class FilterImpedance(unittest.TestCase):
+    def test_known_answer(self):
+        # at 250 MHz C1's branch is nearly R1 alone, beside C2's 421.6 ohm
+        z = pump.filter_impedance(250e6, 9.4e3, 24.2e-12, 1.51e-12)
+        s = 2j * np.pi * 250e6
+        self.assertAlmostEqual(abs(z - 1 / (s * 1.51e-12 + 1 / (9.4e3 + 1 / (s * 24.2e-12)))), 0, delta=1e-9)
+        self.assertAlmostEqual(abs(z), 421.0, delta=1.0)
+
+    def test_doubling_c2_halves_it_nearly(self):
+        ratio = abs(pump.filter_impedance(250e6, 9.4e3, 24.2e-12, 1.51e-12) /
+                    pump.filter_impedance(250e6, 9.4e3, 24.2e-12, 3.02e-12))
+        self.assertAlmostEqual(ratio, 2.0, delta=0.01)
+
+    def test_garbled_input_raises(self):
+        for arguments in ((0.0, 9.4e3, 24e-12, 1.5e-12), (250e6, -9.4e3, 24e-12, 1.5e-12),
+                          (250e6, 9.4e3, 24e-12, 0.0)):
+            with self.assertRaises(MeasureError):
+                pump.filter_impedance(*arguments)
+
