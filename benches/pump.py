@@ -15,32 +15,33 @@ is taken where the net charge is zero, on the line through the two runs, and giv
 spur. The gain is the DC slope, so the V-to-I's pole is left out and the spur errs high.
 
 The mismatch seeds put delvtrand of vtsigma / sqrt(nfin) on every device of the pump and
-of the bias block, one draw a device in netlist order, bias first. At the lock vctrl an
-operating point gives each seed's up and dn currents. A transient of two cycles with vctrl
-held by a source then gives the current into vctrl at two fb leads either side of the
-nominal null, and the filter's impedance at 250 MHz turns the current's tone at
-zero net charge into the ripple. With vctrl held, no filter state carries over from one
-cycle to the next, so a seed needs no settling cycles. The figures are:
+of the bias block, one draw a device in netlist order, bias first. At the lock vctrl two
+operating points, dn on and both outputs on, give each seed's up and dn currents. A
+transient of two cycles with vctrl held by a source then gives the current into vctrl at
+two fb leads either side of the nominal null, and the filter's impedance at 250 MHz turns
+the current's tone at zero net charge into the ripple. With vctrl held, no filter state
+carries over from one cycle to the next, so a seed needs no settling cycles. The figures
+are:
 
-    kvco_mhz_per_v  slope of the fine curve at the lock point
-    vctrl_lock_v    vctrl where the band nearest 4.0 GHz runs at 4.0 GHz
-    band_4g0        that band
-    icp_ua          pump current at code 8 and vctrl 0.325 V
-    mismatch_pct    worst up/dn mismatch over the window at codes 6, 8 and 9
-    leak_na         leakage into vctrl with en low and both inputs low
-    leak_forced_na  the same with either or both inputs held high
-    step_mv         worst vctrl step of one cycle with equal edges
-    glitch_mv       worst excursion of vctrl within a cycle in lock
-    offset_ps       fb edge less ref edge at zero net charge
-    ripple_mv       250 MHz amplitude of vctrl at zero net charge
+    kvco_mhz_per_v        slope of the fine curve at the lock point
+    vctrl_lock_v          vctrl where the band nearest 4.0 GHz runs at 4.0 GHz
+    band_4g0              that band
+    icp_ua                pump current at code 8 and vctrl 0.325 V
+    mismatch_pct          worst up/dn mismatch over the window at codes 6, 8 and 9
+    leak_na               leakage into vctrl with en low and both inputs low
+    leak_forced_na        the same with either or both inputs held high
+    step_mv               worst vctrl step of one cycle with equal edges
+    glitch_mv             worst excursion of vctrl within a cycle in lock
+    offset_ps             fb edge less ref edge at zero net charge
+    ripple_mv             250 MHz amplitude of vctrl at zero net charge
     ref_spur_nominal_dbc  reference sideband of that ripple through kvco_mhz_per_v
-    vt_shift_mv     threshold shift that delvtrand = vtsigma gives a 1-fin device, the
-                    kit flavour furthest from vtsigma (the run fails beyond 5 %)
-    mismatch_sigma_pct  sigma over the seeds of (up - dn) over their mean, at the lock vctrl
-    mismatch_mean_pct   mean of the same
-    icp_sigma_pct   sigma over the seeds of the pump current over its mean, at the lock vctrl
-    ref_spur_dbc    reference sideband of the worst seed, held-vctrl method
-    cpu_min         CPU minutes of the bench and its simulations
+    vt_shift_mv           threshold shift of a 1-fin device with delvtrand = vtsigma, the kit
+                          flavour furthest from vtsigma (the run fails beyond 5 %)
+    mismatch_sigma_pct    sigma over the seeds of (up - dn) over their mean, at the lock vctrl
+    mismatch_mean_pct     mean of the same
+    icp_sigma_pct         sigma over the seeds of the pump current over its mean
+    ref_spur_dbc          reference sideband of the worst seed, from its held-vctrl runs
+    cpu_min               CPU minutes of the bench and its simulations
 """
 import os
 import re
@@ -99,21 +100,21 @@ C2 = 1.51e-12
 FILTER_NODE = "c1"
 
 # ---------------------------------------------------------------- mismatch seeds
-SEEDS       = tuple(range(1, 9))
-HELD_FIRST  = 0.5e-9             # first ref edge of a held-vctrl run
-HELD_CYCLES = 2
-BRACKET     = 4e-12              # fb lead either side of the nominal null
-VT_MODELS   = ("nmos_lvt", "nmos_rvt", "nmos_slvt", "pmos_lvt", "pmos_rvt", "pmos_slvt")
-VT_DRIVE    = 0.25               # |Vgs| at which the threshold shift is read
-VT_SWEEP    = (0.18, 0.32, 0.0005)
+SEEDS        = tuple(range(1, 9))
+HELD_FIRST   = 0.5e-9            # first ref edge of a held-vctrl run
+BRACKET      = 4e-12             # fb lead either side of the nominal null
+PUMP_NODES   = ("xpump.", "xbias.", "ibias", "bias_en")
+
+# ---------------------------------------------------------------- threshold check
+VT_MODELS    = ("nmos_lvt", "nmos_rvt", "nmos_slvt", "pmos_lvt", "pmos_rvt", "pmos_slvt")
+VT_DRIVE     = 0.25              # |Vgs| at which the shift is read
+VT_SWEEP     = (0.18, 0.32, 0.0005)
 VT_TOLERANCE = 0.05
-PUMP_NODES  = ("xpump.", "xbias.", "ibias", "bias_en")   # nodes of a state deck
 
 # The truncation error sets the transient step: a fraction of a ps through each pulse
 # and up to MAX_STEP between them. A fixed 2 ps step read a cycle's charge 17 % low
 # against a 1 ps step and took twice as long.
 STEP_CONTROL = ".options method=trap chgtol=1e-18 trtol=1"
-
 
 
 def common(bias="bias"):

@@ -53,7 +53,7 @@ Nhold0  gate0  icp0   vdd    vdd pmos_rvt  nfin=1  l=20n  $ static switch, 1 fin
 * take their share of the Icp spread from 10 % to 2.5 % sigma each.
 Rnref   vcn    vbr    {6.65k*rscale}
 Nnref2  vbr    vcn    nrefmid vss nmos_lvt nfin=24 l=20n  $ a quarter of Ndn2
-Nnref1a nrefs1 vbr    vss    vss nmos_lvt  nfin=24 l=20n  $ 4 in series x 24 fins: 1.5 mV sigma, lvt for a low vbn
+Nnref1a nrefs1 vbr    vss    vss nmos_lvt  nfin=24 l=20n  $ 4 in series x 24 fins: 1.5 mV sigma, lvt as Ndn1a
 Nnref1b nrefs2 vbr    nrefs1 vss nmos_lvt  nfin=24 l=20n  $ as Nnref1a
 Nnref1c nrefs3 vbr    nrefs2 vss nmos_lvt  nfin=24 l=20n  $ as Nnref1a
 Nnref1d nrefmid vbr   nrefs3 vss nmos_lvt  nfin=24 l=20n  $ as Nnref1a
@@ -116,8 +116,8 @@ Nain2   vbn    vctrl  atail  vdd pmos_slvt nfin=4  l=20n  $ as Nain1
 Naload  aload  aload  vss    vss nmos_slvt nfin=2  l=20n  $ slvt: Vgs near 0.18 V leaves the pair 0.15 V at vctrl 0.2 V
 Naout   vbn    aload  vss    vss nmos_slvt nfin=2  l=20n  $ as Naload
 
-* Miller compensation across the replica nmos. Rzero is near 1/gm of Nrdn1,
-* which moves the right-half-plane zero out of the loop's band.
+* Miller compensation across the replica nmos. Rzero lies above 1/gm of the
+* Nrdn1 stack (1.1 kohm at 36 uA), which puts the zero in the left half-plane.
 Cmiller vbn    zero   {100f*cscale}
 Rzero   zero   q      {13.3k*rscale}
 

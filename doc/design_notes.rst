@@ -92,15 +92,64 @@ runs of the named bench unless a note says otherwise.
 
 3.5 Replica switch ratio
    Twelve-fin main switches against a one-fin replica gave 5.9 % mismatch at
-   ss_hot. The ratio is kept at 8:1.
+   ss_hot. The switches keep the ratio of the sources, now 1:1 (note 3.6).
 
-3.6 Random mismatch (open)
-   Over 10 fixed seeds at tt with 15 mV/√fin on every device, the up/down
-   mismatch had a mean of −5 % and a σ of 25 %, and Icp spread from 18 to
-   50 µA. The replica and the references run in weak inversion, which the
-   headroom forces. This is a scratch run outside the ``pump`` bench and no
-   row covers it yet. The fix is a servo around the output devices
-   themselves or much larger references.
+3.6 Random mismatch (fixed)
+   Over 10 fixed seeds at tt with 15 mV/√fin on every device, the first cut
+   had a mean up/down mismatch of −5 % and a σ of 25 %, and Icp spread from
+   18 to 50 µA (a scratch run of operating points). The match rests on four
+   current sources, the up and down outputs and their one-eighth replicas,
+   and the replicas had 3 fins. A one-σ offset on one device moved the
+   match by 15.5 % (Nrdn1), 8.6 % (Nrup1) and 5.0 % (Ndn1) at tt. The
+   window leaves these devices about 60 mV, so they run in weak inversion,
+   where the current follows the threshold at up to 3.2 %/mV (nmos stack,
+   ff_cold), and only area lowers the error. A 1.1 kΩ source resistor on
+   stacks of 96 fins cut the σ from 3.3 to 2.0 % at ss_hot (20 seeds), but
+   took 40 mV of headroom, tripled the nominal mismatch at the window's
+   ends there (2.7 %) and gave no operating point at ff_cold, so it was not
+   kept.
+
+   The replica is now full size, and each of the four sources is a stack of
+   four devices of 192 fins (0.54 mV σ). The cascodes have 96 fins, the
+   replica's switches match the outputs', and Npref follows Nup1 at a
+   quarter. The ``pump`` bench's eight seeds give the figures below, from
+   one ``signoff sim`` run at each corner (schematic). The nominal mismatch
+   over the window fell from 1.7 % to 0.4 % at ss_hot. The worst spur at
+   ss_hot is set by the filter's leakage (note 10.4), not by the seeds.
+
+   =========  ===========  ===========  ======  ==============  =======
+   Corner     Mismatch σ   Mean         Icp σ   Worst spur      CPU min
+   =========  ===========  ===========  ======  ==============  =======
+   tt         2.19 %       −0.53 %      12.3 %  −111.2 dBc      3.01
+   ss_hot     1.88 %       −0.50 %      8.8 %   −101.0 dBc      2.74
+   ff_cold    2.50 %       −0.66 %      15.9 %  −111.2 dBc      3.52
+   =========  ===========  ===========  ======  ==============  =======
+
+   Twenty seeds in a scratch run of operating points gave 2.6, 2.1 and
+   3.2 % σ at tt, ss_hot and ff_cold. The pump's forced leakage (en low, an
+   input stuck high) grew with the cascodes, from 47 to 188 nA at ss_hot.
+   With both inputs low, as the detector holds them in standby, it is
+   0.04 nA.
+
+3.7 Icp spread of the code mirror (open)
+   Nnref1 and Ncopy1 set Icp but not the match, and at 6 fins each moved
+   Icp by 10 % a σ. They are now stacks of four of 24 fins. What is left
+   comes mostly from the code mirror, Nin1 against the code units (9 and
+   7 % a σ at tt), and the seeds' Icp σ is 8.8 to 15.9 %. Stacking the code
+   bank alike would add 12 devices and a matching input stack. The loop's
+   bandwidth and phase margin under this spread are not checked yet.
+
+3.8 Operating points of the seeds
+   Every operating point of the pump and bias took 5,000 to 8,000 Newton
+   iterations through gmin stepping. A deck with two copies, one with up
+   on and one with dn on, failed at tt (seed 3) from the nominal node
+   voltages and again without them, after 98 s, though gmin=1e-10 made it
+   converge. The seeds now run one copy a deck from the idle circuit's node
+   voltages, with dn on and with both outputs on, which takes 10 to 30
+   iterations (some seeds at ff_cold still step gmin). Up alone is not
+   taken, because the dummy path then carries the down current alone, its
+   node falls to vss, and the operating point took 6,165 iterations from
+   the same start.
 
 4. Bias and buffer
 ==================
@@ -534,9 +583,50 @@ runs of the named bench unless a note says otherwise.
    Load devices with drain, source and body on one rail gave a singular
    matrix. In the pump bench their drains go to the opposite rail.
 
-10.3 Open points
-   The pump bench runs no mismatch seeds, and the spur uses the Kvco of the
-   DC fine curve.
+10.3 Time step of the lock runs
+   At a fixed 2 ps maximum step the first cut's equal-edge run read
+   100.1 aC a cycle and a 61.7 µV step at tt, against 120.5 aC and 74.1 µV
+   at 1 ps. With the
+   default chgtol the truncation error never shortens the step, and 5 and
+   10 ps stalled at the first reference edge ("timestep too small"). The
+   runs now set chgtol=1e-18 and trtol=1 with a 20 ps maximum, so the step
+   follows the pulses: 120.8 aC and 74.4 µV, in 20 s against 31 s at 2 ps.
+   Two measured cycles replace four, as the charge moved by 0.1 % from one
+   cycle to the next.
+
+10.4 Spur of a seed from the held-vctrl current
+   The filter runs need two transients of five cycles for each spur, and
+   eight seeds would have taken the bench past 4 CPU minutes. A seed's
+   circuit runs with vctrl held by a source, so no filter state carries
+   over, and two cycles at fb leads 4 ps either side of the nominal null
+   give the charge and the 250 MHz current of each. The tone at zero charge
+   through the filter's impedance is the ripple. The first cut left the
+   filter and V-to-I out and read 0.63 µV at ss_hot, where the filter runs
+   read 6.52 µV. The filter's C1 switches leak about 10 nA at ss_hot, and
+   each cycle's extra up time returns that charge. With both blocks in the
+   held deck, the nominal circuit reads 6.49 µV (filter runs 6.52 µV) at
+   ss_hot, 0.63 µV (0.43) at tt and 0.24 µV (0.03) at ff_cold, and the
+   null agrees within 0.05 ps. The bench prints this check at each corner.
+
+10.5 Bench time
+   With the seeds the ``pump`` bench first took 4.4 to 4.9 CPU minutes at
+   tt. It now searches every 32nd band and then four bands, takes the fine
+   curve's middle point from the search and its outer points from one band
+   table each at a fixed vctrl (the V-to-I settles in the operating point,
+   where a step within a run needs 5 ns), and starts each seed from the
+   nominal node voltages. The parts are given below (seconds of CPU).
+
+   =========  ====  ==  =====  ====  ====  =======  =======
+   Corner     Kvco  DC  Guess  Lock  Held  Seed DC  Total
+   =========  ====  ==  =====  ====  ====  =======  =======
+   tt         65    29  7      26    53    1        181
+   ss_hot     62    25  9      24    44    1        165
+   ff_cold    84    32  5      26    53    10       211
+   =========  ====  ==  =====  ====  ====  =======  =======
+
+   The machine carried a load of 3 to 4 beside these runs, which moved the
+   same decks' times by up to 40 %. The band search at ff_cold stalled at
+   4 ps and ran again at 2.5 ps. The spur uses the Kvco of DC points.
 
 11. Closed loop
 ===============
