@@ -69,13 +69,13 @@ LEAK_STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
 PERIOD     = 4e-9
 REFERENCE  = 1 / PERIOD
 FIRST      = 1e-9
-SETTLE     = 2                   # cycles left out while the pulses start
+SETTLE     = 1                   # cycle left out while the pulses start
 MEASURED   = 2
 REF_EDGE   = 20e-12
 FB_EDGE    = 36e-12
 FB_HIGH    = 250e-12
 STEP       = "1p"
-MAX_STEP   = "20p"
+MAX_STEP   = "50p"
 BEFORE     = (-300e-12, -100e-12)
 AFTER      = (300e-12, 500e-12)
 SPAN       = (-100e-12, 500e-12) # where the switching disturbs vctrl
@@ -113,8 +113,8 @@ VT_TOLERANCE = 0.05
 
 # The truncation error sets the transient step: a fraction of a ps through each pulse
 # and up to MAX_STEP between them. A fixed 2 ps step read a cycle's charge 17 % low
-# against a 1 ps step and took twice as long.
-STEP_CONTROL = ".options method=trap chgtol=1e-18 trtol=1"
+# against a 1 ps step and took 1.8 times the Newton iterations.
+STEP_CONTROL = ".options method=trap chgtol=1e-18 trtol=3"
 
 
 def common(bias="bias"):

@@ -120,9 +120,9 @@ runs of the named bench unless a note says otherwise.
    =========  ===========  ===========  ======  ==============  =======
    Corner     Mismatch σ   Mean         Icp σ   Worst spur      CPU min
    =========  ===========  ===========  ======  ==============  =======
-   tt         2.19 %       −0.53 %      12.3 %  −111.2 dBc      3.01
-   ss_hot     1.88 %       −0.50 %      8.8 %   −101.0 dBc      2.74
-   ff_cold    2.50 %       −0.66 %      15.9 %  −111.2 dBc      3.52
+   tt         2.19 %       −0.53 %      12.3 %  −111.3 dBc      2.48
+   ss_hot     1.88 %       −0.50 %      8.8 %   −101.0 dBc      2.14
+   ff_cold    2.49 %       −0.66 %      15.9 %  −111.3 dBc      3.19
    =========  ===========  ===========  ======  ==============  =======
 
    Twenty seeds in a scratch run of operating points gave 2.6, 2.1 and
@@ -586,16 +586,16 @@ runs of the named bench unless a note says otherwise.
 10.3 Time step of the lock runs
    At a fixed 2 ps maximum step the first cut's equal-edge run read
    100.1 aC a cycle and a 61.7 µV step at tt, against 120.5 aC and 74.1 µV
-   at 1 ps. With the
-   default chgtol the truncation error never shortens the step, and 5 and
-   10 ps stalled at the first reference edge ("timestep too small"). The
-   runs now set chgtol=1e-18 and trtol=1 with a 20 ps maximum, so the step
-   follows the pulses: 120.8 aC and 74.4 µV, in 20 s against 31 s at 2 ps.
-   Two measured cycles replace four, as the charge moved by 0.1 % from one
-   cycle to the next.
+   at 1 ps. With the default chgtol the truncation error never shortens the
+   step, and 5 and 10 ps stalled at the first reference edge ("timestep too
+   small"). The runs now set chgtol=1e-18 and trtol=3 with a 50 ps maximum,
+   so the step follows the pulses: 120.5 aC and 74.2 µV in 19,678 Newton
+   iterations, against 35,639 at 2 ps and 61,792 at 1 ps. One cycle is left
+   out while the pulses start and two are measured, in place of two and
+   four, as the charge moved by 0.2 % from one cycle to the next.
 
 10.4 Spur of a seed from the held-vctrl current
-   The filter runs need two transients of five cycles for each spur, and
+   The filter runs need two transients of four cycles for each spur, and
    eight seeds would have taken the bench past 4 CPU minutes. A seed's
    circuit runs with vctrl held by a source, so no filter state carries
    over, and two cycles at fb leads 4 ps either side of the nominal null
@@ -604,29 +604,37 @@ runs of the named bench unless a note says otherwise.
    filter and V-to-I out and read 0.63 µV at ss_hot, where the filter runs
    read 6.52 µV. The filter's C1 switches leak about 10 nA at ss_hot, and
    each cycle's extra up time returns that charge. With both blocks in the
-   held deck, the nominal circuit reads 6.49 µV (filter runs 6.52 µV) at
-   ss_hot, 0.63 µV (0.43) at tt and 0.24 µV (0.03) at ff_cold, and the
+   held deck, the nominal circuit reads 6.49 µV (filter runs 6.53 µV) at
+   ss_hot, 0.63 µV (0.43) at tt and 0.13 µV (0.03) at ff_cold, and the
    null agrees within 0.05 ps. The bench prints this check at each corner.
+   Below about 0.5 µV (−120 dBc at tt) a tone moves by up to a factor of 3
+   with trtol, so the smaller seeds' spurs are only bounds.
 
 10.5 Bench time
    With the seeds the ``pump`` bench first took 4.4 to 4.9 CPU minutes at
    tt. It now searches every 32nd band and then four bands, takes the fine
    curve's middle point from the search and its outer points from one band
    table each at a fixed vctrl (the V-to-I settles in the operating point,
-   where a step within a run needs 5 ns), and starts each seed from the
-   nominal node voltages. The parts are given below (seconds of CPU).
+   where a step within a run needs 5 ns), starts the lock and seed runs from
+   the nominal node voltages, and steps as note 10.3 gives. The parts of the
+   runs in note 3.6 are given below, in seconds of CPU.
 
-   =========  ====  ==  =====  ====  ====  =======  =======
+   =========  ====  ==  =====  ====  ====  =======  =====
    Corner     Kvco  DC  Guess  Lock  Held  Seed DC  Total
-   =========  ====  ==  =====  ====  ====  =======  =======
-   tt         65    29  7      26    53    1        181
-   ss_hot     62    25  9      24    44    1        165
-   ff_cold    84    32  5      26    53    10       211
-   =========  ====  ==  =====  ====  ====  =======  =======
+   =========  ====  ==  =====  ====  ====  =======  =====
+   tt         57    28  13     15    35    1        149
+   ss_hot     51    26  6      14    31    0        128
+   ff_cold    91    31  5      14    39    11       191
+   =========  ====  ==  =====  ====  ====  =======  =====
 
-   The machine carried a load of 3 to 4 beside these runs, which moved the
-   same decks' times by up to 40 %. The band search at ff_cold stalled at
-   4 ps and ran again at 2.5 ps. The spur uses the Kvco of DC points.
+   The machine carried a load of 4 to 6 beside these runs, and the same
+   decks' times moved by up to 40 % from run to run, so the Newton
+   iterations are the firmer measure. The band search at ff_cold stalled at
+   4 ps and ran again at 2.5 ps. The ten DC sweeps start from an operating
+   point of 6,500 iterations each, which neither node voltages nor a
+   two-dimensional sweep made cheaper, because each state and code needs
+   gmin stepping from its neighbour's solution. The spur uses the Kvco of
+   DC points.
 
 11. Closed loop
 ===============
