@@ -317,7 +317,8 @@ def find_band(folder):
     for attempt in range(3):
         first = min(max(guess - FINE_CODES // 2, 0), 256 - FINE_CODES)
         codes = [code for code in range(first, first + FINE_CODES) if code not in table]
-        table.update(oscillator.band_table(f"band_fine{attempt}", codes, oscillator.MIDDLE, folder))
+        if codes:
+            table.update(oscillator.band_table(f"band_fine{attempt}", codes, oscillator.MIDDLE, folder))
         band = min(table, key=lambda code: (abs(table[code].frequency - TARGET), code))
         if all(code in table or not 0 <= code <= 255 for code in (band - 1, band + 1)):
             return band, table
