@@ -131,8 +131,10 @@ The table below lists the findings of the first review.
      - minor
      - At most 8.8 mV of ripple at 1.2 times the nominal Kvco, budget 5 mV.
      - Pump bench at every corner with the measured Kvco.
-     - Met by the pump bench at every corner (−101.1 dBc at worst, ss_hot,
-       schematic), run before the 8-bit vset and without mismatch seeds.
+     - Met by the pump bench at every corner: −101.0 dBc at ss_hot for the
+       worst of eight mismatch seeds, where the filter's leakage sets the
+       spur, and an up/down mismatch of 1.88 to 2.49 % σ against 5 % (row
+       ``pump_mismatch``, schematic).
    * - DR10
      - A 20-fin input pair and the load mirror give 6.7 mV σ of offset in the
        corrector, 1.5 % of duty at 3σ.
