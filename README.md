@@ -728,45 +728,29 @@ The design documents are listed below.
 `signoff/pending` lists the rows and parts that are still open, and CI
 prints it. On this revision they are the following.
 
-- lock_sign misses by one cycle at ff_cold, where the transistor run
-  crosses zero phase error and one cycle's error lies inside the
-  detector's static offset (design notes, 11.6).
-- The model rows (relock and its stretch row, bandwidth, phase margin,
-  jitter and its stretch row with spread, spread reduction and deviation)
-  have no figure. The model, its cases and their tests exist, but the
-  model bench that gives it each corner's parameters from block runs and
-  prints its rows is not built yet. On the test parameter file at tt the
-  model gives a relock of 606 ns at 3.2 GHz, inside the 1 µs row and over
-  the 0.5 µs stretch row, because the wake trim is a whole number of
-  oscillator cycles (design notes, 13.6).
-- The model's agreement with the transistors on a phase step and a
-  frequency step has no figure, because the loop bench does not yet run
-  the model beside its settling run.
-- On the test parameter files the model's largest rise at a band step is
-  above 0.1 % in two runs: 0.104 % on the temperature ramp of
-  model_ss_hot_curved, where the carry's bounds do not follow C1's place in
-  the window (design notes, 12.11), and 0.135 % in the carry case at
-  ff_cold, from the modulator's quantisation (design notes, 13.10). No
-  sign-off row holds this figure yet.
+- The row track_rise misses at ss_hot (0.115 %) and by a hair at tt
+  (0.1002 %) against 0.1 %, and is met at ff_cold (model bench). The band
+  steps measured at ss_hot are uneven, so the band-step logic takes bit 2
+  for a carry bit and the output rises past 0.1 % at a step (design notes,
+  14.7). The fix lies in the logic's band-step rule.
+- The stretch row relock_fast (500 ns) is missed at tt (604.7 ns) and
+  ss_hot (826.7 ns) and met at ff_cold. The relock row of 1 µs is met at
+  every corner (design notes, 13.6).
 - The duty-cycle corrector does not exist, so the duty rows are unmet, and
   the power figure of section 3 leaves the corrector out.
 - The logic has not been through the stock OpenROAD flow, so the flow rows
   are unmet.
-- The pump bench runs no mismatch seeds. A run of 10 fixed seeds at tt
-  outside the bench gave 25 % σ of up/down mismatch, against 5 % in the
-  architecture.
-- The loop and pump benches have not been run since vset became an 8-bit
-  DAC, the filter brought out c1 and vcomp gained its swap gates
-  (section 3.1).
-- The ring's start latency after wake is an assumed value, and the
-  transistor run of the wake latency at ss_hot (design review DR6) is not
-  built. The pump bench does not fire the comparator at the tracking rate
-  (design review AR5).
+- Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
+  the code mirror, and the loop's bandwidth and phase margin under that
+  spread have not been run (design notes, 3.7).
+- The divider bench (5.0 to 6.6 CPU minutes a corner) and the model bench
+  (5.5 to 7.8) are over their budgets of 4 and about 5 (section 3.2).
+- The pump bench does not fire the comparator at the tracking rate (design
+  review, AR5). The kick enters the jitter estimate from the filter bench's
+  figure.
 - The runs at doubled wire loads, at the crossings of the ranges and the
   band tables at the ends of the ranges have not been made.
 - No planted fault exists yet.
-- CI took longer than the 30 minutes that the plan aims at in the recorded
-  run (section 3.2), and no CPU table of a whole run is recorded since.
 
 ## 9. Other make targets
 
