@@ -114,9 +114,10 @@ The table below lists the findings of the first review.
      - One phase-domain element that emits only fb edges, one settling run for
        both step responses, characterisation of the visited bands only.
      - Run times of every bench at every corner, recorded in the datasheet.
-     - Open: the recorded loop bench took 36.9 to 42.8 CPU minutes a corner
-       (schematic). Times are recorded in the datasheet, section 3.2, and no
-       whole run has been timed since the loop was shortened.
+     - Met: in the clean CI run of 2026-12-22 the loop bench took 15.4 to
+       18.0 CPU minutes a corner with both step responses, the model and two
+       transistor runs, and the whole CI run about 26 minutes on eight
+       cores. Every bench's times are in the datasheet, section 3.2.
    * - DR8
      - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring at
        ss_hot, near the limit of such rings at 3 mW.
@@ -283,9 +284,12 @@ The table below lists the findings of this review.
        targets. Circuit faults are planted in the shortest benches. .ci/run
        prints each bench's CPU minutes and the total.
      - .ci/run's CPU table, recorded in the datasheet at each landing.
-     - Open: every bench prints its CPU minutes and .ci/run prints the table
-       (``make cpu-table``), but no whole run's table is recorded yet. The last
-       recorded loop bench took up to 42.8 CPU minutes a corner.
+     - Met for the benches built so far: the clean CI run of 2026-12-22
+       printed 100.7 core-minutes for the benches (datasheet, section 3.2),
+       and building and testing the model adds about 3. The divider bench is
+       over its budget of 4 at ss_hot and ff_cold (4.04 and 4.37) and the
+       model bench over about 5 at ss_hot (5.70). The corrector, the flow and
+       the faults are not built and not counted yet.
    * - AR3
      - At ss_hot, with a 6-bit vset of 3.65 mV steps, the mean of two
        offset-cancelled codes can lie half a step (2.7 mV) low, and at N = 17.6

@@ -20,17 +20,20 @@ This is a pre-layout design. Every analog block but the duty-cycle
 corrector exists as a hand-written subcircuit on the kit, and the control
 logic exists as SystemVerilog that passes its testbenches, lint and
 synthesis. A C++ loop model runs the Verilated logic in an event-driven
-loop, and the logic bench closes the logic's loops around it. In
-simulation the loop settles into lock at all three corners, and ten
-reference cycles with every block on transistors count right at each of
-them. The duty-cycle corrector, the model bench that gives the model its
-parameters at each corner, and the logic's pass through the OpenROAD flow
-are not built yet (section 8).
+loop, and the logic bench closes the logic's loops around it. The model
+bench characterises every block on the schematic at each corner and runs
+the model's rows, and the model follows the transistors' step responses
+within 6 %. In simulation the loop settles into lock at all three corners,
+and ten reference cycles with every block on transistors count right and
+correct with the right sign at each of them. The duty-cycle corrector and
+the logic's pass through the OpenROAD flow are not built yet, and the
+model's largest rise at a band step misses its 0.1 % row at tt and ss_hot
+(section 8).
 
 ## 1. Getting started
 
 The first command runs the main job, the closed-loop bench at the typical
-corner (about 40 minutes of one core). The second runs every test and the
+corner (about 16 minutes of one core). The second runs every test and the
 whole sign-off, and is what continuous integration calls.
 
 ```
@@ -139,34 +142,60 @@ size is given beside the device.
 
 ## 3. Results
 
-The table below gives each row of the specification that has a figure
-today, at the three corners of the sign-off (tt: 0.700 V, 25 °C; ss_hot:
-0.665 V, 125 °C, passives +20 %; ff_cold: 0.735 V, −40 °C, passives −20 %).
-Every figure comes from a schematic (transistor) run of the named bench,
-among the runs of section 3.1. No figure here comes from the model, whose
-rows wait for the model bench (section 8), and none from an extracted
-layout.
+The table below gives every row of the sign-off configuration at the three
+corners of the sign-off (tt: 0.700 V, 25 °C; ss_hot: 0.665 V, 125 °C,
+passives +20 %; ff_cold: 0.735 V, −40 °C, passives −20 %). Every figure
+comes from the clean CI run of section 3.1. The last column names the bench
+and says whether the figure comes from a schematic (transistor) run or from
+the model on block figures characterised on the schematic at that corner.
+No figure comes from an extracted layout. Misses are in bold.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench and run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.2 | 3.199 | 3.191 | 3.162 | dco |
-| range_high (GHz) | ≥ 4.4 | 4.419 | 4.415 | 4.412 | dco |
-| band_overlap (% of a step) | ≥ 30 | 649 | 750 | 549 | dco |
-| fine_steps (band steps) | ≥ 6 | 7.70 | 8.68 | 6.57 | dco (own row, DR4) |
-| vtoi_pole (MHz) | ≥ 40 | 252 | 166 | 402 | dco (own row, RV2) |
-| ref_spur (dBc) | ≤ −35 | −119.9 | −101.1 | −126.0 | pump, with the Kvco it measures |
-| divider_moduli (errors) | 0 | 0 | 0 | 0 | divider, 4.4 GHz and the oscillator's top band |
-| lock_typical, lock (ps) | ≤ 10 | 2.20 | 4.18 | 1.19 | loop, settling run (lock_typical at tt only) |
-| lock_count (cycles) | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_sign (cycles) | 0 | 0 | 0 | **1** | loop, transistor run |
-| power (mW) | ≤ 20 | 5.51 | 4.78 | 6.88 | loop, transistor run, corrector not built (row at tt only) |
-| gate_runts (pulses) | 0 | 0 | 0 | 0 | buffer (own row, RV4) |
-| gate_hold | 1 | 1 | 1 | 1 | buffer (own row, RV4) |
+| range_low (GHz) | ≤ 3.2 | 3.199 | 3.191 | 3.162 | dco, schematic |
+| range_high (GHz) | ≥ 4.4 | 4.419 | 4.415 | 4.412 | dco, schematic |
+| band_overlap (% of a step) | ≥ 30 | 649 | 750 | 549 | dco, schematic |
+| fine_steps (band steps) | ≥ 6 | 7.70 | 8.68 | 6.57 | dco, schematic (own row, DR4) |
+| vtoi_pole (MHz) | ≥ 40 | 252 | 166 | 402 | dco, schematic (own row, RV2) |
+| ref_spur (dBc), worst of 8 seeds | ≤ −35 | −111.3 | −101.0 | −111.3 | pump, schematic |
+| pump_mismatch (% σ, 8 seeds) | ≤ 5 | 2.19 | 1.88 | 2.49 | pump, schematic (own row) |
+| divider_moduli (errors) | 0 | 0 | 0 | 0 | divider, schematic, 4.4 GHz and the oscillator's top band |
+| restore_error (mV, 3σ) | ≤ 2 | 1.21 | 1.09 | 1.40 | filter, schematic (own row, AR3) |
+| vset_step (mV) | ≤ 1.0 | 0.934 | 0.887 | 0.980 | filter, schematic (own row, AR3) |
+| vset_low (V) | ≤ 0.225 | 0.212 | 0.201 | 0.223 | filter, schematic (own row) |
+| vset_high (V) | ≥ 0.425 | 0.450 | 0.427 | 0.473 | filter, schematic (own row) |
+| gate_runts (pulses) | 0 | 0 | 0 | 0 | buffer, schematic (own row, RV4) |
+| gate_hold | 1 | 1 | 1 | 1 | buffer, schematic (own row, RV4) |
+| lock_typical, lock (ps) | ≤ 10 | 1.84 | 3.16 | 1.05 | loop, settling run (lock_typical at tt only) |
+| lock_count (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
+| lock_sign (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
+| power (mW) | ≤ 20 | 5.30 | 4.62 | 6.57 | loop, transistor run, corrector not built (row at tt only) |
+| agree_phase_step (%) | ≤ 20 | 0.93 | 1.05 | 1.51 | loop, settling run against the model (section 5.6) |
+| agree_freq_step (%) | ≤ 20 | 4.11 | 5.51 | 4.39 | loop, settling run against the model (section 5.6) |
+| relock (ns) | ≤ 1000 | 604.7 | 826.7 | 385.5 | model bench, model |
+| relock_fast (ns), stretch | ≤ 500 | **604.7** | **826.7** | 385.5 | model bench, model |
+| bandwidth_low (MHz) | ≥ 2.5 | 4.17 | 2.96 | 4.96 | model bench, model |
+| bandwidth_high (MHz) | ≤ 6.0 | 4.34 | 3.42 | 5.59 | model bench, model |
+| phase_margin (°) | ≥ 50 | 62.1 | 61.9 | 61.1 | model bench, model |
+| jitter (ps rms) | ≤ 4.0 | | 2.23 | | model bench, model estimate (row at ss_hot only) |
+| jitter_spread (ps rms), stretch | ≤ 15 | | 7.19 | | model bench, model estimate (row at ss_hot only) |
+| spread_reduction (dB) | ≥ 10 | 11.62 | 11.66 | 11.60 | model bench, model |
+| spread_deviation (%) | 0.45 to 0.55 | 0.503 | 0.502 | 0.506 | model bench, model |
+| track_rise (%) | ≤ 0.1 | **0.1002** | **0.115** | 0.076 | model bench, model (own row, AR4) |
+| track_losses | 0 | 0 | 0 | 0 | model bench, model (own row, RV1) |
+| carry_chatter (reversals) | 0 | 0 | 0 | 0 | model bench, model (own row, AR1) |
+| logic_bench (failures) | 0 | 0 | | | logic bench, model with the Verilated logic (section 6) |
+| logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test of the RTL |
 
-Rows of the model (relock, bandwidth, phase margin, jitter, spread), of the
-corrector (duty), of the logic's flow, and the model's agreement with the
-transistors have no figure yet and are listed as open (section 8). The
-logic bench and the reset test are given in section 6.
+The rows of the corrector (duty_low, duty_high) and of the logic's flow
+(flow_setup, flow_hold, flow_routing) have no figure, because neither is
+built (section 8).
+
+The jitter figures are estimates, not random jitter read from a run. At
+ss_hot the 2.23 ps splits into the V-to-I (1.72 ps), the ring (1.35 ps),
+R1 (0.36 ps), the pump (0.21 ps), the comparator's kick (0.10 ps) and the
+reference (0.02 ps, an assumed floor), added in power. `make trade` gives
+relock time against this estimate for every pump code at ss_hot.
 
 The loop bench also prints the figures below, which hold no row but show
 the state of the loop at each corner.
@@ -176,79 +205,66 @@ the state of the loop at each corner.
 | band at 4.0 GHz | 118 | 170 | 90 |
 | Kvco at lock (MHz/V) | 904 | 694 | 1056 |
 | vctrl at lock (V) | 0.331 | 0.315 | 0.319 |
-| Icp at code 8 (µA) | 35.7 | 29.0 | 46.7 |
-| bandwidth, linear loop (MHz) | 4.38 | 3.29 | 5.39 |
-| phase margin, linear loop (°) | 62.1 | 62.0 | 61.6 |
-| phase error at the settling run's start (ps) | 109.6 | 109.6 | 109.4 |
+| Icp at code 8 (µA) | 36.2 | 29.7 | 47.2 |
+| bandwidth, linear loop (MHz) | 4.44 | 3.37 | 5.44 |
+| phase margin, linear loop (°) | 62.1 | 61.9 | 61.6 |
+| phase error at the settling run's start (ps) | 109.5 | 109.6 | 109.4 |
+| static offset of the settled loop (ps) | −1.77 | −2.97 | −1.04 |
+| zero-charge point of the transistor runs (ps) | −3.30 | −3.01 | −2.32 |
+| nearest cycle of the transistor runs to that point (ps) | 8.17 | 11.60 | 7.10 |
 | element fit error inside the window (MHz) | 0.01 | 0.09 | 0.14 |
 
 The bandwidth and phase margin in this table come from a linear
 third-order calculation with the measured Kvco, Icp and V-to-I pole, not
 from the model.
 
-The loop bench's figures come from two runs, as the specification allows.
-The settling run keeps the detector, pump, filter, vset, V-to-I and bias as
-transistors and replaces the oscillator and divider by a phase-domain
-element fitted at the corner (lock_error_ps). The transistor run has every
-block on transistors for ten reference cycles, started in lock
-(count_errors, sign_errors, power_mw).
+The loop bench's figures come from two kinds of run, as the specification
+allows. The settling run keeps the detector, pump, filter, vset, V-to-I and
+bias as transistors and replaces the oscillator and divider by a
+phase-domain element fitted at the corner. It starts from preset codes
+with about 110 ps of phase error, settles (lock_error_ps over the last ten
+cycles before the step), then takes a reference step of +1.5 MHz, and the
+model runs the same stimulus (section 5.6). Two transistor runs of five
+reference cycles each have every block on transistors, one started with fb
+lagging and one with fb leading, each several times the settled offset
+from lock, so that no cycle lies inside the detector's static offset
+(count_errors, sign_errors, and power_mw from the lagging run).
 
 ### 3.1 The run behind the figures
 
-Each figure above was made on 2026-12-22 by one run of
-`signoff sim signoff/beatspread.toml BENCH --corner CORNER` (what
-`make bench` calls) for each bench and corner, with the corner's fixed
-seed. `make check` makes the same runs again inside `signoff run`, which
-judges them. The bench names above are those of signoff/beatspread.toml.
-The one miss among them, lock_sign at ff_cold, is explained in section 11.6
-of the design notes.
-
-The loop and pump benches ran before vset became an 8-bit DAC, the filter
-brought out c1 and vcomp gained its swap gates (design notes, 8.7 and 8.8),
-and they have not been run on this revision. The divider bench has since
-been made faster and was run again at each corner with no modulus error
-(design notes, 7.6).
+Every figure of section 3 and the CPU table of section 3.2 come from one
+run of `.ci/run` on 2026-12-22, on a fresh clone of this revision with an
+empty HOME, on an eight-core machine that carried no other work. It ran
+the unit tests (373), the logic's tests, the element's tests and the
+model's 18 ctest tests, all passing, and then `signoff run`, which ended
+SIGNOFF OPEN with every failed row on the pending list (section 8). The
+whole run took about 26 minutes, of which 1,332 s were the sign-off's spec
+check.
 
 ### 3.2 Bench times
 
-Each bench's run time at each corner, from the same run, is given in the
-table below (review finding DR7).
+The CPU minutes of each bench at each corner, as .ci/run printed them from
+each bench's cpu_min figure (process and simulations), are given below.
 
-| Bench | tt | ss_hot | ff_cold | Measured as |
-|---|---|---|---|---|
-| dco | 6 | 13 | 10 | wall minutes |
-| divider | 23 | 25 | 21 | wall minutes |
-| pump | 9 | 9 | 13 | wall minutes |
-| buffer | 4 | 4 | 4 | wall minutes |
-| loop | 40.6 | 36.9 | 42.8 | CPU minutes that the bench prints |
-| loop, of which the settling run | 19.2 | 17.0 | 20.4 | CPU minutes |
-| loop, of which the transistor run | 16.4 | 15.0 | 18.2 | CPU minutes |
+| Bench | tt | ss_hot | ff_cold | Sum | Budget a corner |
+|---|---|---|---|---|---|
+| buffer | 1.38 | 1.29 | 1.51 | 4.19 | 2 |
+| dco | 2.80 | 3.52 | 2.82 | 9.14 | 4 |
+| divider | 3.62 | 4.04 | 4.37 | 12.03 | 4 |
+| filter | 1.64 | 1.48 | 1.90 | 5.03 | |
+| logic | 0.35 | | | 0.35 | 2 (once) |
+| loop | 16.21 | 15.35 | 18.00 | 49.56 | 32 |
+| model | 4.07 | 5.70 | 4.62 | 14.39 | 5 |
+| pump | 1.84 | 1.60 | 2.54 | 5.99 | 4 |
+| total | | | | 100.68 | |
 
-Up to eleven of these runs shared eight cores, so the wall times are upper
-bounds. Each run is one ngspice thread, and `signoff run` runs the benches
-in parallel, so the longest loop run sets its length. That is over the
-30 minutes that the plan aims at, mainly in the loop bench and in the
-divider's changing-modulus case. Both have been shortened since. The
-divider bench takes 5.0 to 6.6 CPU minutes a corner (design notes, 7.6),
-and with the 8-bit vset the loop's settling run took 3.9 CPU minutes at tt
-against 19.2 (design notes, 8.14). A whole sign-off run has not been timed
-since, and its CPU table is not recorded yet.
-
-The benches below hold no row of the specification's. They are run with
-`make bench` and the targets of section 9, and their times come from their
-runs on 2026-12-21. vset, vcomp and the filter have changed since, and a
-run of the filter bench on this revision took 1.6, 1.4 and 1.8 CPU minutes
-at tt, ss_hot and ff_cold (2026-12-22).
-
-| Bench | tt | ss_hot | ff_cold | Measured as |
-|---|---|---|---|---|
-| pfd | 1.0 to 1.3 | 1.0 to 1.3 | 1.0 to 1.3 | minutes |
-| filter | about 4 | about 4 | about 4 | minutes |
-| bias | not recorded | not recorded | not recorded | |
-| dco_noise | | 7.6 | | minutes |
-| dco_drift | 4.8 | 3.8 | 7.9 | minutes |
-| kit_mos | 0.05 | 0.05 | 1.1 | minutes |
-| kit_delay | 0.5 | 0.5 | 0.5 | minutes |
+The benches total 100.7 core-minutes, and building and testing the model
+adds about 3, against the 200 core-minutes that a two-core CI machine
+allows in 120 minutes. The divider bench is over its budget of 4 at ss_hot
+and ff_cold, and the model bench over its budget of about 5 at ss_hot.
+The benches pfd, bias, dco_noise, dco_drift, kit_mos and kit_delay hold no
+row, so `signoff run` does not run them. They are run with `make bench` and
+the targets of section 9.
 
 ## 4. Control logic
 
@@ -743,8 +759,8 @@ prints it. On this revision they are the following.
 - Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
   the code mirror, and the loop's bandwidth and phase margin under that
   spread have not been run (design notes, 3.7).
-- The divider bench (5.0 to 6.6 CPU minutes a corner) and the model bench
-  (5.5 to 7.8) are over their budgets of 4 and about 5 (section 3.2).
+- The divider bench (up to 4.37 CPU minutes a corner) and the model bench
+  (5.70 at ss_hot) are over their budgets of 4 and about 5 (section 3.2).
 - The pump bench does not fire the comparator at the tracking rate (design
   review, AR5). The kick enters the jitter estimate from the filter bench's
   figure.
