@@ -9,10 +9,10 @@
 // alone. The synchronised count can read one edge early or late, so a loop
 // in lock reads -1 to +1 and never 2.
 //
-// In lock fb sits on the reference edge, so the reads take the two values on
-// either side of it. Once both -1 and 0, or 0 and +1, have been read, the
-// third value is a whole cycle away from that pair and is taken as a slip.
-// Before that the base may lie on either side, and +-1 stays allowed.
+// In lock fb sits on the reference edge, so the reads take 0 and one of -1
+// and +1. Once -1 has been read, +1 lies a whole cycle away from the pair and
+// is taken as a slip, and likewise the other way. Before either has been read
+// the base may lie on either side, and both stay allowed.
 module lock_detect #(
     parameter int WIDTH   = 16,
     parameter int WINDOW  = 256,
