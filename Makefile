@@ -7,7 +7,8 @@ CORNER  ?= tt
 TRADE   := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_params.txt
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
-        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift bench clean
+        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift bench clean \
+        wire-margins wire-table crossings crossings-table
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -77,6 +78,41 @@ dco-drift:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- margins outside CI
+# BENCHES, WIRE_CORNERS, CROSS_BENCHES and CROSSINGS take subsets. signoff's exit
+# status is left to the table, which names every crashed bench and missing figure.
+JOBS          ?= 3
+BENCHES       ?= $(shell $(PYTHON) benches/margins.py benches $(CONFIG))
+WIRE_CORNERS  ?= tt,ss_hot,ff_cold
+WIRE_LOADS    := 0.15e-15,0.30e-15
+CROSS_BENCHES ?= pfd pump filter dco divider bias buffer $(if $(wildcard benches/dcc.py),dcc)
+CROSSINGS     ?= ss_cold ff_hot_low_supply ss_passives_low ff_passives_high
+
+crossing_ss_cold           := --corner ss_hot  --at temp=-40
+crossing_ff_hot_low_supply := --corner ff_cold --at temp=125 --at vdd=0.665
+crossing_ss_passives_low   := --corner ss_hot  --at rscale=0.8 --at cscale=0.8
+crossing_ff_passives_high  := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+
+wire-margins: model
+	@mkdir -p build
+	signoff sim $(CONFIG) $(BENCHES) --corner $(WIRE_CORNERS) --at cwire=$(WIRE_LOADS) -j $(JOBS) \
+	    --out build/wire-margins 2>&1 | tee build/wire-margins.log
+	@$(MAKE) --no-print-directory wire-table
+
+wire-table:
+	$(PYTHON) benches/margins.py wire $(CONFIG) build/wire-margins --benches "$(BENCHES)" \
+	    --corners $(WIRE_CORNERS) --loads $(WIRE_LOADS) --table build/wire-margins.md
+
+crossings:
+	@mkdir -p build/crossings
+	$(foreach crossing,$(CROSSINGS),signoff sim $(CONFIG) $(CROSS_BENCHES) $(crossing_$(crossing)) -j $(JOBS) \
+	    --out build/crossings/$(crossing) 2>&1 | tee build/crossings/$(crossing).log;)
+	@$(MAKE) --no-print-directory crossings-table
+
+crossings-table:
+	$(PYTHON) benches/margins.py crossings $(CONFIG) $(addprefix build/crossings/,$(CROSSINGS)) \
+	    --benches "$(CROSS_BENCHES)" --table build/crossings.md
 
 clean:
 	rm -rf build
