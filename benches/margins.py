@@ -13,6 +13,8 @@ from pathlib import Path
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RUN_LINE      = re.compile(r"^(\S+) (\S.*?): (.*)$")
 FIGURE_ITEM   = re.compile(r"^[A-Za-z_]\w*=\S+$")
+MORE_ITEMS    = re.compile(r" and \d+ more$")
+CPU_LINE      = re.compile(r"^cpu_min = (\S+)$", re.M)
 SAME_LOAD     = 1e-6
 
 BLOCKS = {"pfd": "pfd", "pump": "pump", "filter": "filter, vset, vcomp", "dco": "vtoi, dco",
@@ -124,7 +126,10 @@ def read_values(path):
 
 
 def read_runs(path, benches):
-    """signoff's printout as {(bench, where): (cpu_min, None) when the bench ran, or (None, failure)}."""
+    """signoff's printout as {(bench, where): failure}, None for a bench that ran.
+
+    signoff shortens a long list of figures to its first ones and 'and N more'.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -135,12 +140,19 @@ def read_runs(path, benches):
         match = RUN_LINE.match(line)
         if not match or match[1] not in benches:
             continue
-        items = match[3].split(", ")
-        if all(FIGURE_ITEM.match(item) for item in items) and items[-1].startswith("cpu_min="):
-            runs[match[1], match[2]] = (float(items[-1].partition("=")[2]), None)
-        else:
-            runs[match[1], match[2]] = (None, match[3])
+        items = MORE_ITEMS.sub("", match[3]).split(", ")
+        runs[match[1], match[2]] = None if all(FIGURE_ITEM.match(item) for item in items) else match[3]
     return runs
+
+
+def run_minutes(run, bench):
+    """The last cpu_min in the bench's one run folder under RUN, or None."""
+    logs = list((Path(run) / "spec" / bench).glob("*/command.log"))
+    found = CPU_LINE.findall(logs[0].read_text()) if len(logs) == 1 else []
+    try:
+        return float(found[-1]) if found else None
+    except ValueError:
+        return None
 
 
 # ---------------------------------------------------------------- margins
@@ -268,7 +280,7 @@ def run_lines(runs, benches, corners, loads, failures):
                 if not results:
                     problem = "no result in signoff's printout"
                 else:
-                    problem = next((failure for _, failure in results if failure), None)
+                    problem = next((failure for failure in results if failure), None)
                 if problem:
                     text.append(f"- {bench} at {corner}, {label}: {problem}")
                     failures.append(f"bench {bench} at {corner}, {label}: {problem}")
@@ -277,9 +289,9 @@ def run_lines(runs, benches, corners, loads, failures):
 
 # ---------------------------------------------------------------- crossings
 def crossing_table(config, crossings, benches):
-    """Markdown lines and failures; crossings is [(name, values, runs)]."""
+    """Markdown lines and failures; crossings is [(name, values, runs, {bench: cpu_min})]."""
     failures, run_rows, row_rows = [], [], []
-    for name, values, runs in crossings:
+    for name, values, runs, minutes in crossings:
         wheres = {where for (bench, where) in runs if bench in benches}
         if len(wheres) > 1:
             raise MarginError(f"crossing {name} has several settings: {', '.join(sorted(wheres))}")
@@ -287,10 +299,11 @@ def crossing_table(config, crossings, benches):
         corner = parse_where(where)[0] if where else None
 
         for bench in benches:
-            minutes, failure = runs.get((bench, where), (None, "no result in signoff's printout"))
+            failure = runs.get((bench, where), "no result in signoff's printout")
+            spent = minutes.get(bench)
             run_rows.append([name, where or "unknown", bench, BLOCKS.get(bench, bench),
                              f"crashed: {failure}" if failure else "ran",
-                             "" if minutes is None else number(minutes)])
+                             "" if spent is None else number(spent)])
             if failure:
                 failures.append(f"{name}: bench {bench} crashed: {failure}")
 
@@ -372,7 +385,8 @@ def main(argv=None):
             crossings = []
             for run in map(Path, options.runs):
                 crossings.append((run.name, read_values(run / "spec" / "values.csv"),
-                                  read_runs(run.with_suffix(".log"), benches)))
+                                  read_runs(run.with_suffix(".log"), benches),
+                                  {bench: run_minutes(run, bench) for bench in benches}))
             text, failures = crossing_table(config, crossings, benches)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)

@@ -161,13 +161,23 @@ class MarginTest(unittest.TestCase):
     def test_runs_read(self):
         path = self.write("run.log", "dco tt cwire=1.5e-16: fmin_ghz=3.1, cpu_min=3.2\n"
                                      "dco tt cwire=3e-16: the command of bench dco exited with 1: boom\n"
+                                     "dco ss_hot cwire=3e-16: fmin_ghz=3.2, fmax_ghz=4.5 and 3 more\n"
                                      "bias tt cwire=1.5e-16: icp_ua=4.5, cpu_min=0.02\n"
                                      "row range_low, met on the schematic: 3.1 (at most 3.2) at tt\n")
         runs = margins.read_runs(path, ["dco"])
-        self.assertEqual(runs, {("dco", "tt cwire=1.5e-16"): (3.2, None),
-                                ("dco", "tt cwire=3e-16"): (None, "the command of bench dco exited with 1: boom")})
+        self.assertEqual(runs, {("dco", "tt cwire=1.5e-16"): None, ("dco", "ss_hot cwire=3e-16"): None,
+                                ("dco", "tt cwire=3e-16"): "the command of bench dco exited with 1: boom"})
         with self.assertRaises(margins.MarginError):
             margins.read_runs(self.root / "absent.log", ["dco"])
+
+    def test_minutes_of_a_run(self):
+        self.write("run/spec/dco/tt/command.log", "fmin_ghz = 3.1\ncpu_min = 1.5\ncpu_min = 3.25\n")
+        self.write("run/spec/pump/tt/command.log", "icp_ua = 28\n")
+        self.write("run/spec/bias/tt/command.log", "cpu_min = abc\n")
+        self.assertEqual(margins.run_minutes(self.root / "run", "dco"), 3.25)
+        self.assertIsNone(margins.run_minutes(self.root / "run", "pump"))
+        self.assertIsNone(margins.run_minutes(self.root / "run", "bias"))
+        self.assertIsNone(margins.run_minutes(self.root / "run", "divider"))
 
     # ------------------------------------------------------------ wire loads
     def wire(self, csv_lines, log_lines, benches=("dco", "model"), corners=("tt", "ss_hot")):
@@ -226,10 +236,11 @@ class MarginTest(unittest.TestCase):
     def test_crossing_table(self):
         values = margins.read_values(self.write("cold/spec/values.csv", HEADER +
                                                 "range_high,ss_hot temp=-40.0,4.3,GHz,schematic\n"))
-        runs = margins.read_runs(self.write("cold.log", "dco ss_hot temp=-40.0: fmax_ghz=4.3, cpu_min=3.5\n"
+        runs = margins.read_runs(self.write("cold.log", "dco ss_hot temp=-40.0: fmax_ghz=4.3 and 9 more\n"
                                             "bias ss_hot temp=-40.0: the command of bench bias exited with 1: x\n"),
                                  ["dco", "bias"])
-        text, failures = margins.crossing_table(self.config, [("cold", values, runs)], ["dco", "bias"])
+        minutes = {"dco": 3.5, "bias": None}
+        text, failures = margins.crossing_table(self.config, [("cold", values, runs, minutes)], ["dco", "bias"])
         table = "\n".join(text)
         self.assertIn("| cold | ss_hot temp=-40.0 | dco | vtoi, dco | ran | 3.5 |", table)
         self.assertIn("| cold | range_high | dco.fmax_ghz | at least 4.4 GHz | 4.3 | -0.1 | missed |", table)
@@ -241,7 +252,7 @@ class MarginTest(unittest.TestCase):
     def test_crossing_without_any_result(self):
         values = margins.read_values(self.write("hot/spec/values.csv", HEADER))
         runs = margins.read_runs(self.write("hot.log", "usage: signoff sim\n"), ["dco"])
-        text, failures = margins.crossing_table(self.config, [("hot", values, runs)], ["dco"])
+        text, failures = margins.crossing_table(self.config, [("hot", values, runs, {})], ["dco"])
         self.assertIn("hot: bench dco crashed: no result in signoff's printout", failures)
         self.assertIn("hot: range_high has no figure", failures)
 
