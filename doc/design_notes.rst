@@ -1427,3 +1427,131 @@ file at tt. They are model figures, none of them a corner's characterised one.
    Each also shows how many values the count read less the elapsed cycles
    took over the hold, and every case read 2, so the pair rule of note 13.8
    was armed throughout. All three pass, in 1.7 to 3.5 s of CPU time each.
+
+17. Crossings
+=============
+
+``make crossings`` runs each block's shortest bench once, outside CI, at
+four crossings of the specification's ranges. Each crossing is a sign-off
+corner with one or two settings moved by ``signoff sim --at``, so the
+benches see the moved supply, temperature or passives while the corner
+keeps its name. The crossings are listed below.
+
+==================  ========  =====================  ==========================================
+Crossing            Corner    Moved                  Conditions
+==================  ========  =====================  ==========================================
+ss_cold             ss_hot    temp −40               ss, 0.665 V, −40 °C, passives × 1.2
+ff_hot_low_supply   ff_cold   temp 125, vdd 0.665    ff, 0.665 V, 125 °C, passives × 0.8
+ss_passives_low     ss_hot    rscale, cscale 0.8     ss, 0.665 V, 125 °C, passives × 0.8
+ff_passives_high    ff_cold   rscale, cscale 1.2     ff, 0.735 V, −40 °C, passives × 1.2
+==================  ========  =====================  ==========================================
+
+The benches are ``pfd`` (detector), ``pump``, ``filter`` (filter, vset
+and vcomp), ``dco`` (V-to-I and oscillator), ``divider``, ``bias`` and
+``buffer``. The corrector's bench joins them once ``benches/dcc.py``
+exists. Each crossing runs in its own folder (``build/crossings/NAME``)
+beside the printout of signoff (``NAME.log``). ``benches/margins.py``
+reads both and writes ``build/crossings.md``, which lists every bench run,
+every figure that a row judges against its limit with its margin, and
+every failure. A crashed bench, a figure that is missing and a missed row
+are failures, and make then exits non-zero. ``CROSSINGS``,
+``CROSS_BENCHES`` and ``JOBS`` take subsets.
+
+17.1 Results
+   The table below is from ``make crossings`` on the circuits of this
+   revision, three benches at a time (schematic, transistor figures).
+   Misses are in bold, and "stopped" marks a row whose bench failed.
+
+   ===============  ================  ===========  ==================  ===============  ================
+   Row              Limit             ss_cold      ff_hot_low_supply   ss_passives_low  ff_passives_high
+   ===============  ================  ===========  ==================  ===============  ================
+   range_low        at most 3.2 GHz   3.195        3.176               3.182            3.194
+   range_high       at least 4.4 GHz  4.409        4.403               4.416            4.420
+   band_overlap     at least 30 %     705          715                 924              363
+   fine_steps       at least 6        8.19         8.21                10.52            **4.68**
+   vtoi_pole        at least 40 MHz   173          379                 278              234
+   ref_spur         at most −35 dBc   −111.8       −87.2               −94.7            −119.7
+   pump_mismatch    at most 5 %       2.59         1.88                1.94             2.76
+   restore_error    at most 2 mV      **stopped**  1.31                1.32             1.18
+   vset_step        at most 1.0 mV    **stopped**  0.887               0.888            0.980
+   vset_low         at most 0.225 V   **stopped**  0.2015              0.2010           0.2229
+   vset_high        at least 0.425 V  **stopped**  0.4274              0.4269           0.4727
+   divider_moduli   0                 0            0                   0                0
+   gate_runts       0                 0            0                   0                0
+   gate_hold        at least 1        1            1                   1                1
+   ===============  ================  ===========  ==================  ===============  ================
+
+   The detector and bias benches feed no row and ran at every crossing.
+   The detector's reset pulse was 56.2, 55.7, 69.3 and 44.0 ps in the
+   order of the table, with no sign error. The bias block started in 58.3,
+   6.9, 16.1 and 31.4 ns and gave the pump 3.54, 5.54, 5.42 and 3.92 µA.
+   A crossing took 11.2, 11.3, 11.7 and 15.2 CPU minutes.
+
+   The smallest margins that were met are 3.3 MHz on range_high at
+   ff_hot_low_supply, 4.9 MHz on range_low at ss_cold, 1.9 mV on vset_high
+   at ss_passives_low and 2.1 mV on vset_low at ff_passives_high.
+
+17.2 Filter bench stopped at ss_cold (open)
+   The filter bench's leakage run with the comparator found no operating
+   point in its last case, where vset is held at the DAC's code-0 level
+   (0.201 V) through its output resistance and vctrl is at 0.45 V. gmin
+   and source stepping failed, and ngspice named vset. The three other
+   cases converged. This deck runs without ``rshunt`` so that no shunt
+   current reaches vctrl (note 8.2), and ss at −40 °C gives the smallest
+   leakage of any corner, so the comparator's stacked and latch nodes are
+   defined least there. A scratch copy of the deck with
+   ``.options rshunt=1e10`` converged in all four cases (0.31 to 0.74 nA,
+   mostly the shunts' own current), so the failure shows no fault of the
+   circuit. The bench stops there, before its settling, offset and restore
+   runs, so restore_error, vset_step, vset_low and vset_high have no
+   figure at this crossing. The DAC runs before the failure printed
+   vset_low 0.2015 V, vset_high 0.4275 V and vset_step 0.887 mV, inside
+   their limits but not judged. The bench was not changed, and the case
+   stays listed as a failure of the crossings.
+
+17.3 Fine range at ff with passives +20 % (open)
+   fine_steps is 4.68 against at least 6 at ff_passives_high. The 4.0 GHz
+   band (99) spans 169.8 MHz over the vctrl window at a median band step
+   of 36.3 MHz, and Kvco is 679 MHz/V. The V-to-I's current is set by Rv
+   (10 kΩ × rscale) and by the bias block's current, which also falls as
+   1/rscale (8.72 µA to the V-to-I here against 12.3 µA at
+   ff_hot_low_supply). ff_cold pairs the largest band steps with the low
+   passives, which widen the fine range, and gave 6.57 steps in the clean
+   CI run. Moving rscale from 0.8 to 1.2 scales that by about 1/1.5, to
+   4.4 steps, close to the 4.68 measured, so the miss follows from the
+   V-to-I's resistor-set gain. No circuit was changed.
+
+18. Doubled wire loads
+======================
+
+No analog block of this IP is drawn on ASAP7, so doubled wire loads stand
+in for layout. ``make wire-margins`` runs every bench that feeds a row and
+takes a transistor corner at tt, ss_hot and ff_cold, once with 0.15 fF on
+each local net and once with 0.30 fF, in one ``signoff sim`` call with
+``--at cwire=0.15e-15,0.30e-15``. The benches are taken from the
+configuration (``dco``, ``divider``, ``loop``, ``model``, ``pump``,
+``filter`` and ``buffer`` at this revision, and ``dcc`` once its bench is
+in it). The sign-off configuration and its corner table are not changed.
+Each bench sees the load through ``SIGNOFF_CWIRE`` and the header's
+``cwire`` while the corner keeps its name, so the model bench's noise runs
+are still made at ss_hot. The model bench characterises the blocks at the
+doubled load and runs the model on what it measured, so the model's rows
+at 0.30 fF are the model at those parameters.
+
+``benches/margins.py`` reads the sweep's ``values.csv``, signoff's printout
+and the rows of the configuration with its include, and writes
+``build/wire-margins.md``. For each row and corner it gives the figure and
+its margin at both loads, and the move of the margin from 0.15 to 0.30 fF.
+A margin is the distance to the limit, positive when met, and a move is
+negative when the margin shrinks. Rows limited to some corners are taken
+at those only, and stretch rows are marked and never count as failures.
+The logic bench takes no corner and the flow has no bench, so their rows
+are listed as not taken, with the reason. A crashed bench or a missing
+figure is a failure, never a zero, and make then exits non-zero, as it
+does for a missed row. ``BENCHES``, ``WIRE_CORNERS`` and ``JOBS`` take
+subsets.
+
+The full sweep costs about 100 core-minutes a load and has not been run
+yet, so its figures are not given here. The target was tried on the
+buffer and filter benches at tt only, where all six of their rows held at
+both loads and restore_error moved from 1.210 to 1.213 mV.
