@@ -111,15 +111,15 @@ def read_values(path):
     if next(reader, None) != VALUES_HEADER:
         raise MarginError(f"{path}: header is not {','.join(VALUES_HEADER)}")
     values = {}
-    for number, fields in enumerate(reader, start=2):
+    for line_number, fields in enumerate(reader, start=2):
         if len(fields) != len(VALUES_HEADER) or not fields[0] or not fields[1]:
-            raise MarginError(f"{path}:{number}: garbled line {','.join(fields)}")
+            raise MarginError(f"{path}:{line_number}: garbled line {','.join(fields)}")
         try:
             value = float(fields[2])
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise MarginError(f"{path}:{number}: value '{fields[2]}' is not a finite number")
+            raise MarginError(f"{path}:{line_number}: value '{fields[2]}' is not a finite number")
         parse_where(fields[1])
         values.setdefault((fields[0], fields[1]), []).append(value)
     return values
