@@ -2,6 +2,7 @@
 # filterdecks.py   filter, vset DAC and comparator decks
 # ----------------------------------------------------------------------------
 import os
+import re
 import sys
 
 import numpy as np
@@ -235,6 +236,76 @@ def settle_run(here, dac):
 
 
 # ---------------------------------------------------------------- leakage
+# The comparator's output latch is bistable while clk is low, but gmin stepping keeps a
+# nodeset for its first step only, so every corner solved the latch at its metastable
+# point, and at ss -40 C gmin stepping ran to NaN in the last case. The leakage with the
+# comparator is therefore solved in two runs. The first holds q and qb by sources, with
+# the shunt, and passes each case's node voltages on as a nodeset. The second solves
+# each case free of both by Newton from there. It needs more than ngspice's default 100
+# iterations, because the shunt has moved the comparator's floating nodes.
+LATCH_HOLD   = {"xcomp.q": 0.0, "xcomp.qb": 1.0}   # of vdd
+LATCH_MARGIN = 0.1                                 # of vdd, from either rail
+NEWTON_LIMIT = 1000                                # ss -40 C took up to 291
+
+
+def leak_cases(dac, off):
+    return (("off_low", off, WINDOW[0]), ("off_high", off, WINDOW[1]),
+            ("on_low", dac[CODES - 1], WINDOW[0]), ("on_high", dac[0], WINDOW[1]))
+
+
+def leak_circuit(here, with_comparator, rout, held, volts):
+    """The filter with preset low, vset at held through the DAC's output resistance and
+    vctrl at volts, and the comparator on c1 with clk low if asked."""
+    vdd = here["vdd"]
+    comparator = (level("clk", 0.0) + level("swap", 0.0)
+                  + "Xcomp clk swap c1 vset above vdd 0 vcomp\nNload_p load above vdd vdd pmos_rvt nfin=2 l=20n\n"
+                  "Nload_n load above 0 0 nmos_rvt nfin=2 l=20n\n") if with_comparator else ""
+    return (supply(here) + f"Vset vset_source 0 {held}\nRset vset_source vset {max(rout.values())}\nCset vset 0 {COUT}\n"
+            + level("preset", 0.0) + f"Vctrl vctrl 0 {volts}\nXfilter vctrl c1 vset preset vdd 0 filter\n" + comparator)
+
+
+def printed_points(log, tag):
+    """Node voltages that a deck printed with 'print all' between the lines 'TAG_begin CASE'
+    and 'TAG_end CASE', as {case: {node: volts}}. Device-internal nodes and branch currents
+    (names with #) are left out."""
+    found = {}
+    blocks = re.findall(rf"(?ms)^{re.escape(tag)}_begin (\S+)\s*$(.*?)^{re.escape(tag)}_end \1\s*$", log)
+    if len(blocks) != len(re.findall(rf"(?m)^{re.escape(tag)}_begin ", log)):
+        raise MeasureError(f"a {tag} block has no end")
+    for case, block in blocks:
+        if case in found:
+            raise MeasureError(f"{tag} {case} appears twice")
+        nodes = {}
+        for line in filter(None, (line.strip() for line in block.splitlines())):
+            match = re.fullmatch(r"(\S+) = (\S+)", line)
+            if not match:
+                raise MeasureError(f"{tag} {case}: unreadable line '{line}'")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{tag} {case}: {match[1]} is not a number: {match[2]}") from None
+            if not np.isfinite(value):
+                raise MeasureError(f"{tag} {case}: {match[1]} is not a number: {match[2]}")
+            if "#" not in match[1]:
+                nodes[match[1]] = value
+        if not nodes:
+            raise MeasureError(f"{tag} {case} printed no node")
+        found[case] = nodes
+    return found
+
+
+def nodesets(nodes):
+    return "".join(f".nodeset v({node})={volts:.10g}\n" for node, volts in nodes.items())
+
+
+def latch_states(q, qb, vdd):
+    """Cases whose latch did not settle with q low and qb high, each within LATCH_MARGIN
+    of vdd from its rail."""
+    if set(q) != set(qb):
+        raise MeasureError("the latch was not reported for every case")
+    return sorted(case for case in q if not (q[case] < LATCH_MARGIN * vdd and qb[case] > (1 - LATCH_MARGIN) * vdd))
+
+
 def leak_run(here, with_comparator, dac, rout, off):
     """Current out of vctrl into the filter with preset low, for each case.
 
@@ -242,24 +313,50 @@ def leak_run(here, with_comparator, dac, rout, off):
     output resistance, so no gate has to settle in this operating point. The comparator
     sits on c1 with clk low, so its input switches are closed.
     """
-    vdd = here["vdd"]
-    cases = (("off_low", off, WINDOW[0]), ("off_high", off, WINDOW[1]),
-             ("on_low", dac[CODES - 1], WINDOW[0]), ("on_high", dac[0], WINDOW[1]))
+    cases = leak_cases(dac, off)
+    if with_comparator:
+        return comparator_leak(here, cases, rout)
     control = []
     for name, held, volts in cases:
         control += [f"alter Vset dc = {held}", f"alter Vctrl dc = {volts}", "op",
                     "let leak = -i(Vctrl)", f"echo leak {name} $&leak"]
-    comparator = (level("clk", 0.0) + level("swap", 0.0)
-                  + "Xcomp clk swap c1 vset above vdd 0 vcomp\nNload_p load above vdd vdd pmos_rvt nfin=2 l=20n\n"
-                  "Nload_n load above 0 0 nmos_rvt nfin=2 l=20n\n"
-                  f".nodeset v(xcomp.q)=0 v(xcomp.qb)={vdd}\n.options noopiter\n") if with_comparator else ""
-    body = (supply(here) + f"Vset vset_source 0 {off}\nRset vset_source vset {max(rout.values())}\nCset vset 0 {COUT}\n"
-            + level("preset", 0.0) + f"Vctrl vctrl 0 {WINDOW[0]}\nXfilter vctrl c1 vset preset vdd 0 filter\n" + comparator
+    body = (leak_circuit(here, False, rout, off, WINDOW[0])
             + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
-    log = spice.run("leak_comparator" if with_comparator else "leak", body)
-    found = restore.echoed(log, "leak")
+    found = restore.echoed(spice.run("leak", body), "leak")
     if len(found) != len(cases):
         raise MeasureError("the leakage run did not report every case")
+    return found
+
+
+def comparator_leak(here, cases, rout):
+    """The comparator's leakage cases, each solved free from a solution with its latch held."""
+    vdd = here["vdd"]
+    holds = "".join(f"Vhold_{node.split('.')[-1]} {node} 0 {share * vdd}\n" for node, share in LATCH_HOLD.items())
+    control = []
+    for name, held, volts in cases:
+        control += [f"alter Vset dc = {held}", f"alter Vctrl dc = {volts}", "op",
+                    f"echo held_begin {name}", "print all", f"echo held_end {name}"]
+    body = (leak_circuit(here, True, rout, cases[0][1], cases[0][2]) + holds + SHUNT + ".options noopiter\n"
+            + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
+    points = printed_points(spice.run("leak_comparator_held", body), "held")
+    if set(points) != {name for name, _, _ in cases}:
+        raise MeasureError("the held leakage run did not report every case")
+
+    found, q, qb = {}, {}, {}
+    for name, held, volts in cases:
+        body = (leak_circuit(here, True, rout, held, volts) + nodesets(points[name]) + f".options itl1={NEWTON_LIMIT}\n"
+                + ".control\nop\nlet leak = -i(Vctrl)\n"
+                + f"echo leak {name} $&leak\necho latch_q {name} $&v(xcomp.q)\necho latch_qb {name} $&v(xcomp.qb)\n"
+                + "echo beatbench_end\n.endc\n")
+        log = spice.run(f"leak_comparator_{name}", body)
+        for into, tag in ((found, "leak"), (q, "latch_q"), (qb, "latch_qb")):
+            value = restore.echoed(log, tag)
+            if list(value) != [name]:
+                raise MeasureError(f"leak_comparator_{name} did not report {tag}")
+            into.update(value)
+    lost = latch_states(q, qb, vdd)
+    if lost:
+        raise MeasureError(f"the comparator's latch left its held state in {', '.join(lost)}")
     return found
 
 
