@@ -241,11 +241,12 @@ def settle_run(here, dac):
 # point, and at ss -40 C gmin stepping ran to NaN in the last case. The leakage with the
 # comparator is therefore solved in two runs. The first holds q and qb by sources, with
 # the shunt, and passes each case's node voltages on as a nodeset. The second solves
-# each case free of both by Newton from there. It needs more than ngspice's default 100
-# iterations, because the shunt has moved the comparator's floating nodes.
+# each case free of both by Newton from there. The shunt has pulled the comparator's
+# floating nodes (tail, arm1, qbmid) towards ground by up to 0.15 V, and Newton takes
+# hundreds of iterations to bring them back, far more than ngspice's default of 100.
 LATCH_HOLD   = {"xcomp.q": 0.0, "xcomp.qb": 1.0}   # of vdd
 LATCH_MARGIN = 0.1                                 # of vdd, from either rail
-NEWTON_LIMIT = 1000                                # ss -40 C took up to 291
+NEWTON_LIMIT = 5000                                # ss -40 C took up to 484
 
 
 def leak_cases(dac, off):
