@@ -507,6 +507,25 @@ runs of the named bench unless a note says otherwise.
    which took 3.9 CPU minutes at tt with the new DAC, against 19.2 in the
    recorded run with the string.
 
+8.15 Operating points of the leakage run
+   The ``filter`` bench's leakage run with the comparator went straight to
+   gmin stepping, which keeps a nodeset for its first step only. The
+   comparator's output latch therefore ended at its metastable point at
+   every corner, although the deck set q low. The leakage decks of the
+   runs before the fix (note 17.2), rerun to print them, hold q and qb
+   together at 0.348 V at tt and 0.359 V at ff_cold. At ss and −40 °C the
+   last case ran to NaN, and true gmin stepping, source stepping and the
+   transient operating point failed the same way. ``rshunt`` cannot stay
+   in this run, because it would add its own current at vctrl. The run
+   now solves every case twice. A first run holds q low and qb high by
+   sources, with ``rshunt=1e10``, and its node voltages are given to a
+   second run as nodesets. The second run has neither the sources nor the
+   shunt. Newton then takes up to 484 iterations (counted in the free
+   decks of the ss −40 °C run of note 17.2), because the shunt had pulled
+   the comparator's floating nodes (tail, arm1 and qbmid) towards ground
+   by up to 0.15 V. The second run allows 5000. The bench fails if a case
+   ends with q or qb further than 10 % of vdd from its rail.
+
 9. Oscillator and V-to-I
 ========================
 
@@ -1460,7 +1479,8 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
 17.1 Results
    The table below is from ``make crossings`` on the circuits of this
    revision, three benches at a time (schematic, transistor figures).
-   Misses are in bold, and "stopped" marks a row whose bench failed.
+   Misses are in bold. The filter bench stopped at ss_cold in that run, so
+   its four rows there are from the bench alone after the fix of note 17.2.
 
    ===============  ================  ===========  ==================  ===============  ================
    Row              Limit             ss_cold      ff_hot_low_supply   ss_passives_low  ff_passives_high
@@ -1472,10 +1492,10 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    vtoi_pole        at least 40 MHz   173          379                 278              234
    ref_spur         at most −35 dBc   −111.8       −87.2               −94.7            −119.7
    pump_mismatch    at most 5 %       2.59         1.88                1.94             2.76
-   restore_error    at most 2 mV      **stopped**  1.31                1.32             1.18
-   vset_step        at most 1.0 mV    **stopped**  0.887               0.888            0.980
-   vset_low         at most 0.225 V   **stopped**  0.2015              0.2010           0.2229
-   vset_high        at least 0.425 V  **stopped**  0.4274              0.4269           0.4727
+   restore_error    at most 2 mV      1.09         1.31                1.32             1.18
+   vset_step        at most 1.0 mV    0.887        0.887               0.888            0.980
+   vset_low         at most 0.225 V   0.2014       0.2015              0.2010           0.2229
+   vset_high        at least 0.425 V  0.4275       0.4274              0.4269           0.4727
    divider_moduli   0                 0            0                   0                0
    gate_runts       0                 0            0                   0                0
    gate_hold        at least 1        1            1                   1                1
@@ -1485,29 +1505,42 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    The detector's reset pulse was 56.2, 55.7, 69.3 and 44.0 ps in the
    order of the table, with no sign error. The bias block started in 58.3,
    6.9, 16.1 and 31.4 ns and gave the pump 3.54, 5.54, 5.42 and 3.92 µA.
-   A crossing took 11.2, 11.3, 11.7 and 15.2 CPU minutes.
+   A crossing took 11.2, 11.3, 11.7 and 15.2 CPU minutes. The ss_cold
+   figure holds the filter bench only up to its stop, and the bench alone
+   took 1.68 CPU minutes after the fix.
 
    The smallest margins that were met are 3.3 MHz on range_high at
    ff_hot_low_supply, 4.9 MHz on range_low at ss_cold, 1.9 mV on vset_high
    at ss_passives_low and 2.1 mV on vset_low at ff_passives_high.
 
-17.2 Filter bench stopped at ss_cold (open)
+17.2 Filter bench stopped at ss_cold (fixed)
    The filter bench's leakage run with the comparator found no operating
    point in its last case, where vset is held at the DAC's code-0 level
    (0.201 V) through its output resistance and vctrl is at 0.45 V. gmin
-   and source stepping failed, and ngspice named vset. The three other
-   cases converged. This deck runs without ``rshunt`` so that no shunt
-   current reaches vctrl (note 8.2), and ss at −40 °C gives the smallest
-   leakage of any corner, so the comparator's stacked and latch nodes are
-   defined least there. A scratch copy of the deck with
-   ``.options rshunt=1e10`` converged in all four cases (0.31 to 0.74 nA,
-   mostly the shunts' own current), so the failure shows no fault of the
-   circuit. The bench stops there, before its settling, offset and restore
-   runs, so restore_error, vset_step, vset_low and vset_high have no
-   figure at this crossing. The DAC runs before the failure printed
-   vset_low 0.2015 V, vset_high 0.4275 V and vset_step 0.887 mV, inside
-   their limits but not judged. The bench was not changed, and the case
-   stays listed as a failure of the crossings.
+   and source stepping failed, and ngspice named vset. A scratch copy of
+   the deck with ``rshunt=1e10`` converged in all four cases (0.31 to
+   0.74 nA, mostly the shunts' own current), so the circuit was not at
+   fault. The cause was the run's start by gmin stepping, which had also
+   left the comparator's latch metastable at every corner, and the fix
+   solves each case free of any shunt by Newton from a held and shunted
+   solution (note 8.15).
+
+   The unchanged bench stopped after 0.35 CPU minutes in a rerun at the
+   crossing (``signoff sim`` at ss_hot with ``--at temp=-40``, folder
+   ``build/filter_sscold_before``). After the fix it ran to the end
+   (``build/filter_sscold``, schematic) in 1.68 CPU minutes and met
+   every row, with restore_error 1.09 mV, vset_step 0.887 mV, vset_low
+   0.20145 V and vset_high 0.42752 V. The leakage into the filter is
+   0.039 nA there, and the comparator adds 0.027 nA.
+
+   The bench was also run before and after the fix at tt, ss_hot and
+   ff_cold (``build/filter_tt``, ``filter_sshot`` and ``filter_ffcold``,
+   with ``_before`` added for the runs before it). Every figure is the
+   same except vcomp_leak_na, which is 0.1771 nA at tt, 6.2460 nA at
+   ss_hot and 0.0461 nA at ff_cold, against 0.1776, 6.2459 and 0.0457 nA
+   before. Each change is under 1 pA, the current tolerance of ngspice's
+   operating point. The runs took 1.58, 1.41 and 1.75 CPU minutes (1.59,
+   1.39 and 1.71 before).
 
 17.3 Fine range at ff with passives +20 % (open)
    fine_steps is 4.68 against at least 6 at ff_passives_high. The 4.0 GHz
