@@ -80,12 +80,14 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- margins outside CI
-# BENCHES, WIRE_CORNERS, CROSS_BENCHES and CROSSINGS take subsets. signoff's exit
+# BENCHES, WIRE_CORNERS, CROSS_BENCHES and CROSSINGS take subsets, and WIRE_RUNS
+# tables a sweep taken in several runs (folders with their .log beside). signoff's exit
 # status is left to the table, which names every crashed bench and missing figure.
 JOBS          ?= 3
 BENCHES       ?= $(shell $(PYTHON) benches/margins.py benches $(CONFIG))
 WIRE_CORNERS  ?= tt,ss_hot,ff_cold
 WIRE_LOADS    := 0.15e-15,0.30e-15
+WIRE_RUNS     ?= build/wire-margins
 CROSS_BENCHES ?= pfd pump filter dco divider bias buffer $(if $(wildcard benches/dcc.py),dcc)
 CROSSINGS     ?= ss_cold ff_hot_low_supply ss_passives_low ff_passives_high
 
@@ -101,7 +103,7 @@ wire-margins: model
 	@$(MAKE) --no-print-directory wire-table
 
 wire-table:
-	$(PYTHON) benches/margins.py wire $(CONFIG) build/wire-margins --benches "$(BENCHES)" \
+	$(PYTHON) benches/margins.py wire $(CONFIG) $(WIRE_RUNS) --benches "$(BENCHES)" \
 	    --corners $(WIRE_CORNERS) --loads $(WIRE_LOADS) --table build/wire-margins.md
 
 crossings:

@@ -155,6 +155,23 @@ def run_minutes(run, bench):
         return None
 
 
+def joined_runs(folders, benches):
+    """Values and printouts of a sweep taken in several runs, as read_values and read_runs give them.
+
+    A bench run at the same corner and load in two of the runs is refused, since it is not
+    known which one stands.
+    """
+    values, runs = {}, {}
+    for folder in folders:
+        for key, found in read_values(folder / "spec" / "values.csv").items():
+            values.setdefault(key, []).extend(found)
+        for key, failure in read_runs(folder.with_suffix(".log"), benches).items():
+            if key in runs:
+                raise MarginError(f"{folder}: bench {key[0]} at '{key[1]}' was run twice")
+            runs[key] = failure
+    return values, runs
+
+
 # ---------------------------------------------------------------- margins
 def margin(row, value):
     """Distance of value inside the row's limit, negative when missed."""
@@ -352,7 +369,7 @@ def main(argv=None):
     listing.add_argument("config")
     wire = commands.add_parser("wire")
     wire.add_argument("config")
-    wire.add_argument("run")
+    wire.add_argument("runs", nargs="+")
     wire.add_argument("--benches", required=True)
     wire.add_argument("--corners", required=True)
     wire.add_argument("--loads", required=True)
@@ -376,9 +393,7 @@ def main(argv=None):
             loads = [float(text) for text in options.loads.split(",")]
             if len(loads) != 2:
                 raise MarginError("the sweep takes exactly two loads")
-            run = Path(options.run)
-            values = read_values(run / "spec" / "values.csv")
-            runs = read_runs(run.with_suffix(".log"), benches)
+            values, runs = joined_runs(map(Path, options.runs), benches)
             text, failures = wire_table(config, values, runs, benches,
                                         options.corners.split(","), loads)
         else:

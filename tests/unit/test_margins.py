@@ -232,6 +232,21 @@ class MarginTest(unittest.TestCase):
         self.assertIn("bench dco at tt, 0.30 fF: the command of bench dco exited with 1: boom", failures)
         self.assertIn("range_low at tt, 0.30 fF: no figure", failures)
 
+    def test_sweep_in_two_runs(self):
+        first = self.write("first/spec/values.csv", HEADER + "range_high,tt cwire=1.5e-16,4.6,GHz,schematic\n")
+        self.write("first.log", "dco tt cwire=1.5e-16: fmax_ghz=4.6\n")
+        self.write("second/spec/values.csv", HEADER + "range_high,tt cwire=3e-16,4.3,GHz,schematic\n"
+                   "jitter,ss_hot cwire=3e-16,2.0,ps,schematic\n")
+        self.write("second.log", "dco tt cwire=3e-16: fmax_ghz=4.3\nmodel ss_hot cwire=3e-16: jitter_ps=2\n")
+        values, runs = margins.joined_runs([first.parents[1], self.root / "second"], ["dco", "model"])
+        self.assertEqual(values[("range_high", "tt cwire=1.5e-16")], [4.6])
+        self.assertEqual(values[("range_high", "tt cwire=3e-16")], [4.3])
+        self.assertEqual(set(runs), {("dco", "tt cwire=1.5e-16"), ("dco", "tt cwire=3e-16"),
+                                     ("model", "ss_hot cwire=3e-16")})
+        self.write("second.log", "dco tt cwire=1.5e-16: fmax_ghz=4.6\n")
+        with self.assertRaises(margins.MarginError):
+            margins.joined_runs([self.root / "first", self.root / "second"], ["dco"])
+
     # ------------------------------------------------------------ crossings
     def test_crossing_table(self):
         values = margins.read_values(self.write("cold/spec/values.csv", HEADER +
