@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # blockdecks.py   pump, filter and V-to-I decks of the model bench
 # ----------------------------------------------------------------------------
+import math
 import re
 
 import numpy as np
@@ -39,6 +40,44 @@ def set_pump(vdd, code, state):
 
 
 # ---------------------------------------------------------------- pump table
+# The kit's devices do not limit Newton's steps. From ngspice's own first guess the first
+# point of a sweep ran off to NaN past gmin and source stepping (code 4, up on, 25 mV, ff at
+# -40 C with passives +20 %), so every sweep starts from the idle pump's node voltages. A
+# .nodeset is released once Newton converges, and the currents are the circuit's own.
+GUESS_NODES = ("xpump.", "xbias.", "ibias")
+
+
+def pump_circuit(here, code):
+    """Bias and pump at code and idle, with vctrl from a source at mid-window."""
+    vdd = here["vdd"]
+    return (supply(here) + level("bias_en", vdd) + BIAS + pump_inputs(vdd, code, "idle")
+            + f"Vctrl vctrl 0 {oscillator.MIDDLE}\n" + PUMP)
+
+
+def node_voltages(log, prefixes):
+    """Node voltages that 'print all' wrote into a log, for the nodes named with prefixes."""
+    values = {}
+    for node, text in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)\s*$", log):
+        if not node.startswith(prefixes):
+            continue
+        try:
+            values[node] = float(text)
+        except ValueError:
+            raise MeasureError(f"node {node} reads {text}, not a number") from None
+        if not math.isfinite(values[node]):
+            raise MeasureError(f"node {node} reads {text}, not a number")
+    if not values:
+        raise MeasureError(f"the log holds no voltage of a node named {' or '.join(prefixes)}")
+    return values
+
+
+def pump_guess(here, code):
+    """.nodeset lines for the bias and pump nodes of the idle pump at code and mid-window."""
+    log = spice.run("pump_guess", pump_circuit(here, code) + ".control\nop\nprint all\necho beatbench_end\n.endc\n",
+                    folder=here["dir"])
+    return "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in node_voltages(log, GUESS_NODES).items())
+
+
 def pump_table(here, codes, sweep, idle_code):
     """Up and down current of each code over a vctrl sweep (start, stop, step), as
     {code: (vctrl, up, down)}, and the current that the pump pushes into vctrl at idle_code
@@ -49,8 +88,7 @@ def pump_table(here, codes, sweep, idle_code):
     for code, state in [(code, state) for code in codes for state in ("up", "down")] + [(idle_code, "idle")]:
         control += set_pump(vdd, code, state)
         control += [f"dc Vctrl {sweep[0]:.4f} {sweep[1]:.4f} {sweep[2]:.4f}", f"wrdata pump_{state}{code}.txt i(Vctrl)"]
-    body = (supply(here) + level("bias_en", vdd) + BIAS + pump_inputs(vdd, codes[0], "idle")
-            + f"Vctrl vctrl 0 {oscillator.MIDDLE}\n" + PUMP
+    body = (pump_circuit(here, idle_code) + pump_guess(here, idle_code)
             + ".control\n" + "\n".join(control) + "\necho beatbench_end\n.endc\n")
     spice.run("pump_table", body, folder=folder)
     table = {}
