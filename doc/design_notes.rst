@@ -1328,6 +1328,28 @@ edge after a release lands where the transistors put it.
    tracking window is sized from 3σ of this figure, so a low estimate
    narrows it. Ten seeds would add about a minute at each corner.
 
+14.9 Operating point of the pump table's sweeps
+   Each sweep of the pump table starts with an operating point at 25 mV,
+   and ngspice found it from its own first guess. At ff with passives
+   +20 % the sweep of code 4 with up on failed there (note 17.4). The deck
+   now starts from the node voltages of the idle pump at code 8 and
+   0.325 V, one more operating point (``pump_guess.sp``) whose bias and
+   pump nodes become ``.nodeset`` lines for every sweep. ngspice releases a
+   ``.nodeset`` once Newton has converged with it, so the currents are
+   still those of the circuit. Run twice at ff_cold on the same revision,
+   before and after the change (``signoff sim signoff/beatspread.toml model
+   --corner ff_cold``, schematic), the pump table moved by at most 6 nA
+   (0.035 %, code 4 down at 0.675 V), leak_na moved from −0.117926 to
+   −0.117914 nA, and every row kept its printed value to within 0.0002 %
+   (relock 385.503 ns, bandwidth 4.96 to 5.59 MHz, phase margin 61.06°,
+   track_rise 0.0757 %). time_pump_s was 59.2 and 58.5 s, and the bench
+   took 4.47 CPU minutes both times. The deck alone, in scratch runs with
+   headers of the same form for tt, ss_hot and the crossings ss_cold,
+   ff_hot_low_supply and ss_passives_low, converged at every sweep in 43
+   to 93 s. The model bench was not run at those. At ff with passives
+   +20 % one sweep still met a singular matrix at an inner node of the bias
+   block and went on through gmin stepping.
+
 
 15. Logic bench
 ===============
@@ -1520,6 +1542,74 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    CI run. Moving rscale from 0.8 to 1.2 scales that by about 1/1.5, to
    4.4 steps, close to the 4.68 measured, so the miss follows from the
    V-to-I's resistor-set gain. No circuit was changed.
+
+17.4 Model bench at ff with passives +20 %
+   To see what the fine range of note 17.3 costs the loop, the model bench
+   was run at ff_passives_high (``signoff sim signoff/beatspread.toml model
+   --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out
+   build/model_ffp``). The first run stopped in the pump table, before the
+   model ran. At the first point of the code-4 sweep with up on (vctrl
+   25 mV) ngspice reported a singular matrix at ``xpump.gate0``, and gmin
+   stepping, source stepping and the transient operating point failed.
+   gate0 is not held by leakage. With icp0 low, Nhold0 is on and holds it
+   50 nV below vdd, and Npass0 is off (Vgs −0.35 V). The kit's devices do
+   not limit Newton's steps, and from ngspice's own first guess the
+   iteration runs off to NaN. A scratch operating point of the idle pump at
+   code 2 and 0.325 V failed the same way, with every node, vdd included,
+   at NaN, so the failure follows the first guess and not one code. The
+   circuit has one state there. In scratch decks the same sweep started at
+   0.075 V, and one run down from 0.675 V, both reached 16.085 µA at
+   25 mV, and a 300 ns transient from the idle pump with up switched on
+   settled to 16.085 µA. No circuit was changed. The pump table now starts
+   every sweep from the idle pump's node voltages (note 14.9).
+
+   The table below compares the run after the fix with the run at ff_cold
+   on the same revision (``signoff sim signoff/beatspread.toml model
+   --corner ff_cold``), model figures on blocks characterised on the
+   schematic. Every case of the rows calibrated and locked (relock at
+   N = 12.8, 16 and 17.6, both spread cases, both supply ramps and the
+   carry case), and the ramps and the carry case lost no lock. The jitter
+   rows have no figure, because the noise runs are made at ss_hot only.
+   Misses are in bold.
+
+   =====================  ======================  ==========  ================
+   Figure                 Row                     ff_cold     ff_passives_high
+   =====================  ======================  ==========  ================
+   relock_ns              at most 1000            385.5       865.8
+                          at most 500 (stretch)   385.5       **865.8**
+   bw_min_mhz             at least 2.5            4.96        3.28
+   bw_max_mhz             at most 6.0             5.59        3.43
+   pm_min_deg             at least 50             61.1        62.1
+   peak_reduction_db      at least 10             11.60       11.68
+   deviation_pct          0.45 to 0.55            0.506       0.502
+   track_rise_pct         at most 0.1             0.076       **0.141**
+   track_losses           0                       0           0
+   carry_reversals        0                       0           0
+   cpu_min                about 5 (budget)        4.47        4.60
+   =====================  ======================  ==========  ================
+
+   The block figures behind them were band_4g0 99, kvco_mhz_per_v 679
+   (1038 at ff_cold), icp_ua 31.6 (47.2), r1_kohm 11.28 (7.52), c1_pf
+   29.0 (19.4), vtoi_pole_mhz 234 and leak_na −0.118. The tracking ramps
+   took 18 band steps against 15.
+
+   Both the fine curve and the pump current are set by a resistor and the
+   bias block's current, so each falls to about 0.66 of its ff_cold value
+   and their product, the loop's gain before R1, to 0.44, which R1's 1.5
+   times only partly restores. The model was run on copies of the
+   crossing's parameter file with parts of ff_cold put back. With every
+   fine curve widened by 1.5 about its 0.325 V point, which gives about 7
+   steps and a Kvco near that of ff_cold, relock fell to 765 ns, the
+   bandwidth rose to 4.93 to 5.19 MHz and track_rise fell to 0.110 %. The
+   pump table of ff_cold in place of the crossing's gave nearly the same
+   (765 ns, 4.91 to 5.17 MHz, 0.112 %). Both, with the filter of ff_cold,
+   gave 445 ns, 5.01 to 5.31 MHz and 0.075 %. The fine range of 4.68 steps
+   therefore costs about 100 ns of relock, 1.6 MHz of bandwidth and 0.03 %
+   of track_rise, and the pump current, which falls with the same
+   resistors, costs about as much again. Restoring either one alone leaves
+   track_rise over 0.1 %, so the row stays a listed miss at this crossing,
+   with the stretch relock. No circuit or limit was changed.
+
 
 18. Doubled wire loads
 ======================
