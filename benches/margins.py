@@ -15,6 +15,7 @@ RUN_LINE      = re.compile(r"^(\S+) (\S.*?): (.*)$")
 FIGURE_ITEM   = re.compile(r"^[A-Za-z_]\w*=\S+$")
 MORE_ITEMS    = re.compile(r" and \d+ more$")
 CPU_LINE      = re.compile(r"^cpu_min = (\S+)$", re.M)
+FIGURE_LINE   = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
 SAME_LOAD     = 1e-6
 
 BLOCKS = {"pfd": "pfd", "pump": "pump", "filter": "filter, vset, vcomp", "dco": "vtoi, dco",
@@ -155,17 +156,50 @@ def run_minutes(run, bench):
         return None
 
 
-def joined_runs(folders, benches):
+def logged_figures(folder, runs, rows):
+    """Figures of rows that values.csv leaves out, from each bench run's own command.log.
+
+    signoff sim leaves rows held at some corners (corners = [...]) out of values.csv when
+    the corners are set on its command line, though the bench printed their figures. A
+    run's folder is its corner and settings joined by underscores (ss_hot_cwire_3e-16).
+    Returns {(row, where): [value]}; a figure printed twice or not as a number raises.
+    """
+    found = {}
+    for (bench, where), failure in runs.items():
+        log = Path(folder) / "spec" / bench / re.sub(r"[ =]", "_", where) / "command.log"
+        if failure or not log.exists():
+            continue
+        printed = {}
+        for name, text in FIGURE_LINE.findall(log.read_text()):
+            try:
+                value = float(text)
+            except ValueError:
+                raise MarginError(f"{log}: {name} = {text} is not a number") from None
+            if name in printed or not math.isfinite(value):
+                raise MarginError(f"{log}: {name} printed twice or not finite")
+            printed[name] = value
+        for row in rows:
+            name = row["figure"].split(".", 1)[1]
+            if row["bench"] == bench and name in printed:
+                found[row["name"], where] = [printed[name]]
+    return found
+
+
+def joined_runs(folders, benches, rows=()):
     """Values and printouts of a sweep taken in several runs, as read_values and read_runs give them.
 
     A bench run at the same corner and load in two of the runs is refused, since it is not
-    known which one stands.
+    known which one stands. A row's figure that values.csv lacks is taken from the bench's log.
     """
     values, runs = {}, {}
     for folder in folders:
-        for key, found in read_values(folder / "spec" / "values.csv").items():
+        listed = read_values(folder / "spec" / "values.csv")
+        printed = read_runs(folder.with_suffix(".log"), benches)
+        for key, found in logged_figures(folder, printed, rows).items():
+            listed.setdefault(key, found)
+        for key, found in listed.items():
             values.setdefault(key, []).extend(found)
-        for key, failure in read_runs(folder.with_suffix(".log"), benches).items():
+        for key, failure in printed.items():
             if key in runs:
                 raise MarginError(f"{folder}: bench {key[0]} at '{key[1]}' was run twice")
             runs[key] = failure
@@ -393,7 +427,7 @@ def main(argv=None):
             loads = [float(text) for text in options.loads.split(",")]
             if len(loads) != 2:
                 raise MarginError("the sweep takes exactly two loads")
-            values, runs = joined_runs(map(Path, options.runs), benches)
+            values, runs = joined_runs(map(Path, options.runs), benches, config["rows"])
             text, failures = wire_table(config, values, runs, benches,
                                         options.corners.split(","), loads)
         else:

@@ -247,6 +247,23 @@ class MarginTest(unittest.TestCase):
         with self.assertRaises(margins.MarginError):
             margins.joined_runs([self.root / "first", self.root / "second"], ["dco"])
 
+    def test_figures_left_out_of_values_come_from_the_log(self):
+        self.write("run/spec/values.csv", HEADER + "range_high,ss_hot cwire=3e-16,4.6,GHz,schematic\n")
+        self.write("run.log", "model ss_hot cwire=3e-16: jitter_ps=2.5\ndco ss_hot cwire=3e-16: fmax_ghz=4.6\n")
+        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = 3.5\nrelock_ns = 620\n")
+        self.write("run/spec/dco/ss_hot_cwire_3e-16/command.log", "fmax_ghz = 9.9\nfmin_ghz = 3.1\n")
+        values, _ = margins.joined_runs([self.root / "run"], ["dco", "model"], self.config["rows"])
+        self.assertEqual(values[("jitter", "ss_hot cwire=3e-16")], [3.5])
+        self.assertEqual(values[("relock_fast", "ss_hot cwire=3e-16")], [620.0])
+        self.assertEqual(values[("range_high", "ss_hot cwire=3e-16")], [4.6])
+        self.assertEqual(values[("range_low", "ss_hot cwire=3e-16")], [3.1])
+        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = 3.5\njitter_ps = 1\n")
+        with self.assertRaises(margins.MarginError):
+            margins.joined_runs([self.root / "run"], ["model"], self.config["rows"])
+        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = fast\n")
+        with self.assertRaises(margins.MarginError):
+            margins.joined_runs([self.root / "run"], ["model"], self.config["rows"])
+
     # ------------------------------------------------------------ crossings
     def test_crossing_table(self):
         values = margins.read_values(self.write("cold/spec/values.csv", HEADER +
