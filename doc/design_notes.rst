@@ -1674,7 +1674,48 @@ figure is a failure, never a zero, and make then exits non-zero, as it
 does for a missed row. ``BENCHES``, ``WIRE_CORNERS`` and ``JOBS`` take
 subsets.
 
-The full sweep costs about 100 core-minutes a load and has not been run
-yet, so its figures are not given here. The target was tried on the
-buffer and filter benches at tt only, where all six of their rows held at
-both loads and restore_error moved from 1.210 to 1.213 mV.
+The full sweep costs about 100 core-minutes a load. It was taken once, in
+parts that ``WIRE_RUNS`` tables together: the dco, divider, pump, filter,
+buffer and model benches at every corner (``build/wire-a``), the loop
+bench at ss_hot and ff_cold (``build/wire-b``) and at tt
+(``build/wire-e``), all on the circuits of this revision before the
+corrector joined the loop's transistor run, and the corrector's bench at
+tt on its first committed version (``build/wire-c``). Every figure is from
+the schematic or from the model on blocks characterised on the schematic,
+and none from an extracted layout. README section 3.3 holds the whole
+table.
+
+18.1 Rows that moved
+   Every row that was met at 0.15 fF is still met at 0.30 fF except
+   track_rise at ff_cold, and every bench ran to its end. The moves worth
+   noting are listed below. Each other row moved by less than a tenth of
+   its margin.
+
+   ================  ==========  ===============  ===============  ==========
+   Row               Corner      0.15 fF          0.30 fF          Limit
+   ================  ==========  ===============  ===============  ==========
+   track_rise        tt          0.100 %          **0.190 %**      0.1 %
+   track_rise        ss_hot      0.115 %          **0.231 %**      0.1 %
+   track_rise        ff_cold     0.076 %          **0.112 %**      0.1 %
+   range_low         ff_cold     3.162 GHz        3.199 GHz        3.2 GHz
+   relock            ff_cold     385.5 ns         445.0 ns         1000 ns
+   lock              ss_hot      3.16 ps          3.66 ps          10 ps
+   ref_spur          tt          −111.3 dBc       −108.6 dBc       −35 dBc
+   ================  ==========  ===============  ===============  ==========
+
+18.2 Band-step rise at doubled loads (open)
+   track_rise doubles at tt and ss_hot. The model's ramps take the same
+   number of band steps at both loads (22 at tt, 32 at ss_hot), so the rise
+   comes from larger differences between the measured band steps, which the
+   band-step logic reads as carries (note 14.7), and not from more steps.
+   The carry case stays clean (no reversal, no loss). The cause is the same
+   as at 0.15 fF and is not mended here. It is listed in the pending list
+   beside the row.
+
+18.3 Range at ff_cold
+   The span that holds 4.0 GHz starts at 3.199 GHz at ff_cold with doubled
+   loads, 0.7 MHz inside the 3.2 GHz row, against 38 MHz at 0.15 fF. The
+   low end rose although a heavier ring runs slower, so the figure follows
+   how the span is cut from the band table rather than the ring's speed.
+   The cause was not examined further. The row is met, with almost no
+   margin, and is listed in the pending list as a design item.
