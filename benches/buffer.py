@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from beatbench import gating, spice, timing  # noqa: E402
+from beatbench import gating, spice, standin, timing  # noqa: E402
 from beatbench.measure import MeasureError, crossings, worst  # noqa: E402
 
 # ---------------------------------------------------------------- settings
@@ -41,13 +41,10 @@ def ps(seconds):
 
 
 def deck(name, frequency, vskew, stop, enable, probes=()):
-    """The buffer behind a kit inverter that stands in for the oscillator's tap.
-
-    The pulse passes 2 kohm and a 5:4 fin inverter with 6 fF on its output, which gives the
-    20 to 40 ps edges of the tap. out carries the clock tree and outb the corrector's input.
-    en comes from a 2 kohm source and two 2-fin inverters, as from the reference-domain logic.
-    """
+    """The buffer behind a kit inverter that stands in for the oscillator's tap, en from
+    inverters as from the logic. out carries the clock tree and outb the corrector's input."""
     period = 1.0 / frequency
+    clock = f"pulse(0 {{vdd}} {ps(period / 4)} 30p 30p {ps(period / 2 - 30e-12)} {ps(period)})"
     vectors = " ".join(("v(in) v(out) v(outb) i(Vbuffer) v(en)", *probes))
     return f"""
 {CONVERGENCE}
@@ -55,19 +52,7 @@ Vsupply vdd 0 {{vdd}}
 Vbuffer vdd vbuffer 0
 Vground vss 0 0
 Vskew vskew 0 {vskew:.4f}
-Vpulse pulse 0 pulse(0 {{vdd}} {ps(period / 4)} 30p 30p {ps(period / 2 - 30e-12)} {ps(period)})
-Rsource pulse drive 2k
-Cdrive drive vss 0.5f
-Ntap_p in drive vdd vdd pmos_rvt nfin=5 l=20n
-Ntap_n in drive vss vss nmos_rvt nfin=4 l=20n
-Ctap in vss 6f
-Venable enable 0 {enable}
-Renable enable enable_in 2k
-Nen1_p enable_mid enable_in vdd vdd pmos_rvt nfin=2 l=20n
-Nen1_n enable_mid enable_in vss vss nmos_rvt nfin=2 l=20n
-Nen2_p en enable_mid vdd vdd pmos_rvt nfin=2 l=20n
-Nen2_n en enable_mid vss vss nmos_rvt nfin=2 l=20n
-Xbuffer in en vskew out outb vbuffer vss buffer
+{standin.tap(clock)}{standin.enable(enable)}Xbuffer in en vskew out outb vbuffer vss buffer
 Cload out vss {LOAD}
 Cbar outb vss {LOAD_BAR}
 .control

@@ -6,18 +6,14 @@ import numpy as np
 from .measure import MeasureError, crossings, waveform
 
 
-def duty_cycle(time, volts, level, hysteresis=0.0, after=0.0):
-    """High time over period in percent, over the whole cycles that start at or after a time.
-
-    Each cycle runs from one rising crossing to the next and must hold exactly one falling
-    crossing, and every period must lie within 25 % of the median, so a missing or doubled
-    edge raises rather than bending the answer.
-    """
+def _cycles(time, volts, level, hysteresis, after, before, least):
+    """Rising crossings within [after, before] and the high time of each whole cycle
+    between them, with the checks of duty_cycle."""
     rises = crossings(time, volts, level, "rise", hysteresis)
     falls = crossings(time, volts, level, "fall", hysteresis)
-    rises = rises[rises >= after]
-    if rises.size < 3:
-        raise MeasureError(f"{rises.size} rising edges after {after:.4g} s, need three or more")
+    rises = rises[(rises >= after) & (rises <= before)]
+    if rises.size < least:
+        raise MeasureError(f"{rises.size} rising edges after {after:.4g} s, need {least} or more")
 
     periods = np.diff(rises)
     if np.any(np.abs(periods - np.median(periods)) > 0.25 * np.median(periods)):
@@ -28,8 +24,25 @@ def duty_cycle(time, volts, level, hysteresis=0.0, after=0.0):
     last = np.searchsorted(falls, rises[1:], side="left")
     if np.any(last - first != 1):
         raise MeasureError("a cycle holds no falling edge or more than one")
-    high = falls[first] - rises[:-1]
+    return rises, falls[first] - rises[:-1]
+
+
+def duty_cycle(time, volts, level, hysteresis=0.0, after=0.0):
+    """High time over period in percent, over the whole cycles that start at or after a time.
+
+    Each cycle runs from one rising crossing to the next and must hold exactly one falling
+    crossing, and every period must lie within 25 % of the median, so a missing or doubled
+    edge raises rather than bending the answer.
+    """
+    rises, high = _cycles(time, volts, level, hysteresis, after, np.inf, 3)
     return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def cycle_duties(time, volts, level, after=0.0, before=np.inf):
+    """Rising crossings within [after, before] and the duty in percent of each whole
+    cycle between them, under the checks of duty_cycle."""
+    rises, high = _cycles(time, volts, level, 0.0, after, before, 2)
+    return rises, 100.0 * high / np.diff(rises)
 
 
 def transition_times(time, volts, low, high, edge="rise", after=0.0):
