@@ -57,6 +57,27 @@ class Duty(unittest.TestCase):
             timing.duty_cycle(time, volts[:-1], 0.35)
 
 
+class CycleDuties(unittest.TestCase):
+    def test_each_cycle_and_the_window(self):
+        time, volts = trapezoid_clock(4e9, 0.45, 5e-9, 0.1e-12, 20e-12)
+        volts[time > 3e-9] = trapezoid_clock(4e9, 0.55, 5e-9, 0.1e-12, 20e-12)[1][time > 3e-9]
+        rises, duties = timing.cycle_duties(time, volts, 0.35, after=0.5e-9, before=2.9e-9)
+        self.assertEqual(rises.size, duties.size + 1)
+        self.assertTrue(np.all(rises >= 0.5e-9) and np.all(rises <= 2.9e-9))
+        np.testing.assert_allclose(duties, 45.0, atol=0.05)
+        _, duties = timing.cycle_duties(time, volts, 0.35, after=3.2e-9)
+        np.testing.assert_allclose(duties, 55.0, atol=0.05)
+        _, duties = timing.cycle_duties(time, 0.7 - volts, 0.35, after=0.5e-9, before=2.9e-9)
+        np.testing.assert_allclose(duties, 55.0, atol=0.05)
+
+    def test_missing_edge_and_short_window_raise(self):
+        time, volts = trapezoid_clock(4e9, 0.5, 5e-9, 0.1e-12, 20e-12)
+        with self.assertRaises(MeasureError):
+            timing.cycle_duties(time, np.where((time > 1.9e-9) & (time < 2.3e-9), 0.7, volts), 0.35)
+        with self.assertRaises(MeasureError):
+            timing.cycle_duties(time, volts, 0.35, after=1.0e-9, before=1.1e-9)
+
+
 class Transition(unittest.TestCase):
     def test_known_edge(self):
         time, volts = trapezoid_clock(4e9, 0.5, 2e-9, 0.05e-12, 25e-12)
