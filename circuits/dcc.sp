@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * dcc.sp   duty-cycle corrector driving the buffer's vskew
 * ----------------------------------------------------------------------------
-* Two RC sections average out and outb, and a current-mirror amplifier
+* Three RC sections average out and outb, and a current-mirror amplifier
 * integrates their difference on Chold, which is vskew. A high duty on out
 * raises vskew, and a high vskew lowers the duty, so the loop settles where
 * out and outb have equal averages.
@@ -111,6 +111,9 @@ Nxnoff   xn     idle   vss    vss nmos_rvt  nfin=1  l=20n  $ as Nxpoff
 Npmoff   pm     active vdd    vdd pmos_rvt  nfin=1  l=20n  $ 1 fin: holds the pmos mirror off while idle
 
 * ---------------------------------------------------------------- hold
+* 1 pF puts the crossover near 100 MHz at ff_cold, with 50 degrees of phase
+* margin where the buffer's skew is steepest, and leaves the buffer's own
+* kick on vskew at 0.2 to 0.6 mV peak to peak.
 Chold    vskew  vss    {1p*cscale}
 
 * ---------------------------------------------------------------- wire load
