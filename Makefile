@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # Makefile   benches, tests and sign-off of beatspread
 # ----------------------------------------------------------------------------
-PYTHON  ?= /usr/bin/python3
-CONFIG  := signoff/beatspread.toml
-CORNER  ?= tt
-TRADE   := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_params.txt
+PYTHON       ?= /usr/bin/python3
+CONFIG       := signoff/beatspread.toml
+CORNER       ?= tt
+SEEDS_CORNER ?= ss_hot
+TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_params.txt
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
-        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift bench clean
+        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds bench clean
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -74,6 +75,10 @@ dco-noise:
 
 dco-drift:
 	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) dco_drift --corner $$corner || exit 1; done
+
+# the corrector bench over 100 mismatch seeds, for its 3 sigma duty error
+dcc-seeds:
+	DCC_SEEDS=100 signoff sim $(CONFIG) dcc --corner $(SEEDS_CORNER) --out build/dcc_seeds
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
