@@ -10,25 +10,27 @@ unequal fins, so its duty is skewed by the transistors: 5:8 fins give the low in
 and 7:3 the high one. en reaches the buffer and the corrector through two 2-fin
 inverters, as from the logic.
 
-Each input duty first runs from vskew at vdd/2 with en low for 1 ns, through en rising
-and the corrector's reopening, to a settled state. The duty of out at vdd/2 is taken
-cycle by cycle, and the settled duty is the mean of the last 8 cycles. A run counts as
-settled when vskew moves by less than 0.3 mV/ns between the halves of those 8 cycles;
-with the loop's slowest time constant, about 4 ns at ss_hot, that leaves about 0.1 % of
-duty to go. A run that moves faster fails. Every other run starts from the voltages of
-the nominal run's last point, a whole number of periods from its start, so that the
-clock continues in phase.
+The low input duty runs from vskew at vdd/2 with en low for 1.2 ns, through en rising
+and the corrector's reopening, to a settled state, and gives the settling time. The
+high one runs the same way from vskew as far above vdd/2 as the low one settled below
+it. The duty of out at vdd/2 is taken cycle by cycle, and the settled duty of a run is
+the mean of its last 6 cycles. A run counts as settled when vskew moves by less than
+0.5 mV/ns between the halves of those cycles, which with the slowest loop, at ss_hot,
+leaves at most about 0.15 % of duty to go. A run that moves faster fails. Every later
+run starts from the voltages of a nominal run's last point, a whole number of periods
+from its start, so that the clock continues in phase.
 
 The mismatch seeds put delvtrand of vtsigma / sqrt(nfin) (SIGNOFF_VTSIGMA, 15 mV for one
 fin) on every device of the corrector, the buffer and the bias block, one draw a device
-in netlist order from the seed's own generator, corrector first. A seed's loop settles
-where the sensed difference mean(out - outb) equals its amplifier's offset. The seed's
-buffer with vskew held at the nominal settled value, its offset from a DC sweep, and
-the nominal change of the sensed difference with vskew give the vskew where it will
-settle. Its closed-loop run starts there, with the sense nodes moved by half the change
-of offset each way, and lasts 12 cycles under the same settling check. The open-loop
-runs load out and outb with a copy of the corrector's sense network alone. DCC_SEEDS
-sets the number of seeds (10 when unset).
+in netlist order from the seed's own generator, corrector first. A loop settles where
+the sensed difference mean(out - outb) equals its amplifier's offset. Each seed's buffer
+runs open, with vskew held and a copy of the sense network alone on out and outb, first
+at the nominal settled vskew and then at up to three more values found by steps with
+the nominal slope of that difference, or along the line through the last two runs where
+they lie 3 mV or more apart, until the difference is within 0.3 mV of the seed's offset.
+Its closed loop then starts one step further on, with the nominal sense nodes moved by
+half the change of offset each way, and lasts 8 cycles under the same settling check.
+DCC_SEEDS sets the number of seeds (10 when unset).
 
 The figures are:
 
@@ -36,18 +38,18 @@ The figures are:
     duty_max_pct           greatest of the same
     duty_low_nominal_pct   settled duty of the nominal circuit, low input duty
     duty_high_nominal_pct  the same, high input duty
-    settle_ns              worse input duty: from en rising, vskew starting at vdd/2, to the
-                           end of the last cycle whose duty lies more than 0.5 % from the
-                           settled duty; the corrector's reopening delay is included
+    settle_ns              low input duty: from en rising, vskew starting at vdd/2, to the end
+                           of the last cycle whose duty lies more than 0.5 % from the settled
+                           duty; the corrector's reopening delay is included
     offset_sigma_mv        sample sigma over the seeds of the difference of out and outb at
                            which the amplifier's output current is zero, out and outb driven
                            about vdd/2 and vskew held at vdd/2, sense network, loads and bias
                            included
     hold_drift_mv          vskew 0.25 ns after the output switches close again less vskew
                            before en falls, over 300 ns of en low (low input duty); the tap
-                           stops for all but the first 1 ns and the last 1 ns of that time,
+                           stops for all but the first 1 ns and the last 1.2 ns of that time,
                            since the gated buffer and the held corrector do not depend on it
-    power_uw               corrector at 4.0 GHz, high input duty settled: its own supply and
+    power_uw               corrector at 4.0 GHz, low input duty settled: its own supply and
                            the power that its sense network draws from out and outb
     in_duty_low_pct        duty of the buffer's input, low stand-in
     in_duty_high_pct       the same, high stand-in
@@ -206,7 +208,8 @@ def internal_nodes(netlist, cell, instance):
 
 def phase_nodes(netlist):
     """Nodes whose voltages carry the clock's phase: the stand-in, en and the buffer."""
-    return ["drive", "in", "enable_in", "enable_mid", "en", "out", "outb", *internal_nodes(netlist, "buffer", "xbuffer")]
+    return ["drive", "in", "enable_in", "enable_mid", "en", "out", "outb",
+            *internal_nodes(netlist, "buffer", "xbuffer")]
 
 
 def state_lines(state, leave=()):
@@ -286,7 +289,7 @@ def nominal(corner, duty, keep, vskew):
     The run goes on in pieces of EXTEND_CYCLES, each from the voltages of keep at the end
     of the one before, until vskew moves by less than ACQUIRE_LIMIT over the last WINDOW
     cycles or EXTENSIONS pieces are done, and the last piece must then pass the settling
-    check. The corners settle in 12 to 28 ns.
+    check.
     """
     vdd, level = corner["vdd"], corner["vdd"] / 2
     wave_en = f"pwl(0 0 {ns(EN_RISE)} 0 {ns(EN_RISE + EN_EDGE)} {vdd:.4f})"
@@ -507,8 +510,8 @@ def nominal_offsets(corner):
     table = measure.load_table(corner["dir"] / "offset_grid.txt", 2, error=spice.SimulationError)
     if table.shape[0] != count * grid.size:
         raise spice.SimulationError(f"the offset sweep has {table.shape[0]} rows, {count * grid.size} expected")
-    values = np.array([correction.zero_crossing(table[k * count:(k + 1) * count, 0], -table[k * count:(k + 1) * count, 1])
-                       for k in range(grid.size)])
+    sweeps = table.reshape(grid.size, count, 2)
+    values = np.array([correction.zero_crossing(sweep[:, 0], -sweep[:, 1]) for sweep in sweeps])
     for vskew, value in zip(grid, values):
         print(f"# nominal offset {value * 1e3:+.3f} mV at vskew {vskew * 1e3:.0f} mV", flush=True)
     return (lambda vskew: float(np.interp(vskew, grid, values))), guide

@@ -1427,3 +1427,187 @@ file at tt. They are model figures, none of them a corner's characterised one.
    Each also shows how many values the count read less the elapsed cycles
    took over the hold, and every case read 2, so the pair rule of note 13.8
    was armed throughout. All three pass, in 1.7 to 3.5 s of CPU time each.
+
+16. Duty-cycle corrector
+========================
+
+The corrector (``circuits/dcc.sp``) averages out and outb through three RC
+sections each and integrates their difference on a 1 pF hold capacitor,
+which is vskew. The amplifier is a current-mirror transconductor: a 64-fin
+slvt pmos pair with 20 µA a side, over lvt nmos loads, with every mirror
+device two 40-fin devices in series on 80 mV of source degeneration. Its
+output devices are switched at their sources, so the switches open within
+two gate delays of en falling and close about 5 ns (0.69 RC of an ideal
+140 kΩ and 50 fF) after en rises. The amplifier and its bias stay on for
+that delay after en falls and then turn off, and the corrector then draws
+only leakage. The figures below come from the ``dcc`` bench at each
+corner (runs ``build/dcc_tt``, ``build/dcc_ss_hot`` and
+``build/dcc_ff_cold``, schematic, 10 seeds).
+
+=========================  ======  ======  =======
+Figure                     tt      ss_hot  ff_cold
+=========================  ======  ======  =======
+duty_min_pct               49.66   49.61   49.72
+duty_max_pct               50.31   50.37   50.32
+duty_low_nominal_pct       49.86   49.80   49.89
+duty_high_nominal_pct      49.88   49.94   49.91
+settle_ns                  10.1    15.3    7.1
+offset_sigma_mv            2.98    3.00    2.95
+hold_drift_mv              −0.80   0.21    −2.00
+power_uw                   71.6    56.3    94.1
+in_duty_low_pct            46.79   44.99   47.84
+in_duty_high_pct           54.44   56.35   53.18
+ripple_mv                  0.20    0.10    0.58
+reopen_error_pct           0.06    −0.02   0.17
+idle_na                    6.7     96      4.3
+duty_error_3sigma_pct      0.57    0.70    0.55
+cpu_min                    2.73    2.74    2.69
+=========================  ======  ======  =======
+
+16.1 Input duty beyond the buffer's skew range
+   The buffer turns a duty error at its input into a larger one at out,
+   about 1.4 times at tt and ss_hot. A stand-in tap of 4:8 fins gave 45.2 %
+   at tt but 42.4 % at ss_hot, where out reached only 48.8 % with vskew at
+   0.1 V, so no corrector could bring it to 50 %. Below about 0.2 V the
+   skew stage is flat, because its pmos branch is fully on and its nmos
+   branch off. The bench's low stand-in is 5:8 fins (46.8 % at tt, 45.0 %
+   at ss_hot), which settles at 0.25 V at ss_hot, and the high one 7:3
+   fins (54.4 % and 56.3 %). A tap duty of 45 % or less at ss_hot needs
+   the buffer's range widened.
+
+16.2 Loop gain through the buffer
+   The buffer moves the duty by 99 %/V of vskew at vdd/2 (buffer bench,
+   tt), so 1 mV of vskew is 0.1 % of duty, and the loop gain from vskew to
+   the sensed difference runs from 0.8 near the flat ends of the skew range
+   to 1.4 at its middle. From an AC run of the amplifier and sense network
+   with that gain (schematic, scratch run), a 500 fF hold capacitor left
+   32° of phase margin at tt with a loop gain of 1.4, and 700 fF left 38°
+   at ff_cold with 1.1, where the weak-inversion pair's gm is 2.7 times
+   that at ss_hot. 1 pF gives 51° at ff_cold with 1.1, 43° with 1.4, and
+   61° at tt with 1.1. The ss_hot loop is then the slowest, with a time
+   constant of about 6 ns at the low input duty.
+
+16.3 Ripple of the sense network
+   The first sense network had two sections (25 kΩ with 20 fF, 100 kΩ with
+   4 fF), which left 7.6 mV peak to peak between sp and sn at tt, but its
+   Elmore delay of 1.25 ns cost about 45° at 100 MHz. Three sections of
+   about 0.2 ns each, each four times the impedance of the one before, leave
+   5.6 mV there and cost 29° at 100 MHz, with 3 fF of the pair's gates on
+   the last one. The ripple on vskew is 0.1 to 0.6 mV peak to peak, most of
+   it the skew stage's own kick through its gates, and it repeats every
+   cycle. In a scratch run at tt and reltol 1e-3 the duty of successive
+   settled cycles moved by 0.017 %.
+
+16.4 False error at reopening
+   While en is low out sits low and outb high, and the sense nodes run to
+   the rails. The integrator takes in the whole area of that error as the
+   nodes recover, so reconnecting at en rising would have moved vskew by an
+   estimated 0.1 V. The output switches now close 5 ns after en rises, six
+   times the sense network's Elmore delay of 0.84 ns, and reopening moved
+   the duty by at most 0.17 % (``reopen_error_pct``). The switches open within two
+   gate delays of en falling, before the buffer's gate stops out, so the
+   stopping out never reaches the capacitor.
+
+16.5 Floating sources pushed pm above vdd
+   The diode sides of the mirrors first had switched copies of the output
+   switches. Idle, their source nodes floated, and as they closed the jump
+   coupled through 80 fins of gate into pm, which rose to 0.935 V at
+   ff_cold, above the 0.735 V supply, and the run stopped with the time
+   step at its minimum. The copies are now always on, and with the tail
+   and the mirror gates pulled off the diode branches carry nothing while
+   idle.
+
+16.6 Leakage while held
+   Switched at their drains, the 40-fin output devices would leak into
+   vskew directly, an estimated 1 nA a fin at ss_hot. Switched at their
+   sources, their own source nodes rise and cut the leakage. Over the
+   289 ns with the tap stopped vskew moved by −0.15 mV at tt, +0.36 mV at
+   ss_hot and −0.10 mV at ff_cold. The en edges add 0.32 to 0.37 mV as the
+   corrector turns off, and −0.5 mV (ss_hot) to −2.3 mV (ff_cold) as the
+   switches close again, because the output devices' source nodes jump as
+   their current restarts. The loop takes that out within about 3 ns.
+
+16.7 Offset (review finding DR10)
+   The pair alone gives 2.65 mV σ, and each degenerated mirror adds about
+   0.8 mV at the input. Over the bench's 10 seeds the offset, with the
+   sense network, the loads and the bias block's mismatch in, is 2.95 to
+   3.00 mV σ against 4.7 mV (row ``dcc_offset``). The amplifier's output
+   conductance adds a systematic offset of −0.9 to +0.7 mV over vskew of
+   0.25 to 0.43 V (tt), so the settled duty lies 0.06 to 0.2 % below
+   50 %, together with the difference between the duty at vdd/2 and the
+   mean of out and of outb, whose edges differ.
+
+16.8 Bench runs that continue in phase
+   A seed started from the nominal settled vskew and sense nodes, but from
+   an operating point with the tap static, saw out 25 ps out of place in
+   its first cycle, and vskew jumped 6.5 mV. Every later run now starts
+   from the voltages of the stand-in, en, the buffer and the sense nodes
+   at the last point of a nominal run, a whole number of periods in.
+   Likewise the high input duty could not start from the low one's sense
+   nodes: their ripple is in another phase, and vskew moved 1.5 to 4 mV in
+   2 ns. Each input duty has its own nominal run.
+
+16.9 Time step
+   At reltol 3e-3 vskew wandered by 1 mV from cycle to cycle, 0.1 % of
+   duty. At 2e-3 with steps up to 4 ps it wandered by 0.5 mV peak to peak
+   at ff_cold, as a slow oscillation that tripped the settling check; 2 ps
+   cut that to 0.1 mV for 12 % more time, and reltol 1e-3 cut it as far
+   for 40 % more. Halving the step once more, to 1 ps, moved the settled
+   duty by −0.001 and −0.005 % (two pieces of the nominal run at the low
+   input duty), +0.019 % (seed 1, low) and −0.033 % (seed 4, high), all
+   at tt (runs in ``build/dcc_tt``, repeated at 1 ps, schematic).
+
+16.10 en near the buffer's decision point
+   With en rising on a clock edge, it reached the buffer's synchronising
+   latch near its closing edge, the latch resolved slowly, and at ff_cold
+   the step fell to its minimum. en now moves three quarters of a period
+   after a clock edge. A hold run at ff_cold still stopped so from one
+   saved state, so a run that stops that way is repeated once with half
+   the step, and the log says so.
+
+16.11 Held runs
+   Newton failed on the corrector's own edges, as it turns off and on,
+   with steps of 20 ps or more, and with 4 ps steps 300 ns of hold took
+   35 s. The hold is three runs, each from every node's voltage at the end
+   of the one before: en falling until the corrector has turned off
+   (10 ns), the tap stopped with steps up to 1 ns (289 ns, 0.4 s), and the
+   tap restarting 1.2 ns before en rises.
+
+16.12 CPU time
+   The bias block holds 60 of the 150 devices of a corrector run and took
+   40 % of its time, at about 1.2 s of CPU a simulated ns. Ten seeds at
+   two input duties could not each settle from the nominal state within
+   the bench's 3 minutes, so each starts where its own loop should settle
+   (its open-loop buffer, its offset and the nominal slope), and its
+   closed loop runs for 8 cycles to show that it stays there. With the
+   nominal slope alone a seed that needed 5 mV of vskew started 1 mV off,
+   because the buffer's slope differs by 10 to 20 % between seeds, so the
+   search steps until the open-loop difference is within 0.3 mV of the
+   offset. The offset sweeps each began with 1.5 s of gmin stepping; one
+   nested sweep for the nominal grid and nodesets from the nominal
+   operating point for the seeds took them from 21 s to 3 s. The nominal
+   runs stop after 20 ns when vskew moves by less than 0.1 mV/ns, and go
+   on in 8 ns pieces otherwise (ss_hot takes 36 ns at the low input duty).
+
+16.13 One hundred seeds
+   ``make dcc-seeds`` runs the bench over 100 seeds at ss_hot (run
+   ``build/dcc_seeds``, schematic, 16.3 CPU-min). At the low input duty the
+   settled duty has a mean of 49.86 % and 0.23 % σ, from 49.29 to 50.48 %,
+   and at the high one 50.00 % and 0.23 % σ, from 49.41 to 50.58 %. The
+   3σ duty error (the mean's distance from 50 % plus three sigmas) is
+   0.83 % at the low input duty and 0.69 % at the high one, against the
+   specification's 2 %. The offset over the 100 seeds is 2.76 mV σ. The
+   seeds that need the most correction at the low input duty settle with
+   vskew near 0.19 V, close to the flat end of the skew range, where the
+   loop is slowest; the largest move over a settling window was
+   0.30 mV/ns.
+
+16.14 Open points
+   The sequencer raises and lowers the corrector's en with the buffer's
+   en, which suits it: the switches open before the gate stops out. en
+   must fall at least one oscillator cycle before the ring stops, as for
+   the buffer (note 6.4). After en rises the duty stays uncorrected for
+   the 5 to 7 ns of the reopening delay, from vskew as it was held. A tap
+   duty of 45 % or less at ss_hot lies beyond the buffer's skew range
+   (note 16.1). The reopening kick of 2.3 mV at ff_cold is the largest en
+   edge effect, and the loop takes it out within about 3 ns.
