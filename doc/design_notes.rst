@@ -1829,6 +1829,18 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    with the stretch relock. No circuit or limit was changed.
 
 
+17.5 Corrector at the crossings
+   The corrector's bench was run at the four crossings after the others
+   (``make crossings CROSS_BENCHES=dcc``, schematic). Its duty rows held
+   at ff_hot_low_supply (49.58 to 50.37 %), ss_passives_low (49.39 to
+   50.23 %) and ff_passives_high (49.74 to 50.36 %). At ss_cold the
+   bench stopped at its fifth seed, at the low input duty: that seed's
+   run ended with vskew still moving by 0.544 mV/ns against the bench's
+   settling bound of 0.5 mV/ns, with the duty at 49.71 %. Its run started
+   at 275.9 mV of vskew and ended at 275.1 mV. Why this seed settles more
+   slowly there was not examined. The run length and its bound are not
+   changed, and the crossing stays listed as a failure.
+
 18. Doubled wire loads
 ======================
 
@@ -1863,9 +1875,15 @@ The full sweep costs about 100 core-minutes a load. It was taken once, in
 parts that ``WIRE_RUNS`` tables together: the dco, divider, pump, filter,
 buffer and model benches at every corner (``build/wire-a``), the loop
 bench at ss_hot and ff_cold (``build/wire-b``) and at tt
-(``build/wire-e``), all on the circuits of this revision before the
-corrector joined the loop's transistor run, and the corrector's bench at
-tt on its first committed version (``build/wire-c``). Every figure is from
+(``build/wire-e``), all on the circuits of this revision, with the loop's
+transistor run still without the corrector, and the corrector's bench
+(``build/wire-c`` at tt, ``build/wire-d`` at ss_hot and ff_cold). The
+corrector's runs were made on the same circuit with an earlier copy of its
+bench, which held a run settled below 0.3 mV/ns of vskew where the
+committed bench takes 0.5 mV/ns. Its figures at 0.15 fF equal those of the
+committed bench to within 0.01 % of duty. A first loop run at tt, with the
+corrector in the transistor deck, found no operating point for its
+transient and was replaced by ``build/wire-e``. Every figure is from
 the schematic or from the model on blocks characterised on the schematic,
 and none from an extracted layout. README section 3.3 holds the whole
 table.

@@ -142,7 +142,13 @@ The table below lists the findings of the first review.
      - minor
      - Offset within 4.7 mV σ, pairs and loads of 40 fins or more.
      - Corrector bench with 10 seeds, 100-seed make target.
-     - Not built yet.
+     - Met by the ``dcc`` bench at every corner: 2.98, 3.00 and 2.95 mV σ
+       over 10 seeds at tt, ss_hot and ff_cold, with 64-fin input devices
+       and degenerated mirrors of two 40-fin devices in series (row
+       ``dcc_offset``, schematic). The settled duty stays within 49.61 to
+       50.37 % over the seeds and both input duties, and over 100 seeds at
+       ss_hot the 3σ duty error is 0.83 % (``make dcc-seeds``, outside
+       CI).
    * - DR11
      - With spread on at ss_hot, about 0.7 band step was left on the low side
        of the old fine range, so any drift pinned vctrl and the slip went
@@ -232,7 +238,10 @@ is listed below with what the project does about it.
        case that no trial band reaches the output.
      - Met by ``gate_runts`` and ``gate_hold`` at every corner (schematic) and
        ``search_gate`` (gate closed through every search, model). The
-       corrector's hold is not built yet.
+       corrector's hold is met by the ``dcc`` bench: over 300 ns of en
+       low, vskew moves by −0.80, 0.21 and −2.00 mV at tt, ss_hot and
+       ff_cold, and after en rises no cycle's duty lies more than 0.17 %
+       from its settled value (schematic).
 
 3. Review of the band-tracking change
 =====================================

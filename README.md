@@ -166,10 +166,13 @@ No figure comes from an extracted layout. Misses are in bold.
 | vset_high (V) | ≥ 0.425 | 0.450 | 0.427 | 0.473 | filter, schematic (own row) |
 | gate_runts (pulses) | 0 | 0 | 0 | 0 | buffer, schematic (own row, RV4) |
 | gate_hold | 1 | 1 | 1 | 1 | buffer, schematic (own row, RV4) |
+| duty_low (%), worst of 10 seeds and two input duties | ≥ 48 | 49.66 | 49.61 | 49.72 | dcc, schematic |
+| duty_high (%), same runs | ≤ 52 | 50.31 | 50.37 | 50.32 | dcc, schematic |
+| dcc_offset (mV σ, 10 seeds) | ≤ 4.7 | 2.98 | 3.00 | 2.95 | dcc, schematic (own row, DR10) |
 | lock_typical, lock (ps) | ≤ 10 | 1.84 | 3.16 | 1.05 | loop, settling run (lock_typical at tt only) |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
 | lock_sign (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
-| power (mW) | ≤ 20 | 5.30 | 4.62 | 6.57 | loop, transistor run, corrector not built (row at tt only) |
+| power (mW) | ≤ 20 | 5.30 | 4.62 | 6.57 | loop, transistor run without the corrector (row at tt only, section 8) |
 | agree_phase_step (%) | ≤ 20 | 0.93 | 1.05 | 1.51 | loop, settling run against the model (section 5.6) |
 | agree_freq_step (%) | ≤ 20 | 4.11 | 5.51 | 4.39 | loop, settling run against the model (section 5.6) |
 | relock (ns) | ≤ 1000 | 604.7 | 826.7 | 385.5 | model bench, model |
@@ -187,9 +190,14 @@ No figure comes from an extracted layout. Misses are in bold.
 | logic_bench (failures) | 0 | 0 | | | logic bench, model with the Verilated logic (section 6) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test of the RTL |
 
-The rows of the corrector (duty_low, duty_high) and of the logic's flow
-(flow_setup, flow_hold, flow_routing) have no figure, because neither is
-built (section 8).
+The rows of the logic's flow (flow_setup, flow_hold, flow_routing) have no
+figure, because the flow is not built (section 8). The corrector's bench
+closes its loop around the buffer at 4.0 GHz with the 20 fF clock tree,
+from stand-in taps of 46.8 and 54.4 % duty at tt (45.0 and 56.3 % at
+ss_hot), made by inverters of unequal fins. It draws 0.072 mW at tt and
+settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt, ss_hot and
+ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make dcc-seeds`,
+outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
 
 The jitter figures are estimates, not random jitter read from a run. At
 ss_hot the 2.23 ps splits into the V-to-I (1.72 ps), the ring (1.35 ps),
@@ -265,6 +273,167 @@ and ff_cold, and the model bench over its budget of about 5 at ss_hot.
 The benches pfd, bias, dco_noise, dco_drift, kit_mos and kit_delay hold no
 row, so `signoff run` does not run them. They are run with `make bench` and
 the targets of section 9.
+
+### 3.3 Margins at doubled wire loads
+
+No analog block of this IP is drawn on ASAP7, so this is a margin report at
+doubled wire loads, not an extracted layout. `make wire-margins` runs every
+bench that feeds a row at tt, ss_hot and ff_cold with 0.15 fF and with
+0.30 fF on each local net (`signoff sim --at cwire=...`, which leaves the
+sign-off configuration untouched), and the model bench runs the model on
+the blocks it characterised at each load. The table below was written by
+`make wire-table` (benches/margins.py) from one such sweep, taken in parts
+on this revision's circuits outside CI: every bench but the loop and the
+corrector (`build/wire-a`), the loop (`build/wire-b`, `build/wire-e`, the
+loop's transistor run without the corrector) and the corrector
+(`build/wire-c`, `build/wire-d`). Figures are from the schematic or from
+the model on blocks characterised on the schematic. A margin is the
+distance to the limit, positive when met, and a move is negative when the
+margin shrinks.
+
+| Row | Limit | Corner | At 0.15 fF | Margin | At 0.30 fF | Margin | Move | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fine_steps | at least 6 | tt | 7.698 | +1.698 | 7.817 | +1.817 | +0.1186 | met |
+| fine_steps | at least 6 | ss_hot | 8.682 | +2.682 | 8.95 | +2.95 | +0.2679 | met |
+| fine_steps | at least 6 | ff_cold | 6.574 | +0.5742 | 6.645 | +0.6451 | +0.0709 | met |
+| vtoi_pole | at least 40 MHz | tt | 252.3 | +212.3 | 252.3 | +212.3 | -0.002 | met |
+| vtoi_pole | at least 40 MHz | ss_hot | 165.6 | +125.6 | 165.6 | +125.6 | -0.002 | met |
+| vtoi_pole | at least 40 MHz | ff_cold | 401.5 | +361.5 | 401.5 | +361.5 | -0.004 | met |
+| gate_runts | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| gate_runts | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| gate_runts | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| gate_hold | at least 1 | tt | 1 | 0 | 1 | 0 | 0 | met |
+| gate_hold | at least 1 | ss_hot | 1 | 0 | 1 | 0 | 0 | met |
+| gate_hold | at least 1 | ff_cold | 1 | 0 | 1 | 0 | 0 | met |
+| restore_error | at most 2 mV | tt | 1.21 | +0.7897 | 1.213 | +0.7866 | -0.00313 | met |
+| restore_error | at most 2 mV | ss_hot | 1.092 | +0.9085 | 1.072 | +0.9282 | +0.01976 | met |
+| restore_error | at most 2 mV | ff_cold | 1.397 | +0.6025 | 1.415 | +0.585 | -0.01746 | met |
+| vset_step | at most 1 mV | tt | 0.934 | +0.06599 | 0.934 | +0.06599 | 0 | met |
+| vset_step | at most 1 mV | ss_hot | 0.8873 | +0.1127 | 0.8873 | +0.1127 | -3e-06 | met |
+| vset_step | at most 1 mV | ff_cold | 0.9804 | +0.0196 | 0.9804 | +0.0196 | 0 | met |
+| vset_low | at most 0.225 V | tt | 0.212 | +0.01296 | 0.212 | +0.01296 | 0 | met |
+| vset_low | at most 0.225 V | ss_hot | 0.2013 | +0.02372 | 0.2013 | +0.02372 | 0 | met |
+| vset_low | at most 0.225 V | ff_cold | 0.2228 | +0.002239 | 0.2228 | +0.002239 | 0 | met |
+| vset_high | at least 0.425 V | tt | 0.45 | +0.025 | 0.45 | +0.025 | 0 | met |
+| vset_high | at least 0.425 V | ss_hot | 0.4272 | +0.002204 | 0.4272 | +0.002204 | 0 | met |
+| vset_high | at least 0.425 V | ff_cold | 0.4726 | +0.04764 | 0.4726 | +0.04764 | 0 | met |
+| track_rise | at most 0.1 % | tt | 0.1002 | -0.00021 | 0.1898 | -0.08976 | -0.08955 | missed at 0.15 fF, missed at 0.30 fF |
+| track_rise | at most 0.1 % | ss_hot | 0.1153 | -0.01525 | 0.2309 | -0.1309 | -0.1156 | missed at 0.15 fF, missed at 0.30 fF |
+| track_rise | at most 0.1 % | ff_cold | 0.0757 | +0.0243 | 0.1115 | -0.01147 | -0.03577 | missed at 0.30 fF |
+| track_losses | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| track_losses | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| track_losses | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| carry_chatter | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| carry_chatter | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| carry_chatter | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| pump_mismatch | at most 5 % | tt | 2.19 | +2.81 | 2.191 | +2.809 | -0.00144 | met |
+| pump_mismatch | at most 5 % | ss_hot | 1.88 | +3.12 | 1.879 | +3.121 | +0.0006 | met |
+| pump_mismatch | at most 5 % | ff_cold | 2.495 | +2.505 | 2.496 | +2.504 | -0.00075 | met |
+| dcc_offset | at most 4.7 mV | tt | 2.978 | +1.722 | 2.978 | +1.722 | 0 | met |
+| dcc_offset | at most 4.7 mV | ss_hot | 3.001 | +1.699 | 3.001 | +1.699 | 0 | met |
+| dcc_offset | at most 4.7 mV | ff_cold | 2.951 | +1.749 | 2.951 | +1.749 | 0 | met |
+| range_low | at most 3.2 GHz | tt | 3.199 | +0.00084 | 3.194 | +0.0057 | +0.00486 | met |
+| range_low | at most 3.2 GHz | ss_hot | 3.191 | +0.00907 | 3.188 | +0.01171 | +0.00264 | met |
+| range_low | at most 3.2 GHz | ff_cold | 3.162 | +0.03789 | 3.199 | +0.00067 | -0.03722 | met |
+| range_high | at least 4.4 GHz | tt | 4.419 | +0.01861 | 4.416 | +0.01566 | -0.00295 | met |
+| range_high | at least 4.4 GHz | ss_hot | 4.415 | +0.01531 | 4.41 | +0.00997 | -0.00534 | met |
+| range_high | at least 4.4 GHz | ff_cold | 4.412 | +0.01227 | 4.409 | +0.00854 | -0.00373 | met |
+| band_overlap | at least 30 % | tt | 649 | +619 | 641.6 | +611.6 | -7.402 | met |
+| band_overlap | at least 30 % | ss_hot | 749.7 | +719.7 | 758.2 | +728.2 | +8.49 | met |
+| band_overlap | at least 30 % | ff_cold | 549.1 | +519.1 | 547.4 | +517.4 | -1.692 | met |
+| relock | at most 1000 ns | tt | 604.7 | +395.3 | 605.8 | +394.2 | -1.034 | met |
+| relock | at most 1000 ns | ss_hot | 826.7 | +173.3 | 825.9 | +174.1 | +0.797 | met |
+| relock | at most 1000 ns | ff_cold | 385.5 | +614.5 | 445 | +555 | -59.52 | met |
+| bandwidth_low | at least 2.5 MHz | tt | 4.166 | +1.666 | 4.158 | +1.658 | -0.00873 | met |
+| bandwidth_low | at least 2.5 MHz | ss_hot | 2.96 | +0.4596 | 3.24 | +0.7399 | +0.2804 | met |
+| bandwidth_low | at least 2.5 MHz | ff_cold | 4.962 | +2.462 | 5.136 | +2.636 | +0.1748 | met |
+| bandwidth_high | at most 6 MHz | tt | 4.339 | +1.661 | 4.334 | +1.666 | +0.00475 | met |
+| bandwidth_high | at most 6 MHz | ss_hot | 3.424 | +2.576 | 3.419 | +2.581 | +0.00429 | met |
+| bandwidth_high | at most 6 MHz | ff_cold | 5.593 | +0.4072 | 5.589 | +0.4113 | +0.00408 | met |
+| phase_margin | at least 50 deg | tt | 62.06 | +12.06 | 62.06 | +12.06 | -0.003 | met |
+| phase_margin | at least 50 deg | ss_hot | 61.87 | +11.87 | 61.87 | +11.87 | -0.0002 | met |
+| phase_margin | at least 50 deg | ff_cold | 61.06 | +11.06 | 61.22 | +11.22 | +0.1596 | met |
+| jitter | at most 4 ps | ss_hot | 2.23 | +1.77 | 2.232 | +1.768 | -0.00241 | met |
+| spread_reduction | at least 10 dB | tt | 11.62 | +1.623 | 11.62 | +1.623 | 0 | met |
+| spread_reduction | at least 10 dB | ss_hot | 11.66 | +1.665 | 11.66 | +1.665 | 0 | met |
+| spread_reduction | at least 10 dB | ff_cold | 11.6 | +1.6 | 11.6 | +1.6 | 0 | met |
+| spread_deviation | 0.45 to 0.55 % | tt | 0.5031 | +0.04692 | 0.5031 | +0.04694 | +1.7e-05 | met |
+| spread_deviation | 0.45 to 0.55 % | ss_hot | 0.5016 | +0.04842 | 0.5016 | +0.04842 | +1e-06 | met |
+| spread_deviation | 0.45 to 0.55 % | ff_cold | 0.5056 | +0.04445 | 0.5056 | +0.04441 | -4.1e-05 | met |
+| jitter_spread (stretch) | at most 15 ps | ss_hot | 7.187 | +7.813 | 7.195 | +7.805 | -0.0084 | met |
+| relock_fast (stretch) | at most 500 ns | tt | 604.7 | -104.7 | 605.8 | -105.8 | -1.034 | missed at 0.15 fF, missed at 0.30 fF |
+| relock_fast (stretch) | at most 500 ns | ss_hot | 826.7 | -326.7 | 825.9 | -325.9 | +0.797 | missed at 0.15 fF, missed at 0.30 fF |
+| relock_fast (stretch) | at most 500 ns | ff_cold | 385.5 | +114.5 | 445 | +54.98 | -59.52 | met |
+| ref_spur | at most -35 dBc | tt | -111.3 | +76.31 | -108.6 | +73.63 | -2.68 | met |
+| ref_spur | at most -35 dBc | ss_hot | -101 | +66.04 | -100.9 | +65.87 | -0.167 | met |
+| ref_spur | at most -35 dBc | ff_cold | -111.3 | +76.32 | -108.6 | +73.58 | -2.734 | met |
+| duty_low | at least 48 % | tt | 49.66 | +1.664 | 49.67 | +1.668 | +0.0041 | met |
+| duty_low | at least 48 % | ss_hot | 49.61 | +1.61 | 49.62 | +1.621 | +0.0112 | met |
+| duty_low | at least 48 % | ff_cold | 49.72 | +1.717 | 49.71 | +1.707 | -0.0098 | met |
+| duty_high | at most 52 % | tt | 50.31 | +1.69 | 50.3 | +1.697 | +0.0073 | met |
+| duty_high | at most 52 % | ss_hot | 50.37 | +1.635 | 50.36 | +1.644 | +0.0095 | met |
+| duty_high | at most 52 % | ff_cold | 50.32 | +1.676 | 50.32 | +1.684 | +0.0076 | met |
+| power | at most 20 mW | tt | 5.295 | +14.7 | 5.316 | +14.68 | -0.02095 | met |
+| divider_moduli | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| divider_moduli | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| divider_moduli | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| lock_typical | at most 10 ps | tt | 1.84 | +8.16 | 2.139 | +7.861 | -0.2991 | met |
+| lock | at most 10 ps | tt | 1.84 | +8.16 | 2.139 | +7.861 | -0.2991 | met |
+| lock | at most 10 ps | ss_hot | 3.159 | +6.841 | 3.661 | +6.339 | -0.5024 | met |
+| lock | at most 10 ps | ff_cold | 1.048 | +8.952 | 1.256 | +8.744 | -0.2076 | met |
+| lock_count | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| lock_count | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| lock_count | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| lock_sign | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
+| lock_sign | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
+| lock_sign | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
+| agree_phase_step | at most 20 % | tt | 0.9328 | +19.07 | 0.9775 | +19.02 | -0.04475 | met |
+| agree_phase_step | at most 20 % | ss_hot | 1.054 | +18.95 | 1.031 | +18.97 | +0.02329 | met |
+| agree_phase_step | at most 20 % | ff_cold | 1.514 | +18.49 | 1.476 | +18.52 | +0.03784 | met |
+| agree_freq_step | at most 20 % | tt | 4.107 | +15.89 | 4.192 | +15.81 | -0.08567 | met |
+| agree_freq_step | at most 20 % | ss_hot | 5.509 | +14.49 | 5.605 | +14.4 | -0.09555 | met |
+| agree_freq_step | at most 20 % | ff_cold | 4.386 | +15.61 | 4.338 | +15.66 | +0.04828 | met |
+
+Every row met at 0.15 fF is still met at 0.30 fF except track_rise at
+ff_cold. track_rise doubles at tt and ss_hot, and range_low at ff_cold is
+left with 0.7 MHz of margin (design notes, 18). The logic's rows take no
+transistor corner, and the flow's rows have no bench yet.
+
+### 3.4 Crossings
+
+`make crossings` runs each block's shortest bench once at four crossings of
+the specification's ranges: ss at −40 °C (ss_cold), ff at 125 °C and
+0.665 V (ff_hot_low_supply), ss devices with passives −20 %
+(ss_passives_low) and ff devices with passives +20 % (ff_passives_high).
+The rows judged there are given below (schematic). Misses are in bold.
+
+| Row | Limit | ss_cold | ff_hot_low_supply | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.2 | 3.195 | 3.176 | 3.182 | 3.194 |
+| range_high (GHz) | ≥ 4.4 | 4.409 | 4.403 | 4.416 | 4.420 |
+| band_overlap (%) | ≥ 30 | 705 | 715 | 924 | 363 |
+| fine_steps | ≥ 6 | 8.19 | 8.21 | 10.52 | **4.68** |
+| vtoi_pole (MHz) | ≥ 40 | 173 | 379 | 278 | 234 |
+| ref_spur (dBc) | ≤ −35 | −111.8 | −87.2 | −94.7 | −119.7 |
+| pump_mismatch (% σ) | ≤ 5 | 2.59 | 1.88 | 1.94 | 2.76 |
+| restore_error (mV) | ≤ 2 | 1.09 | 1.31 | 1.32 | 1.18 |
+| vset_step (mV) | ≤ 1.0 | 0.887 | 0.887 | 0.888 | 0.980 |
+| vset_low (V) | ≤ 0.225 | 0.2014 | 0.2015 | 0.2010 | 0.2229 |
+| vset_high (V) | ≥ 0.425 | 0.4275 | 0.4274 | 0.4269 | 0.4727 |
+| divider_moduli | 0 | 0 | 0 | 0 | 0 |
+| gate_runts | 0 | 0 | 0 | 0 | 0 |
+| gate_hold | 1 | 1 | 1 | 1 | 1 |
+| duty_low (%) | ≥ 48 | **stopped** | 49.58 | 49.39 | 49.74 |
+| duty_high (%) | ≤ 52 | **stopped** | 50.37 | 50.23 | 50.36 |
+
+At ff with passives +20 % the V-to-I's gain follows 1/R and the fine range
+falls to 4.68 band steps. The model bench there still calibrates and locks
+every case, with relock at 865.8 ns, the bandwidth at 3.28 to 3.43 MHz and
+track_rise at 0.141 % (design notes, 17.3 and 17.4). At ss_cold the
+corrector bench stopped at its fifth seed, whose vskew still moved by
+0.544 mV/ns at the end of its run against the bench's settling bound of
+0.5 mV/ns, with its duty at 49.71 % (design notes, 17.5). The filter
+bench's stop at ss_cold was mended (design notes, 17.2).
 
 ## 4. Control logic
 
@@ -752,8 +921,10 @@ prints it. On this revision they are the following.
 - The stretch row relock_fast (500 ns) is missed at tt (604.7 ns) and
   ss_hot (826.7 ns) and met at ff_cold. The relock row of 1 µs is met at
   every corner (design notes, 13.6).
-- The duty-cycle corrector does not exist, so the duty rows are unmet, and
-  the power figure of section 3 leaves the corrector out.
+- The loop's transistor run does not hold the duty-cycle corrector yet, so
+  the power figure of section 3 leaves out the corrector's own 0.072 mW at
+  tt (corrector bench, schematic). With the corrector in that deck, the
+  transient's operating point was not found at tt.
 - The logic has not been through the stock OpenROAD flow, so the flow rows
   are unmet.
 - Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
@@ -764,8 +935,15 @@ prints it. On this revision they are the following.
 - The pump bench does not fire the comparator at the tracking rate (design
   review, AR5). The kick enters the jitter estimate from the filter bench's
   figure.
-- The runs at doubled wire loads, at the crossings of the ranges and the
-  band tables at the ends of the ranges have not been made.
+- At the crossing of ff devices with passives +20 %, fine_steps is 4.68
+  against its own row's 6, because the V-to-I's gain follows 1/R. The
+  model still calibrates and locks every case there, with track_rise at
+  0.141 % and relock at 865.8 ns (section 3.4).
+- At doubled wire loads, track_rise rises to 0.190, 0.231 and 0.112 % at
+  tt, ss_hot and ff_cold, and range_low at ff_cold is met by 0.7 MHz
+  (section 3.3).
+- The band tables at the ends of the supply and temperature ranges have
+  not been made.
 - No planted fault exists yet.
 
 ## 9. Other make targets
@@ -779,3 +957,6 @@ the design notes.
 | `make dco-noise` | impulse sensitivity and .noise of the ring at ss_hot (DR8) |
 | `make dco-drift` | oscillator drift per °C and per mV at each corner (RV1) |
 | `make bench BENCH=name CORNER=corner` | one bench at one corner |
+| `make dcc-seeds` | the corrector bench over 100 seeds at ss_hot (DR10) |
+| `make wire-margins` | every bench that feeds a row at every corner, at 0.15 and 0.30 fF of wire a net, and the margin table (section 3.3) |
+| `make crossings` | each block's shortest bench at the four crossings of the ranges (section 3.4) |
