@@ -1461,7 +1461,7 @@ ripple_mv                  0.20    0.10    0.58
 reopen_error_pct           0.06    −0.02   0.17
 idle_na                    6.7     96      4.3
 duty_error_3sigma_pct      0.57    0.70    0.55
-cpu_min                    2.73    2.74    2.69
+cpu_min                    2.74    2.73    2.69
 =========================  ======  ======  =======
 
 16.1 Input duty beyond the buffer's skew range
