@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# correction.py   duty-cycle corrector: cycle duties, settling, offset, seeds
+# correction.py   corrector bench: settling, drift, offset, settling point
 # ----------------------------------------------------------------------------
 import numpy as np
 
