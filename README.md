@@ -240,13 +240,16 @@ from lock, so that no cycle lies inside the detector's static offset
 
 ### 3.1 The run behind the figures
 
-Every figure of section 3 and the CPU table of section 3.2 come from one
-run of `.ci/run` on 2026-12-22, on a fresh clone of this revision with an
-empty HOME, on an eight-core machine that carried no other work. It ran
-the unit tests (373), the logic's tests, the element's tests and the
-model's 18 ctest tests, all passing, and then `signoff run`, which ended
-SIGNOFF OPEN with every failed row on the pending list (section 8). The
-whole run took about 26 minutes, of which 1,332 s were the sign-off's spec
+Every figure of the table of section 3 and the CPU table of section 3.2
+come from one run of `.ci/run` on 2026-12-22, on a fresh clone with an
+empty HOME, on an eight-core machine that carried no other work beyond
+one corrector run at a time. The clone was of the revision that added the
+corrector; the later commits change only documents, the pending list and
+one file banner. It ran the unit tests (426), the logic's tests, the
+element's tests and the model's 18 ctest tests, all passing, and then
+`signoff run`, which ended SIGNOFF OPEN with every failed row on the
+pending list (section 8). The spec check passed 35 of its 39 items. The
+whole run took about 27 minutes, of which 1,548 s were the sign-off's spec
 check.
 
 ### 3.2 Bench times
@@ -256,20 +259,21 @@ each bench's cpu_min figure (process and simulations), are given below.
 
 | Bench | tt | ss_hot | ff_cold | Sum | Budget a corner |
 |---|---|---|---|---|---|
-| buffer | 1.38 | 1.29 | 1.51 | 4.19 | 2 |
-| dco | 2.80 | 3.52 | 2.82 | 9.14 | 4 |
-| divider | 3.62 | 4.04 | 4.37 | 12.03 | 4 |
-| filter | 1.64 | 1.48 | 1.90 | 5.03 | |
+| buffer | 1.35 | 1.27 | 1.43 | 4.06 | 2 |
+| dcc | 2.72 | 2.72 | 2.68 | 8.12 | 3 |
+| dco | 2.69 | 3.43 | 2.75 | 8.87 | 4 |
+| divider | 3.43 | 3.77 | 4.06 | 11.26 | 4 |
+| filter | 1.54 | 1.39 | 1.72 | 4.64 | |
 | logic | 0.35 | | | 0.35 | 2 (once) |
-| loop | 16.21 | 15.35 | 18.00 | 49.56 | 32 |
-| model | 4.07 | 5.70 | 4.62 | 14.39 | 5 |
-| pump | 1.84 | 1.60 | 2.54 | 5.99 | 4 |
-| total | | | | 100.68 | |
+| loop | 15.43 | 14.58 | 16.69 | 46.70 | 32 |
+| model | 4.20 | 5.70 | 4.49 | 14.38 | 5 |
+| pump | 1.76 | 1.54 | 2.55 | 5.85 | 4 |
+| total | | | | 104.23 | |
 
-The benches total 100.7 core-minutes, and building and testing the model
+The benches total 104.2 core-minutes, and building and testing the model
 adds about 3, against the 200 core-minutes that a two-core CI machine
-allows in 120 minutes. The divider bench is over its budget of 4 at ss_hot
-and ff_cold, and the model bench over its budget of about 5 at ss_hot.
+allows in 120 minutes. The divider bench is over its budget of 4 at
+ff_cold, and the model bench over its budget of about 5 at ss_hot.
 The benches pfd, bias, dco_noise, dco_drift, kit_mos and kit_delay hold no
 row, so `signoff run` does not run them. They are run with `make bench` and
 the targets of section 9.
