@@ -242,8 +242,9 @@ from lock, so that no cycle lies inside the detector's static offset
 
 Every figure of the table of section 3 and the CPU table of section 3.2
 come from one run of `.ci/run` on 2026-12-22, on a fresh clone with an
-empty HOME, on an eight-core machine that carried no other work beyond
-one corrector run at a time. The clone was of the revision that added the
+empty HOME, on an eight-core machine that also carried two loop runs of
+the wire-load sweep for its first 13 minutes and one corrector run at a
+time of the crossings. The clone was of the revision that added the
 corrector; the later commits change only documents, the pending list and
 one file banner. It ran the unit tests (426), the logic's tests, the
 element's tests and the model's 18 ctest tests, all passing, and then
