@@ -141,6 +141,7 @@ NETS = {
     "divider": {"clk": "tap_div", "mod": "mod", "rstb": "rstb", "fb": "fb"},
     "bias":    {"en": "en", "ibias_cp": "ibias_cp", "ibias_vtoi": "ibias_vtoi", "ibias_dcc": "ibias_dcc"},
     "buffer":  {"in": "tap_buf", "en": "en", "vskew": "vskew", "out": "out", "outb": "outb"},
+    "dcc":     {"out": "out", "outb": "outb", "en": "dcc_en", "ibias": "ibias_dcc", "vskew": "vskew"},
 }
 
 
@@ -599,7 +600,7 @@ MARK          = -300e-12         # quiet point ahead of each reference edge and 
 TRANSISTOR_STEP = "2.5p"         # at 5 ps Newton stalls on the ring now and then
 FILTER_NODE   = "c1"
 MASH_VVP      = "loop_mash.vvp"
-BLOCKS = ("pfd", "pump", "filter", "vset", "vcomp", "vtoi", "dco", "divider", "bias", "buffer")
+BLOCKS = ("pfd", "pump", "filter", "vset", "vcomp", "vtoi", "dco", "divider", "bias", "buffer", "dcc")
 WAVES  = ("ref", "fb", "clock", "up", "dn", "vctrl", "c1", *BLOCKS)
 
 
@@ -630,7 +631,14 @@ Amod   [{words}] [{sources}] loop_mod
 
 def transistor_deck(name, character, corner, edges, stop, nodesets=None):
     """The whole loop on transistors. Without nodesets the deck only solves its operating point,
-    with the buffer's input on a source at the stopped ring's tap level, and writes it."""
+    with the buffer's input on a source at the stopped ring's tap level, and writes it.
+
+    The corrector's en rises with the ring's, because a corrector running from the start
+    integrates the stopped ring's static out. Its switches close about 5 ns later, once
+    its sense nodes follow out and outb, and vskew holds vdd/2 until then, the settled
+    value for a tap duty near 50 %. With en high from the start and its delay node and
+    sense nodes given by .ic, the operating point failed.
+    """
     vdd = corner["vdd"]
     supplies = "".join(f"Vdd_{block_name} vdd_{block_name} 0 {{vdd}}\n" for block_name in BLOCKS)
     reference = f"pwl(0 0 {stop:.6e} 0)" if edges is None else pulse_train(edges, PERIOD / 2, vdd)
@@ -651,22 +659,20 @@ def transistor_deck(name, character, corner, edges, stop, nodesets=None):
 Vdd vdd 0 {{vdd}}
 {supplies}
 * ---------------------------------------------------------------- codes and controls
-{level("en", vdd)}{level("vskew", vdd / 2)}{step_source("preset", 1, 0, PRESET_END, vdd)}
+{level("en", vdd)}{step_source("preset", 1, 0, PRESET_END, vdd)}
 {bits("band", character["band"], 8, vdd)}{bits("icp", CODE, 4, vdd)}{bits("code", character["vset_code"], VSET_BITS, vdd)}{level("swap", 0.0)}
-{step_source("dco_en", 0, 1, WAKE, vdd)}{step_source("rstb", 0, 1, RELEASE, vdd)}
+{step_source("dco_en", 0, 1, WAKE, vdd)}{step_source("dcc_en", 0, 1, WAKE, vdd)}{step_source("rstb", 0, 1, RELEASE, vdd)}
 Vref ref_source 0 {reference}
 Rref ref_source ref {SOURCE_OHMS}
 
 * ---------------------------------------------------------------- blocks
-{blocks}Ndcc_diode ibias_dcc ibias_dcc vdd vdd pmos_rvt nfin=4 l=20n
-
+{blocks}{"" if nodesets is None else f".ic v(vskew)={vdd / 2:.4f}"}
 * ---------------------------------------------------------------- next stages outside the loop
-* clock tree, the corrector's input and a logic flop's input on the comparator
+* clock tree and a logic flop's input on the comparator
 Cout   out  0 20f
-Coutb  outb 0 2f
 Nabove_p above_b above vdd vdd pmos_rvt nfin=2 l=20n
 Nabove_n above_b above 0   0   nmos_rvt nfin=2 l=20n
-{wires("ref", "fb", "en", "up", "upb", "dn", "dnb", "vctrl", "vset", "preset", "dco_en", "rstb", "vskew",
+{wires("ref", "fb", "en", "up", "upb", "dn", "dnb", "vctrl", "vset", "preset", "dco_en", "dcc_en", "rstb", "vskew",
        "pfine", "nfine", "tap_div", "tap_buf", "above", "above_b", "swap", "ibias_cp", "ibias_vtoi", "ibias_dcc",
        "out", "outb", *(f"mod{bit}" for bit in range(5)))}
 * ---------------------------------------------------------------- modulator
@@ -691,6 +697,7 @@ def guided_nodesets(character, corner):
     voltages = loop.read_operating_point(folder / "guide.raw")
     voltages.pop("v(buffer_guide)", None)
     voltages.pop("v(buffer_guide_source)", None)
+    voltages.pop("v(vskew)", None)
     cards = [f"{name}={volts:.6g}" for name, volts in voltages.items()]
     lines = [" ".join(cards[k:k + 8]) for k in range(0, len(cards), 8)]
     return ".nodeset " + "\n+ ".join(lines) + "\n"
