@@ -1611,3 +1611,27 @@ cpu_min                    2.74    2.73    2.69
    duty of 45 % or less at ss_hot lies beyond the buffer's skew range
    (note 16.1). The reopening kick of 2.3 mV at ff_cold is the largest en
    edge effect, and the loop takes it out within about 3 ns.
+
+16.15 The corrector in the loop's transistor run
+   The loop bench's transistor runs now hold the corrector, with its out,
+   outb and vskew on the buffer's nets and ibias on the bias block's
+   ibias_dcc, in place of the level source on vskew and the diode on
+   ibias_dcc. A corrector with en high from the start would integrate the
+   stopped ring's static out, and with its delay node and sense nodes
+   given by .ic instead, to keep its switches open, the operating point
+   failed even from the guide's voltages. Its en now rises with the
+   ring's, vskew holds vdd/2 by .ic, and the switches close about 5 ns
+   later. At tt (run ``build/loop_tt``, schematic, 15.8 CPU-min) the
+   corrector draws 0.052 mW and the loop 5.36 mW, against 5.30 mW with a
+   2 fF stand-in on outb in the last clean run. lock_error_ps (1.84),
+   count_errors (0), sign_errors (0) and the agreement with the model
+   (0.93 % and 4.11 %) are as they were. The transistor runs' nearest
+   cycle to the zero-charge point moved from 8.17 to 5.52 ps, still
+   outside the offset.
+
+   The ring's tap gives out 47.1 % at tt with vskew at vdd/2. In the
+   lagging transistor run, repeated with vskew and out saved (scratch
+   run, schematic), the switches closed at 5.4 ns, vskew moved by 27 mV
+   in about 4 ns, and out then held 49.85 to 49.92 %. A start from the
+   settled vskew at each corner would need the ring's tap duty there,
+   which no bench measures yet.
