@@ -193,7 +193,7 @@ def sense_load(netlist):
 # ---------------------------------------------------------------- run state
 def internal_nodes(netlist, cell, instance):
     """Nodes inside one instance of a subcircuit, as ngspice names them."""
-    lines = restore.subcircuit(netlist, cell).splitlines()
+    lines = [line for line in restore.subcircuit(netlist, cell).splitlines() if line.strip()]
     ports = set(lines[0].split()[2:])
     nodes = []
     for line in lines[1:]:
