@@ -10,12 +10,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from beatbench.cputable import TableError, read_minutes  # noqa: E402
+from beatbench.spice import read_figures  # noqa: E402
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 RUN_LINE      = re.compile(r"^(\S+) (\S.*?): (.*)$")
 FIGURE_ITEM   = re.compile(r"^[A-Za-z_]\w*=\S+$")
 MORE_ITEMS    = re.compile(r" and \d+ more$")
-CPU_LINE      = re.compile(r"^cpu_min = (\S+)$", re.M)
-FIGURE_LINE   = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
 SAME_LOAD     = 1e-6
 
 BLOCKS = {"pfd": "pfd", "pump": "pump", "filter": "filter, vset, vcomp", "dco": "vtoi, dco",
@@ -149,10 +151,11 @@ def read_runs(path, benches):
 def run_minutes(run, bench):
     """The last cpu_min in the bench's one run folder under RUN, or None."""
     logs = list((Path(run) / "spec" / bench).glob("*/command.log"))
-    found = CPU_LINE.findall(logs[0].read_text()) if len(logs) == 1 else []
+    if len(logs) != 1:
+        return None
     try:
-        return float(found[-1]) if found else None
-    except ValueError:
+        return read_minutes(logs[0])
+    except TableError:
         return None
 
 
@@ -162,22 +165,17 @@ def logged_figures(folder, runs, rows):
     signoff sim leaves rows held at some corners (corners = [...]) out of values.csv when
     the corners are set on its command line, though the bench printed their figures. A
     run's folder is its corner and settings joined by underscores (ss_hot_cwire_3e-16).
-    Returns {(row, where): [value]}; a figure printed twice or not as a number raises.
+    Returns {(row, where): [value]}; a figure printed twice or not a finite number raises.
     """
     found = {}
     for (bench, where), failure in runs.items():
         log = Path(folder) / "spec" / bench / re.sub(r"[ =]", "_", where) / "command.log"
         if failure or not log.exists():
             continue
-        printed = {}
-        for name, text in FIGURE_LINE.findall(log.read_text()):
-            try:
-                value = float(text)
-            except ValueError:
-                raise MarginError(f"{log}: {name} = {text} is not a number") from None
-            if name in printed or not math.isfinite(value):
-                raise MarginError(f"{log}: {name} printed twice or not finite")
-            printed[name] = value
+        try:
+            printed, _ = read_figures(log.read_text().splitlines())
+        except ValueError as error:
+            raise MarginError(f"{log}: {error}") from None
         for row in rows:
             name = row["figure"].split(".", 1)[1]
             if row["bench"] == bench and name in printed:

@@ -2,12 +2,12 @@
 # kit.py   device and gate figures from the kit benches
 # ----------------------------------------------------------------------------
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from .measure import worst
+from .spice import read_figures
 
 
 class KitError(ValueError):
@@ -55,31 +55,18 @@ def read_columns(path, names):
     return {"scale": table[:, 0], **{name: table[:, k + 1] for k, name in enumerate(names)}}
 
 
-RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
 def read_results(path, names):
     """Values of 'name = number' lines, for every one of names. A missing, repeated or bad one raises."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = RESULT.match(line)
-        if not match:
-            raise KitError(f"{path}: unreadable line {line!r}")
-        name, text = match[1], match[2]
-        if name in found:
-            raise KitError(f"{path}: {name} given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise KitError(f"{path}: {name} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise KitError(f"{path}: {name} is not finite")
-        found[name] = value
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    try:
+        found, others = read_figures(lines)
+    except ValueError as error:
+        raise KitError(f"{path}: {error}") from None
+    if others:
+        raise KitError(f"{path}: unreadable line {others[0]!r}")
     missing = [name for name in names if name not in found]
     if missing:
         raise KitError(f"{path}: no value for {', '.join(missing)}")

@@ -27,6 +27,22 @@ def load_table(path, columns, least=2, error=MeasureError):
     return table
 
 
+def named_values(pairs):
+    """(name, text) pairs as {name: value}. A name given twice or a text that is not a finite number raises."""
+    found = {}
+    for name, text in pairs:
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{name} is not a number: {text}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number: {text}")
+        if name in found:
+            raise MeasureError(f"{name} appears twice")
+        found[name] = value
+    return found
+
+
 def vector(values, name, least=1):
     """values as a finite 1-D float array of least or more entries, or MeasureError."""
     values = np.asarray(values, float)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from .measure import MeasureError, vector, waveform
+from .measure import MeasureError, named_values, vector, waveform
 
 
 def _inside(time, instant, what):
@@ -282,15 +282,7 @@ def with_mismatch(text, new_name, vtsigma, generator):
 # ---------------------------------------------------------------- logs
 def echoed(log, tag):
     """Values of lines 'tag key value' echoed into a run's log, as {key: value}."""
-    found = {}
-    for key, value in re.findall(rf"(?m)^{re.escape(tag)}\s+(\S+)\s+(\S+)\s*$", log):
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"{tag} {key} is not a number: {value}") from None
-        if not np.isfinite(number):
-            raise MeasureError(f"{tag} {key} is not a number: {value}")
-        if key in found:
-            raise MeasureError(f"{tag} {key} appears twice")
-        found[key] = number
-    return found
+    try:
+        return named_values(re.findall(rf"(?m)^{re.escape(tag)}\s+(\S+)\s+(\S+)\s*$", log))
+    except MeasureError as error:
+        raise MeasureError(f"{tag} {error}") from None

@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import load_table
+from .measure import load_table, named_values
 
 END_MARK = "beatbench_end"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open|undefined parameter|too (few|many) parameters|is not a valid .* line|"
                     r"could not find|unknown subckt|unknown model", re.I | re.M)
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -111,3 +112,18 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def read_figures(lines):
+    """'name = number' lines as {name: value}, and the other lines in their order.
+
+    A name given twice or a value that is not a finite number raises MeasureError.
+    """
+    figures, others = [], []
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.append(match.groups())
+        else:
+            others.append(line)
+    return named_values(figures), others

@@ -174,9 +174,16 @@ class MarginTest(unittest.TestCase):
         self.write("run/spec/dco/tt/command.log", "fmin_ghz = 3.1\ncpu_min = 1.5\ncpu_min = 3.25\n")
         self.write("run/spec/pump/tt/command.log", "icp_ua = 28\n")
         self.write("run/spec/bias/tt/command.log", "cpu_min = abc\n")
+        self.write("run/spec/buffer/tt/command.log", "cpu_min = -2\n")
+        self.write("run/spec/filter/tt/command.log", "cpu_min = 1\n")
+        self.write("run/spec/filter/ss_hot/command.log", "cpu_min = 2\n")
+        (self.root / "run/spec/loop/tt").mkdir(parents=True)
         self.assertEqual(margins.run_minutes(self.root / "run", "dco"), 3.25)
         self.assertIsNone(margins.run_minutes(self.root / "run", "pump"))
         self.assertIsNone(margins.run_minutes(self.root / "run", "bias"))
+        self.assertIsNone(margins.run_minutes(self.root / "run", "buffer"))
+        self.assertIsNone(margins.run_minutes(self.root / "run", "filter"))
+        self.assertIsNone(margins.run_minutes(self.root / "run", "loop"))
         self.assertIsNone(margins.run_minutes(self.root / "run", "divider"))
 
     # ------------------------------------------------------------ wire loads
@@ -250,7 +257,8 @@ class MarginTest(unittest.TestCase):
     def test_figures_left_out_of_values_come_from_the_log(self):
         self.write("run/spec/values.csv", HEADER + "range_high,ss_hot cwire=3e-16,4.6,GHz,schematic\n")
         self.write("run.log", "model ss_hot cwire=3e-16: jitter_ps=2.5\ndco ss_hot cwire=3e-16: fmax_ghz=4.6\n")
-        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = 3.5\nrelock_ns = 620\n")
+        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log",
+                   "# model rows at ss_hot\njitter_ps = 3.5\nrelock_ns = 620\nnote: slow relock\n")
         self.write("run/spec/dco/ss_hot_cwire_3e-16/command.log", "fmax_ghz = 9.9\nfmin_ghz = 3.1\n")
         values, _ = margins.joined_runs([self.root / "run"], ["dco", "model"], self.config["rows"])
         self.assertEqual(values[("jitter", "ss_hot cwire=3e-16")], [3.5])
@@ -260,9 +268,10 @@ class MarginTest(unittest.TestCase):
         self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = 3.5\njitter_ps = 1\n")
         with self.assertRaises(margins.MarginError):
             margins.joined_runs([self.root / "run"], ["model"], self.config["rows"])
-        self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", "jitter_ps = fast\n")
-        with self.assertRaises(margins.MarginError):
-            margins.joined_runs([self.root / "run"], ["model"], self.config["rows"])
+        for text in ("jitter_ps = fast\n", "jitter_ps = inf\n", "jitter_ps = nan\n"):
+            self.write("run/spec/model/ss_hot_cwire_3e-16/command.log", text)
+            with self.subTest(text=text), self.assertRaises(margins.MarginError):
+                margins.joined_runs([self.root / "run"], ["model"], self.config["rows"])
 
     # ------------------------------------------------------------ crossings
     def test_crossing_table(self):

@@ -97,5 +97,18 @@ class Worst(unittest.TestCase):
             measure.worst([1.0, float("nan")])
 
 
+
+class NamedValues(unittest.TestCase):
+    def test_values_in_order(self):
+        found = measure.named_values([("fmin_ghz", "3.162"), ("band_4g0", "93"), ("lead", "-2.5e-3")])
+        self.assertEqual(found, {"fmin_ghz": 3.162, "band_4g0": 93.0, "lead": -0.0025})
+        self.assertEqual(list(found), ["fmin_ghz", "band_4g0", "lead"])
+
+    def test_bad_values_raise(self):
+        for pairs in ([("a", "1"), ("a", "1")], [("a", "fast")], [("a", "inf")], [("a", "nan")], [("a", "")]):
+            with self.subTest(pairs=pairs), self.assertRaises(measure.MeasureError):
+                measure.named_values(pairs)
+
+
 if __name__ == "__main__":
     unittest.main()

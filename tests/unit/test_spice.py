@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_spice.py   tests of the wrdata reader
+# test_spice.py   tests of the wrdata and figure readers
 # ----------------------------------------------------------------------------
 import sys
 import tempfile
@@ -55,6 +55,28 @@ class ReadWrdata(unittest.TestCase):
             spice.read_wrdata(self.write("0 0.1\n1e-12 0.2 0.3\n"), ["v"])
         with self.assertRaises(spice.SimulationError):
             spice.read_wrdata("/nonexistent/waves.txt", ["a"])
+
+
+
+class ReadFigures(unittest.TestCase):
+    def test_figures_and_other_lines(self):
+        lines = ["# carry 127/128", "fmin_ghz = 3.162", "  fmax_ghz=4.5  ", "dco bench failed: x", "cpu_min = 2.75"]
+        figures, others = spice.read_figures(lines)
+        self.assertEqual(figures, {"fmin_ghz": 3.162, "fmax_ghz": 4.5, "cpu_min": 2.75})
+        self.assertEqual(list(figures), ["fmin_ghz", "fmax_ghz", "cpu_min"])
+        self.assertEqual(others, ["# carry 127/128", "dco bench failed: x"])
+        self.assertEqual(spice.read_figures([]), ({}, []))
+
+    def test_bad_figures_raise(self):
+        bad = {
+            "repeated": ["fmin_ghz = 3.1", "fmin_ghz = 3.1"],
+            "word": ["fmin_ghz = low"],
+            "infinite": ["fmin_ghz = inf"],
+            "not a number": ["fmin_ghz = nan"],
+        }
+        for label, lines in bad.items():
+            with self.subTest(label), self.assertRaises(ValueError):
+                spice.read_figures(lines)
 
 
 if __name__ == "__main__":
