@@ -1941,7 +1941,43 @@ table.
 18.3 Range at ff_cold
    The span that holds 4.0 GHz starts at 3.199 GHz at ff_cold with doubled
    loads, 0.7 MHz inside the 3.2 GHz row, against 38 MHz at 0.15 fF. The
-   low end rose although a heavier ring runs slower, so the figure follows
-   how the span is cut from the band table rather than the ring's speed.
-   The cause was not examined further. The row is met, with almost no
-   margin, and is listed in the pending list as a design item.
+   low end rose although a heavier ring runs slower. The dco bench cuts the
+   span from its band table at the bottom of the vctrl window (0.20 V). The
+   first band of the span is the highest band whose low end lies at or
+   below 3.2 GHz, and fmin_ghz is that band's low end. Whenever the row is
+   met, the figure therefore lies below 3.2 GHz by less than one band step,
+   and where it falls inside that step depends only on where 3.2 GHz lies
+   between the low ends of two adjacent bands.
+
+   The dco bench was run twice at ff_cold on the schematic, with
+   ``--at cwire=0.15e-15`` and ``--at cwire=0.30e-15`` (2.67 and 2.85
+   CPU-min). The low ends of the bands around 3.2 GHz are listed below, in
+   GHz at vctrl 0.20 V.
+
+   ======  ==========  ==========  ==========
+   Band    0.15 fF     0.30 fF     Move (MHz)
+   ======  ==========  ==========  ==========
+   70      3.0806      3.0779      −2.7
+   71      3.1204      3.1171      −3.3
+   72      **3.1621**  3.1599      −2.2
+   73      3.2021      **3.1993**  −2.8
+   74      3.2428      3.2399      −2.9
+   75      3.2827      3.2792      −3.5
+   ======  ==========  ==========  ==========
+
+   Every band of both tables (70 to 103) runs slower at 0.30 fF, by 2.2 to
+   5.5 MHz at the low end of the window and 2.4 to 6.0 MHz at the high end.
+   Band 73's low end lay 2.1 MHz above 3.2 GHz and dropped 2.8 MHz below it
+   to 3.1993 GHz, so the span moved from bands 72 to 97 to bands 73 to 97.
+   The figure rose by one band step (40.0 MHz between bands 72 and 73) less
+   the slowdown. For the same reason the figure is 3.199 GHz at tt already
+   at 0.15 fF (README section 3.3).
+
+   The figure is a fair measure of the row, which asks that some band reach
+   3.2 GHz at the bottom of the window. It can only be missed when no band
+   does, and the bands below the span run much lower (band 70 at
+   3.078 GHz in the table, band 64 at 2.834 GHz in the bench's placing run,
+   both at 0.30 fF). Its distance to 3.2 GHz is not a margin of the design,
+   because it always lies between zero and one band step, so 0.7 MHz is not
+   a risk and neither the bench nor the circuit is changed. The fmax_ghz
+   figure is cut the same way at 4.4 GHz and reads the same way.
