@@ -400,8 +400,11 @@ margin shrinks.
 | agree_freq_step | at most 20 % | ff_cold | 4.386 | +15.61 | 4.338 | +15.66 | +0.04828 | met |
 
 Every row met at 0.15 fF is still met at 0.30 fF except track_rise at
-ff_cold. track_rise doubles at tt and ss_hot, and range_low at ff_cold is
-left with 0.7 MHz of margin (design notes, 18). The logic's rows take no
+ff_cold. track_rise doubles at tt and ss_hot. range_low at ff_cold lies
+0.7 MHz below its limit, which is no margin of the design: the span starts
+at the highest band that reaches 3.2 GHz, so the figure always lies within
+one band step (about 40 MHz) below the limit when the row is met, and every
+band ran 2 to 6 MHz slower at 0.30 fF (design notes, 18.3). The logic's rows take no
 transistor corner, and the flow's rows have no bench yet.
 
 ### 3.4 Crossings
@@ -945,8 +948,7 @@ prints it. On this revision they are the following.
   model still calibrates and locks every case there, with track_rise at
   0.141 % and relock at 865.8 ns (section 3.4).
 - At doubled wire loads, track_rise rises to 0.190, 0.231 and 0.112 % at
-  tt, ss_hot and ff_cold, and range_low at ff_cold is met by 0.7 MHz
-  (section 3.3).
+  tt, ss_hot and ff_cold (section 3.3).
 - The band tables at the ends of the supply and temperature ranges have
   not been made.
 - No planted fault exists yet.
