@@ -16,9 +16,9 @@ high one runs the same way from vskew as far above vdd/2 as the low one settled 
 it. The duty of out at vdd/2 is taken cycle by cycle, and the settled duty of a run is
 the mean of its last 6 cycles. A run counts as settled when vskew moves by less than
 0.5 mV/ns between the halves of those cycles, which with the slowest loop, at ss_hot,
-leaves at most about 0.15 % of duty to go. A run that moves faster fails. Every later
-run starts from the voltages of a nominal run's last point, a whole number of periods
-from its start, so that the clock continues in phase.
+leaves at most about 0.15 % of duty to go. A run still moving faster after its last
+piece fails. Every later run starts from the voltages of a nominal run's last point, a
+whole number of periods from its start, so that the clock continues in phase.
 
 The mismatch seeds put delvtrand of vtsigma / sqrt(nfin) (SIGNOFF_VTSIGMA, 15 mV for one
 fin) on every device of the corrector, the buffer and the bias block, one draw a device
@@ -30,7 +30,8 @@ the nominal slope of that difference, or along the line through the last two run
 they lie 3 mV or more apart, until the difference is within 0.3 mV of the seed's offset.
 Its closed loop then starts one step further on, with the nominal sense nodes moved by
 half the change of offset each way, and lasts 8 cycles under the same settling check.
-DCC_SEEDS sets the number of seeds (10 when unset).
+While vskew moves faster it goes on from its last point in further runs of 8 cycles, up
+to five in all. DCC_SEEDS sets the number of seeds (10 when unset).
 
 The figures are:
 
@@ -96,6 +97,7 @@ EXTEND_CYCLES  = 32              # each further piece
 EXTENSIONS     = 2
 ACQUIRE_LIMIT  = 0.1e6           # V/s of vskew that ends a nominal run early
 CHECK_CYCLES   = 8               # every other closed-loop run
+CHECK_PIECES   = 5               # closed-loop runs of a seed at most, each of CHECK_CYCLES
 OPEN_CYCLES    = 6
 OPEN_MEASURED  = 4               # last cycles of an open-loop run
 VSKEW_STEP     = 0.01            # V, for the nominal slope
@@ -266,8 +268,8 @@ def simulate(name, body, stop, corner, vectors=CLOSED, max_step=MAX_STEP, keep=(
 
 
 # ---------------------------------------------------------------- closed loop
-def settled(wave, vdd, name):
-    """Duty of the last WINDOW whole cycles, with the settling check, and their span."""
+def window_duty(wave, vdd, name):
+    """Duty of the last WINDOW whole cycles, their span and the drift rate of vskew over it."""
     time, level = wave["time"], vdd / 2
     rises, duties = timing.cycle_duties(time, wave["out"], level, time[-1] - (WINDOW + 1.5) * PERIOD)
     if duties.size < WINDOW:
@@ -277,6 +279,12 @@ def settled(wave, vdd, name):
     rate = correction.drift_rate(time, wave["vskew"], *span)
     print(f"# {name}: duty {duty:.3f} %, vskew {wave['vskew'][-1] * 1e3:.2f} mV moving {rate * 1e-6:+.3f} mV/ns",
           flush=True)
+    return duty, span, rate
+
+
+def settled(wave, vdd, name):
+    """Duty of the last WINDOW whole cycles, with the settling check, and their span."""
+    duty, span, rate = window_duty(wave, vdd, name)
     if abs(rate) > SLOPE_LIMIT:
         raise measure.MeasureError(f"{name}: vskew still moves {rate * 1e-6:+.3f} mV/ns at the end, "
                                    f"beyond {SLOPE_LIMIT * 1e-6:.2f}")
@@ -429,19 +437,32 @@ def settling_point(corner, name, cells, buffer, load, duty, vskew, error, state,
     return answer, state, points[-1], errors[-1]
 
 
-def closed_check(corner, name, cells, names, duty, vskew, state, shift, keep=()):
+def closed_check(corner, name, cells, names, duty, vskew, state, shift, keep):
     """The loop from vskew and state, with the sense nodes moved by half of shift each
-    way, en high throughout."""
-    vdd, stop = corner["vdd"], CHECK_CYCLES * PERIOD
+    way, en high throughout, and its settled duty.
+
+    A loop whose vskew still moves beyond SLOPE_LIMIT at the end of a piece of
+    CHECK_CYCLES goes on in another from the voltages of keep at its last point, up to
+    CHECK_PIECES pieces in all.
+    """
+    vdd = corner["vdd"]
     begin = dict(state)
     for node in SENSE_NODES:
         begin[f"xdcc.{node}"] += shift / 2 if node.startswith("sp") else -shift / 2
     begin["vskew"] = vskew
-    body = (cells + standin.tap(steady_clock(), TAPS[duty]) + standin.enable(f"dc {vdd:.4f}") + corrector(names, vdd)
-            + state_lines(begin))
-    wave, final = simulate(name, body, stop, corner, keep=keep)
-    duty_found, window = settled(wave, vdd, name)
-    return duty_found, wave, window, final
+    body = cells + standin.tap(steady_clock(), TAPS[duty]) + standin.enable(f"dc {vdd:.4f}") + corrector(names, vdd)
+
+    def piece(index):
+        nonlocal begin
+        label = name if index == 0 else f"{name}_{index}"
+        wave, begin = simulate(label, body + state_lines(begin), CHECK_CYCLES * PERIOD, corner, keep=keep)
+        duty_found, _, rate = window_duty(wave, vdd, label)
+        return rate, duty_found
+
+    try:
+        return correction.until_settled(piece, SLOPE_LIMIT, CHECK_PIECES)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: vskew {error}") from None
 
 
 # ---------------------------------------------------------------- seeds
@@ -579,7 +600,7 @@ def main():
             # the nominal sense nodes, whose mean difference is the nominal offset there
             state.update({node: volts for node, volts in states[duty].items() if node.startswith("xdcc.")})
             shift = seed_offset(start) - offset(settled_vskew[duty])
-            duties[duty].append(closed_check(corner, name, text, names, duty, start, state, shift)[0])
+            duties[duty].append(closed_check(corner, name, text, names, duty, start, state, shift, keep))
 
     every_duty = duties["low"] + duties["high"]
     spice.figure("duty_min_pct", min(every_duty))

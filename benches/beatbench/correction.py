@@ -44,6 +44,26 @@ def drift_rate(time, volts, start, stop):
     return (window_mean(time, volts, middle, stop) - window_mean(time, volts, start, middle)) / (middle - start)
 
 
+def until_settled(piece, limit, pieces):
+    """Run piece(0), piece(1) and so on until the drift rate of one lies within limit.
+
+    piece(index) runs on from the piece before and returns its rate and its result, and
+    the result of the first piece within limit is returned. A rate that is not a number
+    raises, and so does a rate still beyond limit after pieces pieces.
+    """
+    if not limit > 0:
+        raise MeasureError("the drift limit must be positive")
+    if pieces < 1:
+        raise MeasureError(f"{pieces} pieces allowed, one or more are needed")
+    for index in range(pieces):
+        rate, result = piece(index)
+        if not np.isfinite(rate):
+            raise MeasureError(f"piece {index} gave a drift rate of {rate}")
+        if abs(rate) <= limit:
+            return result
+    raise MeasureError(f"still moving {rate:+.4g} V/s after {pieces} pieces, beyond {limit:.4g}")
+
+
 def ripple(time, volts, start, stop):
     """Peak-to-peak excursion of volts between start and stop."""
     time, volts = waveform(time, volts)

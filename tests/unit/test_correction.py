@@ -71,6 +71,50 @@ class DriftRate(unittest.TestCase):
             correction.drift_rate(time, volts, 3e-9, 5e-9)
 
 
+class UntilSettled(unittest.TestCase):
+    def pieces(self, rates):
+        """A run whose pieces move at rates, each returning its own index."""
+        calls = []
+
+        def piece(index):
+            calls.append(index)
+            return rates[index], f"piece {index}"
+        return piece, calls
+
+    def test_settles_within_the_count(self):
+        piece, calls = self.pieces([-0.544e6, -0.31e6])
+        self.assertEqual(correction.until_settled(piece, 0.5e6, 5), "piece 1")
+        self.assertEqual(calls, [0, 1])
+
+    def test_first_piece_within_limit_runs_alone(self):
+        for rate in (0.2e6, -0.2e6, 0.5e6):
+            piece, calls = self.pieces([rate, 0.0])
+            self.assertEqual(correction.until_settled(piece, 0.5e6, 5), "piece 0")
+            self.assertEqual(calls, [0])
+
+    def test_either_sign_beyond_the_limit_goes_on(self):
+        for first, second in ((0.6e6, -0.1e6), (-0.6e6, 0.1e6)):
+            piece, calls = self.pieces([first, second])
+            self.assertEqual(correction.until_settled(piece, 0.5e6, 2), "piece 1")
+
+    def test_never_settling_fails_after_the_count(self):
+        piece, calls = self.pieces([-0.9e6, -0.8e6, -0.7e6, -0.6e6, -0.55e6, 0.0])
+        with self.assertRaises(MeasureError):
+            correction.until_settled(piece, 0.5e6, 5)
+        self.assertEqual(calls, [0, 1, 2, 3, 4])
+
+    def test_garbled_rates_and_counts_raise(self):
+        for rates in ([np.nan, 0.0], [np.inf, 0.0], [0.6e6, np.nan]):
+            piece, _ = self.pieces(rates)
+            with self.assertRaises(MeasureError):
+                correction.until_settled(piece, 0.5e6, 5)
+        for limit, count in ((0.5e6, 0), (0.0, 5), (np.nan, 5)):
+            piece, calls = self.pieces([0.0])
+            with self.assertRaises(MeasureError):
+                correction.until_settled(piece, limit, count)
+            self.assertEqual(calls, [])
+
+
 class Ripple(unittest.TestCase):
     def test_peak_to_peak(self):
         time = np.linspace(0, 2e-9, 20001)
