@@ -1620,7 +1620,8 @@ cpu_min                    2.74    2.73    2.69
    two input duties could not each settle from the nominal state within
    the bench's 3 minutes, so each starts where its own loop should settle
    (its open-loop buffer, its offset and the nominal slope), and its
-   closed loop runs for 8 cycles to show that it stays there. With the
+   closed loop runs for 8 cycles to show that it stays there, or for more
+   (note 16.16). With the
    nominal slope alone a seed that needed 5 mV of vskew started 1 mV off,
    because the buffer's slope differs by 10 to 20 % between seeds, so the
    search steps until the open-loop difference is within 0.3 mV of the
@@ -1677,6 +1678,28 @@ cpu_min                    2.74    2.73    2.69
    settled vskew at each corner would need the ring's tap duty there,
    which no bench measures yet.
 
+16.16 Seed starts with the nominal sense nodes
+   A seed's closed loop starts with the nominal run's sense nodes, moved by
+   half the change of offset each way, while its own buffer at its own
+   vskew puts out other edges. Where the two differ the integrator takes in
+   the error as the sense sections recover, and vskew runs off before the
+   loop turns it back. At the ss_cold crossing (note 17.5) seed 4 started
+   at the low input duty with sp1 4.8 mV below and sn1 4.3 mV above the
+   values its own buffer gave them in its last open-loop run at the same
+   phase, against about 1 mV for seeds 1 and 2, and vskew fell by 0.8 mV
+   before it turned. The weak-inversion pair's gm for a given current
+   rises as 1/T, by 1.7 times from 125 to −40 °C, so the same error moves
+   vskew faster when cold. The seed's vskew was still falling by
+   0.544 mV/ns after 8 cycles, beyond the bench's bound of 0.5 mV/ns.
+
+   A seed's closed loop now goes on while vskew moves faster than the
+   bound, in further runs of 8 cycles from the voltages of the stand-in,
+   en, the buffer, vskew and the sense nodes at the last point of the run
+   before, up to five runs in all. The bench fails when the fifth still
+   moves faster. The bound is unchanged. Starting each seed from the sense
+   nodes of its own last open-loop run would make the kick smaller, but it
+   would move every seed's figures, and it was not tried.
+
 17. Crossings
 =============
 
@@ -1711,6 +1734,8 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    revision, three benches at a time (schematic, transistor figures).
    Misses are in bold. The filter bench stopped at ss_cold in that run, so
    its four rows there are from the bench alone after the fix of note 17.2.
+   The corrector's three rows come from its own run at the crossings, and
+   at ss_cold from the bench alone after the fix of note 17.5.
 
    ===============  ================  ===========  ==================  ===============  ================
    Row              Limit             ss_cold      ff_hot_low_supply   ss_passives_low  ff_passives_high
@@ -1729,6 +1754,9 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    divider_moduli   0                 0            0                   0                0
    gate_runts       0                 0            0                   0                0
    gate_hold        at least 1        1            1                   1                1
+   duty_low         at least 48 %     49.67        49.58               49.39            49.73
+   duty_high        at most 52 %      50.34        50.37               50.23            50.36
+   dcc_offset       at most 4.7 mV    2.98         2.99                3.09             2.95
    ===============  ================  ===========  ==================  ===============  ================
 
    The detector and bias benches feed no row and ran at every crossing.
@@ -1852,17 +1880,47 @@ are failures, and make then exits non-zero. ``CROSSINGS``,
    with the stretch relock. No circuit or limit was changed.
 
 
-17.5 Corrector at the crossings
+17.5 Corrector at the crossings (fixed)
    The corrector's bench was run at the four crossings after the others
-   (``make crossings CROSS_BENCHES=dcc``, schematic). Its duty rows held
-   at ff_hot_low_supply (49.58 to 50.37 %), ss_passives_low (49.39 to
-   50.23 %) and ff_passives_high (49.74 to 50.36 %). At ss_cold the
-   bench stopped at its fifth seed, at the low input duty: that seed's
-   run ended with vskew still moving by 0.544 mV/ns against the bench's
-   settling bound of 0.5 mV/ns, with the duty at 49.71 %. Its run started
-   at 275.9 mV of vskew and ended at 275.1 mV. Why this seed settles more
-   slowly there was not examined. The run length and its bound are not
-   changed, and the crossing stays listed as a failure.
+   (``make crossings CROSS_BENCHES=dcc``, schematic). Its rows held at
+   ff_hot_low_supply, ss_passives_low and ff_passives_high. At ss_cold the
+   bench stopped at seed 4, at the low input duty, after 1.83 CPU minutes.
+   That seed's closed loop ended with vskew still moving by −0.544 mV/ns
+   against the bench's settling bound of 0.5 mV/ns, with the duty at
+   49.71 %. A rerun of the unchanged bench (``signoff sim`` at ss_hot with
+   ``--at temp=-40``, folder ``build/dcc_sscold_before``) stopped in the
+   same place.
+
+   The loop was neither slow nor started far from where it settles. The
+   search put the start at 275.9 mV, well clear of the flat end of the
+   skew range, and vskew fell by 0.07 to 0.16 mV a cycle to 275.1 mV in
+   8 cycles, first faster and then more slowly. Run on from its last
+   point, it turned and rose by 0.3 mV over the next 8 cycles, ending at
+   +0.193 mV/ns. The fall was a kick from the seed's start with the
+   nominal sense nodes, and the bench now runs such a seed on in further
+   pieces (note 16.16).
+
+   After the fix the bench ran to the end at the crossing
+   (``build/dcc_sscold``, schematic) in 2.86 CPU minutes and met every
+   row. duty_min_pct is 49.67 % (seed 4, high input duty), duty_max_pct
+   50.34 %, offset_sigma_mv 2.98 mV and duty_error_3sigma_pct 0.61 %.
+   Seed 4 at the low input duty took one further piece and passed the
+   check at 49.74 %. Every other run passed in its first piece, but three
+   ended moving by 0.30 to 0.42 mV/ns (seed 4 high, seed 7 low and seed 10
+   high), each fastest after three or four cycles and slowing after, so
+   the seeds at this crossing lie close to the bound. The other three crossings' figures in note 17.1 are from the
+   unchanged bench, in which every seed settled in its first piece, so the
+   fix leaves them as they were. They were not run again.
+
+   The bench was also run after the fix at tt, ss_hot and ff_cold
+   (``build/dcc_tt``, ``build/dcc_ss_hot`` and ``build/dcc_ff_cold``,
+   schematic). No seed took a further piece, and the largest move at the
+   end of a seed's run was 0.18, 0.16 and 0.25 mV/ns. The last runs of
+   the unchanged bench at those corners are the doubled wire sweep's runs
+   at 0.15 fF (``build/wire-c`` and ``build/wire-d``), which hold the
+   figures of the table in section 16. Every figure is the same as there
+   to all the digits printed, except cpu_min, which is 2.73, 2.72 and
+   2.68 against 2.74, 2.73 and 2.69.
 
 18. Doubled wire loads
 ======================
