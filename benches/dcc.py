@@ -462,7 +462,7 @@ def closed_check(corner, name, cells, names, duty, vskew, state, shift, keep):
     try:
         return correction.until_settled(piece, SLOPE_LIMIT, CHECK_PIECES)
     except measure.MeasureError as error:
-        raise measure.MeasureError(f"{name}: vskew {error}") from None
+        raise measure.MeasureError(f"{name}: {error}") from None
 
 
 # ---------------------------------------------------------------- seeds

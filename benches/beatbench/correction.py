@@ -61,7 +61,7 @@ def until_settled(piece, limit, pieces):
             raise MeasureError(f"piece {index} gave a drift rate of {rate}")
         if abs(rate) <= limit:
             return result
-    raise MeasureError(f"still moving {rate:+.4g} V/s after {pieces} pieces, beyond {limit:.4g}")
+    raise MeasureError(f"the drift rate is still {rate:+.4g} V/s after {pieces} pieces, beyond {limit:.4g}")
 
 
 def ripple(time, volts, start, stop):
