@@ -431,17 +431,21 @@ The rows judged there are given below (schematic). Misses are in bold.
 | divider_moduli | 0 | 0 | 0 | 0 | 0 |
 | gate_runts | 0 | 0 | 0 | 0 | 0 |
 | gate_hold | 1 | 1 | 1 | 1 | 1 |
-| duty_low (%) | ≥ 48 | **stopped** | 49.58 | 49.39 | 49.74 |
-| duty_high (%) | ≤ 52 | **stopped** | 50.37 | 50.23 | 50.36 |
+| duty_low (%) | ≥ 48 | 49.67 | 49.58 | 49.39 | 49.74 |
+| duty_high (%) | ≤ 52 | 50.34 | 50.37 | 50.23 | 50.36 |
+| dcc_offset (mV σ) | ≤ 4.7 | 2.98 | 2.99 | 3.09 | 2.95 |
 
 At ff with passives +20 % the V-to-I's gain follows 1/R and the fine range
 falls to 4.68 band steps. The model bench there still calibrates and locks
 every case, with relock at 865.8 ns, the bandwidth at 3.28 to 3.43 MHz and
-track_rise at 0.141 % (design notes, 17.3 and 17.4). At ss_cold the
-corrector bench stopped at its fifth seed, whose vskew still moved by
-0.544 mV/ns at the end of its run against the bench's settling bound of
-0.5 mV/ns, with its duty at 49.71 % (design notes, 17.5). The filter
-bench's stop at ss_cold was mended (design notes, 17.2).
+track_rise at 0.141 % (design notes, 17.3 and 17.4). The filter bench's
+stop at ss_cold was mended (design notes, 17.2). So was the corrector
+bench's, where one seed's start kicked vskew past the settling bound at
+the end of its first run. A seed still moving now runs on in further
+pieces, up to five, and the ss_cold column is from that bench
+(`build/dcc_sscold`). The other crossings' corrector figures are from the
+bench before that change, in which every seed settled in its first piece
+(design notes, 16.16 and 17.5).
 
 ## 4. Control logic
 
