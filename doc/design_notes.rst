@@ -1678,6 +1678,27 @@ cpu_min                    2.74    2.73    2.69
    settled vskew at each corner would need the ring's tap duty there,
    which no bench measures yet.
 
+   The loop bench then ran with the corrector at the three corners on one
+   revision (runs ``build/loop_tt``, ``build/loop_ss_hot`` and
+   ``build/loop_ff_cold``, schematic), with the results below. Every row
+   of the bench was met, and the agreement figures equal those of the last
+   clean run without the corrector. The corrector adds about 0.5 CPU-min a
+   corner.
+
+   =========================  ======  ======  =======
+   Figure                     tt      ss_hot  ff_cold
+   =========================  ======  ======  =======
+   power_mw                   5.36    4.67    6.66
+   power_dcc_mw               0.052   0.042   0.069
+   lock_error_ps              1.84    3.16    1.05
+   count_errors               0       0       0
+   sign_errors                0       0       0
+   agreement, phase step (%)  0.93    1.05    1.51
+   agreement, freq. step (%)  4.11    5.51    4.39
+   nearest cycle (ps)         5.52    9.50    5.03
+   cpu_min                    15.89   15.10   17.14
+   =========================  ======  ======  =======
+
 16.16 Seed starts with the nominal sense nodes
    A seed's closed loop starts with the nominal run's sense nodes, moved by
    half the change of offset each way, while its own buffer at its own

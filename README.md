@@ -172,7 +172,7 @@ No figure comes from an extracted layout. Misses are in bold.
 | lock_typical, lock (ps) | ≤ 10 | 1.84 | 3.16 | 1.05 | loop, settling run (lock_typical at tt only) |
 | lock_count (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
 | lock_sign (cycles) | 0 | 0 | 0 | 0 | loop, two transistor runs |
-| power (mW) | ≤ 20 | 5.30 | 4.62 | 6.57 | loop, transistor run without the corrector (row at tt only, section 8) |
+| power (mW) | ≤ 20 | 5.36 | 4.67 | 6.66 | loop, transistor run with the corrector (row at tt only) |
 | agree_phase_step (%) | ≤ 20 | 0.93 | 1.05 | 1.51 | loop, settling run against the model (section 5.6) |
 | agree_freq_step (%) | ≤ 20 | 4.11 | 5.51 | 4.39 | loop, settling run against the model (section 5.6) |
 | relock (ns) | ≤ 1000 | 604.7 | 826.7 | 385.5 | model bench, model |
@@ -194,7 +194,8 @@ The rows of the logic's flow (flow_setup, flow_hold, flow_routing) have no
 figure, because the flow is not built (section 8). The corrector's bench
 closes its loop around the buffer at 4.0 GHz with the 20 fF clock tree,
 from stand-in taps of 46.8 and 54.4 % duty at tt (45.0 and 56.3 % at
-ss_hot), made by inverters of unequal fins. It draws 0.072 mW at tt and
+ss_hot), made by inverters of unequal fins. It draws 0.072 mW at tt there
+(0.052 mW in the loop's transistor run, where it holds out near 50 %) and
 settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt, ss_hot and
 ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make dcc-seeds`,
 outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
@@ -218,8 +219,8 @@ the state of the loop at each corner.
 | phase margin, linear loop (°) | 62.1 | 61.9 | 61.6 |
 | phase error at the settling run's start (ps) | 109.5 | 109.6 | 109.4 |
 | static offset of the settled loop (ps) | −1.77 | −2.97 | −1.04 |
-| zero-charge point of the transistor runs (ps) | −3.30 | −3.01 | −2.32 |
-| nearest cycle of the transistor runs to that point (ps) | 8.17 | 11.60 | 7.10 |
+| zero-charge point of the transistor runs (ps) | −3.46 | −2.99 | −2.37 |
+| nearest cycle of the transistor runs to that point (ps) | 5.52 | 9.50 | 5.03 |
 | element fit error inside the window (MHz) | 0.01 | 0.09 | 0.14 |
 
 The bandwidth and phase margin in this table come from a linear
@@ -933,10 +934,6 @@ prints it. On this revision they are the following.
 - The stretch row relock_fast (500 ns) is missed at tt (604.7 ns) and
   ss_hot (826.7 ns) and met at ff_cold. The relock row of 1 µs is met at
   every corner (design notes, 13.6).
-- The loop's transistor run does not hold the duty-cycle corrector yet, so
-  the power figure of section 3 leaves out the corrector's own 0.072 mW at
-  tt (corrector bench, schematic). With the corrector in that deck, the
-  transient's operating point was not found at tt.
 - The logic has not been through the stock OpenROAD flow, so the flow rows
   are unmet.
 - Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
