@@ -9,7 +9,7 @@ TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_param
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
         model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds bench clean \
-        wire-margins wire-table crossings crossings-table
+        wire-margins wire-table crossings crossings-table range-ends range-ends-table
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -85,7 +85,7 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- margins outside CI
-# BENCHES, WIRE_CORNERS, CROSS_BENCHES and CROSSINGS take subsets, and WIRE_RUNS
+# BENCHES, WIRE_CORNERS, CROSS_BENCHES, CROSSINGS and RANGE_ENDS take subsets, and WIRE_RUNS
 # tables a sweep taken in several runs (folders with their .log beside). signoff's exit
 # status is left to the table, which names every crashed bench and missing figure.
 JOBS          ?= 3
@@ -100,6 +100,19 @@ crossing_ss_cold           := --corner ss_hot  --at temp=-40
 crossing_ff_hot_low_supply := --corner ff_cold --at temp=125 --at vdd=0.665
 crossing_ss_passives_low   := --corner ss_hot  --at rscale=0.8 --at cscale=0.8
 crossing_ff_passives_high  := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+
+# each corner with one setting moved to the far end of its range
+RANGE_JOBS ?= 2
+RANGE_ENDS ?= tt_cold tt_hot tt_low_supply tt_high_supply ss_cold ss_high_supply ff_hot ff_low_supply
+
+range_end_tt_cold         := --corner tt      --at temp=-40
+range_end_tt_hot          := --corner tt      --at temp=125
+range_end_tt_low_supply   := --corner tt      --at vdd=0.665
+range_end_tt_high_supply  := --corner tt      --at vdd=0.735
+range_end_ss_cold         := --corner ss_hot  --at temp=-40
+range_end_ss_high_supply  := --corner ss_hot  --at vdd=0.735
+range_end_ff_hot          := --corner ff_cold --at temp=125
+range_end_ff_low_supply   := --corner ff_cold --at vdd=0.665
 
 wire-margins: model
 	@mkdir -p build
@@ -120,6 +133,19 @@ crossings:
 crossings-table:
 	$(PYTHON) benches/margins.py crossings $(CONFIG) $(addprefix build/crossings/,$(CROSSINGS)) \
 	    --benches "$(CROSS_BENCHES)" --table build/crossings.md
+
+range-ends:
+	@mkdir -p build/range-ends
+	@$(MAKE) --no-print-directory -j $(RANGE_JOBS) $(addprefix range-end-,$(RANGE_ENDS))
+	@$(MAKE) --no-print-directory range-ends-table
+
+# one dco run a point, so that make keeps RANGE_JOBS of them going
+range-end-%:
+	signoff sim $(CONFIG) dco $(range_end_$*) -j 1 --out build/range-ends/$* 2>&1 | tee build/range-ends/$*.log
+
+range-ends-table:
+	$(PYTHON) benches/margins.py crossings $(CONFIG) $(addprefix build/range-ends/,$(RANGE_ENDS)) \
+	    --benches dco --table build/range-ends.md
 
 clean:
 	rm -rf build
