@@ -1981,3 +1981,167 @@ table.
    because it always lies between zero and one band step, so 0.7 MHz is not
    a risk and neither the bench nor the circuit is changed. The fmax_ghz
    figure is cut the same way at 4.4 GHz and reads the same way.
+
+19. Band tables at the ends of the ranges
+=========================================
+
+``make range-ends`` runs the oscillator bench (``dco``) outside CI at each
+sign-off corner with one setting moved by ``signoff sim --at`` to the far
+end of its range, so the corner keeps its name and its other settings. The
+points are listed below.
+
+================  ========  ==========  =====================================
+Point             Corner    Moved       Conditions
+================  ========  ==========  =====================================
+tt_cold           tt        temp −40    tt, 0.700 V, −40 °C
+tt_hot            tt        temp 125    tt, 0.700 V, 125 °C
+tt_low_supply     tt        vdd 0.665   tt, 0.665 V, 25 °C
+tt_high_supply    tt        vdd 0.735   tt, 0.735 V, 25 °C
+ss_cold           ss_hot    temp −40    ss, 0.665 V, −40 °C, passives × 1.2
+ss_high_supply    ss_hot    vdd 0.735   ss, 0.735 V, 125 °C, passives × 1.2
+ff_hot            ff_cold   temp 125    ff, 0.735 V, 125 °C, passives × 0.8
+ff_low_supply     ff_cold   vdd 0.665   ff, 0.665 V, −40 °C, passives × 0.8
+================  ========  ==========  =====================================
+
+Each point runs in its own folder (``build/range-ends/NAME``) beside the
+printout of signoff (``NAME.log``), and make keeps ``RANGE_JOBS`` of them
+(2) going at once. ``make range-ends-table`` reads them with the crossings
+table of ``benches/margins.py`` and writes ``build/range-ends.md``, which
+lists every run, every row that the bench feeds with its limit, margin and
+status, and every failure. A crashed run, a missing figure and a missed row
+are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
+
+19.1 Results
+   The table below is from one run of ``make range-ends`` on the circuits
+   of this revision (schematic). Every row is met at every point, and the
+   table reported 0 failures.
+
+   ============  ================  =======  ======  =============  ==============  =======  ==============  ======  =============
+   Row           Limit             tt_cold  tt_hot  tt_low_supply  tt_high_supply  ss_cold  ss_high_supply  ff_hot  ff_low_supply
+   ============  ================  =======  ======  =============  ==============  =======  ==============  ======  =============
+   range_low     at most 3.2 GHz   3.168    3.197   3.199          3.177           3.195    3.182           3.197   3.174
+   range_high    at least 4.4 GHz  4.417    4.417   4.416          4.412           4.409    4.400           4.428   4.421
+   band_overlap  at least 30 %     608      669     717            603             705      646             627     684
+   fine_steps    at least 6        7.15     7.88    8.36           7.10            8.19     7.65            7.36    7.91
+   vtoi_pole     at least 40 MHz   258      245     252            252             173      165             378     401
+   cpu_min                         2.58     2.75    2.73           2.51            2.98     3.02            2.40    2.48
+   ============  ================  =======  ======  =============  ==============  =======  ==============  ======  =============
+
+   The eight runs took 21.5 CPU minutes. The smallest margins are 0.17 MHz
+   on range_high at ss_high_supply and 1.1 MHz on range_low at
+   tt_low_supply. Both figures are cut from the band table at 4.4 and
+   3.2 GHz and always lie within one band step of the limit when the row
+   is met (note 18.3), so neither is a margin of the design. The ss_cold
+   point is the crossing of the same name and gave the figures of
+   note 17.1 again.
+
+   For reference the bench was also run at the three corners on the same
+   revision (``signoff sim signoff/beatspread.toml dco --corner
+   tt,ss_hot,ff_cold``, folder ``build/range-ends-corners``, 2.65, 3.30
+   and 2.64 CPU minutes). It gave the figures of the clean CI run, with
+   band 118, 170 and 90 at 4.0 GHz and fine_steps 7.70, 8.68 and 6.57.
+
+19.2 Band at 4.0 GHz and the drift line
+   The bench's table gives each band at vctrl 0.20 and 0.45 V. Below, vctrl
+   at 4.0 GHz is interpolated linearly between those two, and a band's
+   mid-window frequency is the mean of its two ends. The move is the
+   mid-window frequency of the corner's 4.0 GHz band at the point less that
+   at the corner. The drift line is the move that the ring's drift per °C
+   and per mV predicts, with the figures of the model bench's drift runs
+   (section 14: 4.80, 5.08 and 4.14 MHz/mV, −4.03, −4.72 and −3.40 MHz/°C
+   at tt, ss_hot and ff_cold). Band 170 lies above the table at ss_cold, so
+   its move there is from the drift bench at ss_hot (``signoff sim
+   signoff/beatspread.toml dco_drift --corner ss_hot``, folder
+   ``build/range-ends-drift``, 1.53 CPU minutes), which held band 170 at
+   4.0073 GHz at 125 °C and 4.7860 GHz at −40 °C (vctrl 0.325 V) and gave
+   −4.719 MHz/°C and 5.074 MHz/mV, as the model bench did.
+
+   ==============  ===========  ==========  ===========  ===========  ===========  ==========
+   Point           Band at the  Band at     vctrl at     Move         Drift line   Difference
+                   corner       the point   4.0 GHz (V)  (MHz)        (MHz)
+   ==============  ===========  ==========  ===========  ===========  ===========  ==========
+   tt_cold         118          108         0.311        +340.6       +261.9       +30 %
+   tt_hot          118          131         0.330        −328.5       −403.0       −18 %
+   tt_low_supply   118          125         0.318        −175.8       −168.0       +5 %
+   tt_high_supply  118          113         0.320        +163.2       +168.0       −3 %
+   ss_cold         170          137         0.338        +778.6       +778.8       0 %
+   ss_high_supply  170          153         0.325        +358.0       +355.6       +1 %
+   ff_hot          90           108         0.315        −567.9       −561.0       +1 %
+   ff_low_supply   90           98          0.323        −293.7       −289.8       +1 %
+   ==============  ===========  ==========  ===========  ===========  ===========  ==========
+
+   ss_hot and ff_cold lie at an end of both ranges, so their drift line is
+   the chord from the corner to the point, and the agreement to 1 % only
+   shows that the two benches read the same ring. tt lies inside both
+   ranges and shows the shape. Across the whole temperature range the
+   band moves by 669.1 MHz, −4.06 MHz/°C against the line's −4.03, but the
+   drift is curved: −5.24 MHz/°C from 25 to −40 °C and −3.29 MHz/°C from 25
+   to 125 °C. The supply drift is close to straight (+5.02 MHz/mV below
+   0.700 V, +4.66 above). The model's drift runs ramp from one end of a
+   range to the other, so the line gives them the right number of band
+   steps, and at tt the temperature ramp's steepest part runs 30 % faster
+   than the line, 0.86 MHz/µs at 165 °C a millisecond.
+
+19.3 Fine range and tracking window at the ends
+   Without band tracking the corner's band would need vctrl at −0.034,
+   0.743, 0.525, 0.145, −0.226, 0.924 and 0.575 V at the points in the
+   order of the table (ss_cold left out, where band 170 runs at 4.684 GHz
+   already at 0.20 V). Each lies outside the V-to-I's window of 0.20 to
+   0.45 V, and each move is 1.5 to 7.9 times half the fine range that the
+   corner's band has at the point (2.94, 3.27, 1.53, 1.51, 7.85, 4.39, 4.88
+   and 2.07). The fine range alone therefore holds the calibrated band at
+   no range end, as review finding RV1 found at tt, and the drift is taken
+   by band tracking.
+
+   With tracking the loop holds a band whose 4.0 GHz point lies at 0.311 to
+   0.338 V, within 14 mV of the window's middle, and fine_steps at the
+   points is 7.10 to 8.36, above both its row of 6 and the 6.57 at ff_cold
+   from which review finding DR11 sized the fine range. The fastest drift is
+   the supply ramp at ss_hot, 5.11 MHz/mV over 0.7 mV/µs, or 3.6 MHz/µs.
+   In the 4.8 µs that a band step takes at ss_hot (note 12.8) the ring
+   moves 17 MHz, 0.21 of the 82.9 MHz half fine range at ss_high_supply,
+   which is the smallest of the points. That ramp crosses 17 bands, one
+   every 5.9 µs.
+
+   The tracking window was estimated by the model's rule (the largest step
+   of the range over Kvco, plus the spread's 0.5 % of 4.0 GHz over Kvco,
+   plus twice three comparator σ and one DAC step), with each band's
+   mid-window step, Kvco over the window, and the comparator σ (0.81, 1.36
+   and 0.63 mV, section 14) and DAC step (0.934, 0.887 and 0.980 mV) of the
+   corner. The window is a register written from the corner's table, so
+   the table below compares the width set at the corner with the width
+   that each point's own table asks for.
+
+   ==============  ============  ==========  ==============  ===========  ==========  ==========
+   Point           Largest step  Kvco        Step in vctrl   Width asked  Width set   Short by
+                   (MHz)         (MHz/V)     (mV)            (mV)         (mV)        (mV)
+   ==============  ============  ==========  ==============  ===========  ==========  ==========
+   tt              33.2          894         37.1            66.2         66.2
+   ss_hot          22.7          662         34.4            74.5         74.5
+   ff_cold         41.8          1039        40.2            65.2         65.2
+   tt_cold         35.7          934         38.2            66.3         66.2        0.1
+   tt_hot          30.1          795         37.9            69.8         66.2        **3.6**
+   tt_low_supply   31.6          911         34.7            63.4         66.2
+   tt_high_supply  34.2          869         39.4            69.2         66.2        **3.0**
+   ss_cold         29.3          821         35.8            70.1         74.5
+   ss_high_supply  27.1          663         40.9            81.0         74.5        **6.5**
+   ff_hot          34.6          917         37.7            65.3         65.2        0.1
+   ff_low_supply   38.4          1128        34.0            57.5         65.2
+   ==============  ============  ==========  ==============  ===========  ==========  ==========
+
+19.4 Window narrower than the band step at the range ends (open)
+   At tt_hot, tt_high_supply and ss_high_supply the largest band step takes
+   more vctrl than at the corner, because the steps grow or Kvco falls, and
+   the window set at the corner is 3.6, 3.0 and 6.5 mV narrower than the
+   point's own table asks. At ss_high_supply the largest step is the carry
+   from 127 to 128 (27.1 MHz against 22.7 MHz at ss_hot), and the 6.5 mV
+   come out of the 9.9 mV that the rule allows for the comparator's error
+   and the DAC step. At tt_hot they are 3.6 mV of 6.7 mV. After a step
+   C1 then lands closer to the far threshold than the rule intends, and
+   the guard that the rule keeps against a step back (review finding AR1)
+   shrinks by as much. The
+   model's drift runs shift the corner's table by the drift line and keep
+   its steps and Kvco, so they cannot show this. The steps here are those
+   of the nominal table, without mismatch. Neither the model nor the logic
+   bench has been run on the tables of the range ends. No circuit, logic or
+   limit was changed, and the window's sizing from one table is left open.

@@ -443,6 +443,34 @@ corrector bench stopped at its fifth seed, whose vskew still moved by
 0.5 mV/ns, with its duty at 49.71 % (design notes, 17.5). The filter
 bench's stop at ss_cold was mended (design notes, 17.2).
 
+### 3.5 Band tables at the ends of the ranges
+
+`make range-ends` runs the oscillator bench at each corner with either the
+temperature or the supply moved to the far end of its range, and the rows
+it feeds are given below (schematic, one run of the target on this
+revision, design notes, section 19).
+
+| Row | Limit | tt −40 °C | tt 125 °C | tt 0.665 V | tt 0.735 V | ss_hot −40 °C | ss_hot 0.735 V | ff_cold 125 °C | ff_cold 0.665 V |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.2 | 3.168 | 3.197 | 3.199 | 3.177 | 3.195 | 3.182 | 3.197 | 3.174 |
+| range_high (GHz) | ≥ 4.4 | 4.417 | 4.417 | 4.416 | 4.412 | 4.409 | 4.400 | 4.428 | 4.421 |
+| band_overlap (%) | ≥ 30 | 608 | 669 | 717 | 603 | 705 | 646 | 627 | 684 |
+| fine_steps | ≥ 6 | 7.15 | 7.88 | 8.36 | 7.10 | 8.19 | 7.65 | 7.36 | 7.91 |
+| vtoi_pole (MHz) | ≥ 40 | 258 | 245 | 252 | 252 | 173 | 165 | 378 | 401 |
+| band at 4.0 GHz | | 108 | 131 | 125 | 113 | 137 | 153 | 108 | 98 |
+| vctrl at 4.0 GHz (V) | | 0.311 | 0.330 | 0.318 | 0.320 | 0.338 | 0.325 | 0.315 | 0.323 |
+
+Every row is met at every point. The band at 4.0 GHz is 118, 170 and 90
+at the corners themselves. At ss_hot and ff_cold that band moves at the
+range ends by the ring's measured drift per °C and per mV to within 1 %.
+At tt the drift is curved, 30 % faster than that line from 25 to −40 °C
+and 18 % slower from 25 to 125 °C. range_high lies 0.2 MHz above its
+limit at ss_hot with 0.735 V, which is no margin of the design for the
+reason given in section 3.3 for range_low. At tt with 125 °C or 0.735 V
+and at ss_hot with 0.735 V, the tracking window set from the corner's band
+table is 3.6, 3.0 and 6.5 mV narrower than the point's own table asks for
+(design notes, 19.4).
+
 ## 4. Control logic
 
 The control logic is the module beatspread_logic and the modules below it
@@ -949,8 +977,6 @@ prints it. On this revision they are the following.
   0.141 % and relock at 865.8 ns (section 3.4).
 - At doubled wire loads, track_rise rises to 0.190, 0.231 and 0.112 % at
   tt, ss_hot and ff_cold (section 3.3).
-- The band tables at the ends of the supply and temperature ranges have
-  not been made.
 - No planted fault exists yet.
 
 ## 9. Other make targets
@@ -967,3 +993,4 @@ the design notes.
 | `make dcc-seeds` | the corrector bench over 100 seeds at ss_hot (DR10) |
 | `make wire-margins` | every bench that feeds a row at every corner, at 0.15 and 0.30 fF of wire a net, and the margin table (section 3.3) |
 | `make crossings` | each block's shortest bench at the four crossings of the ranges (section 3.4) |
+| `make range-ends` | the oscillator bench at each corner with the temperature or the supply at the far end of its range, and the row table (section 3.5) |
