@@ -2083,7 +2083,8 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    than the line, 0.86 MHz/µs at 165 °C a millisecond.
 
 19.3 Fine range and tracking window at the ends
-   Without band tracking the corner's band would need vctrl at −0.034,
+   Without band tracking the corner's band would need vctrl, taken on the
+   line through its two ends, at −0.034,
    0.743, 0.525, 0.145, −0.226, 0.924 and 0.575 V at the points in the
    order of the table (ss_cold left out, where band 170 runs at 4.684 GHz
    already at 0.20 V). Each lies outside the V-to-I's window of 0.20 to
@@ -2095,22 +2096,24 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
 
    With tracking the loop holds a band whose 4.0 GHz point lies at 0.311 to
    0.338 V, within 14 mV of the window's middle, and fine_steps at the
-   points is 7.10 to 8.36, above both its row of 6 and the 6.57 at ff_cold
-   from which review finding DR11 sized the fine range. The fastest drift is
-   the supply ramp at ss_hot, 5.11 MHz/mV over 0.7 mV/µs, or 3.6 MHz/µs.
+   points is 7.10 to 8.36, above its row of 6, which review finding DR11
+   set for ff_cold, and above the 6.57 measured there. The fastest drift is
+   the supply ramp at ss_hot, 5.11 MHz/mV at 0.7 mV/µs, or 3.6 MHz/µs.
    In the 4.8 µs that a band step takes at ss_hot (note 12.8) the ring
    moves 17 MHz, 0.21 of the 82.9 MHz half fine range at ss_high_supply,
    which is the smallest of the points. That ramp crosses 17 bands, one
    every 5.9 µs.
 
-   The tracking window was estimated by the model's rule (the largest step
-   of the range over Kvco, plus the spread's 0.5 % of 4.0 GHz over Kvco,
-   plus twice three comparator σ and one DAC step), with each band's
-   mid-window step, Kvco over the window, and the comparator σ (0.81, 1.36
-   and 0.63 mV, section 14) and DAC step (0.934, 0.887 and 0.980 mV) of the
-   corner. The window is a register written from the corner's table, so
-   the table below compares the width set at the corner with the width
-   that each point's own table asks for.
+   The tracking window is written from the corner's table as vset codes, so
+   the question is whether the width set at the corner still holds the
+   largest band step at a range end. The model's rule sets the width as the
+   largest step of the range over Kvco, plus the spread's 0.5 % of 4.0 GHz
+   over Kvco, plus twice three comparator σ and one DAC step. It was
+   estimated from each bench table with mid-window steps, Kvco over the
+   window, and the comparator σ (0.81, 1.36 and 0.63 mV, section 14) and
+   DAC step (0.934, 0.887 and 0.980 mV) of the corner. vset is ratiometric,
+   so the codes set at the corner span vdd/750 each and the width set
+   follows the supply of the point. The table below gives both widths.
 
    ==============  ============  ==========  ==============  ===========  ==========  ==========
    Point           Largest step  Kvco        Step in vctrl   Width asked  Width set   Short by
@@ -2120,28 +2123,52 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    ss_hot          22.7          662         34.4            74.5         74.5
    ff_cold         41.8          1039        40.2            65.2         65.2
    tt_cold         35.7          934         38.2            66.3         66.2        0.1
-   tt_hot          30.1          795         37.9            69.8         66.2        **3.6**
-   tt_low_supply   31.6          911         34.7            63.4         66.2
-   tt_high_supply  34.2          869         39.4            69.2         66.2        **3.0**
+   tt_hot          30.1          795         37.9            69.8         66.2        3.6
+   tt_low_supply   31.6          911         34.7            63.4         62.9        0.5
+   tt_high_supply  34.2          869         39.4            69.2         69.5
    ss_cold         29.3          821         35.8            70.1         74.5
-   ss_high_supply  27.1          663         40.9            81.0         74.5        **6.5**
+   ss_high_supply  27.1          663         40.9            81.0         82.3
    ff_hot          34.6          917         37.7            65.3         65.2        0.1
-   ff_low_supply   38.4          1128        34.0            57.5         65.2
+   ff_low_supply   38.4          1128        34.0            57.5         59.0
    ==============  ============  ==========  ==============  ===========  ==========  ==========
 
-19.4 Window narrower than the band step at the range ends (open)
-   At tt_hot, tt_high_supply and ss_high_supply the largest band step takes
-   more vctrl than at the corner, because the steps grow or Kvco falls, and
-   the window set at the corner is 3.6, 3.0 and 6.5 mV narrower than the
-   point's own table asks. At ss_high_supply the largest step is the carry
-   from 127 to 128 (27.1 MHz against 22.7 MHz at ss_hot), and the 6.5 mV
-   come out of the 9.9 mV that the rule allows for the comparator's error
-   and the DAC step. At tt_hot they are 3.6 mV of 6.7 mV. After a step
-   C1 then lands closer to the far threshold than the rule intends, and
-   the guard that the rule keeps against a step back (review finding AR1)
-   shrinks by as much. The
-   model's drift runs shift the corner's table by the drift line and keep
-   its steps and Kvco, so they cannot show this. The steps here are those
-   of the nominal table, without mismatch. Neither the model nor the logic
-   bench has been run on the tables of the range ends. No circuit, logic or
-   limit was changed, and the window's sizing from one table is left open.
+   The estimate was checked at ss_hot against the model's own rule. The
+   model bench at ss_hot (``signoff sim signoff/beatspread.toml model
+   --corner ss_hot``, folder ``build/range-ends-model``, model on blocks
+   characterised on the schematic) wrote a file on which the model's
+   ``drift`` case sets the window at codes 95 to 185, 79.8 mV, against the
+   estimate's 74.5 mV. The model takes Kvco as the fine curve's slope just
+   above 0.325 V (618 MHz/V at band 170) where the estimate takes the chord
+   over the window (662 MHz/V). The estimate's error is thus larger than
+   every shortfall in the table, of which the largest is 3.6 mV (5 %) at
+   tt_hot, so no range end is shown to ask for a wider window than the
+   corner sets. At ss_high_supply the model bench's own fine curve of
+   band 153 rises by 640 MHz/V above 0.325 V (19.4), and the rule then
+   asks for 83.7 mV against the 88.2 mV that codes 95 to 185 span at
+   0.735 V. The model and the logic bench have not been run on the tables
+   of the range ends, and the steps here are those of the nominal table,
+   without mismatch.
+
+19.4 Impulse-sensitivity run stopped at ss_hot with 0.735 V (open)
+   To check the window with the model's own rule at a range end, the model
+   bench was also run at ss_high_supply (``signoff sim
+   signoff/beatspread.toml model --corner ss_hot --at vdd=0.735``, folder
+   ``build/range-ends-model-high``). It stopped after 4.86 CPU minutes in
+   the ring's impulse-sensitivity run, which it makes at ss_hot only, with
+   "an edge strays from its segment's grid". The band table, fine curves
+   and drift runs had finished (band 153 at 4.0029 GHz at vctrl 0.325 V).
+
+   The fit takes every edge before the first kick (3 ns) as the first
+   segment, and those include the ring's first cycles from 0.23 ns on. At
+   this point the second falling edge of n1 came 307.7 ps after the first,
+   against a period of 249.6 ps, and lay 0.158 of a period off the
+   segment's grid, past the fit's bound of 0.1. With the edges before 2 ns
+   left out, where the bench's frequency and power windows already start,
+   the same waveforms gave a sensitivity at every kick. The same cut on the ss_hot run, which passed
+   with a worst stray of 0.059 of a period, moves every kick's sensitivity,
+   because the start-up edges also pull the common period of the fit. The
+   mean magnitude falls from 2.50 to 2.29 rad/pC, and the first kick's
+   sensitivity from 6.17 to 3.88 rad/pC. The ring's term of the jitter
+   estimate at ss_hot is therefore biased by the start-up edges. The fit is
+   not changed here, because the fix moves the sign-off's jitter figures,
+   and the failure is left open.

@@ -466,10 +466,12 @@ range ends by the ring's measured drift per °C and per mV to within 1 %.
 At tt the drift is curved, 30 % faster than that line from 25 to −40 °C
 and 18 % slower from 25 to 125 °C. range_high lies 0.2 MHz above its
 limit at ss_hot with 0.735 V, which is no margin of the design for the
-reason given in section 3.3 for range_low. At tt with 125 °C or 0.735 V
-and at ss_hot with 0.735 V, the tracking window set from the corner's band
-table is 3.6, 3.0 and 6.5 mV narrower than the point's own table asks for
-(design notes, 19.4).
+reason given in section 3.3 for range_low. At every point a band holds
+4.0 GHz within 14 mV of the middle of the vctrl window, and the tracking
+window set at the corner is not shown to fall short of the point's own
+band steps (design notes, 19.3). The model bench, run at ss_hot with
+0.735 V for that check, stopped in its impulse-sensitivity run, whose fit
+takes in the ring's start-up edges (design notes, 19.4).
 
 ## 4. Control logic
 
