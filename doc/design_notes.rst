@@ -2084,10 +2084,9 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
 
 19.3 Fine range and tracking window at the ends
    Without band tracking the corner's band would need vctrl, taken on the
-   line through its two ends, at −0.034,
-   0.743, 0.525, 0.145, −0.226, 0.924 and 0.575 V at the points in the
-   order of the table (ss_cold left out, where band 170 runs at 4.684 GHz
-   already at 0.20 V). Each lies outside the V-to-I's window of 0.20 to
+   line through its two ends, at −0.034, 0.743, 0.525, 0.145, −0.226,
+   0.924 and 0.575 V at the points in the order of the table (ss_cold left
+   out, where band 170 runs at 4.684 GHz already at 0.20 V). Each lies outside the V-to-I's window of 0.20 to
    0.45 V, and each move is 1.5 to 7.9 times half the fine range that the
    corner's band has at the point (2.94, 3.27, 1.53, 1.51, 7.85, 4.39, 4.88
    and 2.07). The fine range alone therefore holds the calibrated band at
