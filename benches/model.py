@@ -204,7 +204,8 @@ def noise_rows(here, band, frequency, holds, reset):
     near, white = ringnoise.node_noise(band, vdd, isf["holds"], folder, OFFSETS)
     ring = [(offset, phasenoise.phase_noise(isf["response"], near[:, k], white, offset))
             for k, offset in enumerate(OFFSETS)]
-    note("ring at {:.4f} GHz, {:.2f} mW: ".format(isf["frequency"] / 1e9, isf["power"] * 1e3)
+    note("ring at {:.4f} GHz, {:.2f} mW, mean sensitivity {:.3f} rad/pC: ".format(
+         isf["frequency"] / 1e9, isf["power"] * 1e3, np.mean(np.abs(isf["sensitivity"])) * 1e-12)
          + ", ".join(f"L({offset:g} Hz) = {value:.1f} dBc/Hz" for offset, value in ring))
 
     sweep, pump = blockdecks.pump_noise(here, LOCK_CODE, oscillator.MIDDLE)

@@ -10,29 +10,34 @@ from .measure import MeasureError
 
 # ---------------------------------------------------------------- impulse sensitivity
 
-def segment_offsets(edges, kicks, period, guard):
+def segment_offsets(edges, kicks, period, guard, start):
     """Timing offset of a set of edges between successive kicks, on one grid of period.
 
     edges are the times of one kind of edge of one node, kicks the times of the charge
-    kicks. The edges from guard after a kick to the next kick form a segment. Each edge is
-    given the cycle number n = round((t - edges[0]) / period) and every segment k is fitted
-    as t = b_k + n T, with T shared by all segments. Returns (b, T), b holding one offset for
-    each of the len(kicks) + 1 segments (before the first kick, between kicks, after the
-    last). A segment with fewer than two edges raises.
+    kicks. Edges before start, the ring's start-up, are left out. The kept edges from guard
+    after a kick to the next kick form a segment. Each kept edge is given the cycle number
+    n = round((t - t0) / period), t0 the first kept edge, and every segment k is fitted as
+    t = b_k + n T, with T shared by all segments. Returns (b, T), b holding one offset for
+    each of the len(kicks) + 1 segments (from start to the first kick, between kicks, after
+    the last). A segment with fewer than two edges raises.
     """
     edges, kicks = np.asarray(edges, float), np.asarray(kicks, float)
-    if edges.size < 4 or np.any(np.diff(edges) <= 0):
-        raise MeasureError("need four or more increasing edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges must be finite and increasing")
     if kicks.size < 1 or np.any(np.diff(kicks) <= 0):
         raise MeasureError("need one or more increasing kick times")
+    if not start < kicks[0]:
+        raise MeasureError("the start-up cut must come before the first kick")
+    edges = edges[edges >= start]
+    if edges.size < 4:
+        raise MeasureError("need four or more edges after the start-up cut")
     if not period > 0 or not 0 <= guard < np.min(np.diff(kicks), initial=np.inf):
         raise MeasureError("the period must be positive and the guard shorter than the kick spacing")
     cycle = np.round((edges - edges[0]) / period)
-    bounds = np.concatenate([[-np.inf], kicks, [np.inf]])
+    bounds = np.concatenate([[start], kicks, [np.inf]])
     segments = []
     for k in range(kicks.size + 1):
-        start = bounds[k] + (guard if k > 0 else 0.0)
-        chosen = (edges >= start) & (edges < bounds[k + 1])
+        chosen = (edges >= bounds[k] + (guard if k > 0 else 0.0)) & (edges < bounds[k + 1])
         if np.count_nonzero(chosen) < 2:
             raise MeasureError(f"segment {k} holds fewer than two edges")
         segments.append(chosen)
@@ -50,20 +55,21 @@ def segment_offsets(edges, kicks, period, guard):
     return offsets, fitted
 
 
-def kick_response(edge_sets, kicks, charge, period, guard, reference):
+def kick_response(edge_sets, kicks, charge, period, guard, reference, start):
     """Phase shift per unit charge of each kick, and the phase of each kick.
 
     edge_sets are several sets of edges (rising and falling edges of the ring nodes), each
     shifted alike by a kick. The shift of kick k is the change of segment offset across it,
     averaged over the sets, and its phase change is -2 pi shift / T, so a kick that advances
-    the edges counts positive. reference are the rising edges of the kicked node, from which
-    each kick's phase in 0 to 2 pi is taken. Returns (phases, sensitivity) in rad and rad/C.
+    the edges counts positive. Edges before start are left out of the fit. reference are the
+    rising edges of the kicked node, from which each kick's phase in 0 to 2 pi is taken.
+    Returns (phases, sensitivity) in rad and rad/C.
     """
     if charge == 0:
         raise MeasureError("the kick charge must not be zero")
     shifts, periods = [], []
     for edges in edge_sets:
-        offsets, fitted = segment_offsets(edges, kicks, period, guard)
+        offsets, fitted = segment_offsets(edges, kicks, period, guard, start)
         shifts.append(np.diff(offsets))
         periods.append(fitted)
     shift = np.mean(shifts, axis=0)

@@ -16,6 +16,7 @@ GUARD   = 1.5              # periods after a kick before its segment is fitted
 CHARGE  = 10e-15           # near 3 % of q_max, within the linear range
 WIDTH   = 2e-12            # kick duration, under a hundredth of a period
 SETTLE  = 2e-9             # ring and V-to-I settle before the first kick
+STARTUP = 1e-9             # start-up after FIRST, left out of the fit and the windows
 STEP    = 1.25e-12         # 200 points a cycle
 PHASES  = 24
 NODES   = ("n0", "n1", "n2")
@@ -58,9 +59,9 @@ def impulse_sensitivity(band, frequency, vdd, folder, kicks=KICKS, spacing=SPACI
     edges = {(node, edge): measure.crossings(time, wave[node], vdd / 2, edge, 0.1 * vdd)
              for node in NODES for edge in ("rise", "fall")}
     period = 1 / frequency
+    quiet = (oscillator.FIRST + STARTUP, times[0])
     phases, sensitivity = phasenoise.kick_response(list(edges.values()), times, CHARGE, period,
-                                                   GUARD * period, edges[("n0", "rise")])
-    quiet = (oscillator.FIRST + 1e-9, times[0])
+                                                   GUARD * period, edges[("n0", "rise")], quiet[0])
 
     # bias points over the last clean period before the first kick
     rises = edges[("n0", "rise")]

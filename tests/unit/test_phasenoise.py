@@ -27,7 +27,7 @@ class Segments(unittest.TestCase):
     def test_offsets_step_by_the_shift_of_each_kick(self):
         kicks = [2.1e-9, 5.05e-9, 8.2e-9]
         shifts = [-0.5e-12, 0.3e-12, -1.2e-12]
-        offsets, period = phasenoise.segment_offsets(kicked_edges(shifts, kicks), kicks, PERIOD, 0.5e-9)
+        offsets, period = phasenoise.segment_offsets(kicked_edges(shifts, kicks), kicks, PERIOD, 0.5e-9, 0.0)
         np.testing.assert_allclose(np.diff(offsets), shifts, atol=1e-16)
         self.assertAlmostEqual(period / PERIOD, 1.0, places=9)
 
@@ -35,14 +35,14 @@ class Segments(unittest.TestCase):
         kicks = [2.1e-9, 5.05e-9]
         edges = kicked_edges([0, 0], kicks)
         with self.assertRaises(measure.MeasureError):
-            phasenoise.segment_offsets(edges[::-1], kicks, PERIOD, 0.5e-9)
+            phasenoise.segment_offsets(edges[::-1], kicks, PERIOD, 0.5e-9, 0.0)
         with self.assertRaises(measure.MeasureError):
-            phasenoise.segment_offsets(edges, [2.1e-9, 2.2e-9], PERIOD, 0.5e-9)
+            phasenoise.segment_offsets(edges, [2.1e-9, 2.2e-9], PERIOD, 0.5e-9, 0.0)
         extra = np.sort(np.append(edges, 3.6e-9))
         with self.assertRaises(measure.MeasureError):
-            phasenoise.segment_offsets(extra, kicks, PERIOD, 0.5e-9)
+            phasenoise.segment_offsets(extra, kicks, PERIOD, 0.5e-9, 0.0)
         with self.assertRaises(measure.MeasureError):
-            phasenoise.segment_offsets(edges, kicks, 2 * PERIOD, 0.5e-9)
+            phasenoise.segment_offsets(edges, kicks, 2 * PERIOD, 0.5e-9, 0.0)
 
 
 class Response(unittest.TestCase):
@@ -50,7 +50,7 @@ class Response(unittest.TestCase):
         kicks = [2.025e-9, 5.1e-9]                 # 0.1 and 0.4 of a period after an edge, less the first shift
         shifts = [-0.5e-12, 0.25e-12]
         sets = [kicked_edges(shifts, kicks, offset) for offset in (0.0, PERIOD / 3, PERIOD / 2)]
-        phases, response = phasenoise.kick_response(sets, kicks, 2e-15, PERIOD, 0.5e-9, sets[0])
+        phases, response = phasenoise.kick_response(sets, kicks, 2e-15, PERIOD, 0.5e-9, sets[0], 0.0)
         np.testing.assert_allclose(phases, [0.2 * math.pi, 2 * math.pi * (0.1e-9 + 0.5e-12) / PERIOD], atol=1e-6)
         expected = [2 * math.pi * 0.5e-12 / PERIOD / 2e-15, -2 * math.pi * 0.25e-12 / PERIOD / 2e-15]
         np.testing.assert_allclose(response, expected, rtol=1e-6)
@@ -59,9 +59,58 @@ class Response(unittest.TestCase):
         kicks = [2.025e-9, 5.1e-9]
         edges = kicked_edges([0, 0], kicks)
         with self.assertRaises(measure.MeasureError):
-            phasenoise.kick_response([edges], kicks, 0.0, PERIOD, 0.5e-9, edges)
+            phasenoise.kick_response([edges], kicks, 0.0, PERIOD, 0.5e-9, edges, 0.0)
         with self.assertRaises(measure.MeasureError):
-            phasenoise.kick_response([edges], kicks, 1e-15, PERIOD, 0.5e-9, edges[edges > 3e-9])
+            phasenoise.kick_response([edges], kicks, 1e-15, PERIOD, 0.5e-9, edges[edges > 3e-9], 0.0)
+
+
+def started_edges(stretch, shifts, kicks, offset=0.0, first=0.23e-9, stop=12e-9):
+    """Kicked edges of a ring that starts at first, its first periods longer by stretch (in periods)."""
+    lag = np.concatenate([np.cumsum(stretch[::-1])[::-1], [0.0]]) * PERIOD
+    edges = first + offset + sum(stretch) * PERIOD + np.arange(int((stop - first) / PERIOD)) * PERIOD
+    edges[:lag.size] -= lag
+    moved = edges.copy()
+    for kick, shift in zip(kicks, shifts):
+        moved[edges > kick] += shift
+    return moved
+
+
+class StartUp(unittest.TestCase):
+    KICKS   = [3.0e-9 + k * 3.5625 * PERIOD for k in range(4)]
+    SHIFTS  = [-0.6e-12, 0.3e-12, 0.5e-12, -0.2e-12]
+    CHARGE  = 10e-15
+    GUARD   = 1.5 * PERIOD
+    CUT     = 2e-9
+    MILD    = [0.06, 0.03, 0.01]       # start-up over by 1 ns
+    STRONG  = [0.23, 0.08, 0.02]       # first period 1.23 T
+
+    def response(self, stretch, start):
+        sets = [started_edges(stretch, self.SHIFTS, self.KICKS, offset) for offset in (0.0, PERIOD / 3, 2 * PERIOD / 3)]
+        return phasenoise.kick_response(sets, self.KICKS, self.CHARGE, PERIOD, self.GUARD, sets[0], start)[1]
+
+    def expected(self):
+        return -2 * math.pi * np.array(self.SHIFTS) / PERIOD / self.CHARGE
+
+    def test_settled_edges_give_each_kicks_sensitivity(self):
+        for stretch in (self.MILD, self.STRONG):
+            np.testing.assert_allclose(self.response(stretch, self.CUT), self.expected(), rtol=1e-6)
+
+    def test_start_up_edges_bias_or_stop_the_fit(self):
+        biased = self.response(self.MILD, -np.inf)
+        self.assertGreater(np.max(np.abs(biased / self.expected() - 1)), 0.5)
+        with self.assertRaises(measure.MeasureError):
+            self.response(self.STRONG, -np.inf)
+
+    def test_short_or_garbled_train_after_the_cut_raises(self):
+        for start in (self.KICKS[0] - 0.5 * PERIOD, self.KICKS[0] + PERIOD, np.nan):
+            with self.assertRaises(measure.MeasureError):
+                self.response(self.MILD, start)
+        edges = started_edges(self.MILD, self.SHIFTS, self.KICKS)
+        edges[20] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.kick_response([edges], self.KICKS, self.CHARGE, PERIOD, self.GUARD, edges, self.CUT)
+        with self.assertRaises(measure.MeasureError):
+            phasenoise.kick_response([edges[edges < 5e-9]], self.KICKS, self.CHARGE, PERIOD, self.GUARD, edges, self.CUT)
 
 
 class Interpolation(unittest.TestCase):
