@@ -589,6 +589,25 @@ runs of the named bench unless a note says otherwise.
    schematic). This is 5.6 dB inside the −87 dBc/Hz that the jitter budget
    needs, so the ring's power was kept.
 
+9.12 Start-up edges in the impulse-sensitivity fit (fixed)
+   The fit of the kicked transient took every edge before the first kick as
+   its first segment, from the ring's first cycles at 0.23 ns on. Those
+   cycles are nearly a quarter of a period longer than the settled ones, so
+   they pulled the period shared by all segments, which moved every kick's
+   sensitivity and their mean, and at ss_hot with 0.735 V they stopped the
+   fit (note 19.4). The fit now starts at 2 ns, 1 ns after the first slot,
+   where the frequency and power windows of the same run already started,
+   and this cut is set by one constant of the ring's noise runs. Moving it
+   to 2.5 ns changes the ring's phase noise at 1 MHz by less than 0.01 dB.
+   The dco_noise bench was run at ss_hot with the cut (the command of
+   ``make dco-noise``, folder ``build/isf-dco-noise``, schematic, 2.81 CPU
+   minutes) and gives L(1 MHz) = −94.4 dBc/Hz and a figure of merit of
+   −160.1 dBc/Hz, 7.4 dB inside the −87 dBc/Hz of note 9.11. The old fit on
+   the same waveforms gives −92.6 and −158.3 dBc/Hz, the figures of note
+   9.11. The mean of the signed sensitivity over the cycle, which carries
+   the flicker noise into phase noise, falls from 1.41 to 0.17 rad/pC, and
+   its mean magnitude from 2.45 to 2.32 rad/pC.
+
 10. Reference spur
 ==================
 
@@ -2223,11 +2242,11 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    corner sets. At ss_high_supply the model bench's own fine curve of
    band 153 rises by 640 MHz/V above 0.325 V (19.4), and the rule then
    asks for 83.7 mV against the 88.2 mV that codes 95 to 185 span at
-   0.735 V. The model and the logic bench have not been run on the tables
-   of the range ends, and the steps here are those of the nominal table,
-   without mismatch.
+   0.735 V. The logic bench has not been run on the tables of the range
+   ends, the model bench only at ss_high_supply (19.4), and the steps here
+   are those of the nominal table, without mismatch.
 
-19.4 Impulse-sensitivity run stopped at ss_hot with 0.735 V (open)
+19.4 Impulse-sensitivity run stopped at ss_hot with 0.735 V (fixed)
    To check the window with the model's own rule at a range end, the model
    bench was also run at ss_high_supply (``signoff sim
    signoff/beatspread.toml model --corner ss_hot --at vdd=0.735``, folder
@@ -2236,17 +2255,51 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    "an edge strays from its segment's grid". The band table, fine curves
    and drift runs had finished (band 153 at 4.0029 GHz at vctrl 0.325 V).
 
-   The fit takes every edge before the first kick (3 ns) as the first
-   segment, and those include the ring's first cycles from 0.23 ns on. At
+   The fit took every edge before the first kick (3 ns) as the first
+   segment, and those included the ring's first cycles from 0.23 ns on. At
    this point the second falling edge of n1 came 307.7 ps after the first,
    against a period of 249.6 ps, and lay 0.158 of a period off the
-   segment's grid, past the fit's bound of 0.1. With the edges before 2 ns
-   left out, where the bench's frequency and power windows already start,
-   the same waveforms gave a sensitivity at every kick. The same cut on the ss_hot run, which passed
-   with a worst stray of 0.059 of a period, moves every kick's sensitivity,
-   because the start-up edges also pull the common period of the fit. The
-   mean magnitude falls from 2.50 to 2.29 rad/pC, and the first kick's
-   sensitivity from 6.17 to 3.88 rad/pC. The ring's term of the jitter
-   estimate at ss_hot is therefore biased by the start-up edges. The fit is
-   not changed here, because the fix moves the sign-off's jitter figures,
-   and the failure is left open.
+   segment's grid, past the fit's bound of 0.1. At ss_hot the same edges
+   stayed within 0.059 of a period, so the run passed, but they pulled the
+   common period of the fit and biased every kick's sensitivity.
+
+   The fit now leaves out every edge before 2 ns (note 9.12), and the bound
+   of 0.1 of a period is kept. With the cut, no edge lies more than 0.0001
+   of a period off its segment's grid at either point. The table below
+   compares the model bench at ss_hot before the change (folder
+   ``build/isf-before-sshot``) with the bench after it at ss_hot
+   (``build/isf-after-sshot``) and at ss_high_supply
+   (``build/isf-after-sshot-high``). Every run is the model on blocks
+   characterised on the schematic, and the jitter figures are the model's
+   estimate.
+
+   =========================  ==============  ==============  ==============
+   Figure                     ss_hot before   ss_hot after    ss_high_supply
+   =========================  ==============  ==============  ==============
+   mean sensitivity (rad/pC)  2.50            2.29            2.06
+   first kick (rad/pC)        6.17            3.88            3.10
+   l1mhz_dbc_hz               −92.07          −94.52          −94.84
+   jitter_ps                  2.230           2.056           1.878
+   ring (ps)                  1.349           1.036           0.962
+   V-to-I (ps)                1.722           1.722           1.562
+   R1 (ps)                    0.364           0.364           0.338
+   pump (ps)                  0.210           0.210           0.194
+   comparator's kick (ps)     0.098           0.098           0.085
+   reference (ps)             0.021           0.021           0.022
+   jitter_spread_ps           7.187           7.135           6.535
+   relock_ns                  826.7           826.7           684.5
+   bw_min_mhz, bw_max_mhz     2.96, 3.42      2.96, 3.42      3.61, 3.77
+   track_rise_pct             0.115           0.115           0.139
+   cpu_min                    5.63            5.62            5.44
+   =========================  ==============  ==============  ==============
+
+   The ring's term falls from 1.35 to 1.04 ps at ss_hot, and the V-to-I's
+   1.72 ps stays the largest. Only the noise tables
+   changed, so relock, bandwidth and track_rise kept their values at
+   ss_hot. The parameter file of the run before, with its ring noise
+   recomputed by the new fit from the same waveforms and run through the
+   model's ``rows`` case, gives the figures of the run after to four
+   digits. At ss_high_supply the whole bench now runs, and track_rise is
+   0.139 % against the row's 0.1 %, above the 0.115 % of ss_hot
+   (note 14.7). That point is outside the sign-off's corners, and the row
+   was not studied there.

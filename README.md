@@ -200,11 +200,16 @@ settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt, ss_hot and
 ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make dcc-seeds`,
 outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
 
-The jitter figures are estimates, not random jitter read from a run. At
-ss_hot the 2.23 ps splits into the V-to-I (1.72 ps), the ring (1.35 ps),
-R1 (0.36 ps), the pump (0.21 ps), the comparator's kick (0.10 ps) and the
-reference (0.02 ps, an assumed floor), added in power. `make trade` gives
-relock time against this estimate for every pump code at ss_hot.
+The jitter figures are estimates, not random jitter read from a run. The
+2.23 ps and 7.19 ps of the table come from an impulse-sensitivity fit that
+took in the ring's start-up edges, which has since been mended (design
+notes, 9.12 and 19.4). With the mended fit, the model bench's estimate at
+ss_hot (`signoff sim signoff/beatspread.toml model --corner ss_hot`, run
+`build/isf-after-sshot`) is 2.06 ps, which splits into the V-to-I
+(1.72 ps), the ring (1.04 ps), R1 (0.36 ps), the pump (0.21 ps), the
+comparator's kick (0.10 ps) and the reference (0.02 ps, an assumed floor),
+added in power, and jitter_spread is 7.13 ps. `make trade` gives relock
+time against this estimate for every pump code at ss_hot.
 
 The loop bench also prints the figures below, which hold no row but show
 the state of the loop at each corner.
@@ -475,8 +480,11 @@ reason given in section 3.3 for range_low. At every point a band holds
 4.0 GHz within 14 mV of the middle of the vctrl window, and the tracking
 window set at the corner is not shown to fall short of the point's own
 band steps (design notes, 19.3). The model bench, run at ss_hot with
-0.735 V for that check, stopped in its impulse-sensitivity run, whose fit
-takes in the ring's start-up edges (design notes, 19.4).
+0.735 V for that check (run `build/isf-after-sshot-high`), now leaves the
+ring's start-up edges out of its impulse-sensitivity fit and runs through,
+and its estimate gives 1.88 ps of jitter (ring 0.96 ps, V-to-I 1.56 ps)
+and 6.53 ps of jitter_spread, with track_rise at 0.139 % against the row's
+0.1 % (design notes, 19.4).
 
 ## 4. Control logic
 
