@@ -1995,16 +1995,18 @@ subsets.
 The full sweep costs about 100 core-minutes a load. It was taken once, in
 parts that ``WIRE_RUNS`` tables together: the dco, divider, pump, filter,
 buffer and model benches at every corner (``build/wire-a``), the loop
-bench at ss_hot and ff_cold (``build/wire-b``) and at tt
-(``build/wire-e``), all on the circuits of this revision, with the loop's
-transistor run still without the corrector, and the corrector's bench
+bench at every corner with the corrector in its transistor run
+(``build/wire-f``, which replaced the first loop runs ``build/wire-b``
+and ``build/wire-e`` without it and moved only the power row, from 5.295
+and 5.316 mW to 5.361 and 5.381 mW), and the corrector's bench
 (``build/wire-c`` at tt, ``build/wire-d`` at ss_hot and ff_cold). The
 corrector's runs were made on the same circuit with an earlier copy of its
 bench, which held a run settled below 0.3 mV/ns of vskew where the
 committed bench takes 0.5 mV/ns. Its figures at 0.15 fF equal those of the
 committed bench to within 0.01 % of duty. A first loop run at tt, with the
 corrector in the transistor deck, found no operating point for its
-transient and was replaced by ``build/wire-e``. Every figure is from
+transient (note 16.15). The model bench's jitter figures in
+``build/wire-a`` predate the fit of note 9.12. Every figure is from
 the schematic or from the model on blocks characterised on the schematic,
 and none from an extracted layout. README section 3.3 holds the whole
 table.

@@ -295,9 +295,11 @@ sign-off configuration untouched), and the model bench runs the model on
 the blocks it characterised at each load. The table below was written by
 `make wire-table` (benches/margins.py) from one such sweep, taken in parts
 on this revision's circuits outside CI: every bench but the loop and the
-corrector (`build/wire-a`), the loop (`build/wire-b`, `build/wire-e`, the
-loop's transistor run without the corrector) and the corrector
-(`build/wire-c`, `build/wire-d`). Figures are from the schematic or from
+corrector (`build/wire-a`), the loop with the corrector in its transistor
+run (`build/wire-f`) and the corrector (`build/wire-c`, `build/wire-d`).
+The model bench's jitter figures in `build/wire-a` predate the
+impulse-sensitivity fit without the ring's start-up edges (design notes,
+9.12), at both loads. Figures are from the schematic or from
 the model on blocks characterised on the schematic. A margin is the
 distance to the limit, positive when met, and a move is negative when the
 margin shrinks.
@@ -384,7 +386,7 @@ margin shrinks.
 | duty_high | at most 52 % | tt | 50.31 | +1.69 | 50.3 | +1.697 | +0.0073 | met |
 | duty_high | at most 52 % | ss_hot | 50.37 | +1.635 | 50.36 | +1.644 | +0.0095 | met |
 | duty_high | at most 52 % | ff_cold | 50.32 | +1.676 | 50.32 | +1.684 | +0.0076 | met |
-| power | at most 20 mW | tt | 5.295 | +14.7 | 5.316 | +14.68 | -0.02095 | met |
+| power | at most 20 mW | tt | 5.361 | +14.64 | 5.381 | +14.62 | -0.02021 | met |
 | divider_moduli | at most 0 | tt | 0 | 0 | 0 | 0 | 0 | met |
 | divider_moduli | at most 0 | ss_hot | 0 | 0 | 0 | 0 | 0 | met |
 | divider_moduli | at most 0 | ff_cold | 0 | 0 | 0 | 0 | 0 | met |
