@@ -180,8 +180,8 @@ No figure comes from an extracted layout. Misses are in bold.
 | bandwidth_low (MHz) | ≥ 2.5 | 4.17 | 2.96 | 4.96 | model bench, model |
 | bandwidth_high (MHz) | ≤ 6.0 | 4.34 | 3.42 | 5.59 | model bench, model |
 | phase_margin (°) | ≥ 50 | 62.1 | 61.9 | 61.1 | model bench, model |
-| jitter (ps rms) | ≤ 4.0 | | 2.23 | | model bench, model estimate (row at ss_hot only) |
-| jitter_spread (ps rms), stretch | ≤ 15 | | 7.19 | | model bench, model estimate (row at ss_hot only) |
+| jitter (ps rms) | ≤ 4.0 | | 2.06 | | model bench, model estimate (row at ss_hot only) |
+| jitter_spread (ps rms), stretch | ≤ 15 | | 7.13 | | model bench, model estimate (row at ss_hot only) |
 | spread_reduction (dB) | ≥ 10 | 11.62 | 11.66 | 11.60 | model bench, model |
 | spread_deviation (%) | 0.45 to 0.55 | 0.503 | 0.502 | 0.506 | model bench, model |
 | track_rise (%) | ≤ 0.1 | **0.1002** | **0.115** | 0.076 | model bench, model (own row, AR4) |
@@ -200,16 +200,13 @@ settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt, ss_hot and
 ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make dcc-seeds`,
 outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
 
-The jitter figures are estimates, not random jitter read from a run. The
-2.23 ps and 7.19 ps of the table come from an impulse-sensitivity fit that
-took in the ring's start-up edges, which has since been mended (design
-notes, 9.12 and 19.4). With the mended fit, the model bench's estimate at
-ss_hot (`signoff sim signoff/beatspread.toml model --corner ss_hot`, run
-`build/isf-after-sshot`) is 2.06 ps, which splits into the V-to-I
-(1.72 ps), the ring (1.04 ps), R1 (0.36 ps), the pump (0.21 ps), the
-comparator's kick (0.10 ps) and the reference (0.02 ps, an assumed floor),
-added in power, and jitter_spread is 7.13 ps. `make trade` gives relock
-time against this estimate for every pump code at ss_hot.
+The jitter figures are estimates, not random jitter read from a run. At
+ss_hot the 2.06 ps splits into the V-to-I (1.72 ps), the ring (1.04 ps),
+R1 (0.36 ps), the pump (0.21 ps), the comparator's kick (0.10 ps) and the
+reference (0.02 ps, an assumed floor), added in power. The ring's term
+fell from 1.35 ps when its impulse-sensitivity fit stopped taking in the
+ring's start-up edges (design notes, 9.12 and 19.4). `make trade` gives
+relock time against this estimate for every pump code at ss_hot.
 
 The loop bench also prints the figures below, which hold no row but show
 the state of the loop at each corner.
@@ -247,17 +244,15 @@ from lock, so that no cycle lies inside the detector's static offset
 ### 3.1 The run behind the figures
 
 Every figure of the table of section 3 and the CPU table of section 3.2
-come from one run of `.ci/run` on 2026-12-22, on a fresh clone with an
-empty HOME, on an eight-core machine that also carried two loop runs of
-the wire-load sweep for its first 13 minutes and one corrector run at a
-time of the crossings. The clone was of the revision that added the
-corrector; the later commits change only documents, the pending list and
-one file banner. It ran the unit tests (426), the logic's tests, the
-element's tests and the model's 18 ctest tests, all passing, and then
-`signoff run`, which ended SIGNOFF OPEN with every failed row on the
-pending list (section 8). The spec check passed 35 of its 39 items. The
-whole run took about 27 minutes, of which 1,548 s were the sign-off's spec
-check.
+come from one run of `.ci/run` on 2026-12-23, on a fresh clone with an
+empty HOME, on an otherwise idle eight-core machine. The clone was of the
+revision that put the corrector into the loop's transistor run and mended
+the ring's impulse-sensitivity fit. The later commits change only the
+documents. It ran the unit tests (438), the logic's tests, the element's
+tests and the model's 18 ctest tests, all passing, and then `signoff run`,
+which ended SIGNOFF OPEN with every failed row on the pending list
+(section 8). The spec check passed 35 of its 39 items. The whole run took
+about 29 minutes, of which 1,356 s were the sign-off's spec check.
 
 ### 3.2 Bench times
 
@@ -266,18 +261,18 @@ each bench's cpu_min figure (process and simulations), are given below.
 
 | Bench | tt | ss_hot | ff_cold | Sum | Budget a corner |
 |---|---|---|---|---|---|
-| buffer | 1.35 | 1.27 | 1.43 | 4.06 | 2 |
-| dcc | 2.72 | 2.72 | 2.68 | 8.12 | 3 |
-| dco | 2.69 | 3.43 | 2.75 | 8.87 | 4 |
-| divider | 3.43 | 3.77 | 4.06 | 11.26 | 4 |
-| filter | 1.54 | 1.39 | 1.72 | 4.64 | |
-| logic | 0.35 | | | 0.35 | 2 (once) |
-| loop | 15.43 | 14.58 | 16.69 | 46.70 | 32 |
-| model | 4.20 | 5.70 | 4.49 | 14.38 | 5 |
-| pump | 1.76 | 1.54 | 2.55 | 5.85 | 4 |
-| total | | | | 104.23 | |
+| buffer | 1.37 | 1.29 | 1.46 | 4.11 | 2 |
+| dcc | 2.74 | 2.72 | 2.71 | 8.17 | 3 |
+| dco | 2.68 | 3.35 | 2.70 | 8.73 | 4 |
+| divider | 3.45 | 3.90 | 4.07 | 11.42 | 4 |
+| filter | 1.57 | 1.40 | 1.75 | 4.72 | |
+| logic | 0.36 | | | 0.36 | 2 (once) |
+| loop | 16.04 | 14.92 | 17.14 | 48.09 | 32 |
+| model | 4.20 | 5.66 | 4.48 | 14.34 | 5 |
+| pump | 1.77 | 1.54 | 2.51 | 5.81 | 4 |
+| total | | | | 105.75 | |
 
-The benches total 104.2 core-minutes, and building and testing the model
+The benches total 105.8 core-minutes, and building and testing the model
 adds about 3, against the 200 core-minutes that a two-core CI machine
 allows in 120 minutes. The divider bench is over its budget of 4 at
 ff_cold, and the model bench over its budget of about 5 at ss_hot.
@@ -970,7 +965,8 @@ prints it. On this revision they are the following.
   (0.1002 %) against 0.1 %, and is met at ff_cold (model bench). The band
   steps measured at ss_hot are uneven, so the band-step logic takes bit 2
   for a carry bit and the output rises past 0.1 % at a step (design notes,
-  14.7). The fix lies in the logic's band-step rule.
+  14.7). The fix lies in the logic's band-step rule. At ss_hot with
+  0.735 V, a range end, it is 0.139 % (section 3.5).
 - The stretch row relock_fast (500 ns) is missed at tt (604.7 ns) and
   ss_hot (826.7 ns) and met at ff_cold. The relock row of 1 µs is met at
   every corner (design notes, 13.6).
@@ -979,8 +975,8 @@ prints it. On this revision they are the following.
 - Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
   the code mirror, and the loop's bandwidth and phase margin under that
   spread have not been run (design notes, 3.7).
-- The divider bench (up to 4.37 CPU minutes a corner) and the model bench
-  (5.70 at ss_hot) are over their budgets of 4 and about 5 (section 3.2).
+- The divider bench (4.07 CPU minutes at ff_cold) and the model bench
+  (5.66 at ss_hot) are over their budgets of 4 and about 5 (section 3.2).
 - The pump bench does not fire the comparator at the tracking rate (design
   review, AR5). The kick enters the jitter estimate from the filter bench's
   figure.
