@@ -12,7 +12,7 @@ TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_param
         wire-margins wire-table crossings crossings-table range-ends range-ends-table
 
 # ---------------------------------------------------------------- main job
-loop:
+loop: model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests

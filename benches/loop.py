@@ -782,6 +782,7 @@ def transistor(corner, character, offset):
 # ---------------------------------------------------------------- main
 def main():
     corner = spice.corner()
+    params.require_model()
     problems = []
 
     start = cpu()

@@ -223,8 +223,7 @@ def noise_rows(here, band, frequency, holds, reset):
 def main():
     here = spice.corner()
     folder = here["dir"]
-    if not params.MODEL.is_file():
-        raise params.ParamsError(f"{params.MODEL.relative_to(ROOT)} is missing: build the model first (make model)")
+    params.require_model()
     values, notes, times = {}, dict(ASSUMED), {}
 
     def timed(part, function, *arguments):

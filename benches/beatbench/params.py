@@ -157,13 +157,20 @@ def read(path):
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
+def require_model(model=MODEL):
+    """Raise at once when the model is not built, before a bench spends its first simulation."""
+    model = Path(model)
+    if not model.is_file():
+        raise ParamsError(f"{model.relative_to(ROOT) if model.is_relative_to(ROOT) else model} is missing: "
+                          "build the model first (make model)")
+
+
 def run_case(path, case, options=(), model=MODEL):
     """Run one case of the model on the file, and return its figures in the order printed
     and its notes. A missing model, a file or option it refuses, a line it prints that is
     neither a figure nor a note, or a figure that is not a number raises."""
     model = Path(model)
-    if not model.is_file():
-        raise ParamsError(f"{model} is missing: build the model first (make model)")
+    require_model(model)
     done = subprocess.run([str(model), str(path), case, *options], capture_output=True, text=True)
     if done.returncode != 0:
         raise ParamsError(f"the model refuses {path} ({case}): {(done.stderr or done.stdout).strip()}")

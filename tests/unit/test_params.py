@@ -109,6 +109,13 @@ class Refused(InFolder):
         with self.assertRaises(params.ParamsError):
             params.check(self.path, Path(self.folder.name) / "beatspread_model")
 
+    def test_a_bench_stops_before_simulating_without_the_model(self):
+        missing = Path(self.folder.name) / "beatspread_model"
+        with self.assertRaisesRegex(params.ParamsError, "make model"):
+            params.require_model(missing)
+        missing.write_text("")
+        params.require_model(missing)
+
 
 class Case(InFolder):
     def fake_model(self, output, status=0):
