@@ -2008,8 +2008,8 @@ corrector in the transistor deck, found no operating point for its
 transient (note 16.15). The model bench's jitter figures in
 ``build/wire-a`` predate the fit of note 9.12. Every figure is from
 the schematic or from the model on blocks characterised on the schematic,
-and none from an extracted layout. README section 3.3 holds the whole
-table.
+and none from an extracted layout. The datasheet, section 7.1, holds the
+whole table.
 
 18.1 Rows that moved
    Every row that was met at 0.15 fF is still met at 0.30 fF except
@@ -2071,7 +2071,7 @@ table.
    to 3.1993 GHz, so the span moved from bands 72 to 97 to bands 73 to 97.
    The figure rose by one band step (40.0 MHz between bands 72 and 73) less
    the slowdown. For the same reason the figure is 3.199 GHz at tt already
-   at 0.15 fF (README section 3.3).
+   at 0.15 fF (the datasheet, section 7.1).
 
    The figure is a fair measure of the row, which asks that some band reach
    3.2 GHz at the bottom of the window. It can only be missed when no band

@@ -18,10 +18,10 @@ Status gives what the project holds on 2026-12-22. A finding whose covering
 case exists and passes is met by the run named, one whose case exists and
 fails is open with its figure, and a covering run that does not exist yet is
 marked *not built yet*. Schematic figures come from the runs of the
-datasheet, section 3.1, and from a run of the ``filter`` bench at each corner
+datasheet, section 10.2, and from a run of the ``filter`` bench at each corner
 on this revision. Logic-bench figures (cases named in code type) come from
 the model with the Verilated logic on the model's test parameter file at tt
-(the datasheet, section 6). They show the logic's behaviour and are not a
+(the datasheet, section 9.7). They show the logic's behaviour and are not a
 corner's characterised figures. No figure comes from an extracted layout.
 
 The table below lists the findings of the first review.
@@ -117,7 +117,7 @@ The table below lists the findings of the first review.
      - Met: in the clean CI run of 2026-12-22 the loop bench took 15.4 to
        18.0 CPU minutes a corner with both step responses, the model and two
        transistor runs, and the whole CI run about 26 minutes on eight
-       cores. Every bench's times are in the datasheet, section 3.2.
+       cores. Every bench's times are in the datasheet, section 10.1.
    * - DR8
      - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring at
        ss_hot, near the limit of such rings at 3 mW.
@@ -294,7 +294,7 @@ The table below lists the findings of this review.
        prints each bench's CPU minutes and the total.
      - .ci/run's CPU table, recorded in the datasheet at each landing.
      - Met for the benches built so far: the clean CI run of 2026-12-22
-       printed 100.7 core-minutes for the benches (datasheet, section 3.2),
+       printed 100.7 core-minutes for the benches (datasheet, section 10.1),
        and building and testing the model adds about 3. The divider bench is
        over its budget of 4 at ss_hot and ff_cold (4.04 and 4.37) and the
        model bench over about 5 at ss_hot (5.70). The corrector, the flow and
