@@ -152,8 +152,8 @@ drives the buffer, whose out and outb are sensed by the corrector. vset is an
 8-bit ratiometric DAC whose output is (227.6 + code) / 750 of vdd, about 1 mV
 a step. Resistors and capacitors are ideal and scaled by the corner's
 ``rscale`` and ``cscale``, and every local net carries ``cwire``. Devices are
-sized from the tables of the kit (Kit tables), and the reason for each size
-is given beside the device.
+sized from the figures of the document Kit tables, and the reason for each
+size is given beside the device.
 
 3.3 Logic ports
 ---------------
