@@ -38,7 +38,7 @@ taken between the closest levels decided either way. One deck runs a seed, becau
 decide at different instants and a deck of all of them steps at every seed's edges.
 
 The ripple is computed from the modulator's sequence at N = 17.6 with the pump current that
-the architecture gives there (4.5 uA a code, code 9, following 1/R), the filter at the corner
+the loop is designed for there (4.5 uA a code, code 9, following 1/R), the filter at the corner
 and the exact sharing of charge through R1 between reference edges, and is the largest
 distance of C1 from its mean at the edges. The DAC step counts whole, because the average of
 two codes found by truncating searches lies up to one step below c1.

@@ -206,7 +206,7 @@ runs of the named bench unless a note says otherwise.
    the phase into square is exact.
 
 5.4 Power of a negative base
-   ngspice evaluates x^y of a negative x as |x|^y, so the odd term of the
+   ngspice evaluates x^y of a negative x as ``|x|^y``, so the odd term of the
    cubic fit had the wrong sign below its centre (0.37 % of frequency). The
    curve is written as products, and a test point sits below the centre.
 
@@ -1091,8 +1091,8 @@ beside assumed values. None is a corner's characterised figure.
    voltage across the up source (vdd − vctrl) and across the down sink
    (vctrl) at which each still gives its listed current. Without it each
    current falls from its outermost row. The test file assumes 0.150 V for
-   both, from 60 mV for each cascode device and 30 mV for the switch (the
-   architecture, section 6). The model bench should measure the key at each
+   both, from 60 mV for each cascode device and 30 mV for the switch, the
+   headroom budget at ss_hot. The model bench should measure the key at each
    corner, or take the pump rows to within a few tens of millivolts of the
    rails. Its fine rows should likewise reach the point where the curve has
    flattened, so that the held value is the V-to-I's saturated one. The

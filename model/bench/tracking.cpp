@@ -6,7 +6,7 @@
 
 namespace {
 
-// the architecture's bound on the output's rise at a band step
+// bound on the output's rise at a band step (row track_rise)
 constexpr double largest_rise_pct = 0.1;
 
 }  // namespace

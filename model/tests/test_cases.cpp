@@ -21,7 +21,7 @@ using testing::raises;
 using testing::truth;
 
 // ---------------------------------------------------------------- linear loop
-// the datasheet's linear third-order figures at tt: 4.38 MHz and 62.1 degrees
+// linear third-order loop at tt with 35.7 uA and 904 MHz/V: 4.38 MHz and 62.1 degrees
 TEST(linear_loop_known_figures) {
     LinearLoop loop(35.7e-6, 904e6, 9.4e3, 24.2e-12, 1.51e-12, 252e6, 16);
     auto closed = [&loop](double hz) { return loop.closed_loop(hz); };
