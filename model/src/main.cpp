@@ -10,6 +10,7 @@
 #include "cases/response.h"
 #include "cases/rows.h"
 #include "cases/sweeps.h"
+#include "cases/tables.h"
 #include "cases/trade.h"
 #include "cases/settings.h"
 #include "error.h"
@@ -40,7 +41,7 @@ int check_case(const Parameters& parameters, Options& options, std::ostream& fig
 
 int main(int argc, char** argv) {
     if (argc < 3) {
-        std::cerr << "usage: beatspread_model PARAMS rows|response|trade|calibration|drift|check [name=value ...]\n";
+        std::cerr << "usage: beatspread_model PARAMS rows|response|trade|calibration|drift|noise|spectrum|check [name=value ...]\n";
         return 2;
     }
     try {
@@ -52,6 +53,8 @@ int main(int argc, char** argv) {
         if (name == "trade") return trade_case(parameters, options, std::cout);
         if (name == "calibration") return calibration_case(parameters, options, std::cout);
         if (name == "drift") return drift_case(parameters, options, std::cout);
+        if (name == "noise") return noise_case(parameters, options, std::cout);
+        if (name == "spectrum") return spectrum_case(parameters, options, std::cout);
         if (name == "check") return check_case(parameters, options, std::cout);
         throw ModelError("unknown case '" + name + "'");
     } catch (const std::exception& error) {

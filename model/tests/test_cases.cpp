@@ -8,13 +8,19 @@
 #include "cases/relock.h"
 #include "cases/settings.h"
 #include "cases/spread.h"
+#include "cases/tables.h"
+#include "cases/trade.h"
 #include "cases/tracking.h"
 #include "check.h"
 #include "test_file.h"
 #include "linear_loop.h"
+#include "measure/jitter.h"
 #include "measure/transfer.h"
 #include "oscillator.h"
 #include "pump.h"
+
+#include <fstream>
+#include <sstream>
 
 using testing::near;
 using testing::raises;
@@ -32,16 +38,19 @@ TEST(linear_loop_known_figures) {
 
 TEST(model_response_follows_the_linear_loop) {
     Parameters p = test_file();
-    LoopResponse response(p, 16);
     Oscillator oscillator(p);
     Pump pump(p);
     double vctrl = oscillator.fine_for(118, 4e9);
-    LinearLoop loop(0.5 * (pump.up(8, vctrl) + pump.down(8, vctrl)), oscillator.gain(118, vctrl), p.r1, p.c1, p.c2,
-                    p.vtoi_pole, 16);
-    for (double hz : {1e6, 4e6, 10e6}) {
-        auto model = response.closed_loop(hz), linear = loop.closed_loop(hz);
-        near(std::abs(model) / std::abs(linear), 1.0, 0.03, "magnitude at " + std::to_string(hz));
-        near(std::arg(model / linear) * 180 / M_PI, 0.0, 4.0, "phase at " + std::to_string(hz));
+    for (int icp : {8, 4}) {
+        LoopResponse response = icp == 8 ? LoopResponse(p, 16) : LoopResponse(p, 16, icp);
+        LinearLoop loop(0.5 * (pump.up(icp, vctrl) + pump.down(icp, vctrl)), oscillator.gain(118, vctrl), p.r1, p.c1,
+                        p.c2, p.vtoi_pole, 16);
+        for (double hz : {1e6, 4e6, 10e6}) {
+            auto model = response.closed_loop(hz), linear = loop.closed_loop(hz);
+            const std::string where = " at " + std::to_string(hz) + ", code " + std::to_string(icp);
+            near(std::abs(model) / std::abs(linear), 1.0, 0.03, "magnitude" + where);
+            near(std::arg(model / linear) * 180 / M_PI, 0.0, 4.0, "phase" + where);
+        }
     }
 }
 
@@ -167,6 +176,114 @@ TEST(spread_deviation_of_the_model) {
     SpreadFigures figures = spread_figures(test_file(), 16);
     near(figures.deviation_pct, 0.5, 0.01, "0.5 % down-spread");
     truth(figures.peak_off_db > -0.1 && figures.peak_on_db < -10, "carrier alone, then spread");
+}
+
+// ---------------------------------------------------------------- tables
+namespace {
+
+// a case's table as columns of numbers, the header checked
+std::vector<std::vector<double>> read_table(const std::string& path, const std::string& header) {
+    std::ifstream file(path);
+    std::string line;
+    truth(std::getline(file, line) && line == header, path + ": header " + line);
+    std::vector<std::vector<double>> columns;
+    while (std::getline(file, line)) {
+        std::stringstream cells(line);
+        std::string cell;
+        for (size_t k = 0; std::getline(cells, cell, ','); ++k) {
+            if (columns.size() <= k) columns.resize(k + 1);
+            columns[k].push_back(std::stod(cell));
+        }
+    }
+    return columns;
+}
+
+}  // namespace
+
+// Each column of the printed table, integrated over 10 kHz to 100 MHz, gives back the
+// jitter term that the rows case prints, and the sum column their sum in power.
+TEST(noise_table_integrates_to_the_jitter_terms) {
+    Parameters p = Parameters::read(CASES_DIR "/model_ss_hot.txt");
+    Options options({"out=noise_test.csv"});
+    std::ostringstream figures;
+    truth(noise_case(p, options, figures) == 0, "the case runs");
+    auto columns = read_table("noise_test.csv", "offset_hz,oscillator_dbc,pump_dbc,r1_dbc,vtoi_dbc,reference_dbc,sum_dbc");
+    truth(columns.size() == 7 && columns[0].size() == 161, "seven columns of 161 offsets");
+    near(columns[0].front(), 1e4, 1e-2, "first offset");
+    near(columns[0].back(), 1e8, 1e2, "last offset");
+
+    JitterTerms terms = jitter_terms(p, 16, 8);
+    const double wanted[] = {terms.oscillator, terms.pump, terms.r1, terms.vtoi, terms.reference};
+    double squares = 0;
+    for (size_t k = 1; k <= 5; ++k) {
+        std::vector<double> psd;
+        for (double level : columns[k]) psd.push_back(measure::phase_psd(level));
+        double jitter = measure::rms_jitter(columns[0], psd, 4e9);
+        near(jitter / wanted[k - 1], 1.0, 0.01, "term in column " + std::to_string(k));
+        squares += wanted[k - 1] * wanted[k - 1];
+    }
+    std::vector<double> sum;
+    for (double level : columns[6]) sum.push_back(measure::phase_psd(level));
+    near(measure::rms_jitter(columns[0], sum, 4e9) / std::sqrt(squares), 1.0, 0.01, "sum column");
+    truth(figures.str().find("jitter_vtoi_ps = ") != std::string::npos, "terms printed");
+}
+
+TEST(noise_table_needs_noise_rows) {
+    Parameters p = Parameters::read(CASES_DIR "/model_ss_hot.txt");
+    p.osc_noise.clear();
+    raises([&p] { noise_spectra(p, 16, 8); }, "no oscillator noise");
+}
+
+// The printed spectra's peaks are the spread row's own, at 4.0 GHz.
+TEST(spectrum_table_gives_the_peak_reduction) {
+    Parameters p = test_file();
+    Options options({"out=spectrum_test.csv"});
+    std::ostringstream figures;
+    truth(spectrum_case(p, options, figures) == 0, "the case runs");
+    auto columns = read_table("spectrum_test.csv", "offset_hz,off_db,on_db");
+    truth(columns.size() == 3 && columns[0].size() > 1000, "three columns over the span");
+    double off = -1e9, on = -1e9, weighted = 0, total = 0;
+    for (size_t k = 0; k < columns[0].size(); ++k) {
+        off = std::max(off, columns[1][k]);
+        on = std::max(on, columns[2][k]);
+        weighted += columns[0][k] * std::pow(10.0, columns[2][k] / 10);
+        total += std::pow(10.0, columns[2][k] / 10);
+    }
+    SpreadFigures spread = spread_figures(p, 16);
+    near(off - on, spread.reduction_db(), 0.01, "peak reduction");
+    near(off, spread.peak_off_db, 0.01, "carrier's peak");
+    near(weighted / total, -10e6, 2e6, "the spread lies below the carrier");
+}
+
+// A pump at 0.3 of its strength: code 2 crosses over below the lock-in's lowest tone
+// and is noted, while code 8 keeps a bandwidth near the linear loop's.
+TEST(trade_notes_a_margin_it_cannot_read) {
+    Parameters p = test_file();
+    std::vector<PumpRow> rows;
+    for (PumpRow row : p.pump) {
+        if (row.code != 2 && row.code != 8) continue;
+        row.up *= 0.3;
+        row.down *= 0.3;
+        rows.push_back(row);
+    }
+    p.pump = rows;
+    Options options({});
+    std::ostringstream figures;
+    truth(trade_case(p, options, figures) == 0, "the sweep ends");
+    const std::string text = figures.str();
+    truth(text.find("note: no bandwidth or phase margin at code 2") != std::string::npos, "code 2 noted");
+    truth(text.find("pm_deg_icp2") == std::string::npos && text.find("bw_mhz_icp2") == std::string::npos,
+          "no figure for code 2");
+    const size_t at = text.find("bw_mhz_icp8 = ");
+    truth(at != std::string::npos, "code 8 measured");
+
+    Oscillator oscillator(p);
+    Pump pump(p);
+    double vctrl = oscillator.fine_for(118, 4e9);
+    LinearLoop loop(0.5 * (pump.up(8, vctrl) + pump.down(8, vctrl)), oscillator.gain(118, vctrl), p.r1, p.c1, p.c2,
+                    p.vtoi_pole, 16);
+    double linear = measure::bandwidth([&loop](double hz) { return loop.closed_loop(hz); }, 1e5, 1e9, 40);
+    near(std::stod(text.substr(at + 14)) * 1e6 / linear, 1.0, 0.05, "bandwidth at code 8");
 }
 
 // ---------------------------------------------------------------- kick

@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------------
 // test_measure.cpp   tests of the model's measurements
 // ----------------------------------------------------------------------------
+#include <algorithm>
 #include <complex>
 #include <limits>
 
@@ -168,6 +169,43 @@ TEST(spectral_peak_garbled) {
     raises([&] { auto bad = phase; bad[100] = missing; spectral_peak_db(bad, rate, 4e9, 1e6); }, "not a number");
     raises([&] { spectral_peak_db(std::vector<double>(64, 0.0), rate, 4e9, 1e6); }, "record too short");
     raises([&] { spectral_peak_db(phase, rate, 4e9, 0.0); }, "no bandwidth");
+}
+
+// A line 10 MHz either side of the carrier, then the down-spread's band below it.
+TEST(rbw_spectrum_places_the_lines) {
+    const size_t count = 7812 * 2;
+    for (double offset : {10e6, -10e6}) {
+        std::vector<double> line(count);
+        for (size_t k = 0; k < count; ++k) line[k] = (4.0e9 + offset) * static_cast<double>(k) / rate;
+        std::vector<SpectrumPoint> points = rbw_spectrum(line, rate, 4.0e9, 1e6);
+        truth(points.size() == count, "one window a bin");
+        double weighted = 0, total = 0, peak = 0;
+        for (const SpectrumPoint& point : points) {
+            if (point.power > 0.5) {
+                weighted += point.offset;
+                total += 1;
+            }
+            peak = std::max(peak, point.power);
+        }
+        near(weighted / total, offset, rate / count, "centre of the line at " + std::to_string(offset));
+        near(10 * std::log10(peak), spectral_peak_db(line, rate, 4.0e9, 1e6), 1e-9, "the peak's own figure");
+    }
+
+    std::vector<SpectrumPoint> points = rbw_spectrum(spread_phase(count, 4.0e9, 0.005, 7812 / rate), rate, 4.0e9, 1e6);
+    double weighted = 0, total = 0;
+    for (const SpectrumPoint& point : points) {
+        weighted += point.offset * point.power;
+        total += point.power;
+    }
+    near(weighted / total, -10e6, 0.5e6, "the spread lies below the carrier");
+    truth(points.front().offset < -124e6 && points.back().offset <= 125e6, "offsets span the sampled band");
+}
+
+TEST(rbw_spectrum_garbled) {
+    std::vector<double> phase(4096, 0.0);
+    raises([&] { auto bad = phase; bad[100] = missing; rbw_spectrum(bad, rate, 4e9, 1e6); }, "not a number");
+    raises([&] { rbw_spectrum(std::vector<double>(64, 0.0), rate, 4e9, 1e6); }, "record too short");
+    raises([&] { rbw_spectrum(phase, rate, 4e9, -1e6); }, "negative bandwidth");
 }
 
 TEST(band_rms_known_tones) {

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <vector>
 
+#include "cases/figures.h"
 #include "cases/fixed_loop.h"
 #include "error.h"
 #include "linear_loop.h"
@@ -60,7 +61,7 @@ double kick_jitter(const Parameters& parameters, double ratio, int icp) {
     return measure::band_rms(lag, parameters.fref, lowest, highest);
 }
 
-JitterTerms jitter_terms(const Parameters& p, double ratio, int icp) {
+NoiseSpectra noise_spectra(const Parameters& p, double ratio, int icp) {
     if (!p.has_noise()) throw ModelError(p.file + ": the jitter estimate needs osc_noise, pump_noise, vtoi_noise and ref_noise rows");
     const double output_hz = ratio * p.fref;
     Oscillator oscillator(p);
@@ -72,28 +73,45 @@ JitterTerms jitter_terms(const Parameters& p, double ratio, int icp) {
     LinearLoop loop(current, kvco, p.r1, p.c1, p.c2, p.vtoi_pole, ratio);
     const double r1_noise = 4 * boltzmann * (p.temp_c + 273.15) * p.r1;
 
-    // output phase PSD of each source, rad^2/Hz
-    std::vector<double> grid, oscillator_psd, pump_psd, r1_psd, vtoi_psd, reference_psd;
+    NoiseSpectra spectra;
+    spectra.output_hz = output_hz;
     const int points = static_cast<int>(std::lround(per_decade * std::log10(highest / lowest)));
     for (int k = 0; k <= points; ++k) {
         double hz = lowest * std::pow(highest / lowest, static_cast<double>(k) / points);
         double error = std::norm(loop.error(hz)), through = std::norm(loop.oscillator(hz)) * error;
-        grid.push_back(hz);
-        oscillator_psd.push_back(measure::phase_psd(noise_at(p.osc_noise, hz, true, "osc_noise")) * error);
-        pump_psd.push_back(noise_at(p.pump_noise, hz, false, "pump_noise") * std::norm(loop.impedance(hz)) * through);
-        r1_psd.push_back(r1_noise * std::norm(loop.r1_transfer(hz)) * through);
-        vtoi_psd.push_back(noise_at(p.vtoi_noise, hz, false, "vtoi_noise") * through);
-        reference_psd.push_back(noise_at(p.ref_noise, hz, false, "ref_noise") * std::pow(2 * M_PI * output_hz, 2) *
-                                std::norm(loop.closed_loop(hz)));
+        spectra.offsets.push_back(hz);
+        spectra.oscillator.push_back(measure::phase_psd(noise_at(p.osc_noise, hz, true, "osc_noise")) * error);
+        spectra.pump.push_back(noise_at(p.pump_noise, hz, false, "pump_noise") * std::norm(loop.impedance(hz)) * through);
+        spectra.r1.push_back(r1_noise * std::norm(loop.r1_transfer(hz)) * through);
+        spectra.vtoi.push_back(noise_at(p.vtoi_noise, hz, false, "vtoi_noise") * through);
+        spectra.reference.push_back(noise_at(p.ref_noise, hz, false, "ref_noise") * std::pow(2 * M_PI * output_hz, 2) *
+                                    std::norm(loop.closed_loop(hz)));
     }
+    spectra.bandwidth = measure::bandwidth([&loop](double hz) { return loop.closed_loop(hz); }, 1e5, 1e9, 40);
+    return spectra;
+}
 
+JitterTerms jitter_terms(const Parameters& p, double ratio, int icp) {
+    NoiseSpectra spectra = noise_spectra(p, ratio, icp);
+    const std::vector<double>& grid = spectra.offsets;
     JitterTerms terms;
-    terms.oscillator = measure::rms_jitter(grid, oscillator_psd, output_hz);
-    terms.pump       = measure::rms_jitter(grid, pump_psd, output_hz);
-    terms.r1         = measure::rms_jitter(grid, r1_psd, output_hz);
-    terms.vtoi       = measure::rms_jitter(grid, vtoi_psd, output_hz);
-    terms.reference  = measure::rms_jitter(grid, reference_psd, output_hz);
+    terms.oscillator = measure::rms_jitter(grid, spectra.oscillator, spectra.output_hz);
+    terms.pump       = measure::rms_jitter(grid, spectra.pump, spectra.output_hz);
+    terms.r1         = measure::rms_jitter(grid, spectra.r1, spectra.output_hz);
+    terms.vtoi       = measure::rms_jitter(grid, spectra.vtoi, spectra.output_hz);
+    terms.reference  = measure::rms_jitter(grid, spectra.reference, spectra.output_hz);
     terms.kick       = kick_jitter(p, ratio, icp);
-    terms.bandwidth  = measure::bandwidth([&loop](double hz) { return loop.closed_loop(hz); }, 1e5, 1e9, 40);
+    terms.bandwidth  = spectra.bandwidth;
     return terms;
+}
+
+void print_jitter_terms(std::ostream& figures, const JitterTerms& terms) {
+    print_figure(figures, "jitter_ps", terms.total() * 1e12);
+    print_figure(figures, "jitter_osc_ps", terms.oscillator * 1e12);
+    print_figure(figures, "jitter_pump_ps", terms.pump * 1e12);
+    print_figure(figures, "jitter_r1_ps", terms.r1 * 1e12);
+    print_figure(figures, "jitter_vtoi_ps", terms.vtoi * 1e12);
+    print_figure(figures, "jitter_ref_ps", terms.reference * 1e12);
+    print_figure(figures, "jitter_kick_ps", terms.kick * 1e12);
+    print_figure(figures, "bw_linear_mhz", terms.bandwidth / 1e6);
 }

@@ -23,7 +23,8 @@ constexpr int    grid       = 8;
 
 }  // namespace
 
-LoopResponse::LoopResponse(const Parameters& parameters, double ratio) : parameters_(parameters), ratio_(ratio) {}
+LoopResponse::LoopResponse(const Parameters& parameters, double ratio, int icp)
+    : parameters_(parameters), ratio_(ratio), icp_(icp) {}
 
 std::complex<double> LoopResponse::closed_loop(double hz) {
     auto found = measured_.find(hz);
@@ -31,6 +32,7 @@ std::complex<double> LoopResponse::closed_loop(double hz) {
 
     const double output_hz = ratio_ * parameters_.fref;
     Controls codes = closed_loop_codes(parameters_, ratio_);
+    if (icp_ >= 0) codes.icp = icp_;
     double vctrl = lock_vctrl(parameters_, codes.band, output_hz);
     FixedLoop loop(parameters_, ratio_, codes, {vctrl, vctrl, vctrl}, parameters_.pfd_offset);
     loop.simulator.reference().modulate(hz, amplitude);

@@ -91,14 +91,7 @@ int rows_case(const Parameters& parameters, Options& options, std::ostream& figu
     const int icp = static_cast<int>(std::lround(jitter_ratio / 2));
     if (parameters.has_noise()) {
         JitterTerms terms = jitter_terms(parameters, jitter_ratio, icp);
-        print_figure(figures, "jitter_ps", terms.total() * 1e12);
-        print_figure(figures, "jitter_osc_ps", terms.oscillator * 1e12);
-        print_figure(figures, "jitter_pump_ps", terms.pump * 1e12);
-        print_figure(figures, "jitter_r1_ps", terms.r1 * 1e12);
-        print_figure(figures, "jitter_vtoi_ps", terms.vtoi * 1e12);
-        print_figure(figures, "jitter_ref_ps", terms.reference * 1e12);
-        print_figure(figures, "jitter_kick_ps", terms.kick * 1e12);
-        print_figure(figures, "bw_linear_mhz", terms.bandwidth / 1e6);
+        print_jitter_terms(figures, terms);
 
         // the spread's own residue at 16.000 beside the random estimate
         double spread_total = std::sqrt(residues.front() * residues.front() + terms.total() * terms.total());

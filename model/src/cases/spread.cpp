@@ -13,7 +13,6 @@
 
 namespace {
 
-constexpr double rbw         = 1e6;
 constexpr size_t window      = 64;     // cycles averaged for the deviation
 constexpr long   settle      = 256;
 constexpr long   periods     = 2;
@@ -93,26 +92,31 @@ std::vector<double> profile_removed(const std::vector<double>& phase, const Sett
     return residue(best);
 }
 
-SpreadFigures spread_figures(const Parameters& parameters, double ratio) {
-    const double output_hz = ratio * parameters.fref;
-    Settings settings = chip_settings(parameters, ratio);
-    const long period = 2 * static_cast<long>(settings.half_period);
-    Chip chip(parameters, settings);
+SpreadRecords spread_records(const Parameters& parameters, double ratio) {
+    SpreadRecords records;
+    records.output_hz = ratio * parameters.fref;
+    records.settings = chip_settings(parameters, ratio);
+    const long period = 2 * static_cast<long>(records.settings.half_period);
+    Chip chip(parameters, records.settings);
     chip.calibrate(false, false);
     chip.simulator.run(settle);
-
-    SpreadFigures figures;
-    std::vector<double> off = record(chip, periods * period);
-    figures.peak_off_db = measure::spectral_peak_db(off, parameters.fref, output_hz, rbw);
+    records.off = record(chip, periods * period);
 
     chip.set_control(true, false, false);
     chip.simulator.run(period);
-    std::vector<double> on = record(chip, periods * period);
-    figures.peak_on_db = measure::spectral_peak_db(on, parameters.fref, output_hz, rbw);
-    figures.deviation_pct = measure::spread_deviation_pct(on, 1 / parameters.fref, window);
+    records.on = record(chip, periods * period);
+    return records;
+}
 
-    std::vector<double> residue = profile_removed(on, settings);
-    for (double& value : residue) value /= output_hz;
+SpreadFigures spread_figures(const Parameters& parameters, double ratio) {
+    SpreadRecords records = spread_records(parameters, ratio);
+    SpreadFigures figures;
+    figures.peak_off_db = measure::spectral_peak_db(records.off, parameters.fref, records.output_hz, spread_rbw);
+    figures.peak_on_db = measure::spectral_peak_db(records.on, parameters.fref, records.output_hz, spread_rbw);
+    figures.deviation_pct = measure::spread_deviation_pct(records.on, 1 / parameters.fref, window);
+
+    std::vector<double> residue = profile_removed(records.on, records.settings);
+    for (double& value : residue) value /= records.output_hz;
     figures.residue = measure::band_rms(residue, parameters.fref, 1e4, 1e8);
     return figures;
 }

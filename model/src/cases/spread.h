@@ -16,8 +16,19 @@ struct SpreadFigures {
     double reduction_db() const { return peak_off_db - peak_on_db; }
 };
 
+// output phase in cycles at each reference edge, spread off and then on
+struct SpreadRecords {
+    Settings settings;
+    double output_hz = 0;
+    std::vector<double> off;
+    std::vector<double> on;
+};
+
 // calibrated with the spread off, two profile periods recorded, then again with it on
+SpreadRecords spread_records(const Parameters& parameters, double ratio);
 SpreadFigures spread_figures(const Parameters& parameters, double ratio);
+
+constexpr double spread_rbw = 1e6;
 
 // Output phase (cycles, one a reference cycle) less the programmed triangle, aligned
 // where it fits best, with its mean and slope removed.

@@ -9,13 +9,15 @@
 
 #include "cases/figures.h"
 #include "cases/jitter.h"
+#include "cases/loop_response.h"
 #include "cases/relock.h"
 #include "cases/settings.h"
+#include "error.h"
 #include "measure/worst.h"
 #include "pump.h"
 
 // At 4.0 GHz, N = 16, integer: every pump code of the table, the relock over the
-// eight wake phases and the jitter estimate.
+// eight wake phases, the jitter estimate, and the bandwidth and phase margin.
 int trade_case(const Parameters& parameters, Options& options, std::ostream& figures) {
     const double ratio = options.number("ratio", 16.0);
     options.finish();
@@ -32,6 +34,17 @@ int trade_case(const Parameters& parameters, Options& options, std::ostream& fig
         double jitter = parameters.has_noise() ? jitter_terms(parameters, ratio, code).total()
                                                : kick_jitter(parameters, ratio, code);
         print_figure(figures, "jitter_ps" + suffix, jitter * 1e12);
+
+        // A weak code can cross over below the lock-in's lowest tone, so its margin is
+        // left out with a note rather than ending the sweep.
+        try {
+            LoopResponse response(parameters, ratio, code);
+            const double bandwidth = response.bandwidth(), margin = response.phase_margin();
+            print_figure(figures, "bw_mhz" + suffix, bandwidth / 1e6);
+            print_figure(figures, "pm_deg" + suffix, margin);
+        } catch (const ModelError& error) {
+            print_note(figures, "no bandwidth or phase margin at code " + std::to_string(code) + ": " + error.what());
+        }
     }
     if (parameters.has_noise())
         print_note(figures, "jitter is an estimate from the impulse sensitivity and .noise of the blocks, shaped by "

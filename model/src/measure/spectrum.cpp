@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "measure/spectrum.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "error.h"
@@ -64,7 +65,11 @@ std::vector<Complex> fourier(std::vector<Complex> samples) {
     return samples;
 }
 
-double spectral_peak_db(const std::vector<double>& phase, double rate, double hz, double rbw) {
+namespace {
+
+// Power of a window of rbw starting at each bin, wrapping round the sampled band, and at
+// the end the first window again as the running sum brings it back.
+std::vector<double> rbw_windows(const std::vector<double>& phase, double rate, double hz, double rbw) {
     finite(phase, "phase record", 16);
     if (!(rate > 0 && rbw > 0 && std::isfinite(hz))) throw ModelError("spectral peak: rate, carrier and rbw must be numbers, rate and rbw positive");
     const size_t n = phase.size();
@@ -82,16 +87,40 @@ double spectral_peak_db(const std::vector<double>& phase, double rate, double hz
     std::vector<double> power(n);
     for (size_t k = 0; k < n; ++k) power[k] = std::norm(spectrum[k]) / (static_cast<double>(n) * static_cast<double>(n));
 
-    // a window of rbw slid over every bin, wrapping round the sampled band
     const size_t width = static_cast<size_t>(std::lround(rbw / bin));
+    std::vector<double> windows(n + 1);
     double window = 0.0;
     for (size_t k = 0; k < width; ++k) window += power[k];
-    double peak = window;
+    windows[0] = window;
     for (size_t k = 0; k < n; ++k) {
         window += power[(k + width) % n] - power[k];
-        peak = std::max(peak, window);
+        windows[k + 1] = window;
     }
-    return 10 * std::log10(peak);
+    return windows;
+}
+
+}  // namespace
+
+double spectral_peak_db(const std::vector<double>& phase, double rate, double hz, double rbw) {
+    std::vector<double> windows = rbw_windows(phase, rate, hz, rbw);
+    return 10 * std::log10(*std::max_element(windows.begin(), windows.end()));
+}
+
+std::vector<SpectrumPoint> rbw_spectrum(const std::vector<double>& phase, double rate, double hz, double rbw) {
+    std::vector<double> windows = rbw_windows(phase, rate, hz, rbw);
+    const size_t n = phase.size();
+    const double bin = rate / static_cast<double>(n);
+    const double centre = 0.5 * static_cast<double>(std::lround(rbw / bin) - 1);
+
+    // bins above half the rate are negative offsets
+    std::vector<SpectrumPoint> points(n);
+    for (size_t k = 0; k < n; ++k) {
+        double place = std::fmod(static_cast<double>(k) + centre, static_cast<double>(n));
+        if (place > 0.5 * static_cast<double>(n)) place -= static_cast<double>(n);
+        points[k] = {place * bin, windows[k]};
+    }
+    std::sort(points.begin(), points.end(), [](const SpectrumPoint& a, const SpectrumPoint& b) { return a.offset < b.offset; });
+    return points;
 }
 
 double band_rms(const std::vector<double>& values, double rate, double low, double high) {
