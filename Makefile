@@ -9,7 +9,7 @@ TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_param
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
         model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds bench clean \
-        wire-margins wire-table crossings crossings-table range-ends range-ends-table
+        wire-margins wire-table crossings crossings-table range-ends range-ends-table plots
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -83,6 +83,17 @@ dcc-seeds:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- datasheet plots
+# RUN is a sign-off run. A bench's own run from signoff sim goes in DCO_RUN, LOOP_RUN or
+# MODEL_RUN, and DCO_RUN may list several runs that hold one corner each.
+RUN       ?= build/signoff/beatspread
+DCO_RUN   ?= $(RUN)
+LOOP_RUN  ?= $(RUN)
+MODEL_RUN ?= $(RUN)
+
+plots: model
+	$(PYTHON) doc/plots/plots.py --dco $(DCO_RUN) --loop $(LOOP_RUN) --model $(MODEL_RUN)
 
 # ---------------------------------------------------------------- margins outside CI
 # BENCHES, WIRE_CORNERS, CROSS_BENCHES, CROSSINGS and RANGE_ENDS take subsets, and WIRE_RUNS

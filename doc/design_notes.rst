@@ -2305,3 +2305,19 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    0.139 % against the row's 0.1 %, above the 0.115 % of ss_hot
    (note 14.7). That point is outside the sign-off's corners, and the row
    was not studied there.
+
+22. Datasheet plots
+===================
+
+``make plots`` draws the datasheet's plots into doc/plots/ from the
+folders of a sign-off run, and runs the model's ``noise``, ``spectrum``
+and ``trade`` cases on the model bench's parameter file at ss_hot.
+
+22.1 Phase margin of a weak pump code
+   The ``trade`` case prints the bandwidth and phase margin of each pump
+   code from the model's lock-in. On the ss_hot parameter file with every
+   pump current scaled by 0.523, code 2 crossed over below 0.5 MHz, the
+   lowest tone of the lock-in, and the phase margin's search raised an
+   error that ended the whole sweep. Such a code now gets a note in place
+   of its two figures, and the sweep goes on. The lock-in's range was left
+   alone, because the rows' bandwidth and margin are read on it.

@@ -87,7 +87,8 @@ part at a time.
 | `make test-rtl` | the modulator's Icarus test alone |
 | `make cpu-table` | the CPU minutes of the last sign-off run, by bench and corner |
 | `make model-bench` | the model bench at `CORNER` (section 5.5) |
-| `make trade` | relock time against jitter for every pump code at ss_hot (section 5.5) |
+| `make trade` | relock time against jitter, and bandwidth and phase margin, for every pump code at ss_hot (section 5.5) |
+| `make plots RUN=...` | the datasheet's plots in doc/plots/ from a sign-off run (python3-matplotlib) |
 
 ## 2. Block diagram
 
