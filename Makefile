@@ -8,8 +8,8 @@ SEEDS_CORNER ?= ss_hot
 TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_params.txt
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
-        model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds bench clean \
-        wire-margins wire-table crossings crossings-table range-ends range-ends-table
+        logic-bench-fresh model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds \
+        bench clean wire-margins wire-table crossings crossings-table range-ends range-ends-table
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -47,6 +47,17 @@ model:
 
 logic-bench: model
 	build/model/logic_bench tests/cases/logic_bench.txt
+
+# A copied tree cannot reconfigure build/model, whose cache holds the original
+# tree's path, so the logic bench is built afresh and put in its place. The old
+# binary is removed first because a copy may share its file with the original.
+logic-bench-fresh:
+	rm -rf build/fresh
+	cmake -S model -B build/fresh -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/fresh --target logic_bench -j 2
+	mkdir -p build/model
+	rm -f build/model/logic_bench
+	cp build/fresh/logic_bench build/model/logic_bench
 
 model-bench: model
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -2305,3 +2305,103 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    0.139 % against the row's 0.1 %, above the 0.115 % of ss_hot
    (note 14.7). That point is outside the sign-off's corners, and the row
    was not studied there.
+
+21. Planted faults
+==================
+
+A planted fault is a patch under ``tests/faults/`` that ``signoff run``
+applies to a copy of the project and its build. The copy reruns the row
+that the fault names at every corner, and the fault is caught only when
+that row fails in a bench that runs to its end. The fault figures below are
+from ``signoff run signoff/beatspread.toml --only faults -j 2``, which ran
+each fault's copy at one core. That run also started the whole
+specification on the clean tree at one core, and it was stopped in the
+model bench, so it gave no verdict line for the faults. The clean figures of the buffer are
+those of README section 3, and the logic bench was run clean in the
+worktree.
+
+21.1 Logic fault: the modulator's delayed carry
+   In ``mash.sv`` the register ``carry2_last`` takes ``sum1[24]``, the first
+   accumulator's carry, in place of ``sum2[24]``
+   (``tests/faults/mash_wrong_carry.patch``). The two carries sit on
+   neighbouring lines and differ in one digit, and the patched logic still
+   verilates with ``-Wall``. The modulus then adds the second stage's carry
+   without its difference, and the mean ratio moves off the programmed
+   word (by 2.6 % at N = 16.05 in ``writes_locked``).
+
+   Row ``logic_bench`` catches it with 10 failed cases, against none on the
+   clean tree. The reset test still reads no unknown output. The failed
+   cases are listed below with the figure that failed.
+
+   ================  ==================================  ===============
+   Case              Fault                               Required
+   ================  ==================================  ===============
+   cold_3200         band 87, vctrl margin −33.2 mV      band 91, ≥ 0
+   cold_4000         band 128, vctrl margin −266.3 mV    band 118, ≥ 0
+   cold_4400         band 129, vctrl margin −8.2 mV      band 131, ≥ 0
+   hold_4000         7 losses of lock                    0
+   spread_16         mean error 618,924 LSB              −1 to 1
+   spread_13         mean error 542,643 LSB              −1 to 1
+   writes_locked     ratio error 26,482 ppm              −50 to 50
+   track_carry       calibrated to band 130              band 127
+   drift_loss_hot    fb never slipped a whole cycle      a slip, then loss
+   drift_track_hot   3 losses, vctrl 0.023 to 0.643 V    0, 0.2 to 0.45 V
+   ================  ==================================  ===============
+
+   The modulator's own Icarus test in ``make test-logic`` fails on the
+   patched copy as well.
+
+   The copied ``build/model`` cannot serve the fault's build, because its
+   CMake cache holds the absolute path of the tree that configured it.
+   CMake refuses such a folder, and a build that followed the cache would
+   write into the original. The fault's build is therefore
+   ``make logic-bench-fresh``, which configures ``build/fresh`` in the copy,
+   builds the logic bench alone and puts it in ``build/model``. The old
+   binary is removed before the copy, because a copied tree may share that
+   file with the original. The build took 1.33 CPU minutes (67.5 s user and
+   12.3 s system at two jobs) and the bench 0.40, so the fault costs about
+   1.7 CPU minutes of CI.
+
+21.2 Circuit fault: the clock gate's series pair at one fin
+   In ``buffer.sp`` the clock gate's series nmos pair (``Nga_nb`` and
+   ``Nga_ng``) is drawn at one fin instead of eight
+   (``tests/faults/gate_stack_one_fin.patch``). One fin is the size of the
+   hold device beside them, and the gate input looks untimed because it
+   settles long before b rises. ``Nga_ng`` takes its size from ``Nga_nb``,
+   so a single mistyped value sets both. The fall of gated, and with it the
+   rise of out, then comes late, and the output's pulses narrow.
+
+   Row ``gate_runts`` catches it at every corner, as the table below shows.
+   The bench ran to its end at each corner, and ``gate_hold`` stayed at 1.
+
+   =========  =============  ==============  ==================
+   Corner     Clean runts    Fault runts     Fault CPU minutes
+   =========  =============  ==============  ==================
+   tt         0              154             1.95
+   ss_hot     0              147             1.61
+   ff_cold    0              46              1.82
+   =========  =============  ==============  ==================
+
+   The fault costs 5.4 CPU minutes of CI. The buffer bench's duty deck at
+   4.4 GHz with vskew at mid-supply, run outside signoff, gives 38.0, 34.2
+   and 40.1 % duty at tt, ss_hot and ff_cold, against 49.9, 49.8 and
+   49.8 % on the clean circuit. At ff_cold every pulse of the gate cases
+   lies between 39.8 and 40.08 % of the period, so the 46 runts there sit
+   on the limit, and the catch rests on tt and ss_hot.
+
+   Slips in the gate's wiring were tried first, in copies, and none could
+   be planted. With the clock gate's enable devices on ``sync`` instead of
+   ``gate``, the gate latch was bypassed and en passed within the clock's
+   high half. With the gate latch's n clock on ``in`` instead of ``a``, or
+   its p clock on ``a`` instead of ``in``, the latch no longer wrote one of
+   en's edges. With its p clock on ``d`` instead of ``b``, the decision point moved
+   away from the synchronising latch's. The bench stopped at tt in each
+   case, on a gate that failed to follow en or on a resolution time that
+   did not grow towards the decision point, and a stopped bench is no
+   catch. Slips that slow the latches leave the margin of note 6.2, and
+   gave no runt. The synchronising latch in rvt, and the whole buffer in
+   rvt, were run at all three corners (tau 5.33 ps and an 88.7 ps
+   resolution at ss_hot for the former). The synchronising loop inverter at
+   one fin (tau 5.82 ps) and the gate latch's output inverter at one fin
+   were run at ss_hot. A single device of the series pair at one fin gave
+   42.8, 41.1 and 43.7 % duty at 4.4 GHz, and no runt in the bench at tt.

@@ -83,6 +83,7 @@ part at a time.
 |---|---|
 | `make model` | configures and builds build/model/ with CMake (model, logic bench, tests) |
 | `make logic-bench` | the logic bench on tests/cases/logic_bench.txt (section 6) |
+| `make logic-bench-fresh` | builds the logic bench in build/fresh and puts it in build/model, for a planted fault in a copied tree |
 | `make reset-test` | the Icarus reset test of the logic alone |
 | `make test-rtl` | the modulator's Icarus test alone |
 | `make cpu-table` | the CPU minutes of the last sign-off run, by bench and corner |
@@ -986,7 +987,9 @@ prints it. On this revision they are the following.
   0.141 % and relock at 865.8 ns (section 3.4).
 - At doubled wire loads, track_rise rises to 0.190, 0.231 and 0.112 % at
   tt, ss_hot and ff_cold (section 3.3).
-- No planted fault exists yet.
+- Two of the four planted faults exist, one in the logic and one in the
+  output buffer (design notes, 21). The circuit fault that moves a row of
+  the model and the layout fault are not built.
 
 ## 9. Other make targets
 
