@@ -1407,11 +1407,13 @@ Target                                   Run
 =======================================  ===================================================================================================================================
 ``make model``                           configures and builds build/model/ with CMake (model, logic bench, tests)
 ``make logic-bench``                     the logic bench on tests/cases/logic_bench.txt (section 9.7)
+``make logic-bench-fresh``               builds the logic bench in build/fresh and puts it in build/model, for a planted fault in a copied tree
 ``make reset-test``                      the Icarus reset test of the logic alone
 ``make test-rtl``                        the modulator's Icarus test alone
 ``make cpu-table``                       the CPU minutes of the last sign-off run, by bench and corner
 ``make model-bench``                     the model bench at ``CORNER`` (section 9.5)
-``make trade``                           relock time against jitter for every pump code at ss_hot (section 9.5)
+``make trade``                           relock time against jitter, and bandwidth and phase margin, for every pump code at ss_hot (section 9.5)
+``make plots RUN=folder``                 the datasheet's plots in doc/plots/ from a sign-off run (needs python3-matplotlib)
 ``make kit-tables``                      regenerates the kit tables from the kit benches
 ``make dco-noise``                       impulse sensitivity and .noise of the ring at ss_hot (DR8)
 ``make dco-drift``                       oscillator drift per °C and per mV at each corner (RV1)
