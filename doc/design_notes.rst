@@ -2305,3 +2305,50 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    0.139 % against the row's 0.1 %, above the 0.115 % of ss_hot
    (note 14.7). That point is outside the sign-off's corners, and the row
    was not studied there.
+
+21. Planted faults
+==================
+
+21.3 Pump code bit typed at twice its fins
+   The fault ``pump_code_msb`` gives the top bit of the pump's code mirror
+   (Ncode31 and its switch Ncode32) 48 fins in place of 24. The bit stands
+   for 8 units of 3 fins. Written from the top down, the series 24, 12, 6
+   and 3 is easily begun one step too high, and 48 fins is also the size of
+   the pmos reference stack in the same file. The comment beside the device
+   still reads 8 units, and no row of the sign-off judges Icp by itself.
+
+   Code 8 then copies 16 units, so Icp roughly doubles at codes 8 and 9,
+   which the model uses at 4.0 and 4.4 GHz, while code 6 at 3.2 GHz keeps
+   its current. The model bench measures the pump table at every code, and
+   the model's closed-loop bandwidth at 4.0 and 4.4 GHz rises with it. The
+   row bandwidth_high (at most 6 MHz) catches the slip at every corner,
+   most plainly at ff_cold. The phase margin falls by 0.8 to 5.3° and
+   stays above its row. Relock moves by 0.1 % or less and track_rise by
+   2 % or less, and the jitter estimate at ss_hot falls from 2.06 to
+   1.58 ps with the wider loop. Under the fault every case of the bench
+   still calibrates and locks, and the bench prints every figure.
+
+   The table below compares the clean run with the fault's run, both made
+   by one ``signoff run signoff/beatspread.toml --only faults -j 2`` on the
+   same revision. The figures are the model bench's, from the model on
+   blocks characterised on the schematic. Each cell holds the clean figure
+   and then the fault's, and misses are in bold.
+
+   =========  ===============  ===============  ===============  ===============  ============
+   Corner     icp_ua (code 8)  bw at 4.0 GHz    bw at 4.4 GHz    bw_max_mhz       pm_min_deg
+   =========  ===============  ===============  ===============  ===============  ============
+   tt         36.2, 71.1       4.31, 8.43       4.34, 8.03       4.34, **8.43**   62.1, 57.8
+   ss_hot     29.7, 56.1       3.42, 6.38       2.96, 5.21       3.42, **6.38**   61.9, 56.5
+   ff_cold    47.2, 93.3       5.21, 10.30      5.59, 10.26      5.59, **10.30**  61.1, 60.3
+   =========  ===============  ===============  ===============  ===============  ============
+
+   The fault's reruns of the model bench took 5.00, 7.05 and 6.13 CPU
+   minutes at tt, ss_hot and ff_cold (18.2 in all, the bench's cpu_min
+   figure), on a machine shared with other runs. Before judging the fault,
+   that command also ran the whole spec check on the clean project as its
+   baseline, every bench at every corner. The baseline's benches took
+   104 CPU minutes, and signoff stopped it after 60 minutes of wall time
+   while the loop bench was still running at ff_cold, so the faults check
+   ended in error although the fault's own run had failed bandwidth_high
+   at all three corners. The check has not been run inside a whole
+   sign-off run.

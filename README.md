@@ -986,7 +986,13 @@ prints it. On this revision they are the following.
   0.141 % and relock at 865.8 ns (section 3.4).
 - At doubled wire loads, track_rise rises to 0.190, 0.231 and 0.112 % at
   tt, ss_hot and ff_cold (section 3.3).
-- No planted fault exists yet.
+- Of the planted faults, only the circuit fault that moves a row of the
+  model is built. It doubles Icp at code 8, and its own run fails
+  bandwidth_high at every corner. Under `signoff run --only faults` on two
+  cores the check still ended in error, because the clean baseline that it
+  runs first did not finish in 60 minutes (design notes, 21.3). The fault
+  on a short transistor bench, the logic fault and the layout fault are
+  not built.
 
 ## 9. Other make targets
 
