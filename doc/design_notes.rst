@@ -2464,3 +2464,31 @@ and ``trade`` cases on the model bench's parameter file at ss_hot.
    error that ended the whole sweep. Such a code now gets a note in place
    of its two figures, and the sweep goes on. The lock-in's range was left
    alone, because the rows' bandwidth and margin are read on it.
+
+22.2 Bandwidth under the pump's current spread
+   The pump's current spreads by 15.9 % σ over the pump bench's eight
+   seeds at ff_cold and by 8.8 % σ at ss_hot (note 3.7). The ``trade`` case
+   was run at 4.0 GHz on copies of the model bench's parameter files of
+   ss_hot and ff_cold (``signoff sim`` runs of 2026-12-23) with every pump
+   current scaled, which gives the model's bandwidth and phase margin at
+   ±3σ. The copies are not kept. The table below gives the figures
+   (model).
+
+   =========  =======================  ===============  ================
+   File       Icp scale                Bandwidth (MHz)  Phase margin (°)
+   =========  =======================  ===============  ================
+   ss_hot     1 (code 8)               3.42             61.9
+   ss_hot     0.523 (−3σ of 15.9 %)    1.84             59.6
+   ss_hot     0.736 (−3σ of 8.8 %)     2.53             not taken
+   ss_hot     1.264 (+3σ of 8.8 %)     4.34             not taken
+   ss_hot     1.477 (+3σ of 15.9 %)    5.06             59.4
+   ff_cold    1 (code 8)               5.21             61.3
+   ff_cold    0.523                    2.97             54.7
+   ff_cold    1.477                    7.66             61.8
+   =========  =======================  ===============  ================
+
+   With ff_cold's own spread the bandwidth passes 6 MHz at +3σ, so
+   bandwidth_high is not held under mismatch there, and with that spread at
+   ss_hot the bandwidth falls below 2.5 MHz. The phase margin stays above
+   54°. The spread comes mostly from the code mirror's devices, and the item
+   stays open in the pending list.
