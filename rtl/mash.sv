@@ -38,19 +38,32 @@ module mash #(
     end
 
     // ---------------------------------------------------------------- accumulators
+    // Both stages are summed at once, so that the second carry does not wait
+    // for the first sum at the highest fb. acc1 + acc2 + word_frac holds the
+    // second stage's sum in its low 24 bits and the two carries, added, in
+    // its top two, and the three words meet in a carry-save row ahead of one
+    // carry-propagate add. carry2 is those top two bits less the first carry.
     logic [23:0] acc1, acc2;
     logic        carry2_last;
-    logic [24:0] sum1, sum2;
+    logic [24:0] sum1;
+    logic [23:0] save_sum, save_carry;
+    logic [25:0] total;
+    logic        carry2;
 
-    assign sum1 = {1'b0, acc1} + {1'b0, word_frac};
-    assign sum2 = {1'b0, acc2} + {1'b0, sum1[23:0]};
+    assign sum1       = {1'b0, acc1} + {1'b0, word_frac};
+    assign save_sum   = acc1 ^ acc2 ^ word_frac;
+    assign save_carry = (acc1 & acc2) | (acc1 & word_frac) | (acc2 & word_frac);
+    assign total      = {2'b00, save_sum} + {1'b0, save_carry, 1'b0};
+    assign carry2     = sum1[24] ? total[25] : total[24];
 
     // ---------------------------------------------------------------- modulus
     // N_int from 9 to 29 keeps mod within the divider's 8 to 31. Outside
-    // that range the 5-bit sum wraps.
-    logic [4:0] mod_next;
+    // that range the 5-bit sum wraps. The candidates come from registers
+    // alone, so the carries only select one.
+    logic [4:0] mod_base, mod_next;
 
-    assign mod_next = word_int + {4'd0, sum1[24]} + {4'd0, sum2[24]} - {4'd0, carry2_last};
+    assign mod_base = word_int - {4'd0, carry2_last};
+    assign mod_next = total[25] ? mod_base + 5'd2 : total[24] ? mod_base + 5'd1 : mod_base;
 
     always_ff @(posedge fb or negedge rstb) begin
         if (!rstb) begin
@@ -66,8 +79,8 @@ module mash #(
             mod         <= hold_mod;
         end else if (word_fractional) begin
             acc1        <= sum1[23:0];
-            acc2        <= sum2[23:0];
-            carry2_last <= sum2[24];
+            acc2        <= total[23:0];
+            carry2_last <= carry2;
             mod         <= mod_next;
         end else begin
             acc1        <= '0;
