@@ -9,7 +9,7 @@ TRADE        := build/signoff/beatspread.sim.model/spec/model/ss_hot/model_param
 
 .PHONY: loop check test test-unit test-rtl test-logic reset-test test-element test-model model logic-bench \
         model-bench trade signoff pending cpu-table kit-tables dco-noise dco-drift dcc-seeds bench clean \
-        wire-margins wire-table crossings crossings-table range-ends range-ends-table
+        wire-margins wire-table crossings crossings-table range-ends range-ends-table flow flow-layout
 
 # ---------------------------------------------------------------- main job
 loop:
@@ -59,6 +59,20 @@ trade: model
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------- logic through the stock flow
+# NUM_CORES is taken from the environment, nproc when unset
+FLOW_WORK := build/flow
+FLOW_GDS  := $(FLOW_WORK)/results/asap7/beatspread_logic/base/6_final.gds
+
+flow:
+	rm -rf $(FLOW_WORK)
+	flow/run.sh $(FLOW_WORK)
+
+# PYTHON_EXE is the Python that carries the klayout module
+flow-layout:
+	@test -f $(FLOW_GDS) || $(MAKE) --no-print-directory flow
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} flow/layout_png.py $(FLOW_GDS) doc/flow_layout.png
 
 pending:
 	@echo "---- signoff/pending: open rows, cells and faults ----"
