@@ -1986,8 +1986,8 @@ its margin at both loads, and the move of the margin from 0.15 to 0.30 fF.
 A margin is the distance to the limit, positive when met, and a move is
 negative when the margin shrinks. Rows limited to some corners are taken
 at those only, and stretch rows are marked and never count as failures.
-The logic bench takes no corner and the flow has no bench, so their rows
-are listed as not taken, with the reason. A crashed bench or a missing
+The logic bench and the flow bench take no corner, so their rows are
+listed as not taken, with the reason. A crashed bench or a missing
 figure is a failure, never a zero, and make then exits non-zero, as it
 does for a missed row. ``BENCHES``, ``WIRE_CORNERS`` and ``JOBS`` take
 subsets.
@@ -2305,3 +2305,143 @@ are failures, and make then exits non-zero. ``RANGE_ENDS`` takes a subset.
    0.139 % against the row's 0.1 %, above the 0.115 % of ss_hot
    (note 14.7). That point is outside the sign-off's corners, and the row
    was not studied there.
+
+20. Logic through the stock flow
+================================
+
+``make flow`` runs ``flow/run.sh``, which takes ``beatspread_logic`` and
+the modules below it through the stock OpenROAD-flow-scripts flow for
+asap7 (``$FLOW_HOME``) up to the finish stage's reports. Yosys reads the
+RTL with its built-in ``read_slang``. The flow times a slow corner (the
+platform's WC Liberty, 0.63 V and 100 °C) and a fast one (BC, 0.77 V and
+25 °C) in one session, with a derate of 0.95 on early and 1.05 on late
+delays at both, and repairs hold to a margin of 10 ps. Synthesis maps at
+the slow corner. The flow's work folder lies outside the committed tree
+(``build/flow``, or the bench's run folder), and ``NUM_CORES`` comes from
+the environment, nproc when unset.
+
+The constraints are in ps and fF. The reference domain (ref_clk) is
+clocked at 4 ns. The fb domain is clocked at the highest fb that a band
+search can produce. Band 255 runs at 9.407 GHz at ff_cold with vctrl
+mid-window (note 7.6), and the top 125 mV of the window adds 132 MHz at
+the 1056 MHz/V measured at ff_cold (README, section 3), so the ring
+reaches 9.54 GHz and fb 1.1925 GHz over the smallest modulus of 8. The
+period taken is 838 ps. Both clocks carry 10 ps of uncertainty. The two
+clocks are asynchronous, and rstb is a false path, because the reference
+domain synchronises it and the fb domain sees it rise only while fb is
+stopped. The inputs and outputs of each domain carry 20 % of its period
+as external delay, the inputs a BUFx2 as driver and the outputs 2 fF of
+load.
+
+The sign-off bench ``flow`` (``benches/flow.py``) runs the script in its
+run folder from an empty work folder and reads three of the flow's
+reports. ``flow/corner_slack.tcl``, which the finish stage runs after its
+extraction, writes the worst slack of every path group at each corner,
+because the stage's own report merges the corners. The detailed router's
+metrics give its DRC errors and the nets that break the antenna rule, and
+the finish stage's metrics give cells and area. The bench prints the worst
+setup and hold slack over both corners, the sum of the router's violations
+and the CPU minutes of itself and every child. A failed run, a missing
+report, section or corner and a line it cannot read make it fail. Its
+reader is tested in ``tests/unit/test_flow.py`` on excerpts in
+``tests/cases/``. ``make flow-layout`` draws ``doc/flow_layout.png`` from
+the routed GDS with KLayout (``flow/layout_png.py``).
+
+20.1 Ripple adders from the platform's map
+   The platform's ``ADDER_MAP_FILE`` maps every adder onto full-adder
+   cells in a ripple chain. In the first run (RVT cells, utilisation 50 %)
+   the fb domain's worst path ran from the MASH's first accumulator
+   through both 24-bit stages to mod, and setup missed by 986 ps at the
+   slow corner after routing. The map is now left empty.
+
+20.2 Prefix adders undone by ABC
+   Without the map, Yosys builds each adder as a Kogge-Stone tree, but ABC
+   then maps the flat netlist and turns the trees back into chains of MAJ
+   cells. The MASH path still missed by 334 ps after clock tree synthesis.
+   The flow also gave ABC no period, because it takes the first
+   ``-period`` of the SDC as text and found a Tcl variable there. The fb
+   clock is now created first, with its period written out. That alone
+   changed no slack, since the platform's speed script does not map
+   against the period.
+
+20.3 Adders kept whole, and LVT cells
+   With ``SWAP_ARITH_OPERATORS`` (and ``OPENROAD_HIERARCHICAL``, which it
+   needs) every adder of 10 bits or more is wrapped as a module of its own
+   that ABC leaves whole, and OpenROAD swaps each for the architecture that
+   its slack needs. With hierarchical synthesis as well, the MASH path then
+   missed by 237 ps after clock tree synthesis, because the second stage's
+   carry still waited for the first stage's sum. LVT cells beside RVT
+   (``ASAP7_USE_VT``) with the adders unwrapped gave −37 ps there instead.
+   Synthesis maps most of the logic onto the LVT cells (6469 of the 8723
+   logic cells in the final run), and the block leaks 71 µW at the slow
+   corner (finish stage's power report).
+
+20.4 MASH stages summed at once (RTL change)
+   With the wrapped adders, the LVT cells and a utilisation of 40 %
+   together, the original MASH met by 36 ps after routing, but the
+   triangle's ``rising`` flag missed by 5.4 ps at the slow corner, and hold
+   was met by 8.2 ps. The MASH now forms acc1 + acc2 + word_frac in one
+   sum through a carry-save row. Its low 24 bits are the second stage's
+   sum and its top two bits the two carries added, and the modulus
+   candidates come from registers alone, so the carries only select one.
+   A Yosys equivalence check (``equiv_make``, ``equiv_simple -seq 2``,
+   ``equiv_induct``) proved the new module equal to the old at every
+   register, and a copy with one wrong candidate was refused. The logic's
+   testbenches, the reset test and the modulator's test pass, and the
+   logic bench prints the same figures for every case as with the old
+   module. The MASH path then met by 118 ps, and the block closed at both
+   corners.
+
+   The path that binds after the change is still ``rising``, a 13-bit
+   increment compared with ``half_taken``, which is too narrow to be
+   wrapped, so ABC builds it as a chain. Its slack moves with synthesis
+   alone. It was −5.4 ps with the old MASH, +75.3 ps with a first form of
+   the new one that chose the modulus in a case statement, and +25.5 ps
+   with the committed form, which Icarus reads without a warning. Its
+   margin is therefore the first to check after any change to the fb
+   domain.
+
+20.5 Corner report stopped the finish stage
+   OpenSTA's ``report_units`` takes no redirection, and the first corner
+   report stopped the finish stage with STA-0564. The hook now writes it
+   through ``sta::redirect_file_begin``.
+
+20.6 Run time
+   Detailed routing takes 22.0 of the final run's 31.3 CPU minutes. Its
+   first two iterations each route the whole block (8.1 and 8.0 CPU
+   minutes), and pin access runs once for global routing and again for
+   detailed routing (2.0 CPU minutes each). The whole run took 30.3 CPU
+   minutes at a utilisation of 50 % and a placement density of 0.60 (RVT
+   cells alone), 28.1 at 40 % and 0.50, and 27.2 at 30 % and 0.40, where
+   the router's first iteration left 2017, 1643 and 1573 violations (all
+   three with the first form of the new MASH). The routing time is
+   therefore set by the block's 9,300 or so cells and the kit's fine grid
+   rather than by congestion. The flow is over the bench's budget of about
+   10 core-minutes, and inside the 200 of the whole of CI.
+
+20.7 Fast Liberty of a later issue
+   The platform's fast SIMPLE Liberty is a later issue (250407), whose XOR,
+   XNOR and half-adder cells carry one more arc, without a condition, than
+   the slow file's. OpenSTA warns (STA-1111) that the slow cells lack it.
+   The warning runs only that way, so every arc of the slow cells, from
+   which the timing graph is built, found its fast twin, and the fast
+   corner's delays are its own.
+
+20.8 Results
+   The figures below come from the flow bench's run with ``signoff sim
+   signoff/beatspread.toml flow`` on this revision (run folder
+   ``build/signoff/beatspread.sim.flow``), with NUM_CORES = 3, on the
+   routed layout with parasitics extracted by OpenRCX.
+
+   ==============================  ============  ============
+   Figure                          slow          fast
+   ==============================  ============  ============
+   worst setup slack (ps)          25.46         417.58
+   worst hold slack (ps)           35.73         9.17
+   ==============================  ============  ============
+
+   The router left 0 DRC errors and 0 nets that break the antenna rule.
+   The block holds 9,286 cells of 1,144 µm² (904 registers, 1,041 tie
+   cells, 563 tap cells and 228 repair buffers among them) in a core of
+   2,563 µm², 45 % full. The run took 31.3 CPU minutes and 14.6 minutes of
+   wall time on 3 cores. All three flow rows are met.

@@ -19,16 +19,17 @@ generates the triangular down-spread.
 This is a pre-layout design. Every analog block but the duty-cycle
 corrector exists as a hand-written subcircuit on the kit, and the control
 logic exists as SystemVerilog that passes its testbenches, lint and
-synthesis. A C++ loop model runs the Verilated logic in an event-driven
-loop, and the logic bench closes the logic's loops around it. The model
-bench characterises every block on the schematic at each corner and runs
-the model's rows, and the model follows the transistors' step responses
-within 6 %. In simulation the loop settles into lock at all three corners,
-and ten reference cycles with every block on transistors count right and
-correct with the right sign at each of them. The duty-cycle corrector and
-the logic's pass through the OpenROAD flow are not built yet, and the
-model's largest rise at a band step misses its 0.1 % row at tt and ss_hot
-(section 8).
+synthesis, and goes through the stock OpenROAD flow on asap7 with no
+negative slack at its slow and fast corners and a clean route. A C++ loop
+model runs the Verilated logic in an event-driven loop, and the logic bench
+closes the logic's loops around it. The model bench characterises every
+block on the schematic at each corner and runs the model's rows, and the
+model follows the transistors' step responses within 6 %. In simulation the
+loop settles into lock at all three corners, and ten reference cycles with
+every block on transistors count right and correct with the right sign at
+each of them. The duty-cycle corrector is not built yet, and the model's
+largest rise at a band step misses its 0.1 % row at tt and ss_hot (section
+8).
 
 ## 1. Getting started
 
@@ -54,12 +55,15 @@ are those of the build machine.
 | CMake 3.19 or later (3.31) and g++ with C++17 (12.4) | the loop model, the logic bench and their tests |
 | Python 3 with NumPy (`/usr/bin/python3`) | bench scripts and their unit tests |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models and the compiled OSDI library |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (26Q2), with OpenROAD and KLayout on the path | the logic's stock flow (`flow` bench) |
+| `$PYTHON_EXE`, a Python with the klayout module | the picture of the routed logic (`make flow-layout`) |
 
 `.ci/run` installs NumPy, make, CMake and g++ from Debian where they are
 missing. It then checks that `signoff`, `ngspice`, `iverilog`, `vvp`,
-`verilator` and `yosys` are on the path and that ASAP7 lies under
-`$PDK_ROOT` (`/opt/pdk` by default), and fails if one is not. It runs
-`make check` and then prints the CPU minutes of every bench at every
+`verilator`, `yosys`, `openroad` and `klayout` are on the path, that
+ASAP7 lies under `$PDK_ROOT` (`/opt/pdk` by default) and that
+OpenROAD-flow-scripts lies under `$FLOW_HOME`, and fails if one is not. It
+runs `make check` and then prints the CPU minutes of every bench at every
 corner (`make cpu-table`). The table is a figure and not a gate, but a
 run whose table cannot be made fails.
 
@@ -148,7 +152,8 @@ passives +20 %; ff_cold: 0.735 V, −40 °C, passives −20 %). Every figure
 comes from the clean CI run of section 3.1. The last column names the bench
 and says whether the figure comes from a schematic (transistor) run or from
 the model on block figures characterised on the schematic at that corner.
-No figure comes from an extracted layout. Misses are in bold.
+Only the flow rows come from an extracted layout, that of the routed
+logic. Misses are in bold.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -189,16 +194,20 @@ No figure comes from an extracted layout. Misses are in bold.
 | carry_chatter (reversals) | 0 | 0 | 0 | 0 | model bench, model (own row, AR1) |
 | logic_bench (failures) | 0 | 0 | | | logic bench, model with the Verilated logic (section 6) |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus reset test of the RTL |
+| flow_setup (ps), worse of slow and fast | ≥ 0 | 25.46 | | | flow bench, extracted layout of the routed logic |
+| flow_hold (ps), worse of slow and fast | ≥ 0 | 9.17 | | | flow bench, extracted layout of the routed logic |
+| flow_routing (violations) | 0 | 0 | | | flow bench, detailed router |
 
-The rows of the logic's flow (flow_setup, flow_hold, flow_routing) have no
-figure, because the flow is not built (section 8). The corrector's bench
-closes its loop around the buffer at 4.0 GHz with the 20 fF clock tree,
-from stand-in taps of 46.8 and 54.4 % duty at tt (45.0 and 56.3 % at
-ss_hot), made by inverters of unequal fins. It draws 0.072 mW at tt there
-(0.052 mW in the loop's transistor run, where it holds out near 50 %) and
-settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt, ss_hot and
-ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make dcc-seeds`,
-outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
+The flow rows are not from the clean CI run but from the flow bench's own
+run with `signoff sim` on this revision (section 4.10).
+
+The corrector's bench closes its loop around the buffer at 4.0 GHz with the
+20 fF clock tree, from stand-in taps of 46.8 and 54.4 % duty at tt (45.0
+and 56.3 % at ss_hot), made by inverters of unequal fins. It draws 0.072 mW
+at tt there (0.052 mW in the loop's transistor run, where it holds out near
+50 %) and settles within 0.5 % of duty in 10.1, 15.3 and 7.1 ns at tt,
+ss_hot and ff_cold from vskew at vdd/2. Over 100 seeds at ss_hot (`make
+dcc-seeds`, outside CI) the 3σ duty error is 0.83 % (design notes, 16.13).
 
 The jitter figures are estimates, not random jitter read from a run. At
 ss_hot the 2.06 ps splits into the V-to-I (1.72 ps), the ring (1.04 ps),
@@ -274,7 +283,10 @@ each bench's cpu_min figure (process and simulations), are given below.
 
 The benches total 105.8 core-minutes, and building and testing the model
 adds about 3, against the 200 core-minutes that a two-core CI machine
-allows in 120 minutes. The divider bench is over its budget of 4 at
+allows in 120 minutes. The flow bench was not in that run. Its own run
+with `signoff sim` took 31.27 CPU minutes, 14.6 minutes on 3 cores, over
+its budget of about 10, which brings the benches to about 137
+core-minutes. The divider bench is over its budget of 4 at
 ff_cold, and the model bench over its budget of about 5 at ss_hot.
 The benches pfd, bias, dco_noise, dco_drift, kit_mos and kit_delay hold no
 row, so `signoff run` does not run them. They are run with `make bench` and
@@ -403,12 +415,12 @@ margin shrinks.
 | agree_freq_step | at most 20 % | ff_cold | 4.386 | +15.61 | 4.338 | +15.66 | +0.04828 | met |
 
 Every row met at 0.15 fF is still met at 0.30 fF except track_rise at
-ff_cold. track_rise doubles at tt and ss_hot. range_low at ff_cold lies
-0.7 MHz below its limit, which is no margin of the design: the span starts
-at the highest band that reaches 3.2 GHz, so the figure always lies within
-one band step (about 40 MHz) below the limit when the row is met, and every
-band ran 2 to 6 MHz slower at 0.30 fF (design notes, 18.3). The logic's rows take no
-transistor corner, and the flow's rows have no bench yet.
+ff_cold. track_rise doubles at tt and ss_hot. range_low at ff_cold lies 0.7
+MHz below its limit, which is no margin of the design: the span starts at
+the highest band that reaches 3.2 GHz, so the figure always lies within one
+band step (about 40 MHz) below the limit when the row is met, and every
+band ran 2 to 6 MHz slower at 0.30 fF (design notes, 18.3). The logic's and
+the flow's rows take no transistor corner.
 
 ### 3.4 Crossings
 
@@ -702,15 +714,15 @@ runs in fractional mode meanwhile.
 self-checking, together with the modulator's test, the reset test and its
 own test, Verilator lint with -Wall, and a Yosys synthesis of
 beatspread_logic that must leave no latch and no warning. The counts are
-from a run on 2026-12-22, in which every check passed and synthesis gave
-5930 cells.
+from a run on 2026-12-23, in which every check passed and synthesis gave
+6071 cells.
 
 | Testbench | Cases | Subject |
 |---|---|---|
 | synchroniser_tb | 17 | two-flop synchroniser |
 | registers_tb | 36 | register map, reset values, read-back |
 | fb_counter_tb | 22 | Gray count and its read in the reference domain |
-| lock_detect_tb | 12 | lock over four windows, loss, slips |
+| lock_detect_tb | 30 | lock over four windows, loss, slips |
 | band_search_tb | 16 | binary search, final compare, sweep, divider dropping edges |
 | filter_code_tb | 73 | comparator searches both ways, single compares |
 | step_size_tb | 25 | neutral point, bounds, carry, learned steps |
@@ -725,6 +737,31 @@ register address read meanwhile. It gives
 unknown_outputs = 0. Its own test runs it on a clean copy (0), on a copy
 with 13 unknown bits, which it must count exactly, and on garbled, renamed
 and truncated copies, which must fail.
+
+### 4.10 Stock flow
+
+`make flow` takes beatspread_logic through the kit's stock
+OpenROAD-flow-scripts flow for asap7 (flow/run.sh with its configuration
+and constraints beside it), on RVT and LVT cells. The slow and fast
+corners are timed together with a 5 % derate, and hold is repaired to
+10 ps. ref_clk is clocked at 4 ns, and fb at 838 ps, the highest fb that a
+band search can produce (band 255 at ff_cold with vctrl at the top of its
+window, over modulus 8). The sign-off bench `flow` runs the same script in
+its run folder and reads the flow's own reports. The figures below come
+from its run with `signoff sim signoff/beatspread.toml flow` on this
+revision with NUM_CORES = 3, on the routed layout with parasitics extracted
+by OpenRCX.
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack (ps) | 25.46 | 417.58 |
+| worst hold slack (ps) | 35.73 | 9.17 |
+
+Detailed routing leaves no DRC error and no net that breaks the antenna
+rule. The block holds 9,286 cells (1,144 µm², 45 % of a 2,563 µm² core),
+and the run took 31.3 CPU minutes and 14.6 minutes of wall time. The MASH
+sums its two accumulator stages at once to meet the fb period (design
+notes, section 20). doc/flow_layout.png shows the routed block.
 
 ## 5. Loop model
 
@@ -955,6 +992,7 @@ The design documents are listed below.
 | doc/design_review.rst | review findings DR1 to DR11, RV1 to RV4 and AR1 to AR5, their fixes, covering runs and status |
 | doc/design_notes.rst | each design failure met in the blocks, the logic, the model and the logic bench, with cause and fix, and the oscillator's phase-noise figures |
 | doc/kit_tables.rst | gm/ID, current density and delay tables of the kit (generated by `make kit-tables`) |
+| doc/flow_layout.png | the routed control logic, metals M1 to M7 (generated by `make flow-layout`) |
 
 ## 8. Misses and open items
 
@@ -970,8 +1008,9 @@ prints it. On this revision they are the following.
 - The stretch row relock_fast (500 ns) is missed at tt (604.7 ns) and
   ss_hot (826.7 ns) and met at ff_cold. The relock row of 1 µs is met at
   every corner (design notes, 13.6).
-- The logic has not been through the stock OpenROAD flow, so the flow rows
-  are unmet.
+- The flow bench takes 31.3 CPU minutes, over its budget of about 10.
+  Detailed routing takes 22.0 of them, and a lower utilisation did not
+  shorten it (design notes, 20.6).
 - Icp spreads by 8.8 to 15.9 % σ over the pump bench's seeds, mostly from
   the code mirror, and the loop's bandwidth and phase margin under that
   spread have not been run (design notes, 3.7).
@@ -996,6 +1035,8 @@ the design notes.
 | Target | Run |
 |---|---|
 | `make kit-tables` | regenerates doc/kit_tables.rst from the kit benches |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, from an empty folder (section 4.10) |
+| `make flow-layout` | doc/flow_layout.png from the routed GDS of build/flow, running the flow first if it is missing |
 | `make dco-noise` | impulse sensitivity and .noise of the ring at ss_hot (DR8) |
 | `make dco-drift` | oscillator drift per °C and per mV at each corner (RV1) |
 | `make bench BENCH=name CORNER=corner` | one bench at one corner |
