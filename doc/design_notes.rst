@@ -2460,31 +2460,39 @@ model bench, so it gave no verdict line for the faults. The clean figures of the
 those of the datasheet, section 5, and the logic bench was also run clean.
 
 21.1 Logic fault: the modulator's delayed carry
-   In ``mash.sv`` the register ``carry2_last`` takes ``sum1[24]``, the first
-   accumulator's carry, in place of ``sum2[24]``
-   (``tests/faults/mash_wrong_carry.patch``). The two carries sit on
-   neighbouring lines and differ in one digit, and the patched logic still
-   verilates with ``-Wall``. The modulus then adds the second stage's carry
-   without its difference, and the mean ratio moves off the programmed
-   word (by 2.6 % at N = 16.05 in ``writes_locked``).
+   In ``mash.sv`` the select that takes the second stage's carry out of the
+   summed accumulators has its two arms swapped, ``total[24]`` where
+   ``total[25]`` belongs and the reverse
+   (``tests/faults/mash_wrong_carry.patch``). The arms differ in one digit
+   and the patched logic still verilates with ``-Wall``. The delayed carry
+   that the modulus subtracts is then wrong, and the mean ratio moves off
+   the programmed word (by 2.6 % at N = 16.05 in ``writes_locked``).
 
-   Row ``logic_bench`` catches it with 10 failed cases, against none on the
-   clean tree. The reset test still reads no unknown output. The failed
-   cases are listed below with the figure that failed.
+   The fault was first written against the modulator before its two stages
+   were summed at once (note 20.4), as ``carry2_last`` taking ``sum1[24]``
+   in place of ``sum2[24]``. On the present module that slip leaves
+   ``carry2`` unread, Verilator's ``-Wall`` stops the build, and a build
+   that fails is no catch, so the slip was moved to the select.
+
+   Row ``logic_bench`` catches it with 11 failed cases, against none on the
+   clean tree (``make logic-bench-fresh`` and the logic bench on a patched
+   copy). The reset test still reads no unknown output. The failed cases
+   are listed below with the figure that failed.
 
    ================  ==================================  ===============
    Case              Fault                               Required
    ================  ==================================  ===============
-   cold_3200         band 87, vctrl margin −33.2 mV      band 91, ≥ 0
-   cold_4000         band 128, vctrl margin −266.3 mV    band 118, ≥ 0
-   cold_4400         band 129, vctrl margin −8.2 mV      band 131, ≥ 0
-   hold_4000         7 losses of lock                    0
-   spread_16         mean error 618,924 LSB              −1 to 1
-   spread_13         mean error 542,643 LSB              −1 to 1
+   cold_3200         band 91, vctrl margin −34.7 mV      band 91, ≥ 0
+   cold_4000         band 96, vctrl margin −254.7 mV     band 118, ≥ 0
+   cold_4400         band 131, vctrl margin −42.1 mV     band 131, ≥ 0
+   hold_4000         13 losses of lock                   0
+   spread_16         mean error 669,839 LSB              −1 to 1
+   spread_13         mean error 544,862 LSB              −1 to 1
+   search_gate       6 trials over frequency             0
    writes_locked     ratio error 26,482 ppm              −50 to 50
    track_carry       calibrated to band 130              band 127
    drift_loss_hot    fb never slipped a whole cycle      a slip, then loss
-   drift_track_hot   3 losses, vctrl 0.023 to 0.643 V    0, 0.2 to 0.45 V
+   drift_track_hot   36 losses, vctrl 0.088 to 0.632 V   0, 0.2 to 0.45 V
    ================  ==================================  ===============
 
    The modulator's own Icarus test in ``make test-logic`` fails on the
@@ -2497,9 +2505,9 @@ those of the datasheet, section 5, and the logic bench was also run clean.
    ``make logic-bench-fresh``, which configures ``build/fresh`` in the copy,
    builds the logic bench alone and puts it in ``build/model``. The old
    binary is removed before the copy, because a copied tree may share that
-   file with the original. The build took 1.33 CPU minutes (67.5 s user and
-   12.3 s system at two jobs) and the bench 0.40, so the fault costs about
-   1.7 CPU minutes of CI.
+   file with the original. The build took 1.65 CPU minutes (99 s user and
+   16 s system at two jobs) and the bench 0.38, so the fault costs about
+   2 CPU minutes of CI.
 
 21.2 Circuit fault: the clock gate's series pair at one fin
    In ``buffer.sp`` the clock gate's series nmos pair (``Nga_nb`` and
