@@ -305,8 +305,10 @@ corners: the specification's rows (spec), the project's own rows (own) and
 the stretch rows (stretch), which are printed and gate nothing. Every figure
 comes from the clean CI run of 2026-12-23 (section 10.2). The source says
 whether the figure comes from a schematic (transistor) run or from the model
-on block figures characterised on the schematic at that corner. No figure
-comes from an extracted layout, because no block is drawn on the kit. Misses
+on block figures characterised on the schematic at that corner. No analog
+figure comes from an extracted layout, because no analog block is drawn on
+the kit. Only the flow rows are read on a layout, the control logic's, placed
+and routed by the stock flow. Misses
 are in bold, and a figure in parentheses is printed by the bench at a corner
 where the row is not judged.
 
@@ -351,9 +353,9 @@ track_losses                   own      0             0           0          0  
 carry_chatter (reversals)      own      0             0           0          0        model                                           model
 logic_bench (failures)         spec     0             0                               logic, logic bench                              model with the Verilated logic
 logic_reset (unknown outputs)  spec     0             0                               logic, Icarus reset test                        RTL simulation
-flow_setup (ps)                spec     ≥ 0           **none**                        flow, not run
-flow_hold (ps)                 spec     ≥ 0           **none**                        flow, not run
-flow_routing (violations)      spec     0             **none**                        flow, not run
+flow_setup (ps)                spec     ≥ 0           25.46                           flow, slow and fast corners                     extracted layout of the logic
+flow_hold (ps)                 spec     ≥ 0           9.17                            flow, slow and fast corners                     extracted layout of the logic
+flow_routing (violations)      spec     0             0                               flow, detailed router                           routed layout of the logic
 =============================  =======  ============  ==========  =========  =======  ==============================================  ==============================
 
 The project's own rows cover findings of the design review: fine_steps
@@ -361,8 +363,9 @@ The project's own rows cover findings of the design review: fine_steps
 gate_hold (RV4), dcc_offset (DR10), track_rise (AR4), track_losses (RV1) and
 carry_chatter (AR1). The jitter rows are judged at ss_hot and the power,
 lock_typical and logic rows at tt, as the specification gives them. The flow
-rows have no figure, because the logic has not been through the flow
-(section 6).
+rows take the worse of the flow's own slow and fast Liberty corners, timed
+on the routed logic with its parasitics extracted by the flow (section 11),
+and sit at tt.
 
 5.2 Closed loop
 ---------------
@@ -469,22 +472,14 @@ it.
      - 604.7 ns at tt and 826.7 ns at ss_hot, met at ff_cold (385.5 ns)
      - model bench in the clean CI run (model)
      - The wake trim is a whole number of oscillator cycles, so at 3.2 GHz the loop wakes 0.36 cycle (112 ps) early before the wake phases are added. A trim in half cycles would halve that error (design notes, section 13.6). The relock row of 1 µs is met at every corner.
-   * - flow_setup, flow_hold and flow_routing
-     - no figure
-     - none
-     - The logic has not been through the kit's stock OpenROAD flow.
-   * - Divider bench time, budget 4 CPU minutes a corner
-     - 4.07 at ff_cold (3.45 at tt, 3.90 at ss_hot)
+   * - CPU time of CI, about 200 core-minutes in all
+     - 177.0 core-minutes in the benches and 23.3 in the reruns of the planted faults, with the divider, model, dcc, dco and flow benches and the faults over their own budgets
      - clean CI run (section 10.1)
-     - The count decks step at 5, 3.5 and then 2.5 ps, and a longer step stalls Newton on the kit (design notes, sections 7.6 to 7.11).
-   * - Model bench time, budget about 5 CPU minutes a corner
-     - 5.66 at ss_hot (4.20 at tt, 4.48 at ff_cold)
-     - clean CI run (section 10.1)
-     - Every band of the range is simulated, because the band-step registers are worked out from every step, and the ring's noise runs add 1.7 minutes at ss_hot (design notes, sections 14.2 and 14.6).
-   * - Icp spread under mismatch
-     - Icp σ of 12.3, 8.8 and 15.9 % at tt, ss_hot and ff_cold
-     - pump bench, 8 seeds, one ``signoff sim`` run at each corner (schematic)
-     - The spread comes mostly from the code mirror. The loop's bandwidth and phase margin under that spread have not been run (design notes, sections 3.6 and 3.7).
+     - The same benches gave the same figures in 40 % less CPU time in the clean CI run before, on a machine of the same kind, so the machine moves these figures by that much. The flow's detailed routing takes most of its 28.5 minutes (design notes, section 20.6). The divider's count decks cannot step faster than 2.5 to 5 ps on the kit (design notes, sections 7.6 to 7.11), and the model bench simulates every band of the range (design notes, sections 14.2 and 14.6).
+   * - Bandwidth under the pump's current spread
+     - 7.66 MHz at ff_cold with Icp at +3σ (× 1.477) against bandwidth_high's 6 MHz, and 1.84 MHz at ss_hot with Icp at −3σ of ff_cold's spread (× 0.523) against 2.5 MHz. With ss_hot's own spread of 8.8 % σ the bandwidth stays within 2.53 to 4.34 MHz. The phase margin stays above 54°
+     - model, ``trade`` case on scaled copies of the model bench's parameter files of ``signoff sim`` runs at ss_hot and ff_cold (design notes, section 22.2)
+     - Icp spreads by 12.3, 8.8 and 15.9 % σ over the pump bench's eight seeds at tt, ss_hot and ff_cold, mostly from the code mirror (design notes, sections 3.6 and 3.7). The rows are met at the nominal currents.
    * - Crossing of ff devices with passives +20 %
      - fine_steps 4.68 against its own row's 6. The model still calibrates and locks every case, with track_rise at 0.141 % and relock at 865.8 ns
      - ``make crossings`` (schematic), model bench in run ``build/model_ffp`` (model)
@@ -497,6 +492,21 @@ it.
      - kick term of 0.10 ps in the 2.06 ps jitter estimate at ss_hot
      - model bench in the clean CI run (model)
      - The pump bench does not fire the comparator at the tracking rate, so the kick enters the jitter estimate from the filter bench's figure.
+
+The review of the built logic, model and benches (the design review, section
+4) found faults that are still open, and each stands in the pending list.
+In the logic, band tracking is slower than the fastest drift of the ranges
+(LR1) and fires the comparator in full searches (LR4), a spread depth
+rewritten on the falling slope lifts the ratio above its programmed value
+(LR2), a word written just before standby lengthens the wake hold (LR3), and
+every band step dips the output 0.60 to 0.71 % below its programmed
+frequency, which no row bounds yet (LR6). In the benches, the logic bench
+cannot see a torn crossing word (LR5), ref_spur is read from seeds with
+vctrl held by a source (BR1), and dcc_offset from runs with out and outb
+driven by sources (BR2). These two rows' figures are therefore not yet from
+runs in which each block is loaded by its real neighbours. In the model, the
+jitter estimate adds the comparator's deterministic kick (0.10 of 2.06 ps at
+ss_hot, MR1), and the spread rows are not run at N = 12.8 (MR2).
 
 7. Margins
 ==========
@@ -1341,44 +1351,58 @@ figures, so they show the logic's behaviour, not a corner's margins.
 
 The CPU minutes of each bench at each corner, as .ci/run printed them from
 each bench's cpu_min figure (process and simulations) in the run of section
-10.2, are given below.
+10.2, are given below. The reruns of the planted faults are read from the
+cpu_min figure of each rerun's bench log in the same run (section 12).
 
-=======  =====  ======  =======  ======  ===============
-Bench    tt     ss_hot  ff_cold  Sum     Budget a corner
-=======  =====  ======  =======  ======  ===============
-buffer   1.37   1.29    1.46     4.11    2
-dcc      2.74   2.72    2.71     8.17    3
-dco      2.68   3.35    2.70     8.73    4
-divider  3.45   3.90    4.07     11.42   4
-filter   1.57   1.40    1.75     4.72
-logic    0.36                    0.36    2 (once)
-loop     16.04  14.92   17.14    48.09   32
-model    4.20   5.66    4.48     14.34   5
-pump     1.77   1.54    2.51     5.81    4
-total                            105.75
-=======  =====  ======  =======  ======  ===============
+================================  =====  ======  =======  ======  ===============
+Bench                             tt     ss_hot  ff_cold  Sum     Budget a corner
+================================  =====  ======  =======  ======  ===============
+buffer                            1.91   1.69    1.92     5.53    2
+dcc                               3.66   3.86    3.95     11.47   3
+dco                               3.57   4.43    3.92     11.92   4
+divider                           5.16   5.73    5.84     16.72   4
+filter                            2.33   2.01    2.59     6.93
+flow                              28.48                   28.48   10 (once)
+logic                             0.46                    0.46    2 (once)
+loop                              22.30  20.83   24.35    67.48   32
+model                             5.83   8.13    6.07     20.02   5
+pump                              2.38   2.22    3.37     7.97    4
+total of the benches                                      176.98
+fault gate_stack_one_fin, buffer  1.99   1.73    1.83     5.55
+fault mash_wrong_carry, logic     0.40                    0.40
+fault pump_code_msb, model        5.18   6.92    5.27     17.37
+total of the faults                                       23.32   22
+================================  =====  ======  =======  ======  ===============
 
-The benches total 105.8 core-minutes, and building and testing the model
-adds about 3, against the 200 core-minutes that a two-core CI machine allows
-in 120 minutes. The divider bench is over its budget of 4 at ff_cold, and
-the model bench over its budget of about 5 at ss_hot (section 6). The benches
-pfd, bias, dco_noise, dco_drift, kit_mos and kit_delay hold no row, so
+The benches and the faults' reruns total 200.3 core-minutes. The logic
+fault's build of the logic bench in its copy adds about 1.7 and the model's
+builds and the tests a few more, against the 200 core-minutes that a
+two-core CI machine allows in 120 minutes. The same benches gave the same
+figures in the clean CI run before this one, on a machine of the same kind,
+in about 40 % less CPU time (105.8 core-minutes for the benches without the
+flow), so the machine's speed and the load of eight benches at once move
+these figures by that much. The divider, model, dcc, dco and flow benches
+and the faults are over their budgets (section 6). The benches pfd, bias,
+dco_noise, dco_drift, kit_mos and kit_delay hold no row, so
 ``signoff run`` does not run them. They are run with ``make bench`` and the
 targets of section 10.3.
 
 10.2 The run behind the figures
 -------------------------------
 
-Every figure of the table of section 5.1 and of the CPU table of section
-10.1 comes from one run of ``.ci/run`` on 2026-12-23, on a fresh clone with
-an empty HOME, on an otherwise idle eight-core machine. The clone was of the
-revision that put the corrector into the loop's transistor run and mended
-the ring's impulse-sensitivity fit. The later commits change only the
-documents. It ran the unit tests (438), the logic's tests, the element's
-tests and the model's 18 ctest tests, all passing, and then ``signoff run``,
-which ended SIGNOFF OPEN with every failed row on the pending list (section
-6). The spec check passed 35 of its 39 items. The whole run took about 29
-minutes, of which 1,356 s were the sign-off's spec check.
+Every figure of the table of section 5.1, of the CPU table of section 10.1
+and of sections 11 and 12 comes from one run of ``.ci/run`` on 2026-12-23,
+on a fresh clone with an empty HOME, on an otherwise idle eight-core
+machine. The clone was of the revision that took the logic through the
+stock flow and planted the three faults, and the later commits change only
+the documents, the plots and the reasons in the pending list. It ran the unit tests (471), the logic's tests,
+the element's tests and the model's 20 ctest tests, all passing, and then
+``signoff run``, which ended SIGNOFF OPEN with every failed row on the
+pending list (section 6). The spec check passed 38 of its 39 items in
+2,199 s, the faults check caught all three faults in 630 s, and the whole
+run took 49.5 minutes. Every row's figure equals that of the clean CI run
+before it, which ran the same benches on the revision before the flow and
+the faults.
 
 10.3 Make targets
 -----------------
@@ -1423,3 +1447,109 @@ Target                                   Run
 ``make crossings``                       each block's shortest bench at the four crossings of the ranges (section 7.2)
 ``make range-ends``                      the oscillator bench at each corner with the temperature or the supply at the far end of its range, and the row table (section 7.3)
 =======================================  ===================================================================================================================================
+
+11. Logic through the stock flow
+================================
+
+The control logic (``beatspread_logic`` and the modules below it) is taken
+through the kit's stock OpenROAD-flow-scripts flow for asap7 by
+``flow/run.sh`` and its configuration ``flow/config.mk`` and
+``flow/constraint.sdc``, up to the finish stage. Yosys reads the RTL with its
+own ``read_slang``. The flow times a slow corner (the platform's WC Liberty,
+0.63 V and 100 °C) and a fast one (BC, 0.77 V and 25 °C) with a derate of
+0.95 on early and 1.05 on late delays at both, and repairs hold to a margin
+of 10 ps. The flow's ``make lvs`` fails as installed, so it is not called.
+The sign-off bench ``flow`` runs the script from an empty work folder and
+reads the worst setup and hold slack of each corner and the detailed
+router's violations (DRC errors and antenna nets) from the flow's own
+reports.
+
+The clocks are set as below. The fb domain is timed at the highest fb that
+a band search can produce, band 255 at ff_cold with vctrl at the top of its
+window (9.54 GHz) over the smallest modulus of 8. ref_clk and fb are
+asynchronous, and each domain's ports carry 20 % of its period as external
+delay.
+
+=========  ==========  ===========================================================
+Clock      Period      Source
+=========  ==========  ===========================================================
+ref_clk    4000 ps     the 250 MHz reference
+fb         838 ps      9.407 GHz at band 255 and mid-window, plus 125 mV at 1056 MHz/V
+=========  ==========  ===========================================================
+
+The table below gives the flow bench's figures in the clean CI run (section
+10.2), read on the routed logic with the parasitics that the flow extracts.
+
+========.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 26 10
+
+   * - Fault
+     - Slip
+     - Row
+     - Figure at tt, ss_hot, ff_cold
+     - CPU minutes
+   * - mash_wrong_carry
+     - the two arms of the modulator's carry select swapped (rtl/mash.sv)
+     - logic_bench
+     - 11 failed cases (0 clean), at tt only
+     - 0.40, and 1.7 to build
+   * - gate_stack_one_fin
+     - the clock gate's series nmos pair drawn at 1 fin for 8 (circuits/buffer.sp)
+     - gate_runts
+     - 154, 147 and 46 runt pulses (0 clean)
+     - 5.55
+   * - pump_code_msb
+     - the pump code mirror's top bit typed at 48 fins for 24 (circuits/pump.sp)
+     - bandwidth_high
+     - 8.43, 6.38 and 10.30 MHz (4.34, 3.42 and 5.59 clean)
+     - 17.37
+
+The buffer fault is caught at tt and ss_hot by a wide margin, and at
+ff_cold its pulses lie just under the 40 % limit. The pump fault reaches the
+model through the model bench's own measurement of the pump's currents at
+every code, so the model's bandwidth follows the slip (design notes,
+section 21).
+
+13. Plots
+=========
+
+The plots below are made by ``make plots RUN=folder`` (doc/plots/plots.py,
+which reads the bench folders through doc/plots/plotdata.py) from the sign-off run folder of the clean CI run
+(section 10.2).
+Each plot names its run and says whether it comes from the schematic or the
+model.
+
+.. figure:: plots/tuning.png
+   :width: 80 %
+
+   Band table at both ends of the vctrl window at tt, ss_hot and ff_cold
+   (dco bench, schematic).
+
+.. figure:: plots/lock.png
+   :width: 80 %
+
+   Lock transient of the loop bench's settling run at tt, with the
+   reference step of +1.5 MHz, and the model's response to the same stimulus
+   (settling run on the schematic blocks and the phase-domain element;
+   model dashed).
+
+.. figure:: plots/phase_noise.png
+   :width: 80 %
+
+   Phase noise by source at ss_hot, 4.0 GHz, N = 16, integer mode (model
+   estimate from the impulse sensitivity and .noise of the schematic
+   blocks).
+
+.. figure:: plots/trade.png
+   :width: 80 %
+
+   Relock time against jitter over the pump code at ss_hot (model,
+   ``make trade``).
+
+.. figure:: plots/spectrum.png
+   :width: 80 %
+
+   Output spectrum at 1 MHz resolution bandwidth with the spread off and on,
+   4.0 GHz (model). The peak falls by more at 4.0 GHz than at 3.25 GHz, and
+   the row spread_reduction reads the lower of the two.

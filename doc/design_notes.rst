@@ -2324,7 +2324,7 @@ The constraints are in ps and fF. The reference domain (ref_clk) is
 clocked at 4 ns. The fb domain is clocked at the highest fb that a band
 search can produce. Band 255 runs at 9.407 GHz at ff_cold with vctrl
 mid-window (note 7.6), and the top 125 mV of the window adds 132 MHz at
-the 1056 MHz/V measured at ff_cold (README, section 3), so the ring
+the 1056 MHz/V measured at ff_cold (the datasheet, section 5.2), so the ring
 reaches 9.54 GHz and fb 1.1925 GHz over the smallest modulus of 8. The
 period taken is 838 ps. Both clocks carry 10 ps of uncertainty. The two
 clocks are asynchronous, and rstb is a false path, because the reference
@@ -2452,12 +2452,14 @@ the routed GDS with KLayout (``flow/layout_png.py``).
 A planted fault is a patch under ``tests/faults/`` that ``signoff run``
 applies to a copy of the project and its build. The copy reruns the row
 that the fault names at every corner, and the fault is caught only when
-that row fails in a bench that runs to its end. The fault figures below are
-from ``signoff run signoff/beatspread.toml --only faults -j 2``, which ran
-each fault's copy at one core. That run also started the whole
-specification on the clean tree at one core, and it was stopped in the
-model bench, so it gave no verdict line for the faults. The clean figures of the buffer are
-those of the datasheet, section 5, and the logic bench was also run clean.
+that row fails in a bench that runs to its end. In a whole ``signoff run``
+the faults check takes the clean items from the run's own spec check, so
+only the faulted rows are rerun. In the clean CI run of the datasheet,
+section 10.2, the check caught all three faults in 630 s. The figures
+below come from the runs that each note names, and the clean CI run gave
+the same row figures, with the CPU minutes of the datasheet, section 10.1. Run alone (``--only faults``) it first reruns the
+whole spec check on the clean tree as its baseline, which took longer than
+its 60-minute limit on two cores (note 21.3).
 
 21.1 Logic fault: the modulator's delayed carry
    In ``mash.sv`` the select that takes the second stage's carry out of the
@@ -2594,8 +2596,10 @@ those of the datasheet, section 5, and the logic bench was also run clean.
    104 CPU minutes, and signoff stopped it after 60 minutes of wall time
    while the loop bench was still running at ff_cold, so the faults check
    ended in error although the fault's own run had failed bandwidth_high
-   at all three corners. The check has not been run inside a whole
-   sign-off run.
+   at all three corners. In the clean CI run the whole ``signoff run``
+   took its clean items from its own spec check, and the fault was caught
+   with the same figures (8.43, 6.38 and 10.30 MHz) in reruns of 5.18,
+   6.92 and 5.27 CPU minutes.
 
 22. Datasheet plots
 ===================

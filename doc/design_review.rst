@@ -71,8 +71,8 @@ The table below lists the findings of the first review.
        windows, count error at most 1, model). Edges within 5 ps reach the
        logic in a drawn order, so the one changing Gray bit is taken old or
        new. The cases' modulus check is a bound that a torn ratio word passes,
-       so the word's crossing is not shown (LR5, open). The flow is not built
-       yet.
+       so the word's crossing is not shown (LR5, open). The stock flow times
+       ref and fb as asynchronous clocks (the datasheet, section 11).
    * - DR3
      - A loop slipping one cycle every 85 to 128 reference cycles reads 256 ± 3
        and stays locked under a ±1 lock and ≥ 4 loss rule.
@@ -106,7 +106,9 @@ The table below lists the findings of the first review.
        Logic-bench case with a divider model that drops edges.
      - Met by the divider bench at every corner (no modulus error, schematic)
        and ``divider_drops`` (never closed on a wrong band, model). The
-       fb-domain timing waits for the flow, not built yet.
+       stock flow times the fb domain at 838 ps, the top band at ff_cold
+       over modulus 8, with 25.46 ps of setup slack at its slow corner (clean
+       CI run, the datasheet, section 11).
    * - DR6
      - Standby floats the filter, which leaks out of the window in 1 s, and a
        wake phase error of 400 ps takes about 1 µs to settle.
@@ -127,10 +129,11 @@ The table below lists the findings of the first review.
      - One phase-domain element that emits only fb edges, one settling run for
        both step responses, characterisation of the visited bands only.
      - Run times of every bench at every corner, recorded in the datasheet.
-     - Met: in the clean CI run the loop bench took 14.92 to 17.14 CPU
+     - Met: in the clean CI run the loop bench took 20.83 to 24.35 CPU
        minutes a corner with both step responses, the model and two
-       transistor runs, and the whole run took about 29 minutes on eight
-       cores. Every bench's times are in the datasheet, section 10.1.
+       transistor runs, and the whole run took 49.5 minutes on eight cores,
+       the faults included. Every bench's times and each fault's reruns are
+       in the datasheet, section 10.1.
    * - DR8
      - The jitter budget needs L(1 MHz) ≤ −87 dBc/Hz from a three-stage ring at
        ss_hot, near the limit of such rings at 3 mW.
@@ -314,14 +317,13 @@ The table below lists the findings of this review.
        targets. Circuit faults are planted in the shortest benches. .ci/run
        prints each bench's CPU minutes and the total.
      - .ci/run's CPU table, recorded in the datasheet at each landing.
-     - Met for the benches built so far: the clean CI run printed 105.75
-       core-minutes for the benches (the datasheet, section 10.1), and
-       building and testing the model adds about 3. The corrector bench
-       takes 2.71 to 2.74 a corner against its 3. The divider bench is over
-       its budget of 4 at ff_cold (4.07) and the model bench over about 5 at
-       ss_hot (5.66), and both are listed as misses in the datasheet,
-       section 6. The flow and the faults are not built and not counted
-       yet.
+     - Open: the clean CI run of the datasheet, section 10.2, printed 176.98
+       core-minutes for the benches, the flow's 28.48 among them, and the
+       faults' reruns took 23.32 more (the datasheet, section 10.1), so the
+       whole of CI comes to about 200 with the model's builds and the tests.
+       The divider, model, dcc, dco and flow benches and the faults are over
+       their own budgets there. The same benches took about 40 % less CPU
+       time in the clean CI run before, on a machine of the same kind.
    * - AR3
      - At ss_hot, with a 6-bit vset of 3.65 mV steps, the mean of two
        offset-cancelled codes can lie half a step (2.7 mV) low, and at N = 17.6

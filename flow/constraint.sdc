@@ -5,7 +5,7 @@ current_design beatspread_logic
 
 # ---------------------------------------------------------------- clocks
 # The flow gives synthesis the first period in this file, so fb comes first.
-# fb is band 255 at ff_cold, 9.407 GHz at mid-window (design notes, 7.6) and 9.54 GHz with vctrl 125 mV higher at 1056 MHz/V (README, section 3), over modulus 8, so 1.1925 GHz, taken as 838 ps
+# fb is band 255 at ff_cold, 9.407 GHz at mid-window (design notes, 7.6) and 9.54 GHz with vctrl 125 mV higher at 1056 MHz/V (the datasheet, section 5.2), over modulus 8, so 1.1925 GHz, taken as 838 ps
 create_clock -name fb      -period 838  [get_ports fb]
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 set_clock_groups -asynchronous -group ref_clk -group fb

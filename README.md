@@ -17,11 +17,15 @@ the band, detects lock and its loss, steps the band in lock as the ring
 drifts with supply and temperature, and stores the filter in standby.
 
 This is a pre-layout design, judged on schematic and model. No analog block
-is drawn on this kit, so no figure comes from an extracted layout, and the
-fourth planted fault that the specification asks for, one in the layout, has
-nothing to be planted in and is not built. Every analog block exists as a
-hand-written subcircuit on the kit, and the control logic as SystemVerilog
-that passes its testbenches, lint and synthesis. A C++ loop model runs the
+is drawn on this kit, so no analog figure comes from an extracted layout,
+and the fourth planted fault that the specification asks for, one in the
+layout, has nothing to be planted in and is not built. Every analog block
+exists as a hand-written subcircuit on the kit. The control logic is
+SystemVerilog that passes its testbenches, lint and synthesis, and goes
+through the kit's stock OpenROAD flow with positive setup and hold slack at
+its slow and fast corners and a clean route. Three planted faults, one in
+the logic, one in the output buffer and one in the pump that moves a row of
+the model, are each caught by the sign-off. A C++ loop model runs the
 Verilated logic on block figures characterised at each corner, and it
 follows the transistors' step responses within 6 %. In simulation the loop
 settles into lock at all three corners, and ten reference cycles with every
@@ -83,13 +87,16 @@ are those of the build machine.
 | CMake 3.19 or later (3.31) and g++ with C++17 (12.4) | the loop model, the logic bench and their tests |
 | Python 3 with NumPy (`/usr/bin/python3`) | bench scripts and their unit tests |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models and the compiled OSDI library |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD (`openroad`) | the logic through the stock flow for asap7 |
+| KLayout's Python module (`$PYTHON_EXE`) and python3-matplotlib | only for the layout picture and the plots of the datasheet, outside CI |
 
 `make check` runs the unit tests, the logic's tests, the element's tests and
 the model's tests, then `signoff run signoff/beatspread.toml`, and prints
 `signoff/pending` whatever the verdict. `.ci/run` installs NumPy, make, CMake
 and g++ from Debian where they are missing, and fails unless `signoff`,
-`ngspice`, `iverilog`, `vvp`, `verilator` and `yosys` are on the path and
-ASAP7 lies under `$PDK_ROOT` (`/opt/pdk` by default). It then runs
+`ngspice`, `iverilog`, `vvp`, `verilator`, `yosys`, `openroad` and `klayout`
+are on the path, ASAP7 lies under `$PDK_ROOT` (`/opt/pdk` by default) and
+the flow under `$FLOW_HOME`. It then runs
 `make check` and prints the CPU minutes of every bench at every corner. The
 other make targets are listed in the datasheet, section 10.3.
 
@@ -99,9 +106,9 @@ The table below gives every row of the sign-off configuration once, with its
 limit and its worst figure over the corners at which it is judged. Every
 figure comes from the clean CI run of 2026-12-23 (the datasheet, section
 10.2), whose `signoff run` ended SIGNOFF OPEN on the misses of section 4.
-The source says whether a figure comes from a schematic (transistor) run or
-from the model on block figures characterised on the schematic. Misses are
-in bold. The full table by corner, with the bench and run of each figure, is
+The source says whether a figure comes from a schematic (transistor) run,
+from the model on block figures characterised on the schematic, or from the
+control logic as the stock flow placed and routed it. Misses are in bold. The full table by corner, with the bench and run of each figure, is
 in the datasheet, section 5.
 
 | Row | Limit | Worst figure | Corner | Source |
@@ -144,9 +151,9 @@ in the datasheet, section 5.
 | carry_chatter (reversals), own row | 0 | 0 | every corner | model |
 | logic_bench (failures) | 0 | 0 | tt | model with the Verilated logic |
 | logic_reset (unknown outputs) | 0 | 0 | tt | RTL simulation |
-| flow_setup (ps) | ≥ 0 | **none** | | not run |
-| flow_hold (ps) | ≥ 0 | **none** | | not run |
-| flow_routing (violations) | 0 | **none** | | not run |
+| flow_setup (ps) | ≥ 0 | 25.46 | slow | routed logic, flow's extraction |
+| flow_hold (ps) | ≥ 0 | 9.17 | fast | routed logic, flow's extraction |
+| flow_routing (violations) | 0 | 0 | | routed logic |
 
 The jitter figures are estimates from the ring's impulse sensitivity and
 device noise, not random jitter read from a run. The logic rows take no
@@ -155,8 +162,7 @@ transistor corner and sit at tt.
 ## 4. Open items
 
 The items below are the misses of the datasheet, section 6, where each has
-its run and reason, followed by the planted faults. `signoff/pending` lists
-them, and CI prints it.
+its run and reason. `signoff/pending` lists them, and CI prints it.
 
 - track_rise is 0.115 % at ss_hot and 0.1002 % at tt against 0.1 % (model
   bench, model), because the band-step logic reads uneven measured band
@@ -164,21 +170,28 @@ them, and CI prints it.
 - The stretch row relock_fast is 826.7 ns at ss_hot and 604.7 ns at tt
   against 500 ns (model bench, model), because the wake trim is a whole
   number of oscillator cycles (design notes, section 13.6).
-- The flow rows flow_setup, flow_hold and flow_routing have no figure,
-  because the logic has not been through the kit's stock OpenROAD flow.
-- The divider bench takes 4.07 CPU minutes at ff_cold against its budget of
-  4 (clean CI run).
-- The model bench takes 5.66 CPU minutes at ss_hot against its budget of
-  about 5 (clean CI run).
-- Icp spreads by up to 15.9 % σ over the pump bench's seeds (ff_cold,
-  schematic), and the loop under that spread has not been run (design
-  notes, section 3.7).
+- CI took 177.0 core-minutes in its benches and 23.3 in the reruns of the
+  planted faults, against about 200 for the whole of CI, with the divider,
+  model, dcc, dco and flow benches over their own budgets (clean CI run, the
+  datasheet, section 10.1).
+- With the pump's current at ±3σ of its spread over mismatch, the model's
+  bandwidth reaches 7.66 MHz at ff_cold, and 1.84 MHz at ss_hot with
+  ff_cold's spread, against 2.5 to 6 MHz (model, design notes, section
+  22.2).
 - With ff devices and passives +20 %, fine_steps is 4.68 against 6
   (`make crossings`, schematic, design notes, section 17.3).
 - At doubled wire loads track_rise reaches 0.231 % at ss_hot
   (`make wire-margins`, model, design notes, section 18.2).
 - The pump bench does not fire the comparator at the tracking rate, so the
   kick's jitter term (0.10 ps at ss_hot, model) comes from the filter
-  bench's figure.
-- The planted faults in the circuits and in the logic are not in this
-  revision.
+  bench's figure (design review, AR5).
+- The review of the built logic, model and benches found faults still open
+  (the design review, section 4). In the logic: band tracking slower than
+  the fastest drift (LR1), full comparator searches while tracking (LR4), a
+  spread depth rewritten on the falling slope lifting the ratio (LR2), a
+  write before standby lengthening the wake hold (LR3) and a dip of 0.60 to
+  0.71 % at every band step (LR6). In the benches: a torn crossing word that
+  the logic bench cannot see (LR5), ref_spur read with vctrl held by a
+  source (BR1) and dcc_offset read with out and outb driven by sources
+  (BR2). In the model: the comparator's kick added into the random jitter
+  estimate (MR1) and the spread rows not run at N = 12.8 (MR2).
