@@ -1404,6 +1404,14 @@ run took 49.5 minutes. Every row's figure equals that of the clean CI run
 before it, which ran the same benches on the revision before the flow and
 the faults.
 
+The release check, ``signoff run signoff/beatspread.toml --release``, ran
+once afterwards in the same clone, on the same revision. It ended SIGNOFF
+FAIL, because a release admits no open row. Its spec check passed 38 of its
+39 items in 1,902 s and failed track_rise alone (0.1002 % at tt and 0.115 %
+at ss_hot, the same figures), and its faults check caught all three faults
+in 586 s. Every figure that its benches printed, the CPU and run times
+aside, equals that of the CI run.
+
 10.3 Make targets
 -----------------
 

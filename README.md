@@ -161,6 +161,13 @@ transistor corner and sit at tt.
 
 ## 4. Open items
 
+The release check, `signoff run signoff/beatspread.toml --release`, was run
+once on the clone of the clean CI run after that run. It ended SIGNOFF FAIL,
+because a release admits no open row: its spec check passed 38 of its 39
+items and failed track_rise alone, with the figures of the list below, and
+its faults check caught all three planted faults. No release is cut while
+that row stands open.
+
 The items below are the misses of the datasheet, section 6, where each has
 its run and reason. `signoff/pending` lists them, and CI prints it.
 
