@@ -2314,7 +2314,7 @@ the modules below it through the stock OpenROAD-flow-scripts flow for
 asap7 (``$FLOW_HOME``) up to the finish stage's reports. Yosys reads the
 RTL with its built-in ``read_slang``. The flow times a slow corner (the
 platform's WC Liberty, 0.63 V and 100 °C) and a fast one (BC, 0.77 V and
-25 °C) in one session, with a derate of 0.95 on early and 1.05 on late
+25 °C) in one OpenSTA run, with a derate of 0.95 on early and 1.05 on late
 delays at both, and repairs hold to a margin of 10 ps. Synthesis maps at
 the slow corner. The flow's work folder lies outside the committed tree
 (``build/flow``, or the bench's run folder), and ``NUM_CORES`` comes from
