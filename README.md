@@ -65,8 +65,9 @@ listed in the datasheet, section 3.
 
 ## 2. Getting started
 
-The first command runs the main job, the closed-loop bench at the typical
-corner (about 16 minutes of one core). The second runs every test and the
+The first command builds the model and runs the main job, the closed-loop
+bench at the typical corner (18.5 minutes on a fresh clone with nothing
+built, 17.7 CPU minutes of them in the bench). The second runs every test and the
 whole sign-off, and is what continuous integration calls.
 
 ```
