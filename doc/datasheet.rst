@@ -216,7 +216,7 @@ Address  Name     Bits   Field                                                  
 0x1      RATIO    28:0   ratio {N_int[28:24], F[23:0]}                                            16.0 (0x1000000)  RW
 0x2      SPREAD   19:0   spread_step, profile step a fb cycle, in LSBs of F                       0                 RW
 0x3      PROFILE  12:0   half_period, fb cycles a half triangle                                   3906              RW
-0x4      LOOP     3:0    icp, pump code                                                           8                 RW
+0x4      LOOP     3:0    icp, pump code, N/2 rounded                                              8                 RW
 ..                7:4    wake_trim, cycles taken off the first modulus after wake                 0                 RW
 0x5      WINDOW   7:0    upper_code, upper tracking threshold                                     0                 RW
 ..                15:8   lower_code, lower tracking threshold                                     0                 RW
@@ -248,8 +248,11 @@ Address  Name     Bits   Field                                                  
 0xC      DOWN     7:0    learned_down, the learned step down                                      0                 RO
 =======  =======  =====  =======================================================================  ================  ======
 
-The window, bounds, guards, pull and timing fields follow from the corner's
-band table and filter. The model's register settings (``chip_settings`` in
+The pump code must follow the ratio. The bandwidth rows are met with icp at
+N/2 rounded, halves up (6 at N = 12.8, 8 at N = 16 and 9 at N = 17.6), so
+the reset value of 8 suits ratios from 15 to just below 17 only. The window, bounds,
+guards, pull and timing fields follow from the corner's band table and
+filter. The model's register settings (``chip_settings`` in
 model/src/cases/settings.cpp) show how they are worked out.
 
 4. Operating conditions
@@ -257,9 +260,9 @@ model/src/cases/settings.cpp) show how they are worked out.
 
 The IP is specified over the conditions below.
 
-=============================  ======================================================
+=============================  =======================================================================
 Condition                      Value
-=============================  ======================================================
+=============================  =======================================================================
 Supply (vdd)                   0.700 V ±5 % (0.665 to 0.735 V)
 Temperature                    −40 to 125 °C
 Reference                      250 MHz
@@ -267,12 +270,12 @@ Output                         3.2 to 4.4 GHz (N = 12.8 to 17.6), 4.0 GHz nomina
 Spread                         triangular down-spread up to 0.5 % at 32 kHz
 Mean ratio at full spread      down to 12.74
 Divider modulus in use         11 to 19 (8 to 31 available)
-Loop bandwidth                 2.5 to 6 MHz, 4 MHz nominal
+Loop bandwidth                 2.5 to 6 MHz, 4 MHz nominal, with icp at N/2 rounded (section 3.4)
 Output load                    20 fF clock tree
 Passives                       ideal, ±20 % over corners
 Wire load                      0.15 fF on each local net
 Mismatch                       threshold offset of 15 mV σ for one fin, scaled by 1/√fins
-=============================  ======================================================
+=============================  =======================================================================
 
 4.1 Sign-off corners
 --------------------
@@ -1069,7 +1072,7 @@ is not a number are refused. The cases are listed below.
      - Run and figures
    * - rows
      - none
-     - Relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns). Bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg). Spread at N = 16 and 13 (peak_reduction_db, deviation_pct). Jitter at N = 16, integer mode, icp 8 (jitter_ps with a term for each source, jitter_spread_ps). Band tracking through supply ramps each way and across the largest carry (track_rise_pct, track_losses, carry_reversals and others). The CPU seconds of each part.
+     - Relock at N = 12.8, 16 and 17.6 over eight wake phases after 1 s of standby (relock_ns). Bandwidth and phase margin at the same ratios (bw_min_mhz, bw_max_mhz, pm_min_deg). Each ratio of the relock and bandwidth runs has icp at N/2 rounded (section 3.4). Spread at N = 16 and 13 (peak_reduction_db, deviation_pct). Jitter at N = 16, integer mode, icp 8 (jitter_ps with a term for each source, jitter_spread_ps). Band tracking through supply ramps each way and across the largest carry (track_rise_pct, track_losses, carry_reversals and others). The CPU seconds of each part.
    * - response
      - ratio (16), band, icp, vset_code, vctrl_v, c1_v, preset_end_s (0.5 ns), lag_s (110 ps), cycles (200), step_cycle, step_hz, phase_cycle, phase_s, out
      - the loop bench's settling run on fixed codes, with an optional frequency or phase step of the reference. It writes the phase error of every cycle to out (CSV) and prints start_error_ps and lock_error_ps

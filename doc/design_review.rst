@@ -559,3 +559,10 @@ The table below lists the findings of this review.
      - Open. ``worst_either_order`` still picks from {0.45, 0.52},
        ``spectral_peak_carrier_and_spread`` still allows ±0.7 dB about
        −13.0 dB, and the model's rows case runs the spread at N = 16 and 13.
+   * - DS1
+     - The datasheet gave icp only as its reset value, 8, so a user keeps a
+       wider loop at 3.2 GHz than the bandwidth rows were judged with.
+     - moderate
+     - State icp at N/2 rounded.
+     - Datasheet, sections 3.4, 4 and 9.2.
+     - Met.
