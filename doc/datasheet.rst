@@ -250,9 +250,9 @@ Address  Name     Bits   Field                                                  
 
 The pump code must follow the ratio. The bandwidth rows are met with icp at
 N/2 rounded, halves up (6 at N = 12.8, 8 at N = 16 and 9 at N = 17.6), so
-the reset value of 8 suits ratios from 15 to just below 17 only. The window, bounds,
-guards, pull and timing fields follow from the corner's band table and
-filter. The model's register settings (``chip_settings`` in
+the reset value of 8 suits ratios from 15 to just below 17 only. The
+window, bounds, guards, pull and timing fields follow from the corner's
+band table and filter. The model's register settings (``chip_settings`` in
 model/src/cases/settings.cpp) show how they are worked out.
 
 4. Operating conditions

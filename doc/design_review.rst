@@ -559,6 +559,23 @@ The table below lists the findings of this review.
      - Open. ``worst_either_order`` still picks from {0.45, 0.52},
        ``spectral_peak_carrier_and_spread`` still allows ±0.7 dB about
        −13.0 dB, and the model's rows case runs the spread at N = 16 and 13.
+
+5. Reading of the datasheet
+===========================
+
+The datasheet's register map was read against the model's register
+settings. The table below lists the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
    * - DS1
      - The datasheet gave icp only as its reset value, 8, so a user keeps a
        wider loop at 3.2 GHz than the bandwidth rows were judged with.
